@@ -1,0 +1,281 @@
+"""Cells built from a floorplan: placement, devices, rings, routing and pins."""
+
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import rules as R
+from .placement import DUMMY, Floorplan, load_floorplan
+from .primitives import Canvas, LayoutError, box, centred, gate_contact, guard_ring, mos_row, strip_drop, via_stack
+from .router import Net, Pin, check_connected, route
+
+WIRE = 260
+VIA_REACH = R.VIA // 2 + R.MET1_ENCLOSE_VIA_END
+TRACKS_BELOW = 2
+TRACKS_ABOVE = 1
+TRACKS_SIDE = 1
+RING_WIDTH = 410
+RING_GAP = 400
+NWELL_GAP = R.NWELL_ENCLOSE_NTAP + R.NWELL_PTAP_SPACE + 70
+MAX_EXPANSIONS = 400_000
+
+
+def um(value: float) -> int:
+    return int(round(value * 1000))
+
+
+def footprint(layer: str, x: int, y: int) -> kdb.Box:
+    """Largest metal that a wire or via pad can put on a node."""
+    if layer == "met1":
+        return centred(x, y, 2 * VIA_REACH, WIRE)
+    return centred(x, y, WIRE, 2 * VIA_REACH)
+
+
+class Grid:
+    def __init__(self, x0: int, y0: int, pitch: int, nx: int, ny: int):
+        self.x0, self.y0, self.pitch, self.nx, self.ny = x0, y0, pitch, nx, ny
+
+    def x(self, ix: int) -> int:
+        return self.x0 + ix * self.pitch
+
+    def y(self, iy: int) -> int:
+        return self.y0 + iy * self.pitch
+
+    def column(self, x: int) -> int:
+        offset = x - self.x0
+        if offset % self.pitch:
+            raise LayoutError(f"x = {x} nm is not on a track")
+        return offset // self.pitch
+
+    def row(self, y: int) -> int:
+        offset = y - self.y0
+        if offset % self.pitch:
+            raise LayoutError(f"y = {y} nm is not on a track")
+        return offset // self.pitch
+
+
+def block_nodes(grid: Grid, fixed: dict[str, list[tuple[str, kdb.Box]]]) -> dict:
+    """Owner of every node that a drawn shape touches or comes within spacing of.
+
+    A node whose footprint overlaps a shape belongs to that shape's net. A node that only
+    comes within spacing of a shape, or near shapes of two nets, is closed to every net,
+    because a wire there would leave a gap narrower than the spacing rule.
+    """
+    blocked = {}
+    space = {"met1": R.MET1_SPACE, "met2": R.MET2_SPACE}
+    for layer in ("met1", "met2"):
+        shapes = fixed.get(layer, [])
+        for ix in range(grid.nx):
+            for iy in range(grid.ny):
+                area = footprint(layer, grid.x(ix), grid.y(iy))
+                halo = area.enlarged(space[layer], space[layer])
+                touching = {net for net, shape in shapes if shape.overlaps(area)}
+                near = {net for net, shape in shapes if shape.overlaps(halo)}
+                if not near:
+                    continue
+                if len(touching) == 1 and near == touching:
+                    blocked[(layer, ix, iy)] = touching.pop()
+                else:
+                    blocked[(layer, ix, iy)] = None
+    return blocked
+
+
+def draw_wires(canvas: Canvas, grid: Grid, wires):
+    for wire in wires:
+        (ix0, iy0), (ix1, iy1) = wire.start, wire.end
+        x0, y0, x1, y1 = grid.x(ix0), grid.y(iy0), grid.x(ix1), grid.y(iy1)
+        if wire.layer == "via":
+            via_stack(canvas, x0, y0, "met1", "met2")
+        elif wire.layer == "met1":
+            canvas.add("met1.drawing", box(min(x0, x1) - VIA_REACH, y0 - WIRE // 2, max(x0, x1) + VIA_REACH, y0 + WIRE // 2))
+        else:
+            canvas.add("met2.drawing", box(x0 - WIRE // 2, min(y0, y1) - VIA_REACH, x0 + WIRE // 2, max(y0, y1) + VIA_REACH))
+
+
+def ring_thickness(specs: list[dict]) -> int:
+    """Distance from a group's routing area to the outside of its last ring, gap included."""
+    thickness = 0
+    for spec in specs:
+        thickness += RING_WIDTH
+        thickness += NWELL_GAP if spec["kind"] == "n" else RING_GAP
+    return thickness
+
+
+def draw_group(canvas: Canvas, group, pitch: int, column: int):
+    """One matched group with its rings; strips start on track 'column'."""
+    if len(group.sequence) != 1:
+        raise LayoutError(f"group {group.name}: this version draws a group in one row")
+    width, length = um(group.width_um), um(group.length_um)
+    row = group.sequence[0]
+    fixed = []
+    pins = {}
+
+    # device row, with the gate contacts on a track row
+    gate_offset = R.snap_up(max(R.POLY_LICON_DIFF_SPACE, 235)) + R.LICON // 2 + R.GRID
+    pad_y = TRACKS_BELOW * pitch
+    contact_row = -(-(pad_y + 175 + R.POLY_ENDCAP + 50 + width + gate_offset) // pitch)
+    y0 = contact_row * pitch - width - gate_offset
+    x0 = column * pitch
+    gate_nets = [group.dummy if kind == DUMMY else group.devices[kind]["gate"] for kind in row]
+    devices = mos_row(canvas, group.device, width, length, x0, y0, gate_nets, group.strips[0], row, pitch)
+
+    # strips drop on li1 to a pad row under the gates
+    for strip in devices.strips:
+        strip_drop(canvas, strip, y0 + width // 2, pad_y)
+        fixed.append(("met1", strip.net, centred(strip.x, pad_y, 290, 290)))
+        pins.setdefault(strip.net, []).append(Pin("met1", strip.x // pitch, TRACKS_BELOW))
+
+    # one gate contact per gate, on the track nearest its centre
+    for gate in devices.gates:
+        x = round((gate.x0 + gate.x1) / 2 / pitch) * pitch
+        gate_contact(canvas, gate, x)
+        fixed.append(("met1", gate.net, centred(x, gate.contact_y, 290, 290)))
+        pins.setdefault(gate.net, []).append(Pin("met1", x // pitch, contact_row))
+
+    # guard rings, inner first; an n ring lies in its own well
+    margin = WIRE // 2 + R.MET1_SPACE + 30
+    current = box(x0 - TRACKS_SIDE * pitch - margin, -margin,
+                  devices.strips[-1].x + TRACKS_SIDE * pitch + margin, (contact_row + TRACKS_ABOVE) * pitch + margin)
+    rings = []
+    for spec in group.rings:
+        ring = guard_ring(canvas, spec["kind"], spec["net"], current, RING_WIDTH)
+        rings.append(ring)
+        fixed.extend(("met1", ring.net, side) for side in ring.sides)
+        if spec["kind"] == "n":
+            canvas.add("nwell.drawing", ring.outer.enlarged(R.NWELL_ENCLOSE_NTAP, R.NWELL_ENCLOSE_NTAP))
+            current = ring.outer.enlarged(NWELL_GAP, NWELL_GAP)
+        else:
+            current = ring.outer.enlarged(RING_GAP, RING_GAP)
+    return devices, rings, fixed, pins, current
+
+
+def build(floorplan: Floorplan):
+    """Draw a floorplan's cell and return the canvas and its placement record.
+
+    Groups stand side by side, each in its own rings, and share one track grid that reaches
+    a row above the rings, where the signal ports are pinned.
+    """
+    canvas = Canvas(floorplan.cell, floorplan.kit)
+    pitch = um(floorplan.track_pitch_um)
+    if pitch % R.GRID:
+        raise LayoutError(f"track pitch {pitch} nm is off the {R.GRID} nm grid")
+
+    fixed, pins, placed, all_rings = [], {}, [], []
+    column = 0
+    outer = None
+    for group in floorplan.groups:
+        reach = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE + 30 + ring_thickness(group.rings)
+        if outer is not None:
+            column = -(-(outer.right + reach) // pitch)
+        else:
+            column = -(-reach // pitch)
+        devices, rings, group_fixed, group_pins, extent = draw_group(canvas, group, pitch, column)
+        placed.append((group, devices))
+        all_rings.extend(rings)
+        fixed.extend(group_fixed)
+        for net, net_pins in group_pins.items():
+            pins.setdefault(net, []).extend(net_pins)
+        outer = extent if outer is None else outer + extent
+
+    # track grid over the whole cell, with a row above the rings for the signal pins
+    first_column = -(-outer.left // pitch)
+    first_row = -(-outer.bottom // pitch)
+    last_column = outer.right // pitch
+    top_row = -(-(outer.top + 300) // pitch)
+    grid = Grid(first_column * pitch, first_row * pitch, pitch, last_column - first_column + 1, top_row - first_row + 1)
+    blocked = block_nodes(grid, {layer: [(net, shape) for kind, net, shape in fixed if kind == layer]
+                                 for layer in ("met1", "met2")})
+
+    def node(pin: Pin) -> Pin:
+        return Pin(pin.layer, pin.ix - first_column, pin.iy - first_row)
+
+    def ring_pin(ring) -> Pin:
+        for ix in range(grid.nx):
+            for iy in range(grid.ny):
+                area = footprint("met1", grid.x(ix), grid.y(iy))
+                if blocked.get(("met1", ix, iy)) == ring.net and not (kdb.Region(area) & ring.metal).is_empty():
+                    return Pin("met1", ix, iy)
+        raise LayoutError(f"{ring.net}: no track lies on its ring")
+
+    ring_nets = {ring.net for ring in all_rings}
+    signal_ports = [port for port in floorplan.ports if port not in ring_nets]
+    port_pins = {}
+    for index, port in enumerate(signal_ports):
+        ix = grid.nx // 2 + (index - len(signal_ports) // 2) * 4
+        port_pins[port] = Pin("met2", ix, grid.ny - 1)
+
+    nets = []
+    for net in floorplan.route_order:
+        net_pins = [ring_pin(ring) for ring in all_rings if ring.net == net]
+        net_pins += [node(pin) for pin in pins.get(net, [])]
+        if net in port_pins:
+            net_pins.append(port_pins[net])
+        nets.append(Net(net, net_pins))
+    for net, net_pins in pins.items():
+        ring_count = sum(1 for ring in all_rings if ring.net == net)
+        if net not in floorplan.route_order and len(net_pins) + ring_count + (net in port_pins) > 1:
+            raise LayoutError(f"{net}: the net has several pins but is not in route_order")
+    for net in nets:
+        for pin in net.pins:
+            owner = blocked.get((pin.layer, pin.ix, pin.iy), "free")
+            if owner not in ("free", net.name):
+                raise LayoutError(f"{net.name}: pin {pin} sits on a node held by {owner!r}")
+
+    wires = route(grid.nx, grid.ny, nets, blocked, MAX_EXPANSIONS)
+    for net in nets:
+        owned = [key for key, owner in blocked.items() if owner == net.name]
+        if not check_connected(net, wires[net.name], owned):
+            raise LayoutError(f"{net.name}: routed wires do not join every pin")
+        draw_wires(canvas, grid, wires[net.name])
+
+    # pins and labels
+    for port, pin in port_pins.items():
+        x, y = grid.x(pin.ix), grid.y(pin.iy)
+        pad = centred(x, y, WIRE, 2 * VIA_REACH)
+        canvas.add("met2.drawing", pad)
+        if floorplan.pin_layer == "met3":
+            via_stack(canvas, x, y, "met2", "met3")
+            canvas.label("met3", port, centred(x, y, 490, 490))
+        else:
+            canvas.label("met2", port, pad)
+    labelled = set()
+    for ring in all_rings:
+        if ring.net not in labelled:
+            x = ring.outer.center().x
+            canvas.label("met1", ring.net, box(x - 500, ring.outer.bottom, x + 500, ring.inner.bottom))
+            labelled.add(ring.net)
+
+    extent = canvas.bounding_box()
+    boundary = box(R.snap_down(extent.left), R.snap_down(extent.bottom), R.snap_up(extent.right), R.snap_up(extent.top))
+    canvas.add("prBoundary.boundary", boundary)
+
+    units = []
+    for group, devices in placed:
+        centre_y = (devices.diffusion.bottom + devices.diffusion.top) / 2000
+        for unit, gate in zip(group.units, devices.gates):
+            units.append(dict(asdict(unit), group=group.name, x_um=(gate.x0 + gate.x1) / 2000, y_um=centre_y,
+                              width_um=group.width_um, length_um=group.length_um))
+    record = {
+        "cell": floorplan.cell,
+        "kit": floorplan.kit,
+        "width_um": boundary.width() / 1000,
+        "height_um": boundary.height() / 1000,
+        "area_um2": round(boundary.width() * boundary.height() * 1e-6, 3),
+        "groups": [{"name": group.name, "device": group.device, "sequence": group.sequence, "strips": group.strips}
+                   for group, _ in placed],
+        "units": units,
+        "routing": {"pitch_um": pitch / 1000, "columns": grid.nx, "rows": grid.ny,
+                    "wires": sum(len(w) for w in wires.values())},
+    }
+    return canvas, record
+
+
+def write_cell(floorplan_path: str | Path, gds_path: str | Path, placement_path: str | Path):
+    floorplan = load_floorplan(floorplan_path)
+    canvas, record = build(floorplan)
+    Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(gds_path)
+    Path(placement_path).write_text(json.dumps(record, indent=1) + "\n")
+    return record
