@@ -7,6 +7,7 @@ from pathlib import Path
 from .kit import KitError
 from .layout.placement import FloorplanError
 from .layout.primitives import LayoutError
+from .layout.router import RouteError
 from .netlist import NetlistError
 
 
@@ -33,7 +34,7 @@ def main(argv=None) -> int:
             out = Path(arguments.out)
             record = write_cell(floorplan, out / f"{arguments.cell}.gds", out / f"{arguments.cell}.placement.json")
             print(f"wrote {out / arguments.cell}.gds, {record['area_um2']} um2")
-    except (FloorplanError, LayoutError, NetlistError, KitError) as error:
+    except (FloorplanError, LayoutError, RouteError, NetlistError, KitError) as error:
         print(f"ellnoisesizer: {error}", file=sys.stderr)
         return 1
     return 0

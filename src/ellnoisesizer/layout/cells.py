@@ -213,9 +213,9 @@ def build(floorplan: Floorplan):
         if net in port_pins:
             net_pins.append(port_pins[net])
         nets.append(Net(net, net_pins))
-    for net, net_pins in pins.items():
-        ring_count = sum(1 for ring in all_rings if ring.net == net)
-        if net not in floorplan.route_order and len(net_pins) + ring_count + (net in port_pins) > 1:
+    for net in sorted(set(pins) | ring_nets):
+        count = len(pins.get(net, [])) + sum(1 for ring in all_rings if ring.net == net) + (net in port_pins)
+        if net not in floorplan.route_order and count > 1:
             raise LayoutError(f"{net}: the net has several pins but is not in route_order")
     for net in nets:
         for pin in net.pins:

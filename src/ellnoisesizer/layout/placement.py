@@ -161,6 +161,9 @@ def parse_floorplan(text: str, where: str = "floorplan") -> Floorplan:
     cell = _require(data, "cell", str, where)
     ports = _require(data, "ports", list, where)
     order = _require(data, "route_order", list, where)
+    for name in ports + order:
+        if not isinstance(name, str):
+            raise FloorplanError(f"{where}: ports and route_order must list net names, got {name!r}")
     pitch = _require(data, "track_pitch", float, where)
     if pitch <= 0:
         raise FloorplanError(f"{where}: track_pitch must be positive")
@@ -168,12 +171,16 @@ def parse_floorplan(text: str, where: str = "floorplan") -> Floorplan:
     groups = []
     for index, table in enumerate(_require(data, "group", list, where)):
         place_name = f"{where}: group {index + 1}"
+        if not isinstance(table, dict):
+            raise FloorplanError(f"{place_name}: must be a table")
         device = _require(table, "device", str, place_name)
         if device not in DEVICES:
             raise FloorplanError(f"{place_name}: unknown device '{device}'")
         devices = _require(table, "devices", dict, place_name)
         counts = {}
         for name, spec in devices.items():
+            if not isinstance(spec, dict):
+                raise FloorplanError(f"{place_name}: device {name} must be a table with gate, drain and count")
             for key in ("gate", "drain"):
                 _require(spec, key, str, f"{place_name}, device {name}")
             counts[name] = _require(spec, "count", int, f"{place_name}, device {name}")

@@ -1,0 +1,51 @@
+# ellnoisesizer: sized netlists, layouts and sign-off of the neuron's cells
+
+CELLS := mirror_synapse device_sampler
+CONFIG := signoff/lif_neuron.toml
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+TOOL := $(BIN)/ellnoisesizer
+
+.PHONY: all install netlists rebuilt-netlists gds extract sim signoff test pending clean
+
+all: signoff
+
+# pinned packages in a virtual environment of the project's own
+$(VENV)/.installed: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --no-cache-dir -r requirements.txt
+	$(BIN)/pip install --quiet --no-cache-dir --no-deps -e .
+	touch $@
+
+install: $(VENV)/.installed
+
+# committed sized netlists, rewritten only on request
+netlists: install
+	for cell in $(CELLS); do $(TOOL) netlist $$cell --out netlists || exit 1; done
+
+# the same netlists rebuilt for the [[rebuilt]] comparison
+rebuilt-netlists: install
+	for cell in $(CELLS); do $(TOOL) netlist $$cell --out build/netlists || exit 1; done
+
+gds: install
+	for cell in $(CELLS); do $(TOOL) gds $$cell --out build/gds || exit 1; done
+
+# signoff extract and sim empty their --out folder, so neither may use build/signoff/lif_neuron
+extract: gds
+	signoff extract $(CONFIG) --out build/extract --to build/extracted
+
+sim: gds rebuilt-netlists
+	signoff sim $(CONFIG) synapse --out build/sim
+
+signoff: gds rebuilt-netlists
+	signoff run $(CONFIG)
+
+test: install
+	$(BIN)/python -m pytest -q
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build/gds build/netlists build/extract build/extracted build/sim build/signoff

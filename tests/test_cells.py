@@ -1,0 +1,166 @@
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from ellnoisesizer.__main__ import main
+from ellnoisesizer.layout import cells
+from ellnoisesizer.layout.layers import layer
+from ellnoisesizer.layout.placement import load_floorplan, parse_floorplan
+from ellnoisesizer.layout.primitives import Canvas, LayoutError, mos_row, strip_width
+from ellnoisesizer.layout.router import RouteError
+from ellnoisesizer.netlist import netlist_text
+
+ROOT = Path(__file__).resolve().parents[1]
+MIRROR = ROOT / "cells" / "mirror_synapse" / "floorplan.toml"
+SAMPLER = ROOT / "cells" / "device_sampler" / "floorplan.toml"
+
+# two pfet groups whose vss is held by their p rings alone
+TWIN_RINGS = """
+cell = "twin_pfet"
+kit = "sky130"
+ports = ["vdd", "vss", "p_g", "p_d", "q_g", "q_d"]
+route_order = ["p_g", "p_d", "q_g", "q_d", "vdd"]
+track_pitch = 0.46
+
+[[group]]
+name = "p"
+device = "pfet_01v8"
+width = 1.0
+length = 0.5
+rows = 1
+source = "vdd"
+bulk = "vdd"
+dummy = "vdd"
+devices.M = { gate = "p_g", drain = "p_d", count = 2 }
+ring = [{ kind = "n", net = "vdd" }, { kind = "p", net = "vss" }]
+
+[[group]]
+name = "q"
+device = "pfet_01v8"
+width = 1.0
+length = 0.5
+rows = 1
+source = "vdd"
+bulk = "vdd"
+dummy = "vdd"
+devices.M = { gate = "q_g", drain = "q_d", count = 2 }
+ring = [{ kind = "n", net = "vdd" }, { kind = "p", net = "vss" }]
+"""
+
+
+def read_gds(canvas: Canvas, path: Path):
+    canvas.write(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def texts_on(layout, top, name: str) -> set[str]:
+    number, datatype = layer(name)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return set()
+    return {shape.text_string for shape in top.shapes(index).each(kdb.Shapes.STexts)}
+
+
+def region_on(layout, top, number: int, datatype: int) -> kdb.Region:
+    return kdb.Region(top.begin_shapes_rec(layout.layer(number, datatype)))
+
+
+# mirror synapse
+
+def test_mirror_units_match_netlist():
+    floorplan = load_floorplan(MIRROR)
+    _, record = cells.build(floorplan)
+    instances = [line.split()[0][1:] for line in netlist_text(floorplan, "test").splitlines() if line.startswith("X")]
+
+    assert len(record["units"]) == 6
+    assert [unit["name"] for unit in record["units"]] == instances
+
+
+def test_mirror_gds_labels_and_gates(tmp_path):
+    canvas, _ = cells.build(load_floorplan(MIRROR))
+    layout, top = read_gds(canvas, tmp_path / "mirror_synapse.gds")
+
+    labels = set()
+    for index in layout.layer_indexes():
+        labels |= {shape.text_string for shape in top.shapes(index).each(kdb.Shapes.STexts)}
+    assert {"vdd", "vss", "syn_in", "syn_out"} <= labels
+
+    gates = (region_on(layout, top, 66, 20) & region_on(layout, top, 65, 20)).merged()
+    assert gates.count() == 6
+    for gate in gates.each():
+        assert gate.is_box()
+        assert gate.bbox().width() * layout.dbu == pytest.approx(10.0)
+        assert gate.bbox().height() * layout.dbu == pytest.approx(1.5)
+
+
+def test_mirror_area_and_gate_pitch():
+    _, record = cells.build(load_floorplan(MIRROR))
+    centres = [unit["x_um"] for unit in record["units"]]
+
+    assert record["area_um2"] == pytest.approx(record["width_um"] * record["height_um"], abs=1e-3)
+    assert [right - left for left, right in zip(centres, centres[1:])] == pytest.approx([10.58] * 5)
+
+
+def test_strip_width_by_hand():
+    # 10 um gate plus a 290 nm contacted strip needs 23 tracks of 460 nm
+    assert strip_width(10000, 460) == 580
+
+    # short gates round up to an even track count so the contact at their centre is on a track
+    assert strip_width(500, 460) == 420
+    assert strip_width(150, 460) == 2 * 460 - 150
+
+
+# refusals
+
+def test_multi_pin_net_left_out_of_route_order():
+    text = MIRROR.read_text().replace('route_order = ["syn_in", "syn_out", "vdd"]', 'route_order = ["syn_in", "vdd"]')
+    floorplan = parse_floorplan(text, "mirror")
+    with pytest.raises(LayoutError, match="syn_out"):
+        cells.build(floorplan)
+
+
+def test_expansion_limit(monkeypatch):
+    floorplan = load_floorplan(MIRROR)
+    monkeypatch.setattr(cells, "MAX_EXPANSIONS", 10)
+    with pytest.raises(RouteError, match=f"^{floorplan.route_order[0]}: expansion limit of 10"):
+        cells.build(floorplan)
+
+
+def test_ring_only_net_left_out_of_route_order():
+    floorplan = parse_floorplan(TWIN_RINGS, "twin")
+    with pytest.raises(LayoutError, match="vss"):
+        cells.build(floorplan)
+
+
+def test_command_line_reports_route_error(monkeypatch, tmp_path, capsys):
+    (tmp_path / "cells" / "mirror_synapse").mkdir(parents=True)
+    shutil.copy(MIRROR, tmp_path / "cells" / "mirror_synapse" / "floorplan.toml")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cells, "MAX_EXPANSIONS", 10)
+
+    assert main(["gds", "mirror_synapse", "--out", str(tmp_path / "out")]) == 1
+    assert "syn_in: expansion limit" in capsys.readouterr().err
+
+
+def test_narrow_gate_refused():
+    arguments = dict(device="nfet_01v8", length=500, x0=0, y0=0,
+                     gate_nets=["g"], strip_nets=["s", "d"], units=["M1"], pitch=460)
+    with pytest.raises(LayoutError, match="W = 415 nm"):
+        mos_row(Canvas("narrow"), width=415, **arguments)
+    assert len(mos_row(Canvas("least"), width=420, **arguments).gates) == 1
+
+
+# device sampler
+
+def test_device_sampler_met3_ports(tmp_path):
+    floorplan = load_floorplan(SAMPLER)
+    canvas, record = cells.build(floorplan)
+    layout, top = read_gds(canvas, tmp_path / "device_sampler.gds")
+    signals = {"n_g", "n_d", "p_g", "p_d", "nl_g", "nl_d", "pl_g", "pl_d"}
+
+    assert len(record["units"]) == 16
+    assert texts_on(layout, top, "met3.label") == signals
