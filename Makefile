@@ -7,7 +7,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 TOOL := $(BIN)/ellnoisesizer
 
-.PHONY: all install netlists rebuilt-netlists gds extract sim signoff test pending clean
+.PHONY: all install netlists rebuilt-netlists gds views extract sim signoff test pending clean
 
 all: signoff
 
@@ -30,6 +30,10 @@ rebuilt-netlists: install
 
 gds: install
 	for cell in $(CELLS); do $(TOOL) gds $$cell --out build/gds || exit 1; done
+
+# pictures for the design notes
+views: gds
+	for cell in $(CELLS); do $(TOOL) view $$cell --out doc || exit 1; done
 
 # signoff extract and sim empty their --out folder, so neither may use build/signoff/lif_neuron
 extract: gds

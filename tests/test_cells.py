@@ -164,3 +164,19 @@ def test_device_sampler_met3_ports(tmp_path):
 
     assert len(record["units"]) == 16
     assert texts_on(layout, top, "met3.label") == signals
+
+
+def test_picture_of_missing_layout_fails(tmp_path):
+    from ellnoisesizer.layout.view import write_picture
+
+    with pytest.raises(FileNotFoundError, match="layout not found"):
+        write_picture(tmp_path / "nocell.gds", tmp_path / "nocell.png")
+
+
+def test_picture_of_mirror(tmp_path):
+    from ellnoisesizer.layout.view import write_picture
+
+    canvas, _ = cells.build(load_floorplan(MIRROR))
+    canvas.write(tmp_path / "mirror_synapse.gds")
+    write_picture(tmp_path / "mirror_synapse.gds", tmp_path / "mirror_synapse.png")
+    assert (tmp_path / "mirror_synapse.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
