@@ -12,10 +12,9 @@ TOOL := $(BIN)/ellnoisesizer
 all: signoff
 
 # pinned packages in a virtual environment of the project's own
-$(VENV)/.installed: requirements.txt pyproject.toml
+$(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --no-cache-dir -r requirements.txt
-	$(BIN)/pip install --quiet --no-cache-dir --no-deps -e .
+	$(BIN)/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
 install: $(VENV)/.installed

@@ -21,6 +21,6 @@ The command line is `ellnoisesizer netlist CELL` and `ellnoisesizer gds CELL`, r
 | --- | --- |
 | `signoff` | the project's sign-off: DRC (KLayout deck and Magic), LVS (Magic and Netgen), extraction and the specification's rows over corners and mismatch |
 | ngspice 45, Magic, Netgen, KLayout | called by `signoff` |
-| numpy, scipy, pandas, klayout, pytest | pinned in requirements.txt, all served by PyPI |
+| numpy, scipy, pandas, klayout, pytest | pinned in pyproject.toml, all served by PyPI |
 
 Only a sign-off run whose last line reads SIGNOFF PASS is signed off. While signoff/pending holds rows, the run ends in SIGNOFF OPEN.
