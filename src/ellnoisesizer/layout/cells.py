@@ -13,8 +13,8 @@ from .router import Net, Pin, check_connected, route
 
 WIRE = 260
 VIA_REACH = R.VIA // 2 + R.MET1_ENCLOSE_VIA_END
-TRACKS_BELOW = 2
-TRACKS_ABOVE = 1
+TRACKS_BELOW = 0
+TRACKS_ABOVE = 0
 TRACKS_SIDE = 1
 RING_WIDTH = 410
 RING_GAP = 400
@@ -135,9 +135,11 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
         pins.setdefault(gate.net, []).append(Pin("met1", x // pitch, contact_row))
 
     # guard rings, inner first; an n ring lies in its own well
+    # the pads' li1 and the gate contacts need more room from the ring than a wire does
     margin = WIRE // 2 + R.MET1_SPACE + 30
-    current = box(x0 - TRACKS_SIDE * pitch - margin, -margin,
-                  devices.strips[-1].x + TRACKS_SIDE * pitch + margin, (contact_row + TRACKS_ABOVE) * pitch + margin)
+    pad_margin = R.snap_up(max(margin, 175 + R.LI_SPACE, R.LICON // 2 + R.POLY_LICON_PSDM_SPACE + R.IMPLANT_ENCLOSE_DIFF))
+    current = box(x0 - TRACKS_SIDE * pitch - margin, -pad_margin,
+                  devices.strips[-1].x + TRACKS_SIDE * pitch + margin, (contact_row + TRACKS_ABOVE) * pitch + pad_margin)
     rings = []
     for spec in group.rings:
         ring = guard_ring(canvas, spec["kind"], spec["net"], current, RING_WIDTH)
@@ -154,8 +156,9 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
 def build(floorplan: Floorplan):
     """Draw a floorplan's cell and return the canvas and its placement record.
 
-    Groups stand side by side, each in its own rings, and share one track grid that reaches
-    a row above the rings, where the signal ports are pinned.
+    Groups stand side by side, each in its own rings, and share one track grid. The signal
+    ports are pinned on met2 in the grid's top row, over the outer ring of a lone group or
+    above the rings of several.
     """
     canvas = Canvas(floorplan.cell, floorplan.kit)
     pitch = um(floorplan.track_pitch_um)
@@ -183,7 +186,11 @@ def build(floorplan: Floorplan):
     first_column = -(-outer.left // pitch)
     first_row = -(-outer.bottom // pitch)
     last_column = outer.right // pitch
-    top_row = -(-(outer.top + 300) // pitch)
+    if len(floorplan.groups) == 1:
+        # one group needs no track above its rings: the signal pins sit on met2 over the outer ring
+        top_row = round((all_rings[-1].outer.top - RING_WIDTH // 2) / pitch)
+    else:
+        top_row = -(-(outer.top + 300) // pitch)
     grid = Grid(first_column * pitch, first_row * pitch, pitch, last_column - first_column + 1, top_row - first_row + 1)
     blocked = block_nodes(grid, {layer: [(net, shape) for kind, net, shape in fixed if kind == layer]
                                  for layer in ("met1", "met2")})

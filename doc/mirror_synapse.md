@@ -66,11 +66,11 @@ The 1 nA figure is below the 3% aimed for, and both figures are inside 3.5%, the
 
 ## Layout
 
-The cell is drawn by `ellnoisesizer gds mirror_synapse` from cells/mirror_synapse/floorplan.toml. Every strip between gates is contacted and dropped on li1 to a met1 pad under the row, and every gate is contacted on a poly head above it. The gate pitch is rounded up to a whole number of 0.46 um tracks (10.58 um here), so the pads fall on the router's grid. The router joins syn_in, syn_out and vdd on met1 (horizontal) and met2 (vertical), and brings syn_in and syn_out out on met2 above the rings. The vdd and vss pins are on the met1 of the two rings.
+The cell is drawn by `ellnoisesizer gds mirror_synapse` from cells/mirror_synapse/floorplan.toml. Every strip between gates is contacted and dropped on li1 to a met1 pad under the row, and every gate is contacted on a poly head above it. The gate pitch is rounded up to a whole number of 0.46 um tracks (10.58 um here), so the pads fall on the router's grid. The router joins syn_in, syn_out and vdd on met1 (horizontal) and met2 (vertical), and pins syn_in and syn_out on met2 over the outer ring. The vdd and vss pins are on the met1 of the two rings.
 
 ![mirror_synapse layout, written by make views](mirror_synapse.png)
 
-The cell measures 67.65 um by 7.77 um, or 525.3 um2. That is well above the 200 um2 that the architecture budgets for the synapse, because six 10 um gates in one row and two rings around them cost far more than the 90 um2 of gate area. The neuron's area row (3000 um2) therefore has less room than planned, and it stays open until the neuron is drawn.
+The cell measures 67.65 um by 5.64 um, or 381.5 um2. That is well above the 200 um2 that the architecture budgets for the synapse, because six 10 um gates in one row and two rings around them cost far more than the 90 um2 of gate area. The neuron's area row (3000 um2) therefore has less room than planned, and it stays open until the neuron is drawn.
 
 ## Sign-off figures
 
@@ -79,8 +79,8 @@ All figures below are from the extracted netlist (Magic, RC) unless marked schem
 | figure | 1 nA input | 0.2 nA input | run |
 | --- | --- | --- | --- |
 | predicted mismatch (above) | 2.74% | 3.24% | hand calculation |
-| mismatch, 30 samples | 3.67% | 4.31% | `signoff run signoff/lif_neuron.toml` (the sign-off figure) |
-| mismatch, 300 samples | 2.80% | 3.29% | `signoff sim signoff/lif_neuron.toml synapse --corner tt --samples 300` |
+| mismatch, 30 samples | 3.71% | 4.36% | `signoff run signoff/lif_neuron.toml` (the sign-off figure) |
+| mismatch, 300 samples | 2.81% | 3.31% | `signoff sim signoff/lif_neuron.toml synapse --corner tt --samples 300` |
 | mismatch, 300 samples, schematic | 2.76% | 3.25% | the same with `--schematic` |
 | output current at tt | 1.0077 nA | 0.2018 nA | `signoff sim signoff/lif_neuron.toml synapse --samples 0` |
 | output current at ss | 1.0056 nA | 0.2010 nA | as above |
