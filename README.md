@@ -13,7 +13,7 @@ Today the tool draws and signs off its first central cell, the PMOS current-mirr
 
 Both need Python 3.11 and the process kit under `$PDK_ROOT` (sky130A). Other targets: `make gds`, `make netlists` (rewrites the committed netlists/), `make extract` and `make sim` (each with its own output folder under build/), `make pending`.
 
-The command line is `ellnoisesizer netlist CELL` and `ellnoisesizer gds CELL`, run from the repository's root. A cell is described by cells/CELL/floorplan.toml: its matched groups, unit counts, sizes, rings and routing order.
+The command line is `ellnoisesizer netlist CELL` and `ellnoisesizer gds CELL`, run from the repository's root. A cell is described by cells/CELL/floorplan.toml: its matched groups, unit counts, sizes, rings and routing order (doc/layout.md). `make views` writes the PNG pictures of the cells into doc/.
 
 ## Tools the project needs
 

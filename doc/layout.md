@@ -1,0 +1,46 @@
+# Layout generator
+
+Every cell is drawn by our own klayout.db code from a floorplan, cells/CELL/floorplan.toml. The floorplan names the matched groups, their unit counts and sizes, the rings around each group and the order in which the nets are routed. `ellnoisesizer gds CELL` writes build/gds/CELL.gds and build/gds/CELL.placement.json, and `ellnoisesizer netlist CELL` writes the sized netlist from the same placement, so the two cannot disagree on which units and dummies exist. Layer numbers are read at run time from the kit's KLayout layer properties (sky130A.lyp), and coordinates are integer nm on the 5 nm grid.
+
+## Floorplan
+
+| key | meaning |
+| --- | --- |
+| cell, kit | cell name and process kit (sky130 only) |
+| ports | port order of the subcircuit, for example `["vdd", "vss", "syn_in", "syn_out"]` |
+| route_order | nets in the order the router takes them; every net with more than one pin must be listed |
+| track_pitch | routing pitch in um (0.46) |
+| pin_layer | met2 (default) or met3 for the signal ports |
+| group.device | nfet_01v8, pfet_01v8, nfet_01v8_lvt or pfet_01v8_lvt |
+| group.width, group.length | size of one unit in um |
+| group.rows | 1 (2 is accepted by the placer but not drawn yet) |
+| group.source, group.bulk, group.dummy | the shared source net, the body net, and the net that ties every dummy's gate and outer strip |
+| group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group) |
+| group.ring | rings from the inside out: an n ring (n+ tap in its own n-well), a p ring (p+ tap in the substrate), or an n ring inside a p ring |
+
+## Placement
+
+A group of two devices is placed ABBA with a dummy at each end, so a 2 + 2 group becomes D A B B A D. Unit counts must be even and equal. A group of one device is a plain row of fingers between dummies (D M M D). The strips between gates alternate between source and drain: the even strips carry the shared source (the two outer ones belong to the dummies and carry the dummy net), and each odd strip is the drain that the two units beside it share. The ABBA order always puts two units of one device on either side of an odd strip. An end dummy therefore shares its drain with a signal unit, so it is a real device in LVS and is listed in the netlist.
+
+## Drawing
+
+A row of gates sits over one diffusion. Each strip is contacted over its full width and dropped on li1 to a met1 pad under the row, and each gate is contacted on a poly head above the row (licon in npc, li1, mcon, met1). The gate pitch is rounded up to a whole number of tracks so that every pad falls on the track grid. A gate too short to take its contact anywhere along it gets an even number of tracks, which puts its centre on a track. The implant (psdm or nsdm) and, for the LVT devices, the lvtn marker cover the row.
+
+Guard rings are closed loops of tap with licons, li1 and met1 on all four sides. They are also the only substrate and well taps. An n ring lies in an n-well that also covers the group, and a p ring surrounds it at the well spacing.
+
+The via stack goes from li1 through mcon, met1, via and met2 to via2 and met3. Each landing pad is drawn large enough for the enclosure, width and area rules, with the longer enclosure along the wire.
+
+## Routing
+
+The router is a maze router on one track grid over the whole cell, with met1 carrying horizontal runs and met2 vertical runs. Before routing, every drawn met1 shape (pads and ring sides) marks the grid: a node whose metal would overlap a shape belongs to that shape's net, and a node that would only come within spacing of a shape is closed to every net. The nets are routed one by one in route_order, each as a tree from its first pin, and the search stops with the net's name when it finds no path or when the expansion count limit (400,000 expansions) is reached. Signal ports are pinned on the grid's top row, over the outer ring of a lone group. The ring nets get their labels on the ring's met1.
+
+## Cells
+
+| cell | contents | area | run |
+| --- | --- | --- | --- |
+| mirror_synapse | PMOS 1:1 mirror, D A B B A D, W = 1.5 um, L = 10 um per unit, n ring to vdd and p ring to vss | 381.5 um2 | `signoff run signoff/lif_neuron.toml` |
+| device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.9 um2 | the same run |
+
+The device sampler has no bench. It is in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3, on each run.
+
+![device_sampler layout, written by make views](device_sampler.png)
