@@ -16,38 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MIRROR = ROOT / "cells" / "mirror_synapse" / "floorplan.toml"
 SAMPLER = ROOT / "cells" / "device_sampler" / "floorplan.toml"
 
-# two pfet groups whose vss is held by their p rings alone
-TWIN_RINGS = """
-cell = "twin_pfet"
-kit = "sky130"
-ports = ["vdd", "vss", "p_g", "p_d", "q_g", "q_d"]
-route_order = ["p_g", "p_d", "q_g", "q_d", "vdd"]
-track_pitch = 0.46
-
-[[group]]
-name = "p"
-device = "pfet_01v8"
-width = 1.0
-length = 0.5
-rows = 1
-source = "vdd"
-bulk = "vdd"
-dummy = "vdd"
-devices.M = { gate = "p_g", drain = "p_d", count = 2 }
-ring = [{ kind = "n", net = "vdd" }, { kind = "p", net = "vss" }]
-
-[[group]]
-name = "q"
-device = "pfet_01v8"
-width = 1.0
-length = 0.5
-rows = 1
-source = "vdd"
-bulk = "vdd"
-dummy = "vdd"
-devices.M = { gate = "q_g", drain = "q_d", count = 2 }
-ring = [{ kind = "n", net = "vdd" }, { kind = "p", net = "vss" }]
-"""
+TWIN_RINGS = ROOT / "tests" / "cases" / "twin_pfet_floorplan.toml"
 
 
 def read_gds(canvas: Canvas, path: Path):
@@ -131,7 +100,7 @@ def test_expansion_limit(monkeypatch):
 
 
 def test_ring_only_net_left_out_of_route_order():
-    floorplan = parse_floorplan(TWIN_RINGS, "twin")
+    floorplan = parse_floorplan(TWIN_RINGS.read_text(), "twin")
     with pytest.raises(LayoutError, match="vss"):
         cells.build(floorplan)
 
