@@ -8,7 +8,10 @@ import klayout.db as kdb
 
 from . import rules as R
 from .placement import DUMMY, Floorplan, load_floorplan
-from .primitives import Canvas, LayoutError, box, centred, gate_contact, guard_ring, mos_row, strip_drop, via_stack
+from .primitives import (
+    GATE_CONTACT_OFFSET, LI_PAD_HEIGHT, MET1_PAD, MET3_PAD, Canvas, LayoutError, box, centred, gate_contact, guard_ring,
+    mos_row, strip_drop, via_stack,
+)
 from .router import Net, Pin, check_connected, route
 
 WIRE = 260
@@ -42,18 +45,6 @@ class Grid:
 
     def y(self, iy: int) -> int:
         return self.y0 + iy * self.pitch
-
-    def column(self, x: int) -> int:
-        offset = x - self.x0
-        if offset % self.pitch:
-            raise LayoutError(f"x = {x} nm is not on a track")
-        return offset // self.pitch
-
-    def row(self, y: int) -> int:
-        offset = y - self.y0
-        if offset % self.pitch:
-            raise LayoutError(f"y = {y} nm is not on a track")
-        return offset // self.pitch
 
 
 def block_nodes(grid: Grid, fixed: dict[str, list[tuple[str, kdb.Box]]]) -> dict:
@@ -113,10 +104,9 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
     pins = {}
 
     # device row, with the gate contacts on a track row
-    gate_offset = R.snap_up(max(R.POLY_LICON_DIFF_SPACE, 235)) + R.LICON // 2 + R.GRID
     pad_y = TRACKS_BELOW * pitch
-    contact_row = -(-(pad_y + 175 + R.POLY_ENDCAP + 50 + width + gate_offset) // pitch)
-    y0 = contact_row * pitch - width - gate_offset
+    contact_row = -(-(pad_y + LI_PAD_HEIGHT // 2 + R.POLY_ENDCAP + 50 + width + GATE_CONTACT_OFFSET) // pitch)
+    y0 = contact_row * pitch - width - GATE_CONTACT_OFFSET
     x0 = column * pitch
     gate_nets = [group.dummy if kind == DUMMY else group.devices[kind]["gate"] for kind in row]
     devices = mos_row(canvas, group.device, width, length, x0, y0, gate_nets, group.strips[0], row, pitch)
@@ -124,20 +114,20 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
     # strips drop on li1 to a pad row under the gates
     for strip in devices.strips:
         strip_drop(canvas, strip, y0 + width // 2, pad_y)
-        fixed.append(("met1", strip.net, centred(strip.x, pad_y, 290, 290)))
+        fixed.append(("met1", strip.net, centred(strip.x, pad_y, MET1_PAD, MET1_PAD)))
         pins.setdefault(strip.net, []).append(Pin("met1", strip.x // pitch, TRACKS_BELOW))
 
     # one gate contact per gate, on the track nearest its centre
     for gate in devices.gates:
         x = round((gate.x0 + gate.x1) / 2 / pitch) * pitch
         gate_contact(canvas, gate, x)
-        fixed.append(("met1", gate.net, centred(x, gate.contact_y, 290, 290)))
+        fixed.append(("met1", gate.net, centred(x, gate.contact_y, MET1_PAD, MET1_PAD)))
         pins.setdefault(gate.net, []).append(Pin("met1", x // pitch, contact_row))
 
     # guard rings, inner first; an n ring lies in its own well
     # the pads' li1 and the gate contacts need more room from the ring than a wire does
     margin = WIRE // 2 + R.MET1_SPACE + 30
-    pad_margin = R.snap_up(max(margin, 175 + R.LI_SPACE, R.LICON // 2 + R.POLY_LICON_PSDM_SPACE + R.IMPLANT_ENCLOSE_DIFF))
+    pad_margin = R.snap_up(max(margin, LI_PAD_HEIGHT // 2 + R.LI_SPACE, R.LICON // 2 + R.POLY_LICON_PSDM_SPACE + R.IMPLANT_ENCLOSE_DIFF))
     current = box(x0 - TRACKS_SIDE * pitch - margin, -pad_margin,
                   devices.strips[-1].x + TRACKS_SIDE * pitch + margin, (contact_row + TRACKS_ABOVE) * pitch + pad_margin)
     rings = []
@@ -244,7 +234,7 @@ def build(floorplan: Floorplan):
         canvas.add("met2.drawing", pad)
         if floorplan.pin_layer == "met3":
             via_stack(canvas, x, y, "met2", "met3")
-            canvas.label("met3", port, centred(x, y, 490, 490))
+            canvas.label("met3", port, centred(x, y, MET3_PAD, MET3_PAD))
         else:
             canvas.label("met2", port, pad)
     labelled = set()

@@ -16,6 +16,14 @@ DEVICES = {
 
 STACK = ["li1", "met1", "met2", "met3"]
 
+# landing pads of the via stack: li1 is taller than wide, met1 square for its area rule
+LI_PAD_HEIGHT = 350
+MET1_PAD = 290
+MET3_PAD = 490
+
+# a gate contact's licon centre lies this far above the diffusion, clear of diff and psdm
+GATE_CONTACT_OFFSET = R.snap_up(max(R.POLY_LICON_DIFF_SPACE, 235)) + R.LICON // 2 + R.GRID
+
 
 class LayoutError(Exception):
     pass
@@ -93,9 +101,9 @@ def via_stack(canvas: Canvas, x: int, y: int, bottom: str, top: str):
     levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
     for lower, upper in zip(levels, levels[1:]):
         if lower == "li1":
-            canvas.add("li1.drawing", centred(x, y, R.LI_WIDTH, 350))
+            canvas.add("li1.drawing", centred(x, y, R.LI_WIDTH, LI_PAD_HEIGHT))
             canvas.add("mcon.drawing", centred(x, y, R.MCON, R.MCON))
-            canvas.add("met1.drawing", centred(x, y, 290, 290))
+            canvas.add("met1.drawing", centred(x, y, MET1_PAD, MET1_PAD))
         elif lower == "met1":
             canvas.add("met1.drawing", centred(x, y, R.VIA + 2 * R.MET1_ENCLOSE_VIA_END, R.VIA + 2 * R.MET1_ENCLOSE_VIA))
             canvas.add("via.drawing", centred(x, y, R.VIA, R.VIA))
@@ -103,7 +111,7 @@ def via_stack(canvas: Canvas, x: int, y: int, bottom: str, top: str):
         elif lower == "met2":
             canvas.add("met2.drawing", centred(x, y, R.VIA2 + 2 * R.MET2_ENCLOSE_VIA2, R.VIA2 + 2 * R.MET2_ENCLOSE_VIA2_END))
             canvas.add("via2.drawing", centred(x, y, R.VIA2, R.VIA2))
-            canvas.add("met3.drawing", centred(x, y, 490, 490))
+            canvas.add("met3.drawing", centred(x, y, MET3_PAD, MET3_PAD))
 
 
 def licon_column(canvas: Canvas, x: int, y0: int, y1: int, enclosure: int) -> list[int]:
@@ -198,7 +206,7 @@ def mos_row(canvas: Canvas, device: str, width: int, length: int, x0: int, y0: i
         licon_column(canvas, x, y0, y0 + width, R.DIFF_ENCLOSE_LICON)
         row.strips.append(Strip(index, x, net))
 
-    licon_y = y0 + width + R.snap_up(max(R.POLY_LICON_DIFF_SPACE, 235)) + R.LICON // 2 + R.GRID
+    licon_y = y0 + width + GATE_CONTACT_OFFSET
     head_top = licon_y + R.LICON // 2 + R.POLY_ENCLOSE_LICON_END
     for index, (net, unit) in enumerate(zip(gate_nets, units)):
         gx0 = x0 + index * gate_pitch + half
