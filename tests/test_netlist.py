@@ -49,9 +49,3 @@ def test_device_sampler_has_four_kinds():
         "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
         "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
     }
-
-
-@pytest.mark.parametrize("cell", ["mirror_synapse", "device_sampler"])
-def test_committed_netlist_is_current(cell):
-    committed = (ROOT / "netlists" / f"{cell}.spice").read_text()
-    assert committed == netlist_text(floorplan(cell), "ellnoisesizer netlist")

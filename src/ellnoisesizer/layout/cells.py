@@ -85,13 +85,14 @@ def draw_wires(canvas: Canvas, grid: Grid, wires):
             canvas.add("met2.drawing", box(x0 - WIRE // 2, min(y0, y1) - VIA_REACH, x0 + WIRE // 2, max(y0, y1) + VIA_REACH))
 
 
+def ring_gap(kind: str) -> int:
+    """Clearance outside a ring: an n ring's well and its spacing to p tap, or a plain gap."""
+    return NWELL_GAP if kind == "n" else RING_GAP
+
+
 def ring_thickness(specs: list[dict]) -> int:
     """Distance from a group's routing area to the outside of its last ring, gap included."""
-    thickness = 0
-    for spec in specs:
-        thickness += RING_WIDTH
-        thickness += NWELL_GAP if spec["kind"] == "n" else RING_GAP
-    return thickness
+    return sum(RING_WIDTH + ring_gap(spec["kind"]) for spec in specs)
 
 
 def draw_group(canvas: Canvas, group, pitch: int, column: int):
@@ -137,9 +138,7 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
         fixed.extend(("met1", ring.net, side) for side in ring.sides)
         if spec["kind"] == "n":
             canvas.add("nwell.drawing", ring.outer.enlarged(R.NWELL_ENCLOSE_NTAP, R.NWELL_ENCLOSE_NTAP))
-            current = ring.outer.enlarged(NWELL_GAP, NWELL_GAP)
-        else:
-            current = ring.outer.enlarged(RING_GAP, RING_GAP)
+        current = ring.outer.enlarged(ring_gap(spec["kind"]), ring_gap(spec["kind"]))
     return devices, rings, fixed, pins, current
 
 
