@@ -1,14 +1,10 @@
-"""Command line: ellnoisesizer netlist|gds|view CELL."""
+"""Command line: ellnoisesizer netlist|gds|view CELL, and ellnoisesizer devices."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from .kit import KitError
-from .layout.placement import FloorplanError
-from .layout.primitives import LayoutError
-from .layout.router import RouteError
-from .netlist import NetlistError
+from .errors import ToolError
 
 
 def main(argv=None) -> int:
@@ -24,7 +20,26 @@ def main(argv=None) -> int:
     picture.add_argument("cell")
     picture.add_argument("--gds", default="build/gds")
     picture.add_argument("--out", default="doc")
+    devices = commands.add_parser("devices", help="sweep the four transistors and the passives, and fit them")
+    devices.add_argument("--out", default="build/devices", help="run folders")
+    devices.add_argument("--models", default="models/devices", help="committed fits")
+    devices.add_argument("--pictures", default="doc/devices", help="PNG pictures of the spectra and fits")
+    devices.add_argument("--workers", type=int, default=None, help="at most one a core")
+    devices.add_argument("--check", action="store_true",
+                         help="rerun a fixed subset and compare it with the committed fits, without refitting")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "devices":
+        from .devices.characterise import characterise, check
+        try:
+            if arguments.check:
+                return check(Path(arguments.out), Path(arguments.models), arguments.workers)
+            characterise(Path(arguments.out), Path(arguments.models), Path(arguments.pictures), arguments.workers,
+                         "ellnoisesizer devices")
+        except (ToolError, FileNotFoundError) as error:
+            print(f"ellnoisesizer: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     floorplan = Path("cells") / arguments.cell / "floorplan.toml"
     try:
@@ -43,7 +58,7 @@ def main(argv=None) -> int:
             out = Path(arguments.out)
             record = write_cell(floorplan, out / f"{arguments.cell}.gds", out / f"{arguments.cell}.placement.json")
             print(f"wrote {out / arguments.cell}.gds, {record['area_um2']} um2")
-    except (FloorplanError, LayoutError, RouteError, NetlistError, KitError, FileNotFoundError) as error:
+    except (ToolError, FileNotFoundError) as error:
         print(f"ellnoisesizer: {error}", file=sys.stderr)
         return 1
     return 0

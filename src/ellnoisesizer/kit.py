@@ -1,12 +1,16 @@
-"""Where the process kit's files lie."""
+"""Kit paths and the device catalogue."""
 
+import math
 import os
+from dataclasses import dataclass
 from pathlib import Path
+
+from .errors import ToolError
 
 KITS = {"sky130": "sky130A"}
 
 
-class KitError(Exception):
+class KitError(ToolError):
     pass
 
 
@@ -34,3 +38,50 @@ def model_library(kit: str = "sky130") -> Path:
     if not path.is_file():
         raise KitError(f"model library missing: {path}")
     return path
+
+
+@dataclass(frozen=True)
+class Device:
+    """A transistor of the kit and the W and L box inside which its models run at every corner."""
+
+    name: str
+    polarity: str
+    length_min_um: float = 0.35
+    length_max_um: float = 20.0
+    width_min_um: float = 0.42
+    width_max_um: float = 100.0
+    # pfet_01v8 and nfet_01v8 at W 0.42 L 20 stop ngspice at ss with "Pclm is not positive"
+    narrow_width_um: float = 0.5
+    narrow_length_max_um: float = 19.0
+
+    @property
+    def model(self) -> str:
+        return f"sky130_fd_pr__{self.name}"
+
+    def check_size(self, width_um: float, length_um: float) -> None:
+        for label, value in (("W", width_um), ("L", length_um)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise KitError(f"{self.name}: {label} = {value!r} is not a number")
+        if not self.width_min_um <= width_um <= self.width_max_um:
+            raise KitError(f"{self.name}: W = {width_um} um is outside {self.width_min_um} to {self.width_max_um} um")
+        if not self.length_min_um <= length_um <= self.length_max_um:
+            raise KitError(f"{self.name}: L = {length_um} um is outside {self.length_min_um} to {self.length_max_um} um")
+        if width_um < self.narrow_width_um and length_um > self.narrow_length_max_um:
+            raise KitError(
+                f"{self.name}: L = {length_um} um is above {self.narrow_length_max_um} um for W below "
+                f"{self.narrow_width_um} um, where the models fail at ss")
+
+
+DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", "n"),
+    "pfet_01v8": Device("pfet_01v8", "p"),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n"),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p"),
+}
+
+
+def device(name: str, kit: str = "sky130") -> Device:
+    kit_root(kit)
+    if name not in DEVICES:
+        raise KitError(f"device '{name}' is not in the catalogue of kit {kit}: {', '.join(DEVICES)}")
+    return DEVICES[name]

@@ -2,12 +2,13 @@
 
 from pathlib import Path
 
+from .errors import ToolError
 from .layout.placement import Floorplan, load_floorplan
 
 MODEL_PREFIX = "sky130_fd_pr__"
 
 
-class NetlistError(Exception):
+class NetlistError(ToolError):
     pass
 
 

@@ -4,12 +4,13 @@ import re
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 
+from ..errors import ToolError
 from ..kit import layer_properties
 
 NAME_PATTERN = re.compile(r"^\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*$")
 
 
-class LayerError(Exception):
+class LayerError(ToolError):
     pass
 
 

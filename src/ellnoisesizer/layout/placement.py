@@ -4,13 +4,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import ToolError
 from ..kit import KITS, KitError
 from .primitives import DEVICES
 
 DUMMY = "D"
 
 
-class FloorplanError(Exception):
+class FloorplanError(ToolError):
     pass
 
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from ..errors import ToolError
 from . import rules as R
 from .layers import layer
 
@@ -25,7 +26,7 @@ MET3_PAD = 490
 GATE_CONTACT_OFFSET = R.snap_up(max(R.POLY_LICON_DIFF_SPACE, 235)) + R.LICON // 2 + R.GRID
 
 
-class LayoutError(Exception):
+class LayoutError(ToolError):
     pass
 
 

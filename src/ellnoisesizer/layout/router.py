@@ -6,6 +6,8 @@ import heapq
 from dataclasses import dataclass
 from typing import Iterable, Iterator
 
+from ..errors import ToolError
+
 LAYERS = ("met1", "met2")
 VIA = "via"
 
@@ -14,7 +16,7 @@ Node = tuple[str, int, int]
 _FREE = object()
 
 
-class RouteError(Exception):
+class RouteError(ToolError):
     pass
 
 
