@@ -7,7 +7,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 TOOL := $(BIN)/ellnoisesizer
 
-.PHONY: all install netlists rebuilt-netlists gds views extract sim signoff test pending clean
+.PHONY: all install devices devices-check netlists rebuilt-netlists gds views extract sim signoff test pending clean
 
 all: signoff
 
@@ -18,6 +18,14 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 install: $(VENV)/.installed
+
+# full sweeps and fits of the four transistors and the passives, rewriting models/devices and
+# doc/devices; CI never runs this, it only checks the committed fits
+devices: install
+	$(TOOL) devices --out build/devices --models models/devices --pictures doc/devices
+
+devices-check: install
+	$(TOOL) devices --check --out build/devices-check --models models/devices
 
 # committed sized netlists, rewritten only on request
 netlists: install
@@ -51,4 +59,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/netlists build/extract build/extracted build/sim build/signoff
+	rm -rf build/gds build/netlists build/extract build/extracted build/sim build/signoff build/devices build/devices-check

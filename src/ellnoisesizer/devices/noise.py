@@ -44,9 +44,10 @@ def subthreshold_form(ksub, ef, current, frequency, width_m, length_m):
 
 def residual(fitted, simulated) -> tuple[float, float]:
     """rms and worst point of log10(fit / simulation)."""
-    error = np.log10(np.asarray(fitted, dtype=float)) - np.log10(np.asarray(simulated, dtype=float))
-    if error.size == 0 or not np.all(np.isfinite(error)):
+    fitted, simulated = np.asarray(fitted, dtype=float), np.asarray(simulated, dtype=float)
+    if fitted.size == 0 or fitted.shape != simulated.shape or not (np.all(fitted > 0) and np.all(simulated > 0)):
         raise FitError("residual of an empty or non-positive fit")
+    error = np.log10(fitted) - np.log10(simulated)
     return float(np.sqrt(np.mean(error ** 2))), float(error[np.argmax(np.abs(error))])
 
 

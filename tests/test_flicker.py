@@ -1,0 +1,145 @@
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ellnoisesizer.devices import fits, noise
+from ellnoisesizer.devices.dc import FitError
+
+SYNTHETIC = Path(__file__).resolve().parent / "cases" / "synthetic_flicker.csv"
+
+
+@pytest.fixture
+def synthetic():
+    return pd.read_csv(SYNTHETIC, comment="#")
+
+
+# recovery of known values (AF = 1.6, ID over two decades)
+
+def test_empirical_recovers_kf_and_af(synthetic):
+    assert synthetic["id"].max() / synthetic["id"].min() == pytest.approx(100.0)
+    fit = fits.fit_empirical(synthetic, 0.9, 8.3e-3)
+    assert fit["af"] == pytest.approx(1.6, rel=0.01)
+    assert fit["kf"] == pytest.approx(3.0e-25, rel=0.01)
+    assert fit["rms"] < 1e-9
+
+
+def test_empirical_with_a_wrong_exponent_leaves_a_residual(synthetic):
+    fit = fits.fit_empirical(synthetic, 1.0, 8.3e-3)
+    assert fit["rms"] > 0.1
+
+
+def test_subthreshold_recovers_ksub():
+    frequency = np.array([1.0, 10.0, 100.0] * 3)
+    current = np.repeat([1e-11, 1e-10, 1e-9], 3)
+    density = 2e-19 * current ** 2 / (4e-6 * 2e-6 * frequency ** 0.84)
+    samples = pd.DataFrame({"id": current, "frequency": frequency, "density": density, "w": 4.0, "l": 2.0})
+    fit = fits.fit_subthreshold(samples, 0.84)
+    assert fit["ksub"] == pytest.approx(2e-19, rel=1e-9)
+
+
+def test_too_few_points():
+    samples = pd.DataFrame({"id": [1e-6], "frequency": [1.0], "density": [1e-20], "w": [4.0], "l": [2.0]})
+    with pytest.raises(FitError, match="too few"):
+        fits.fit_empirical(samples, 1.0, 8e-3)
+    with pytest.raises(FitError, match="too few"):
+        fits.fit_subthreshold(samples, 1.0)
+
+
+def test_power_law_needs_two_currents():
+    with pytest.raises(FitError, match="two distinct"):
+        noise.fit_power_law([1.0, 1.0], [2.0, 3.0])
+
+
+# residual: rms and the worst point, whichever side it lies
+
+def test_worst_point_in_both_orders():
+    assert noise.residual([10.0, 1.0], [1.0, 2.0])[1] == pytest.approx(1.0)
+    assert noise.residual([1.0, 10.0], [2.0, 1.0])[1] == pytest.approx(1.0)
+    assert noise.residual([1.0, 10.0], [100.0, 20.0])[1] == pytest.approx(-2.0)
+    assert noise.residual([10.0, 1.0], [20.0, 100.0])[1] == pytest.approx(-2.0)
+
+
+def test_residual_refuses_empty_and_negative():
+    with pytest.raises(FitError):
+        noise.residual([], [])
+    with pytest.raises(FitError):
+        noise.residual([1.0, -1.0], [1.0, 1.0])
+
+
+# spectrum split and slope
+
+def spectrum(frequency, flicker, floor, exponent):
+    return flicker / frequency ** exponent + floor
+
+
+def test_split_finds_the_floor():
+    frequency = np.logspace(0, 9, 91)
+    flicker, floor, rise = noise.separate(frequency, spectrum(frequency, 1e-20, 1e-26, 0.84), 0.84)
+    assert floor == pytest.approx(1e-26, rel=1e-6)
+    assert flicker == pytest.approx(1e-20, rel=1e-6)
+    assert rise == pytest.approx(0.0, abs=1e-40)
+
+
+@pytest.mark.parametrize("exponent", [0.84, 1.0, 1.2])
+def test_slope_read_off(exponent):
+    frequency = np.logspace(0, 9, 91)
+    values = spectrum(frequency, 1e-20, 1e-26, exponent)
+    assert noise.read_slope(frequency, values, 1e-26, 0.0) == pytest.approx(exponent, abs=1e-6)
+
+
+def test_no_slope_without_a_decade_of_flicker():
+    frequency = np.logspace(0, 9, 91)
+    values = spectrum(frequency, 1e-26, 1e-26, 1.0)
+    assert noise.read_slope(frequency, values, 1e-26, 0.0) is None
+
+
+# card values read from showmod
+
+def test_card_values():
+    log = "      model   x1:nshort_model.37\n\n         ef                  0.84\n         af  1\n"
+    assert noise.card_values(log, "ef") == [0.84]
+
+
+def test_card_value_garbled():
+    with pytest.raises(FitError, match="ef = abc"):
+        noise.card_values("   ef   abc\n", "ef")
+
+
+# interpolation of per-size fits
+
+GRID = {"lengths": [1.0, 4.0], "widths": [1.0, 10.0]}
+
+
+def test_grid_value_at_nodes_and_between():
+    table = [[1e-25, 1e-24], [1e-26, 1e-25]]
+    assert fits.grid_value(GRID, table, 1.0, 1.0, True) == pytest.approx(1e-25)
+    assert fits.grid_value(GRID, table, 10.0, 4.0, True) == pytest.approx(1e-25)
+    assert fits.grid_value(GRID, table, 10.0, 2.0, True) == pytest.approx(10 ** -24.5)
+
+
+@pytest.mark.parametrize("width, length", [(0.9, 2.0), (11.0, 2.0), (2.0, 0.9), (2.0, 4.5)])
+def test_grid_value_outside(width, length):
+    with pytest.raises(FitError, match="outside the fitted grid"):
+        fits.grid_value(GRID, [[1.0, 1.0], [1.0, 1.0]], width, length, False)
+
+
+def test_grid_value_without_a_fit():
+    with pytest.raises(FitError, match="no fit"):
+        fits.grid_value(GRID, [[1.0, float("nan")], [1.0, 1.0]], 2.0, 2.0, False)
+
+
+# regions
+
+@pytest.mark.parametrize("inversion, level", [(0.0999, "weak"), (0.1001, "moderate"), (9.99, "moderate"),
+                                              (10.01, "strong")])
+def test_levels(inversion, level):
+    assert noise.region(inversion) == level
+
+
+@pytest.mark.parametrize("vds, vdsat, mode", [(0.01, 0.05, "linear"), (0.05, 0.3, "linear"),
+                                              (0.05, 0.05, "between"), (0.4, 0.05, "saturation"),
+                                              (0.4, 0.35, "between")])
+def test_modes(vds, vdsat, mode):
+    assert fits.operating_mode(vds, vdsat, 27.0) == mode
