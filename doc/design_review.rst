@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, and rows E1 to E5 when the device layer was built (doc/devices.md). A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - R3: a free thermal factor absorbs a dropped factor 4 (theta 4.24), and a Nyquist check of the fitted term still passes
      - serious
      - mu_eff/L^2 from the DC fit, theta in the linear region between 0.7 and 1.3, and a test of the form against a hand calculation with literal numbers.
-     - Not built yet (ellnoisesizer:devices:noise_fits, ellnoisesizer:faults:thermal_factor).
+     - tests/test_thermal.py and the thermal_factor fault, caught in the sign-off run of CI. The bound holds on both nfets. The three pfet regions that miss it are row E2.
    * - R4: a half-width unit entered in the sizing table reaches netlist, placement and GDS alike, so LVS and the centroid rule both pass
      - serious
      - The layout check fails when the units of a group differ in drawn W, L, finger count or orientation. A unit drawn at half width in the GDS alone is one of its planted cases.
@@ -66,15 +66,15 @@ This table holds the findings of the design review of the architecture, the fix 
    * - R14: an inverted AF does not show when AF = 1, as on the kit's cards
      - minor
      - The synthetic recovery case uses AF = 1.6 with ID over two decades.
-     - Not built yet (ellnoisesizer:devices:noise_fits, ellnoisesizer:faults:flicker_af).
+     - tests/cases/synthetic_flicker.csv, tests/test_flicker.py and the flicker_af fault, caught in the sign-off run of CI.
    * - R15: ngspice exits with status 0 after a point that did not converge and left no vector
      - minor
      - The runner counts the expected points and fails on a missing vector or file and on "failed" or "Error" in the log.
-     - Not built yet (ellnoisesizer:devices:noise_fits).
+     - tests/test_ngspice.py, whose case tests/cases/no_convergence.sp has no operating point. ngspice prints "failed", falls back to a transient operating point, writes a value and exits 0, and the runner fails it.
    * - R16: the CI budget was short for the report's schematic runs, and a time stamp could start a full ``make devices``
      - minor
      - The report step has 6 minutes, and no fit is ever started by CI or by a time stamp.
-     - The CI run time, measured on each landing and given in its closing note. The devices-check step is not built yet (ellnoisesizer:devices:noise_fits).
+     - The CI run time, measured on each landing and given in its closing note. ``make devices-check`` takes about 8 s on two workers, and ``make devices`` is run only by hand.
    * - C1: the centroid check trusts the unit names in placement.json, so a pair whose lower row is wired A B instead of B A (A wholly left, B wholly right) passes LVS, the mismatch rows (simulation has no gradients) and the check
      - serious
      - Assign each gate to A or B from the GDS nets of its gate, drain and source, and plant a case in which two units have their wiring swapped.
@@ -91,3 +91,23 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - None yet. The mismatch rows need the gate area, so the neuron's floorplan has to absorb the difference (for example by sharing rings between blocks).
      - The area figure of mirror_synapse in the sign-off run. The neuron's area row is open (lif_neuron:spec:cell_area).
+   * - E1: the operating point's qs + qd come from the BSIM4 capacitance model and do not follow the current in weak inversion (3.5e-16 C at 3.9 pA on nfet_01v8, W 4 um, L 2 um), so theta from them reads 0.002 in the weak linear region
+     - serious
+     - Q_INV is the channel charge of the EKV fit, integrated along the channel, with mu/L^2 from the same fit. A point enters a thermal fit only where the EKV model gives its current within 0.05 decades and i_f is at least 1e-4.
+     - tests/test_thermal.py and ``make devices-check`` (linear-region theta of 0.91 to 1.00 on both nfets).
+   * - E2: the pfet cards' holistic thermal noise (tnoimod 1, rnoia 0.69) gives theta 0.46 to 0.62 in weak inversion at VDS = 10 mV, under the plan's bound of 0.7 to 1.3, and about half of 2qID in weak saturation
+     - minor
+     - None: it is the kit's model, and the sizer uses the fitted theta as it stands. The bound stays as written.
+     - Listed misses in tests/test_thermal.py and ``make devices-check`` (ellnoisesizer:devices:linear_theta_pfet_01v8_weak, linear_theta_pfet_01v8_lvt_weak, linear_theta_pfet_01v8_lvt_moderate).
+   * - E3: one KF and AF for a whole device leaves 0.14 to 0.42 decades of rms error, because AF differs between the linear region and saturation and the size does not scale as 1/(WL) alone
+     - serious
+     - KF and AF for each mode and each size of the grid, K_sub for each size, interpolated in log W and log L. The predictor refuses a size outside the grid and a region without a fit.
+     - The held-out flicker check of ``make devices-check`` at W 2 um, L 3 um (within 0.1% to 22.3% at 100 Hz on all four devices).
+   * - E4: below i_f = 1e-4 the models' channel noise falls to 0.01 to 0.2 of 2qID, so the thermal factor there is not a constant
+     - minor
+     - The thermal fits start at i_f = 1e-4. The neuron's devices sit near i_f = 1e-3 and above (synapse at 50 pA, leak at 100 pA).
+     - The committed fits, which state the bound of the fitted range.
+   * - E5: the EKV fit of pfet_01v8 leaves 0.09 decades of rms error, because its subthreshold slope factor grows from about 1.4 to 2.2 through weak inversion
+     - minor
+     - None yet. A gate-dependent n was tried and did not lower the residual. The residual is printed and committed with every size.
+     - The printout of ``make devices`` and doc/devices.md.

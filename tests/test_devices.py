@@ -48,7 +48,7 @@ def test_inversion_charge_limits():
     assert charges[1] < 1e-6 * charges[0]
     charge = inversion_charge(TRUE_FIT, 0.2, 0.9, 4e-6, 2e-6, 8e-3, 27.0)
     thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
-    assert charge == pytest.approx(1.4 * 8e-3 * thermal * 8e-12 * charges[0], rel=1e-3)
+    assert charge == pytest.approx(1.4 * 8e-3 * thermal * 8e-12 * charges[0], rel=1e-3, abs=0)
 
 
 # device catalogue and kit

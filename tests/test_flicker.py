@@ -21,7 +21,7 @@ def test_empirical_recovers_kf_and_af(synthetic):
     assert synthetic["id"].max() / synthetic["id"].min() == pytest.approx(100.0)
     fit = fits.fit_empirical(synthetic, 0.9, 8.3e-3)
     assert fit["af"] == pytest.approx(1.6, rel=0.01)
-    assert fit["kf"] == pytest.approx(3.0e-25, rel=0.01)
+    assert fit["kf"] == pytest.approx(3.0e-25, rel=0.01, abs=0)
     assert fit["rms"] < 1e-9
 
 
@@ -36,7 +36,7 @@ def test_subthreshold_recovers_ksub():
     density = 2e-19 * current ** 2 / (4e-6 * 2e-6 * frequency ** 0.84)
     samples = pd.DataFrame({"id": current, "frequency": frequency, "density": density, "w": 4.0, "l": 2.0})
     fit = fits.fit_subthreshold(samples, 0.84)
-    assert fit["ksub"] == pytest.approx(2e-19, rel=1e-9)
+    assert fit["ksub"] == pytest.approx(2e-19, rel=1e-9, abs=0)
 
 
 def test_too_few_points():
@@ -77,8 +77,8 @@ def spectrum(frequency, flicker, floor, exponent):
 def test_split_finds_the_floor():
     frequency = np.logspace(0, 9, 91)
     flicker, floor, rise = noise.separate(frequency, spectrum(frequency, 1e-20, 1e-26, 0.84), 0.84)
-    assert floor == pytest.approx(1e-26, rel=1e-6)
-    assert flicker == pytest.approx(1e-20, rel=1e-6)
+    assert floor == pytest.approx(1e-26, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(1e-20, rel=1e-6, abs=0)
     assert rise == pytest.approx(0.0, abs=1e-40)
 
 
@@ -114,9 +114,9 @@ GRID = {"lengths": [1.0, 4.0], "widths": [1.0, 10.0]}
 
 def test_grid_value_at_nodes_and_between():
     table = [[1e-25, 1e-24], [1e-26, 1e-25]]
-    assert fits.grid_value(GRID, table, 1.0, 1.0, True) == pytest.approx(1e-25)
-    assert fits.grid_value(GRID, table, 10.0, 4.0, True) == pytest.approx(1e-25)
-    assert fits.grid_value(GRID, table, 10.0, 2.0, True) == pytest.approx(10 ** -24.5)
+    assert fits.grid_value(GRID, table, 1.0, 1.0, True) == pytest.approx(1e-25, abs=0)
+    assert fits.grid_value(GRID, table, 10.0, 4.0, True) == pytest.approx(1e-25, abs=0)
+    assert fits.grid_value(GRID, table, 10.0, 2.0, True) == pytest.approx(10 ** -24.5, abs=0)
 
 
 @pytest.mark.parametrize("width, length", [(0.9, 2.0), (11.0, 2.0), (2.0, 0.9), (2.0, 4.5)])

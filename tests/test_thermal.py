@@ -20,12 +20,12 @@ MISSES = {("pfet_01v8", "weak"), ("pfet_01v8_lvt", "weak"), ("pfet_01v8_lvt", "m
 
 
 def test_thermal_form_by_hand():
-    # 4 x 1.380649e-23 J/K x 300.15 K x 2.5e9 /(V s) x 1e-14 C
-    assert noise.thermal_form(27.0, 2.5e9, 1e-14) == pytest.approx(4.1440179735e-25, rel=1e-9)
+    # 4 x 1.380649e-23 J/K x 300.15 K x 2.5e9 /(V s) x 1e-14 C; approx needs abs=0 at this scale
+    assert noise.thermal_form(27.0, 2.5e9, 1e-14) == pytest.approx(4.1440179735e-25, rel=1e-9, abs=0)
 
 
 def test_thermal_form_factor_scales():
-    assert noise.thermal_form(27.0, 2.5e9, 1e-14, 1.5) == pytest.approx(1.5 * 4.1440179735e-25, rel=1e-9)
+    assert noise.thermal_form(27.0, 2.5e9, 1e-14, 1.5) == pytest.approx(1.5 * 4.1440179735e-25, rel=1e-9, abs=0)
 
 
 def test_mobility_from_specific_current():

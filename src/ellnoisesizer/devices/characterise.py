@@ -12,7 +12,6 @@ from . import fits as noise_fits
 from . import noise as forms
 from .dc import FitError, dc_job, ekv_current, fit_instance, read_dc, thermal_voltage
 from .passives import passive_jobs, read_passives
-from .plots import plot_device
 from .store import read_fit, write_fit
 from .sweep import NOISE_GRID, Grid, noise_jobs, read_noise
 
@@ -92,6 +91,7 @@ def fit_device(device: Device, grid: Grid, corners: list[Corner], root: Path, pi
     result["dc"] = {corner.name: dc_table(dc[corner.name], grid, corner) for corner in corners}
     result["noise_corner"] = typical.name
     if pictures is not None:
+        from .plots import plot_device
         plot_device(result, table, spectra, dc["tt"], typical.temp, pictures / f"{device.name}.png")
     return result
 

@@ -169,6 +169,8 @@ def fit_noise(table: pd.DataFrame, spectra: np.ndarray, frequency: np.ndarray, d
         "card": dict(card),
         "slope": {"fit": ef, "read_min": float(slopes.min()), "read_max": float(slopes.max()),
                   "spectra": int(len(slopes))},
+        "thermal_inversion_min": THERMAL_INVERSION_MIN,
+        "flicker_split_inversion": forms.WEAK_CEILING,
         "thermal": thermal_factors(points),
         "empirical": empirical,
         "subthreshold": subthreshold,
