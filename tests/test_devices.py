@@ -86,19 +86,13 @@ def test_missing_sweep_file(tmp_path):
         read_noise(device("nfet_01v8"), GRID, tmp_path)
 
 
-def test_garbled_sweep_file(tmp_path):
+@pytest.mark.parametrize("value, message", [("garbage", "not numeric"), ("1e-6", "no vector")])
+def test_garbled_sweep_file(tmp_path, value, message):
+    # the operating-point file holds ID alone, so a number still lacks gm and the rest
     folder = tmp_path / "nfet_01v8" / "noise_vds0"
     folder.mkdir(parents=True)
-    (folder / "op_0.txt").write_text(" g @m.x1.msky130_fd_pr__nfet_01v8[id]\n 0.5 garbage\n")
-    with pytest.raises(SimulationError, match="not numeric"):
-        read_noise(device("nfet_01v8"), GRID, tmp_path)
-
-
-def test_sweep_file_without_a_vector(tmp_path):
-    folder = tmp_path / "nfet_01v8" / "noise_vds0"
-    folder.mkdir(parents=True)
-    (folder / "op_0.txt").write_text(" g @m.x1.msky130_fd_pr__nfet_01v8[id]\n 0.5 1e-6\n")
-    with pytest.raises(SimulationError, match="no vector"):
+    (folder / "op_0.txt").write_text(f" g @m.x1.msky130_fd_pr__nfet_01v8[id]\n 0.5 {value}\n")
+    with pytest.raises(SimulationError, match=message):
         read_noise(device("nfet_01v8"), GRID, tmp_path)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice
-from ..kit import DEVICES, Device, device as catalogue_device
+from ..kit import DEVICES, Device
 from ..spec import Corner, corner as named_corner, load_corners
 from . import fits as noise_fits
 from . import noise as forms
@@ -283,6 +283,11 @@ def check_held_out(checks: Checks, device: Device, committed: dict, root: Path) 
         mode = noise_fits.operating_mode(point.vds, point.vdsat, dc["temp"])
         predicted = noise_fits.flicker_density(committed, point.w, point.l, point.id, inversion, mode,
                                                frequency[column])
+        current = float(ekv_current(fit, point.vgs, point.vds, dc["temp"]))
+        error = current / point.id - 1.0
+        checks.record(f"held_out_dc_{device.name}_{forms.region(inversion)}", abs(error) <= HELD_OUT_TOLERANCE,
+                      f"drain current at W {point.w:g} um L {point.l:g} um VGS {point.vgs:g} V VDS {point.vds:g} V: "
+                      f"EKV fit {current:.3e}, ngspice {point.id:.3e} A, {error:+.1%}")
         error = predicted / simulated - 1.0
         checks.record(f"held_out_{device.name}_{forms.region(inversion)}", abs(error) <= HELD_OUT_TOLERANCE,
                       f"flicker at 100 Hz, W {point.w:g} um L {point.l:g} um VGS {point.vgs:g} V VDS {point.vds:g} V "

@@ -5,7 +5,7 @@ import re
 import numpy as np
 from scipy.optimize import nnls
 
-from .dc import BOLTZMANN, CHARGE, FitError, thermal_voltage
+from .dc import BOLTZMANN, FitError, thermal_voltage
 
 VACUUM_PERMITTIVITY = 8.8541878128e-12
 OXIDE_PERMITTIVITY = 3.9
@@ -13,7 +13,6 @@ OXIDE_PERMITTIVITY = 3.9
 DOMINANCE = 10.0
 WEAK_CEILING = 0.1
 STRONG_FLOOR = 10.0
-LINEAR_VDS = 0.01
 
 
 def thermal_form(temp_c: float, mobility_over_length2: float, charge: float, factor: float = 1.0) -> float:

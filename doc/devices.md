@@ -111,6 +111,7 @@ The heads come out negative because the card shortens the body by 0.059 um, whic
 | thermal form | 4kT mu Q/L^2 with literal numbers (tests/test_thermal.py) | 1e-9 relative | met |
 | linear-region theta | one, at VDS = 10 mV on W 4 um, L 0.5, 2 and 8 um | 0.7 to 1.3 | met on both nfets; pfet_01v8 weak 0.581, pfet_01v8_lvt weak 0.464 and moderate 0.494 are listed misses |
 | flicker fit | a fresh ngspice run at W 2 um, L 3 um, VDS 0.9 V, i_f 0.01 and 3 | 25% at 100 Hz | -6.7% and -22.3% (nfet_01v8), -7.9% and -13.3% (pfet_01v8), -2.8% and -0.1% (nfet_01v8_lvt), -10.0% and -15.4% (pfet_01v8_lvt) |
+| EKV fit | the drain current of the same fresh runs, from the fit interpolated to that size | 25% | +1.8% and -17.3% (nfet_01v8), -3.6% and +11.1% (pfet_01v8), -2.7% and -3.9% (nfet_01v8_lvt), -13.5% and -5.5% (pfet_01v8_lvt) |
 | KF, AF | a synthetic spectrum with AF = 1.6 and ID over two decades (tests/cases/synthetic_flicker.csv) | 1% | met |
 | 1/f slope | EF of the card | 0.02 | within 0.0001 on every device |
 
