@@ -15,7 +15,6 @@ from .passives import passive_jobs, read_passives
 from .store import read_fit, write_fit
 from .sweep import NOISE_GRID, Grid, noise_jobs, read_noise
 
-MODELS = Path("models/devices")
 PENDING = Path("signoff/pending")
 CHECK_GRID = replace(NOISE_GRID, lengths=(0.5, 2.0, 8.0), widths=(4.0,))
 HELD_OUT = {"width": 2.0, "length": 3.0, "vds": 0.9, "inversions": (0.01, 3.0)}
