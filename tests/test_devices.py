@@ -65,14 +65,14 @@ def test_unknown_kit():
 
 @pytest.mark.parametrize("width, length, message", [
     (1.0, 0.34, "outside 0.35"), (1.0, 20.5, "outside 0.35"), (0.41, 1.0, "outside 0.42"),
-    (0.45, 19.5, "above 19"), (float("nan"), 1.0, "not a number")])
+    (0.45, 18.6, "above 18.5"), (float("nan"), 1.0, "not a number")])
 def test_sizes_outside_the_catalogue(width, length, message):
     with pytest.raises(KitError, match=message):
         device("pfet_01v8").check_size(width, length)
 
 
 def test_sizes_inside_the_catalogue():
-    device("pfet_01v8").check_size(0.45, 19.0)
+    device("pfet_01v8").check_size(0.45, 18.5)
     device("nfet_01v8").check_size(0.5, 20.0)
 
 
@@ -97,8 +97,8 @@ def test_garbled_sweep_file(tmp_path, value, message):
 
 
 def test_noise_grid_counts():
-    assert len(NOISE_GRID.geometries()) == 21
-    assert NOISE_GRID.vgs[0] == 0.1 and NOISE_GRID.vgs[-1] == 1.2 and len(NOISE_GRID.vgs) == 23
+    assert len(NOISE_GRID.geometries()) == 32
+    assert NOISE_GRID.vgs[0] == 0.1 and NOISE_GRID.vgs[-1] == 1.8 and len(NOISE_GRID.vgs) == 35
 
 
 # committed fit files
@@ -126,17 +126,31 @@ def test_fit_file_garbled(tmp_path):
 
 # outcomes of devices-check against the pending list
 
-def outcome(capsys, passed, listed):
-    checks = characterise.Checks({"ellnoisesizer:devices:slope_nfet_01v8"} if listed else set())
+def outcome(capsys, passed, rows):
+    checks = characterise.Checks(set(rows) | {"lif_neuron:spec:cell_area"})
     checks.record("slope_nfet_01v8", passed, "figure")
-    return checks.failures, capsys.readouterr().out.split()[0]
+    failures = checks.finish()
+    return failures, capsys.readouterr().out.split()[0]
 
 
-def test_check_outcomes(capsys):
-    assert outcome(capsys, True, False) == (0, "ok")
-    assert outcome(capsys, False, False) == (1, "FAIL")
-    assert outcome(capsys, False, True) == (0, "MISS")
-    assert outcome(capsys, True, True) == (1, "FAIL")
+@pytest.mark.parametrize("passed, rows, expected", [
+    (True, [], (0, "ok")),
+    (False, [], (1, "FAIL")),
+    (False, ["ellnoisesizer:devices:slope_nfet_01v8"], (0, "MISS")),
+    (False, ["ellnoisesizer:devices:slope_*"], (0, "MISS")),
+    (True, ["ellnoisesizer:devices:slope_nfet_01v8"], (1, "ok")),
+    (True, ["ellnoisesizer:devices:slope_*"], (1, "ok")),
+    (False, ["ellnoisesizer:devices:thermal_*"], (1, "FAIL")),
+])
+def test_check_outcomes(capsys, passed, rows, expected):
+    assert outcome(capsys, passed, rows) == expected
+
+
+def test_a_row_with_one_miss_among_passes_stays(capsys):
+    checks = characterise.Checks({"ellnoisesizer:devices:slope_*"})
+    checks.record("slope_nfet_01v8", True, "figure")
+    checks.record("slope_pfet_01v8", False, "figure")
+    assert checks.finish() == 0
 
 
 def test_pending_list_missing(tmp_path):

@@ -50,9 +50,10 @@ class Device:
     length_max_um: float = 20.0
     width_min_um: float = 0.42
     width_max_um: float = 100.0
-    # pfet_01v8 and nfet_01v8 at W 0.42 L 20 stop ngspice at ss with "Pclm is not positive"
+    # at ss, "Pclm is not positive" stops ngspice for pfet_01v8 at W 0.42 to 0.45 um and L 20 um,
+    # and for nfet_01v8 at W 0.42 um from L 18.9 um
     narrow_width_um: float = 0.5
-    narrow_length_max_um: float = 19.0
+    narrow_length_max_um: float = 18.5
 
     @property
     def model(self) -> str:

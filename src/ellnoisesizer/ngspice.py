@@ -50,8 +50,12 @@ def version() -> str:
     return f"ngspice-{found.group(1)}"
 
 
-def corner_header(corner: Corner, kit: str = "sky130") -> list[str]:
-    """Model lines of one corner, in the order of the kit's own library sections."""
+def corner_header(corner: Corner, kit: str = "sky130", seed: int | None = None) -> list[str]:
+    """Model lines of one corner, in the order of the kit's own library sections.
+
+    With a seed the kit's mismatch is switched on, as in its _mm sections, and the seed is set by
+    .option seed, which repeats the draws where set rndseed in .spiceinit does not.
+    """
     combined = kit_root(kit) / "libs.tech" / "combined"
     library = combined / "sky130.lib.spice"
     if not library.is_file():
@@ -74,13 +78,17 @@ def corner_header(corner: Corner, kit: str = "sky130") -> list[str]:
     ]
     lines = [f"* models of {library}, corner {corner.name}"]
     lines += [f".param {name}={value}" for name, value in (
-        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+        ("MC_MM_SWITCH", 0 if seed is None else 1), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
         ("process_mc_factor", 1), ("mismatch_factor", 1))]
     for include in includes:
         path = combined / include
         if not path.is_file():
             raise SimulationError(f"model file missing: {path}")
         lines.append(f".include {path}")
+    if seed is not None:
+        if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
+            raise SimulationError(f"a mismatch seed must be a positive whole number, not {seed!r}")
+        lines.append(f".option seed={seed}")
     lines.append(f".temp {corner.temp:g}")
     return lines
 

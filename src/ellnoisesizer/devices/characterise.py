@@ -1,5 +1,6 @@
 """make devices and make devices-check: every sweep, fit and cross-check of the device layer."""
 
+import fnmatch
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,8 +9,10 @@ import numpy as np
 from .. import ngspice
 from ..kit import DEVICES, Device
 from ..spec import Corner, corner as named_corner, load_corners
+from . import claims
 from . import fits as noise_fits
 from . import noise as forms
+from . import pelgrom
 from .dc import FitError, dc_job, ekv_current, fit_instance, read_dc, thermal_voltage
 from .passives import passive_jobs, read_passives
 from .store import read_fit, write_fit
@@ -17,7 +20,15 @@ from .sweep import NOISE_GRID, Grid, noise_jobs, read_noise
 
 PENDING = Path("signoff/pending")
 CHECK_GRID = replace(NOISE_GRID, lengths=(0.5, 2.0, 8.0), widths=(4.0,))
-HELD_OUT = {"width": 2.0, "length": 3.0, "vds": 0.9, "inversions": (0.01, 3.0)}
+HELD_OUT_SIZES = ((2.0, 3.0), (0.6, 12.0))
+HELD_OUT_INVERSIONS = (0.01, 0.3, 3.0)
+HELD_OUT_LABELS = ("weak", "blend", "moderate")
+HELD_OUT_VDS = (0.9, 0.01)
+# the synapse mirror's size and currents, where the sizer turns sigma(dVT) into current mismatch
+GM_SIZE = (1.5, 10.0)
+GM_CURRENTS = (50e-12, 200e-12, 1e-9)
+GM_TOLERANCE = 0.05
+GM_STEP = 1e-4
 LINEAR_BOUNDS = (0.7, 1.3)
 SLOPE_TOLERANCE = 0.02
 HELD_OUT_TOLERANCE = 0.25
@@ -111,6 +122,9 @@ def print_fit(result: dict) -> None:
         af = np.array(table["af"], dtype=float)
         print(f"{name}: same form per size, {mode:<10} AF {np.nanmin(af):.3f} to {np.nanmax(af):.3f}  "
               f"rms at most {np.nanmax(rms):.3f}  ({np.isfinite(rms).sum()} of {rms.size} sizes fitted)")
+    value = result["flicker_table_fit"]
+    print(f"{name}: flicker table over i_f, mode and size (the sizer's figure): rms {value['rms']:.3f}  "
+          f"worst {value['worst']:+.3f}  ({value['points']} points, {value['uncovered']} outside it)")
     value = result["subthreshold"]
     rms = np.array(result["subthreshold_table"]["rms"], dtype=float)
     print(f"{name}: K_sub ID^2/(W L f^EF)  K_sub {value['ksub']:.3e}  rms {value['rms']:.3f}  "
@@ -132,39 +146,103 @@ def print_passives(passives: dict) -> None:
               f"{resistor['rhead_ohm']:+.1f} ohm, {coefficient}")
 
 
+def print_mismatch(mismatch: dict) -> None:
+    for name, value in mismatch.items():
+        threshold, gain = value["threshold"], value["gain"]
+        ratios = np.array(value["sizes"]["fitted_vt"]) / np.array(value["sizes"]["card_vt"])
+        print(f"{name}: A_VT {threshold['a_vt'] * 1e3:.3f} mV um (95%: {threshold['a_vt_low'] * 1e3:.3f} to "
+              f"{threshold['a_vt_high'] * 1e3:.3f}) a_L {threshold['a_l']:+.3f} um a_W {threshold['a_w']:+.3f} um, "
+              f"rms {threshold['rms']:.3f} worst {threshold['worst']:+.3f}; A_beta {gain['a_beta'] * 100:.3f} % um; "
+              f"fit over card {ratios.min():.3f} to {ratios.max():.3f} ({value['samples']} seeds)")
+
+
+def print_claims(result: dict) -> None:
+    for row in result["ratio"]:
+        print(f"claim, PMOS flicker below NMOS: {row['pmos']} over {row['nmos']} at {row['current']:g} A, "
+              f"W {claims.RATIO_SIZE[0]:g} um L {claims.RATIO_SIZE[1]:g} um, input-referred at 100 Hz: "
+              f"{row['ratio']:.3f}")
+    for row in result["spread"]:
+        print(f"claim, bias-independent input noise: {row['device']} at VDS {row['vds']:g} V spreads "
+              f"{row['spread_db']:.1f} dB from VGS {row['vgs_from']:g} V to {claims.SPREAD_GRID.vgs[-1]:g} V, "
+              f"{row['spread_above_threshold_db']:.1f} dB above VT0 + 0.1 V")
+
+
+def run_mismatch(devices: list[Device], corner: Corner, fits: dict, seeds, root: Path, workers) -> dict:
+    specific = {device.name: pelgrom.typical_specific_current(fits[device.name]) for device in devices}
+    ngspice.run_all(pelgrom.pelgrom_jobs(devices, corner, specific, seeds, root), workers)
+    result = pelgrom.fit_mismatch(devices, pelgrom.read_pelgrom(devices, seeds, root))
+    for device in devices:
+        result[device.name]["specific_current"] = specific[device.name]
+    return result
+
+
+def run_claims(corner: Corner, fits: dict, root: Path, workers) -> dict:
+    ngspice.run_all(claims.ratio_jobs(DEVICES, corner, root, None) + claims.spread_jobs(DEVICES, corner, root), workers)
+    gates = {name: claims.gate_voltages(root / "gate" / name) for pair in claims.PAIRS for name in pair}
+    ngspice.run_all(claims.ratio_jobs(DEVICES, corner, root, gates), workers)
+    width, length = claims.SPREAD_SIZE
+    threshold = {name: noise_fits.grid_value(fit, fit["dc"]["tt"]["vt0"], width, length, False)
+                 for name, fit in fits.items()}
+    return {"ratio": claims.flicker_ratios(DEVICES, root, gates),
+            "spread": claims.bias_spreads(DEVICES, root, threshold)}
+
+
 def characterise(root: Path, models: Path, pictures: Path, workers: int | None, command: str) -> None:
     corners = load_corners()
+    typical = named_corner(corners, "tt")
     devices = list(DEVICES.values())
     ngspice.run_all(sweep_jobs(NOISE_GRID, corners, root, devices), workers)
     header = model_header(command)
+    fits = {}
     for device in devices:
-        result = fit_device(device, NOISE_GRID, corners, root, pictures)
-        print_fit(result)
-        write_fit(models / f"{device.name}.toml", header, result)
+        fits[device.name] = fit_device(device, NOISE_GRID, corners, root, pictures)
+        print_fit(fits[device.name])
+        write_fit(models / f"{device.name}.toml", header, fits[device.name])
     passives = read_passives(corners, root / "passives")
     print_passives(passives)
     write_fit(models / "passives.toml", header, passives)
 
+    mismatch = run_mismatch(devices, typical, fits, pelgrom.COMMITTED_SEEDS, root / "pelgrom", workers)
+    print_mismatch(mismatch)
+    write_fit(models / "pelgrom.toml", header, mismatch)
+    from .plots import plot_mismatch
+    for name, value in mismatch.items():
+        plot_mismatch(name, value, pictures / f"pelgrom_{name}.png")
+
+    measured = run_claims(typical, fits, root / "claims", workers)
+    print_claims(measured)
+    write_fit(models / "claims.toml", header, {f"ratio_{index}": row for index, row in enumerate(measured["ratio"])} |
+              {f"spread_{index}": row for index, row in enumerate(measured["spread"])})
+
 
 class Checks:
-    """Outcomes by item; a failed item named in signoff/pending is a listed miss, not a failure."""
+    """Outcomes by item; a failed item that a row of signoff/pending names (with * allowed) is a
+    listed miss, not a failure, and a row under which every item passes must go."""
 
     def __init__(self, pending: set[str]):
-        self.pending = pending
+        self.pending = {row for row in pending if row.startswith("ellnoisesizer:devices:")}
         self.failures = 0
+        self.missed = {}
 
     def record(self, item: str, passed: bool, text: str) -> None:
         key = f"ellnoisesizer:devices:{item}"
-        if passed and key in self.pending:
-            print(f"FAIL  {item}: {text}; it passes, so its row in {PENDING} must go")
-            self.failures += 1
-        elif passed:
+        rows = [row for row in self.pending if fnmatch.fnmatchcase(key, row)]
+        for row in rows:
+            self.missed[row] = self.missed.get(row, False) or not passed
+        if passed:
             print(f"ok    {item}: {text}")
-        elif key in self.pending:
+        elif rows:
             print(f"MISS  {item}: {text} (listed in {PENDING})")
         else:
             print(f"FAIL  {item}: {text}")
             self.failures += 1
+
+    def finish(self) -> int:
+        for row, missed in sorted(self.missed.items()):
+            if not missed:
+                print(f"FAIL  {row}: every item under it passes, so its row in {PENDING} must go")
+                self.failures += 1
+        return self.failures
 
 
 def pending_keys(path: Path = PENDING) -> set[str]:
@@ -231,66 +309,106 @@ def check_noise(checks: Checks, device: Device, committed: dict, dc: dict, temp_
             checks.record(f"linear_theta_{name}_{region.split('_')[1]}", low <= value["theta"] <= high,
                           f"linear-region theta {value['theta']:.3f}, bounds {low} to {high}")
 
-    # flicker forms
-    samples = noise_fits.flicker_points(spectra, frequency, points)
-    samples = samples[samples["mode"].isin(noise_fits.MODES) | (samples["inversion"] < forms.WEAK_CEILING)]
-    predicted, simulated, unfitted = [], [], 0
-    for row in samples.itertuples(index=False):
-        try:
-            predicted.append(noise_fits.flicker_density(committed, row.w, row.l, row.id, row.inversion, row.mode,
-                                                        row.frequency))
-            simulated.append(row.density)
-        except FitError:
-            unfitted += 1
-    rms, worst = forms.residual(predicted, simulated)
-    allowed = max(
-        max(float(np.nanmax(np.array(committed["empirical_table"][mode]["rms"], dtype=float))) for mode in noise_fits.MODES),
-        float(np.nanmax(np.array(committed["subthreshold_table"]["rms"], dtype=float))))
-    checks.record(f"flicker_{name}", rms <= allowed + RESIDUAL_SLACK,
-                  f"committed flicker fits on {len(predicted)} fresh points: rms {rms:.3f}, worst {worst:+.3f} "
-                  f"(committed per size at most {allowed:.3f}; {unfitted} points in regions without a fit)")
+    # flicker table
+    samples = noise_fits.flicker_points(spectra, frequency, points, noise_fits.TABLE_DOMINANCE)
+    fresh = noise_fits.table_residual(committed, samples)
+    reference = committed["flicker_table_fit"]
+    checks.record(f"flicker_{name}", fresh["rms"] <= reference["rms"] + RESIDUAL_SLACK,
+                  f"committed flicker table on {fresh['points']} fresh points: rms {fresh['rms']:.3f}, worst "
+                  f"{fresh['worst']:+.3f} (on the grid {reference['rms']:.3f}; {fresh['uncovered']} points outside it)")
 
 
-def held_out_grid(committed: dict) -> Grid:
-    """Gate voltages of the held-out size at the two inversion coefficients, from the committed EKV fit."""
-    width, length, vds = HELD_OUT["width"], HELD_OUT["length"], HELD_OUT["vds"]
-    dc = committed["dc"]["tt"]
-    vt0 = noise_fits.grid_value(committed, dc["vt0"], width, length, False)
-    slope = noise_fits.grid_value(committed, dc["n"], width, length, False)
-    dibl = noise_fits.grid_value(committed, dc["dibl"], width, length, False)
-    thermal = thermal_voltage(dc["temp"])
-    gates = []
-    for inversion in HELD_OUT["inversions"]:
-        pinch = 2.0 * np.log(np.expm1(np.sqrt(inversion))) * thermal
-        gates.append(round(float(vt0 + slope * pinch - dibl * vds), 4))
-    return Grid(lengths=(length,), widths=(width,), vgs=tuple(gates), vds=(vds,))
+def interpolated_fit(committed: dict, corner: str, width: float, length: float) -> dict:
+    dc = committed["dc"][corner]
+    return {key: noise_fits.grid_value(committed, dc[key], width, length, key == "ispec")
+            for key in ("vt0", "n", "ispec", "dibl", "lambda")}
+
+
+def gate_for(fit: dict, inversion: float, vds: float, temp_c: float) -> float:
+    """VGS at a forward inversion coefficient, from i_f = ln^2(1 + exp(vp / 2UT))."""
+    pinch = 2.0 * np.log(np.expm1(np.sqrt(inversion))) * thermal_voltage(temp_c)
+    return float(fit["vt0"] + fit["n"] * pinch - fit["dibl"] * vds)
+
+
+def held_out_grid(committed: dict, width: float, length: float) -> Grid:
+    """Gate voltages of a held-out size at the chosen inversion coefficients, from the committed EKV fit."""
+    fit = interpolated_fit(committed, "tt", width, length)
+    temp = committed["dc"]["tt"]["temp"]
+    gates = [round(gate_for(fit, inversion, HELD_OUT_VDS[0], temp), 4) for inversion in HELD_OUT_INVERSIONS]
+    return Grid(lengths=(length,), widths=(width,), vgs=tuple(gates), vds=HELD_OUT_VDS)
 
 
 def check_held_out(checks: Checks, device: Device, committed: dict, root: Path) -> None:
-    grid = held_out_grid(committed)
-    table, spectra = read_noise(device, grid, root / "held_out")
-    frequency = table.attrs["frequency"]
-    column = int(np.argmin(np.abs(frequency - noise_fits.REFERENCE_FREQUENCY)))
-    dc = committed["dc"]["tt"]
-    fit = {key: noise_fits.grid_value(committed, dc[key], grid.widths[0], grid.lengths[0], key == "ispec")
-           for key in ("vt0", "n", "ispec", "dibl", "lambda")}
-    for index, point in enumerate(table.itertuples(index=False)):
-        spectrum = spectra[index, 0]
-        _, floor, rise = forms.separate(frequency, spectrum, committed["slope"]["fit"])
-        simulated = spectrum[column] - floor - rise * frequency[column] ** 2
-        inversion = noise_fits.forward_inversion(fit, point.vgs, point.vds, dc["temp"])
-        mode = noise_fits.operating_mode(point.vds, point.vdsat, dc["temp"])
-        predicted = noise_fits.flicker_density(committed, point.w, point.l, point.id, inversion, mode,
-                                               frequency[column])
-        current = float(ekv_current(fit, point.vgs, point.vds, dc["temp"]))
-        error = current / point.id - 1.0
-        checks.record(f"held_out_dc_{device.name}_{forms.region(inversion)}", abs(error) <= HELD_OUT_TOLERANCE,
-                      f"drain current at W {point.w:g} um L {point.l:g} um VGS {point.vgs:g} V VDS {point.vds:g} V: "
-                      f"EKV fit {current:.3e}, ngspice {point.id:.3e} A, {error:+.1%}")
-        error = predicted / simulated - 1.0
-        checks.record(f"held_out_{device.name}_{forms.region(inversion)}", abs(error) <= HELD_OUT_TOLERANCE,
-                      f"flicker at 100 Hz, W {point.w:g} um L {point.l:g} um VGS {point.vgs:g} V VDS {point.vds:g} V "
-                      f"(inversion {inversion:.3g}): fit {predicted:.3e}, ngspice {simulated:.3e} A2/Hz, {error:+.1%}")
+    temp = committed["dc"]["tt"]["temp"]
+    for width, length in HELD_OUT_SIZES:
+        grid = held_out_grid(committed, width, length)
+        table, spectra = read_noise(device, grid, root / "held_out" / f"{width:g}x{length:g}")
+        frequency = table.attrs["frequency"]
+        fit = interpolated_fit(committed, "tt", width, length)
+        for index, point in enumerate(table.itertuples(index=False)):
+            label = f"{device.name}_{width:g}x{length:g}_vds{point.vds:g}_{HELD_OUT_LABELS[index % len(HELD_OUT_INVERSIONS)]}"
+            where = f"W {width:g} um L {length:g} um VGS {point.vgs:g} V VDS {point.vds:g} V"
+            current = float(ekv_current(fit, point.vgs, point.vds, temp))
+            error = current / point.id - 1.0
+            checks.record(f"held_out_dc_{label}", abs(error) <= HELD_OUT_TOLERANCE,
+                          f"drain current at {where}: EKV fit {current:.3e}, ngspice {point.id:.3e} A, {error:+.1%}")
+
+            spectrum = spectra[index, 0]
+            _, floor, rise = forms.separate(frequency, spectrum, committed["slope"]["fit"])
+            # at low currents flicker stands clear of the floor only at the lowest frequencies, so
+            # 1 Hz is compared where 100 Hz is not ten times above the floor
+            rest = floor + rise * frequency ** 2
+            flicker = spectrum - rest
+            column = int(np.argmin(np.abs(frequency - noise_fits.REFERENCE_FREQUENCY)))
+            if flicker[column] < forms.DOMINANCE * rest[column]:
+                column = 0
+            hidden = flicker[column] < rest[column]
+            simulated = spectrum[column] - floor - rise * frequency[column] ** 2
+            inversion = noise_fits.forward_inversion(fit, point.vgs, point.vds, temp)
+            mode = noise_fits.operating_mode(point.vds, point.vdsat, temp)
+            try:
+                predicted = noise_fits.flicker_density(committed, width, length, point.id, inversion, mode,
+                                                       frequency[column])
+            except FitError as error:
+                checks.record(f"held_out_{label}", False, f"flicker at {frequency[column]:.3g} Hz, {where}: {error}")
+                continue
+            if hidden:
+                # ngspice shows no flicker above the floor, so the fit must not either
+                checks.record(f"held_out_{label}", predicted <= (1 + HELD_OUT_TOLERANCE) * rest[column],
+                              f"flicker at 1 Hz, {where} (i_f {inversion:.3g}, {mode}): under the thermal floor "
+                              f"{rest[column]:.3e} A2/Hz in ngspice, fit {predicted:.3e}")
+                continue
+            error = predicted / simulated - 1.0
+            checks.record(f"held_out_{label}", abs(error) <= HELD_OUT_TOLERANCE,
+                          f"flicker at {frequency[column]:.3g} Hz, {where} (i_f {inversion:.3g}, {mode}): fit {predicted:.3e}, "
+                          f"ngspice {simulated:.3e} A2/Hz, {error:+.1%}")
+
+
+def gm_over_id(gate: np.ndarray, current: np.ndarray):
+    """gm/ID as a function of the drain current, read off a gate sweep where the current rises."""
+    logs = np.log(current)
+    slope = np.gradient(logs, gate)
+    rising = np.concatenate([[True], np.diff(logs) > 0])
+    return lambda target: float(np.interp(np.log(target), logs[rising], slope[rising]))
+
+
+def check_transconductance(checks: Checks, devices: list[Device], corners: list[Corner], committed: dict,
+                           root: Path) -> None:
+    """gm/ID of the EKV fit against ngspice at the synapse's size and currents, at every corner."""
+    width, length = GM_SIZE
+    for device in devices:
+        for corner in corners:
+            data = read_dc(device, corner, [GM_SIZE], root / "gm" / device.name / corner.name)
+            drain = sorted(data["sweeps"])[1]
+            measured = gm_over_id(data["vgs"], data["sweeps"][drain][0])
+            fit = interpolated_fit(committed[device.name], corner.name, width, length)
+            fine = np.arange(0.0, corner.vdd + GM_STEP / 2, GM_STEP)
+            modelled = gm_over_id(fine, ekv_current(fit, fine, drain, corner.temp))
+            errors = [modelled(target) / measured(target) - 1.0 for target in GM_CURRENTS]
+            worst = max(errors, key=abs)
+            checks.record(f"gm_over_id_{device.name}_{corner.name}", abs(worst) <= GM_TOLERANCE,
+                          f"gm/ID of the EKV fit at W {width:g} um L {length:g} um, {', '.join(f'{value:g}' for value in GM_CURRENTS)} A: "
+                          f"worst {worst:+.1%} against ngspice")
 
 
 def check_passives(checks: Checks, corners: list[Corner], committed: dict, root: Path) -> None:
@@ -306,6 +424,29 @@ def check_passives(checks: Checks, corners: list[Corner], committed: dict, root:
                       f"MIM and resistor fits within {worst:.1e} of the committed ones")
 
 
+def check_mismatch(checks: Checks, devices: list[Device], corner: Corner, fits: dict, committed: dict, root: Path,
+                   workers) -> None:
+    fresh = run_mismatch(devices, corner, fits, pelgrom.CHECK_SEEDS, root, workers)
+    for device in devices:
+        name = device.name
+        reference, value = committed[name]["threshold"], fresh[name]["threshold"]
+        # A_VT trades against a_L and a_W, so the fitted sigmas at the sizes are compared instead,
+        # within the 95% sampling error of their geometric mean over the fewer seeds
+        ratio = float(np.exp(np.mean(np.log(np.array(fresh[name]["sizes"]["fitted_vt"]) /
+                                            np.array(committed[name]["sizes"]["fitted_vt"])))))
+        allowed = pelgrom.mean_sigma_error(len(pelgrom.SIZES), fresh[name]["samples"])
+        checks.record(f"pelgrom_{name}", abs(ratio - 1.0) <= allowed,
+                      f"fitted sigma(dVT) from {fresh[name]['samples']} seeds over the committed fit from "
+                      f"{committed[name]['samples']}: geometric mean {ratio:.3f} (allowed {1 - allowed:.3f} to "
+                      f"{1 + allowed:.3f}); A_VT {value['a_vt'] * 1e3:.3f} (95%: {value['a_vt_low'] * 1e3:.3f} to "
+                      f"{value['a_vt_high'] * 1e3:.3f}) against {reference['a_vt'] * 1e3:.3f} mV um")
+        for label, sizes in (("committed", committed[name]["sizes"]), ("fresh", fresh[name]["sizes"])):
+            ratios = np.array(sizes["fitted_vt"]) / np.array(sizes["card_vt"])
+            worst = float(ratios[np.argmax(np.abs(ratios - 1.0))])
+            checks.record(f"card_{name}_{label}", abs(worst - 1.0) <= pelgrom.CARD_TOLERANCE,
+                          f"{label} sigma(dVT) over the card's own expression at every size: worst {worst:.3f}")
+
+
 def check(root: Path, models: Path, workers: int | None) -> int:
     corners = load_corners()
     typical = named_corner(corners, "tt")
@@ -313,8 +454,11 @@ def check(root: Path, models: Path, workers: int | None) -> int:
     committed = {device.name: read_fit(models / f"{device.name}.toml") for device in devices}
     committed_passives = read_fit(models / "passives.toml")
     jobs = sweep_jobs(CHECK_GRID, corners, root, devices)
-    jobs += [job for device in devices
-             for job in noise_jobs(device, typical, held_out_grid(committed[device.name]), root / "held_out")]
+    jobs += [job for device in devices for width, length in HELD_OUT_SIZES
+             for job in noise_jobs(device, typical, held_out_grid(committed[device.name], width, length),
+                                   root / "held_out" / f"{width:g}x{length:g}")]
+    jobs += [dc_job(device, corner, [GM_SIZE], root / "gm" / device.name / corner.name)
+             for device in devices for corner in corners]
     ngspice.run_all(jobs, workers)
 
     checks = Checks(pending_keys())
@@ -323,5 +467,8 @@ def check(root: Path, models: Path, workers: int | None) -> int:
         check_noise(checks, device, committed[device.name], dc["tt"], typical.temp, root)
         check_held_out(checks, device, committed[device.name], root)
     check_passives(checks, corners, committed_passives, root)
-    print(f"devices-check: {checks.failures} failed")
-    return 1 if checks.failures else 0
+    check_transconductance(checks, devices, corners, committed, root)
+    check_mismatch(checks, devices, typical, committed, read_fit(models / "pelgrom.toml"), root / "pelgrom", workers)
+    failures = checks.finish()
+    print(f"devices-check: {failures} failed")
+    return 1 if failures else 0

@@ -14,12 +14,24 @@ DC_AGREEMENT = 0.05
 SATURATION_MARGIN = 0.1
 LINEAR_FRACTION = 0.2
 MODES = ("linear", "saturation")
-EMPIRICAL_FLOOR = forms.WEAK_CEILING
+# the thermal factor and the flicker table cover the gap between the two modes as well, where a
+# leak device rests at tens of mV
+THERMAL_MODES = ("linear", "between", "saturation")
+FLICKER_MODES = THERMAL_MODES
+# the empirical form is fitted from i_f = 1 up and the subthreshold form below 0.1, and neither
+# holds between them, so the sizer's flicker figure comes from a table over i_f instead
+EMPIRICAL_FLOOR = 1.0
+TABLE_LOW, TABLE_HIGH, TABLE_STEP = -6.0, 3.0, 0.5
+# the table takes flicker wherever it stands above the thermal floor, which the split finds to
+# about 1%, so that it also covers low currents in the linear region
+TABLE_DOMINANCE = 1.0
 # below this inversion coefficient the models' channel noise falls far under 2qID, so the
 # thermal fits leave such points out
 THERMAL_INVERSION_MIN = 1e-4
-# a size of the grid needs this many flicker points in a region for a fit of its own
-GRID_POINTS_MIN = 4
+# a size of the grid needs this many flicker points in a region, and the empirical form a decade
+# of current, for a fit of its own; fewer fit AF on noise and extrapolate far off
+GRID_POINTS_MIN = 6
+GRID_DECADES_MIN = 1.0
 
 
 def forward_inversion(fit: dict, vgs: float, vds: float, temp_c: float) -> float:
@@ -74,7 +86,7 @@ def summary(logs: np.ndarray) -> tuple[float, float, float]:
 def thermal_factors(points: pd.DataFrame) -> dict:
     """Geometric-mean theta of each (mode, level) region and the residual of that one factor."""
     factors = {}
-    valid = points[np.isfinite(points["theta"]) & points["mode"].isin(MODES) &
+    valid = points[np.isfinite(points["theta"]) & points["mode"].isin(THERMAL_MODES) &
                    (points["inversion"] >= THERMAL_INVERSION_MIN)]
     for (mode, level), group in valid.groupby(["mode", "level"]):
         mean, rms, worst = summary(np.log10(group["theta"].to_numpy()))
@@ -84,13 +96,14 @@ def thermal_factors(points: pd.DataFrame) -> dict:
     return factors
 
 
-def flicker_points(spectra: np.ndarray, frequency: np.ndarray, points: pd.DataFrame) -> pd.DataFrame:
+def flicker_points(spectra: np.ndarray, frequency: np.ndarray, points: pd.DataFrame,
+                   dominance: float = forms.DOMINANCE) -> pd.DataFrame:
     """(ID, f, S_flicker, W, L, inversion, mode) at every FIT_STRIDE-th frequency of each flicker band."""
     rows = []
     chosen = np.arange(0, len(frequency), FIT_STRIDE)
     for index, point in enumerate(points.itertuples(index=False)):
         spectrum = spectra[index, 0]
-        band = forms.flicker_band(frequency, spectrum, point.floor, point.rise)
+        band = forms.flicker_band(frequency, spectrum, point.floor, point.rise, dominance)
         for column in chosen:
             if band[column]:
                 value = spectrum[column] - point.floor - point.rise * frequency[column] ** 2
@@ -145,16 +158,20 @@ def fit_noise(table: pd.DataFrame, spectra: np.ndarray, frequency: np.ndarray, d
     lengths = sorted(table["l"].unique())
     widths = sorted(table["w"].unique())
 
-    def grid_of(chosen, fitter, keys):
-        grid = {key: [] for key in keys}
+    def grid_of(chosen, fitter, keys, decades):
+        grid = {key: [] for key in keys + ("points",)}
         for length in lengths:
-            row = {key: [] for key in keys}
+            row = {key: [] for key in keys + ("points",)}
             for width in widths:
                 subset = chosen[(chosen["w"] == width) & (chosen["l"] == length)]
-                fit = fitter(subset) if len(subset) >= GRID_POINTS_MIN else {key: float("nan") for key in keys}
-                for key in keys:
+                span = np.log10(subset["id"].max() / subset["id"].min()) if len(subset) else 0.0
+                if len(subset) >= GRID_POINTS_MIN and span >= decades:
+                    fit = fitter(subset)
+                else:
+                    fit = {key: float("nan") for key in keys} | {"points": int(len(subset))}
+                for key in keys + ("points",):
                     row[key].append(fit[key])
-            for key in keys:
+            for key in keys + ("points",):
                 grid[key].append(row[key])
         return grid
 
@@ -162,15 +179,17 @@ def fit_noise(table: pd.DataFrame, spectra: np.ndarray, frequency: np.ndarray, d
     for mode in MODES:
         chosen = strong[strong["mode"] == mode]
         empirical[mode] = fit_empirical(chosen, ef, capacitance)
-        tables[mode] = grid_of(chosen, lambda subset: fit_empirical(subset, ef, capacitance), ("kf", "af", "rms"))
+        tables[mode] = grid_of(chosen, lambda subset: fit_empirical(subset, ef, capacitance), ("kf", "af", "rms"),
+                               GRID_DECADES_MIN)
     subthreshold = fit_subthreshold(weak, ef)
-    sub_grid = grid_of(weak, lambda subset: fit_subthreshold(subset, ef), ("ksub", "rms"))
-    return {
+    sub_grid = grid_of(weak, lambda subset: fit_subthreshold(subset, ef), ("ksub", "rms"), 0.0)
+    result = {
         "card": dict(card),
         "slope": {"fit": ef, "read_min": float(slopes.min()), "read_max": float(slopes.max()),
                   "spectra": int(len(slopes))},
         "thermal_inversion_min": THERMAL_INVERSION_MIN,
-        "flicker_split_inversion": forms.WEAK_CEILING,
+        "subthreshold_inversion_max": forms.WEAK_CEILING,
+        "empirical_inversion_min": EMPIRICAL_FLOOR,
         "thermal": thermal_factors(points),
         "empirical": empirical,
         "subthreshold": subthreshold,
@@ -179,6 +198,10 @@ def fit_noise(table: pd.DataFrame, spectra: np.ndarray, frequency: np.ndarray, d
         "empirical_table": tables,
         "subthreshold_table": sub_grid,
     }
+    covered = flicker_points(spectra, frequency, points, TABLE_DOMINANCE)
+    result["flicker_table"] = flicker_table(covered, ef, lengths, widths)
+    result["flicker_table_fit"] = table_residual(result, covered)
+    return result
 
 
 def grid_value(fits: dict, table: list, width_um: float, length_um: float, logarithmic: bool) -> float:
@@ -202,18 +225,76 @@ def grid_value(fits: dict, table: list, width_um: float, length_um: float, logar
     return float(10.0 ** value) if logarithmic else float(value)
 
 
+def flicker_table(samples: pd.DataFrame, ef: float, lengths: list, widths: list) -> dict:
+    """log10 of S f^EF W L / ID^2 against log10 i_f, in half-decade bins, per mode and size.
+
+    In weak inversion this is K_sub of the subthreshold form; above it falls as ID^(AF - 2).
+    """
+    table = {}
+    normalised = np.log10(samples["density"] * samples["frequency"] ** ef * samples["w"] * 1e-6 *
+                          samples["l"] * 1e-6 / samples["id"] ** 2)
+    position = np.log10(samples["inversion"])
+    edges = np.arange(TABLE_LOW, TABLE_HIGH + TABLE_STEP / 2, TABLE_STEP)
+    for mode in FLICKER_MODES:
+        grid = {"log_inversion": [], "log_k": []}
+        for length in lengths:
+            rows = {"log_inversion": [], "log_k": []}
+            for width in widths:
+                chosen = (samples["mode"] == mode) & (samples["w"] == width) & (samples["l"] == length)
+                centres, values = [], []
+                for low in edges[:-1]:
+                    inside = chosen & (position >= low) & (position < low + TABLE_STEP)
+                    if inside.any():
+                        centres.append(float(position[inside].mean()))
+                        values.append(float(normalised[inside].mean()))
+                    else:
+                        centres.append(float("nan"))
+                        values.append(float("nan"))
+                rows["log_inversion"].append(centres)
+                rows["log_k"].append(values)
+            for key in grid:
+                grid[key].append(rows[key])
+        table[mode] = grid
+    return table
+
+
+def table_residual(fits: dict, samples: pd.DataFrame) -> dict:
+    """rms and worst of log10(table / simulation) over the points that the table covers."""
+    predicted, simulated, uncovered = [], [], 0
+    for row in samples.itertuples(index=False):
+        try:
+            predicted.append(flicker_density(fits, row.w, row.l, row.id, row.inversion, row.mode, row.frequency))
+            simulated.append(row.density)
+        except FitError:
+            uncovered += 1
+    rms, worst = forms.residual(predicted, simulated)
+    return {"rms": rms, "worst": worst, "points": len(predicted), "uncovered": uncovered}
+
+
+def table_value(centres: list, values: list, position: float) -> float:
+    """The table at one log10 i_f; below its lowest level in weak inversion it stays flat, as K_sub does."""
+    centres, values = np.array(centres, dtype=float), np.array(values, dtype=float)
+    known = np.isfinite(centres) & np.isfinite(values)
+    if known.sum() < 2 or position > centres[known].max():
+        return float("nan")
+    lowest = centres[known].min()
+    if position < lowest:
+        if lowest >= np.log10(forms.WEAK_CEILING):
+            return float("nan")
+        return float(values[known][np.argmin(centres[known])])
+    return float(np.interp(position, centres[known], values[known]))
+
+
 def flicker_density(fits: dict, width_um: float, length_um: float, current: float, inversion: float,
                     mode: str, frequency: float) -> float:
-    """Drain-current flicker noise in A^2/Hz from the committed fits of one device."""
+    """Drain-current flicker noise in A^2/Hz from the committed flicker table of one device."""
+    if mode not in fits["flicker_table"]:
+        raise FitError(f"no flicker table for mode {mode}")
+    table = fits["flicker_table"][mode]
+    position = float(np.log10(inversion))
+    values = [[table_value(table["log_inversion"][row][column], table["log_k"][row][column], position)
+               for column in range(len(fits["widths"]))] for row in range(len(fits["lengths"]))]
+    # grid_value refuses a size whose neighbours lack the inversion level
+    log_k = grid_value(fits, values, width_um, length_um, False)
     ef = fits["slope"]["fit"]
-    width, length = width_um * 1e-6, length_um * 1e-6
-    if inversion < forms.WEAK_CEILING:
-        ksub = grid_value(fits, fits["subthreshold_table"]["ksub"], width_um, length_um, True)
-        return float(forms.subthreshold_form(ksub, ef, current, frequency, width, length))
-    if mode not in MODES:
-        raise FitError(f"the empirical flicker form is fitted in {' and '.join(MODES)} only, not {mode}")
-    table = fits["empirical_table"][mode]
-    kf = grid_value(fits, table["kf"], width_um, length_um, True)
-    af = grid_value(fits, table["af"], width_um, length_um, False)
-    capacitance = forms.oxide_capacitance(fits["card"]["toxe"])
-    return float(forms.flicker_form(kf, af, ef, current, frequency, capacitance, width, length))
+    return float(10.0 ** log_k * current ** 2 / (frequency ** ef * width_um * 1e-6 * length_um * 1e-6))

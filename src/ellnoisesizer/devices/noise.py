@@ -62,10 +62,10 @@ def separate(frequency: np.ndarray, spectrum: np.ndarray, exponent: float) -> tu
     return float(flicker), float(floor), float(rise / frequency[-1] ** 2)
 
 
-def flicker_band(frequency, spectrum, floor, rise) -> np.ndarray:
-    """Frequencies at which the spectrum less floor and rise stands DOMINANCE times above them."""
+def flicker_band(frequency, spectrum, floor, rise, dominance: float = DOMINANCE) -> np.ndarray:
+    """Frequencies at which the spectrum less floor and rise stands dominance times above them."""
     rest = floor + rise * frequency ** 2
-    return spectrum - rest > DOMINANCE * rest
+    return spectrum - rest > dominance * rest
 
 
 def thermal_band(frequency, spectrum, flicker, exponent, rise) -> bool:

@@ -8,7 +8,7 @@ import pandas as pd
 
 from . import fits as noise_fits
 from . import noise as forms
-from .dc import inversion_charge
+from .dc import FitError, inversion_charge
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402  (the backend must be chosen first)
@@ -28,8 +28,11 @@ def fitted_spectrum(result: dict, fit: dict, point, frequency: np.ndarray, capac
     if region not in result["thermal"]:
         return None
     width, length = point.w * 1e-6, point.l * 1e-6
-    flicker = np.array([noise_fits.flicker_density(result, point.w, point.l, point.id, inversion, mode, value)
-                        for value in frequency])
+    try:
+        flicker = np.array([noise_fits.flicker_density(result, point.w, point.l, point.id, inversion, mode, value)
+                            for value in frequency])
+    except FitError:
+        return None
     charge = float(inversion_charge(fit, point.vgs, point.vds, width, length, capacitance, temp_c))
     mobility = forms.mobility_over_length2(fit["ispec"], fit["n"], width, length, capacitance, temp_c)
     thermal = forms.thermal_form(temp_c, mobility, charge, result["thermal"][region]["theta"])
@@ -57,9 +60,31 @@ def plot_device(result: dict, table: pd.DataFrame, spectra: np.ndarray, dc_fits:
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("drain current noise (A$^2$/Hz)")
     axes.set_title(f"{result['device']}, W {width:g} um, L {length:g} um, VDS {SHOWN_VDS:g} V: "
-                   "ngspice (solid), fit (dashed)", fontsize=8)
+                   "ngspice (solid), fit (dashed) where the region has one", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(True, which="major", linewidth=0.3)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def plot_mismatch(name: str, result: dict, path: Path) -> None:
+    sizes = result["sizes"]
+    area = 1.0 / np.sqrt(np.array(sizes["w"]) * np.array(sizes["l"]))
+    threshold = result["threshold"]
+    figure, axes = pyplot.subplots(figsize=PICTURE_SIZE, dpi=PICTURE_DPI)
+    axes.plot(area, np.array(sizes["sigma_vt"]) * 1e3, "o", label=f"ngspice, {result['samples']} seeds")
+    axes.plot(area, np.array(sizes["fitted_vt"]) * 1e3, "x", markersize=8, label="fit at each size")
+    axes.plot(area, np.array(sizes["card_vt"]) * 1e3, "+", markersize=8, label="card's own expression")
+    line = np.linspace(0.0, area.max() * 1.05, 20)
+    axes.plot(line, threshold["a_vt"] * 1e3 * line, "--", linewidth=0.8,
+              label=f"A_VT / sqrt(WL), A_VT {threshold['a_vt'] * 1e3:.2f} mV um")
+    axes.set_xlabel("1 / sqrt(WL) (1/um)")
+    axes.set_ylabel("sigma of a pair's dVT (mV)")
+    axes.set_title(f"{name}: sigma(dVT) = A_VT (1 + a_L/L)(1 + a_W/W) / sqrt(WL)", fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, metadata={"Software": None})

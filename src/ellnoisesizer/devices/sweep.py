@@ -28,10 +28,13 @@ class Grid:
         return [(width, length) for length in self.lengths for width in self.widths]
 
 
+# W 0.42 um and L 18.5 um reach the narrowest and longest devices that the catalogue allows at
+# every width, which the neuron's start-up stack and leak use, and VGS runs to 1.8 V so that the
+# pfets reach strong inversion
 NOISE_GRID = Grid(
-    lengths=(0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0),
-    widths=(1.0, 4.0, 10.0),
-    vgs=tuple(round(0.10 + 0.05 * step, 2) for step in range(23)),
+    lengths=(0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 18.5),
+    widths=(0.42, 1.0, 4.0, 10.0),
+    vgs=tuple(round(0.10 + 0.05 * step, 2) for step in range(35)),
     vds=(0.01, 0.05, 0.4, 0.9, 1.8),
 )
 
