@@ -13,7 +13,8 @@ from . import claims
 from . import fits as noise_fits
 from . import noise as forms
 from . import pelgrom
-from .dc import FitError, dc_job, ekv_current, fit_instance, read_dc, thermal_voltage
+from .dc import (DENSITY_LOW, DENSITY_STEP, FitError, dc_job, ekv_current, fit_instance, gm_over_id_row,
+                 read_dc, thermal_voltage)
 from .passives import passive_jobs, read_passives
 from .store import read_fit, write_fit
 from .sweep import NOISE_GRID, Grid, noise_jobs, read_noise
@@ -74,10 +75,12 @@ def dc_fits_of(device: Device, corner: Corner, grid: Grid, root: Path) -> dict:
     geometries = grid.geometries()
     data = read_dc(device, corner, geometries, root / "dc" / device.name / corner.name)
     fits = {}
+    middle = sorted(data["sweeps"])[1]
     for index, geometry in enumerate(geometries):
         try:
             fits[geometry] = fit_instance(data["vgs"], {vds: sweep[index] for vds, sweep in data["sweeps"].items()},
                                           corner.temp)
+            fits[geometry]["gm_over_id"] = gm_over_id_row(data["vgs"], data["sweeps"][middle][index], *geometry)
         except FitError as error:
             raise FitError(f"{device.name} at {corner.name}, W = {geometry[0]} um, L = {geometry[1]} um: {error}") from None
     return fits
@@ -85,8 +88,9 @@ def dc_fits_of(device: Device, corner: Corner, grid: Grid, root: Path) -> dict:
 
 def dc_table(fits: dict, grid: Grid, corner: Corner) -> dict:
     table = {"vdd": corner.vdd, "temp": corner.temp}
-    for key in ("vt0", "n", "ispec", "dibl", "lambda", "rms", "worst"):
+    for key in ("vt0", "n", "ispec", "dibl", "lambda", "rms", "worst", "gm_over_id"):
         table[key] = [[fits[(width, length)][key] for width in grid.widths] for length in grid.lengths]
+    table["density_low"], table["density_step"] = DENSITY_LOW, DENSITY_STEP
     return table
 
 
@@ -394,7 +398,7 @@ def gm_over_id(gate: np.ndarray, current: np.ndarray):
 
 def check_transconductance(checks: Checks, devices: list[Device], corners: list[Corner], committed: dict,
                            root: Path) -> None:
-    """gm/ID of the EKV fit against ngspice at the synapse's size and currents, at every corner."""
+    """gm/ID of the committed table and of the EKV fit against ngspice at the synapse's size and currents."""
     width, length = GM_SIZE
     for device in devices:
         for corner in corners:
@@ -404,11 +408,15 @@ def check_transconductance(checks: Checks, devices: list[Device], corners: list[
             fit = interpolated_fit(committed[device.name], corner.name, width, length)
             fine = np.arange(0.0, corner.vdd + GM_STEP / 2, GM_STEP)
             modelled = gm_over_id(fine, ekv_current(fit, fine, drain, corner.temp))
-            errors = [modelled(target) / measured(target) - 1.0 for target in GM_CURRENTS]
-            worst = max(errors, key=abs)
-            checks.record(f"gm_over_id_{device.name}_{corner.name}", abs(worst) <= GM_TOLERANCE,
-                          f"gm/ID of the EKV fit at W {width:g} um L {length:g} um, {', '.join(f'{value:g}' for value in GM_CURRENTS)} A: "
-                          f"worst {worst:+.1%} against ngspice")
+            currents = ", ".join(f"{value:g}" for value in GM_CURRENTS)
+            for label, predict in (("table", lambda target: noise_fits.transconductance_ratio(committed[device.name], corner.name,
+                                                                                      width, length, target)),
+                                   ("ekv", modelled)):
+                errors = [predict(target) / measured(target) - 1.0 for target in GM_CURRENTS]
+                worst = max(errors, key=abs)
+                checks.record(f"gm_over_id_{label}_{device.name}_{corner.name}", abs(worst) <= GM_TOLERANCE,
+                              f"gm/ID of the {'committed table' if label == 'table' else 'EKV fit'} at W {width:g} um "
+                              f"L {length:g} um, {currents} A: worst {worst:+.1%} against ngspice")
 
 
 def check_passives(checks: Checks, corners: list[Corner], committed: dict, root: Path) -> None:

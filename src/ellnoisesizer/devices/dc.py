@@ -183,3 +183,30 @@ def inversion_charge(fit: dict, vgs, vds, width_m: float, length_m: float, oxide
     average = ((2.0 / 3.0) * (source ** 2 + source * drain + drain ** 2) + 0.5 * (source + drain)) / \
         (source + drain + 1.0)
     return 2.0 * fit["n"] * oxide_capacitance * thermal_voltage(temp_c) * width_m * length_m * average
+
+
+# gm/ID is tabulated against log10 of the drain current per square, as the sizer asks for it
+DENSITY_LOW, DENSITY_HIGH, DENSITY_STEP = -13.0, -3.0, 0.5
+
+
+def density_grid() -> np.ndarray:
+    return np.arange(DENSITY_LOW, DENSITY_HIGH + DENSITY_STEP / 2, DENSITY_STEP)
+
+
+def gm_over_id_row(gate: np.ndarray, current: np.ndarray, width_um: float, length_um: float) -> list[float]:
+    """gm/ID of one size's half-supply sweep at the density grid, NaN outside the swept range.
+
+    Read off the simulated sweep itself, so it holds where one slope factor n does not.
+    """
+    rising = exponential_range(gate, current)
+    logs = np.log(np.maximum(current, CURRENT_FLOOR))
+    slope = np.gradient(logs, gate)
+    density = np.log10(current * length_um / width_um)
+    chosen = rising & np.concatenate([[True], np.diff(density) > 0])
+    if chosen.sum() < 3:
+        raise FitError("fewer than 3 points of the sweep rise above the junction floor")
+    grid = density_grid()
+    inside = (grid >= density[chosen].min()) & (grid <= density[chosen].max())
+    values = np.full(grid.shape, np.nan)
+    values[inside] = np.interp(grid[inside], density[chosen], slope[chosen])
+    return [float(value) for value in values]

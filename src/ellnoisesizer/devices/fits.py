@@ -298,3 +298,20 @@ def flicker_density(fits: dict, width_um: float, length_um: float, current: floa
     log_k = grid_value(fits, values, width_um, length_um, False)
     ef = fits["slope"]["fit"]
     return float(10.0 ** log_k * current ** 2 / (frequency ** ef * width_um * 1e-6 * length_um * 1e-6))
+
+
+def transconductance_ratio(fits: dict, corner: str, width_um: float, length_um: float, current: float) -> float:
+    """gm/ID in 1/V at a drain current, from the committed table of one corner, in saturation."""
+    dc = fits["dc"][corner]
+    position = float(np.log10(current * length_um / width_um))
+    values = []
+    for line in dc["gm_over_id"]:
+        row = []
+        for cell in line:
+            cell = np.array(cell, dtype=float)
+            known = np.isfinite(cell)
+            levels = dc["density_low"] + dc["density_step"] * np.arange(cell.size)
+            inside = known.sum() >= 2 and levels[known].min() <= position <= levels[known].max()
+            row.append(float(np.interp(position, levels[known], cell[known])) if inside else float("nan"))
+        values.append(row)
+    return grid_value(fits, values, width_um, length_um, False)
