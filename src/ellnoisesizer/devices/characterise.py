@@ -393,7 +393,15 @@ def gm_over_id(gate: np.ndarray, current: np.ndarray):
     logs = np.log(current)
     slope = np.gradient(logs, gate)
     rising = np.concatenate([[True], np.diff(logs) > 0])
-    return lambda target: float(np.interp(np.log(target), logs[rising], slope[rising]))
+
+    def at(target: float) -> float:
+        position = np.log(target)
+        if not logs[rising].min() <= position <= logs[rising].max():
+            raise FitError(f"the sweep runs from {np.exp(logs[rising].min()):.3g} A to "
+                           f"{np.exp(logs[rising].max()):.3g} A, not through {target:g} A")
+        return float(np.interp(position, logs[rising], slope[rising]))
+
+    return at
 
 
 def check_transconductance(checks: Checks, devices: list[Device], corners: list[Corner], committed: dict,
@@ -412,9 +420,14 @@ def check_transconductance(checks: Checks, devices: list[Device], corners: list[
             for label, predict in (("table", lambda target: noise_fits.transconductance_ratio(committed[device.name], corner.name,
                                                                                       width, length, target)),
                                    ("ekv", modelled)):
-                errors = [predict(target) / measured(target) - 1.0 for target in GM_CURRENTS]
+                item = f"gm_over_id_{label}_{device.name}_{corner.name}"
+                try:
+                    errors = [predict(target) / measured(target) - 1.0 for target in GM_CURRENTS]
+                except FitError as error:
+                    checks.record(item, False, f"gm/ID at W {width:g} um L {length:g} um, {currents} A: {error}")
+                    continue
                 worst = max(errors, key=abs)
-                checks.record(f"gm_over_id_{label}_{device.name}_{corner.name}", abs(worst) <= GM_TOLERANCE,
+                checks.record(item, abs(worst) <= GM_TOLERANCE,
                               f"gm/ID of the {'committed table' if label == 'table' else 'EKV fit'} at W {width:g} um "
                               f"L {length:g} um, {currents} A: worst {worst:+.1%} against ngspice")
 
