@@ -4,8 +4,10 @@ import numpy as np
 import pytest
 
 from ellnoisesizer.__main__ import main
-from ellnoisesizer.devices import characterise
-from ellnoisesizer.devices.dc import FitError, ekv_current, fit_instance, inversion_charge, normalised_charges
+from ellnoisesizer.devices import characterise, claims
+from ellnoisesizer.devices import fits as noise_fits
+from ellnoisesizer.devices.dc import (DENSITY_LOW, DENSITY_STEP, FitError, ekv_current, fit_instance, gm_over_id_row,
+                                    inversion_charge, normalised_charges)
 from ellnoisesizer.devices.store import read_fit, write_fit
 from ellnoisesizer.devices.sweep import NOISE_GRID, Grid, read_noise
 from ellnoisesizer.kit import KitError, device
@@ -175,3 +177,49 @@ def test_check_without_committed_fits(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(Path(__file__).resolve().parents[1])
     assert main(["devices", "--check", "--models", str(tmp_path / "none"), "--out", str(tmp_path / "run")]) == 1
     assert "ellnoisesizer: committed fit missing" in capsys.readouterr().err
+
+
+# gm/ID read off a sweep and from the committed table
+
+def test_gm_over_id_of_an_exponential():
+    gate = np.linspace(0.0, 1.0, 201)
+    current = 1e-12 * np.exp(gate / 0.04)
+    assert characterise.gm_over_id(gate, current)(1e-9) == pytest.approx(25.0, rel=1e-6)
+    with pytest.raises(FitError, match="not through"):
+        characterise.gm_over_id(gate, current)(1e-15)
+
+
+def test_gm_over_id_table_of_the_committed_fit():
+    committed = read_fit(Path(__file__).resolve().parents[1] / "models" / "devices" / "pfet_01v8.toml")
+    value = noise_fits.transconductance_ratio(committed, "tt", 1.5, 10.0, 1e-9)
+    assert 10.0 < value < 40.0
+    with pytest.raises(FitError, match="outside the fitted grid"):
+        noise_fits.transconductance_ratio(committed, "tt", 20.0, 10.0, 1e-9)
+
+
+def test_gm_over_id_row_of_an_exponential():
+    gate = np.arange(0.0, 1.8001, 0.005)
+    current = 1e-13 + 1e-12 * np.exp(gate / 0.04)
+    row = np.array(gm_over_id_row(gate, current, 1.0, 1.0))
+    levels = DENSITY_LOW + DENSITY_STEP * np.arange(row.size)
+    chosen = np.isfinite(row) & (levels > -10) & (levels < -5)
+    assert np.allclose(row[chosen], 25.0, rtol=0.01)
+
+
+# the reference's claims
+
+def test_spread_in_decibels():
+    noise = np.array([1e-12, 4e-12, 2e-12])
+    assert claims.spread(noise, np.array([True, True, True])) == pytest.approx(10 * np.log10(4.0))
+    assert claims.spread(noise, np.array([False, True, True])) == pytest.approx(10 * np.log10(2.0))
+    assert np.isnan(claims.spread(noise, np.array([True, False, False])))
+
+
+def test_gate_voltage_outside_the_sweep(tmp_path):
+    rows = ["v-sweep i(vm1)"] + [f"{step * 0.001:.3f} {1e-12 * 10 ** (step / 250):.6e}" for step in range(1801)]
+    (tmp_path / "gate.txt").write_text("\n".join(rows) + "\n")
+    assert claims.gate_voltages(tmp_path)[0] == pytest.approx(1.0, abs=0.002)
+    rows = ["v-sweep i(vm1)"] + [f"{step * 0.001:.3f} {1e-14 * 10 ** (step / 900):.6e}" for step in range(1801)]
+    (tmp_path / "gate.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(SimulationError, match="outside the gate sweep"):
+        claims.gate_voltages(tmp_path)

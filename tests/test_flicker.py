@@ -143,3 +143,31 @@ def test_levels(inversion, level):
                                               (0.4, 0.35, "between")])
 def test_modes(vds, vdsat, mode):
     assert fits.operating_mode(vds, vdsat, 27.0) == mode
+
+
+# flicker table over the inversion coefficient
+
+def test_table_value_inside_and_outside():
+    centres, values = [-3.0, -2.0, -1.0], [-19.0, -19.0, -19.5]
+    assert fits.table_value(centres, values, -1.5) == pytest.approx(-19.25)
+    assert np.isnan(fits.table_value(centres, values, -0.5))
+
+
+def test_table_stays_flat_below_its_weak_levels():
+    # the subthreshold form has S / ID^2 constant, so a lower i_f takes the lowest level
+    assert fits.table_value([-3.0, -2.0], [-19.0, -19.2], -5.0) == pytest.approx(-19.0)
+    assert np.isnan(fits.table_value([-0.5, 0.5], [-19.0, -20.0], -2.0))
+
+
+def test_table_needs_two_levels():
+    assert np.isnan(fits.table_value([-2.0, float("nan")], [-19.0, float("nan")], -2.0))
+
+
+def test_density_from_the_table():
+    table = {"log_inversion": [[[-3.0, -1.0]] * 2] * 2, "log_k": [[[-19.0, -19.0]] * 2] * 2}
+    committed = {"lengths": [1.0, 4.0], "widths": [1.0, 10.0], "slope": {"fit": 1.0},
+                 "flicker_table": {"saturation": table}}
+    density = fits.flicker_density(committed, 2.0, 2.0, 1e-9, 0.01, "saturation", 100.0)
+    assert density == pytest.approx(1e-19 * 1e-18 / (100.0 * 4e-12), rel=1e-9, abs=0)
+    with pytest.raises(FitError, match="no flicker table"):
+        fits.flicker_density(committed, 2.0, 2.0, 1e-9, 0.01, "linear", 100.0)

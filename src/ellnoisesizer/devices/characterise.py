@@ -462,8 +462,7 @@ def check_mismatch(checks: Checks, devices: list[Device], corner: Corner, fits: 
                       f"{1 + allowed:.3f}); A_VT {value['a_vt'] * 1e3:.3f} (95%: {value['a_vt_low'] * 1e3:.3f} to "
                       f"{value['a_vt_high'] * 1e3:.3f}) against {reference['a_vt'] * 1e3:.3f} mV um")
         for label, sizes in (("committed", committed[name]["sizes"]), ("fresh", fresh[name]["sizes"])):
-            ratios = np.array(sizes["fitted_vt"]) / np.array(sizes["card_vt"])
-            worst = float(ratios[np.argmax(np.abs(ratios - 1.0))])
+            worst = pelgrom.worst_ratio(sizes["fitted_vt"], sizes["card_vt"])
             checks.record(f"card_{name}_{label}", abs(worst - 1.0) <= pelgrom.CARD_TOLERANCE,
                           f"{label} sigma(dVT) over the card's own expression at every size: worst {worst:.3f}")
 

@@ -216,6 +216,14 @@ def card_sigma(name: str, width_um: float, length_um: float) -> float:
     return float(np.sqrt(2.0) * sigma)
 
 
+def worst_ratio(fitted, card) -> float:
+    """The ratio of fitted to card sigma that lies furthest from one, on either side."""
+    ratios = np.asarray(fitted, dtype=float) / np.asarray(card, dtype=float)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise FitError("no finite ratio of fitted to card sigma")
+    return float(ratios[np.argmax(np.abs(ratios - 1.0))])
+
+
 def typical_specific_current(committed: dict) -> float:
     """Median Ispec per square of the committed EKV fits at tt."""
     table = committed["dc"]["tt"]
