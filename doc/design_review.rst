@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, and rows E1 to E5 when the device layer was built (doc/devices.md). A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, and rows E1 to E13 when the device layer was built (doc/devices.md). Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,11 @@ This table holds the findings of the design review of the architecture, the fix 
    * - R1: one Pelgrom constant cannot fit nfet_01v8, because the card adds a geometry factor (1.58 at 0.71 x 0.71 um)
      - serious
      - Fit A_VT (1 + a_L/L)(1 + a_W/W) / sqrt(WL) over geometries with W and L varied apart, and check each geometry against the card's own expression.
-     - Not built yet (ellnoisesizer:devices:pelgrom).
+     - ``make devices-check`` (fit over card 0.940 to 1.051 at every size from 200 seeds; a_L and a_W of nfet_01v8 0.068 and 0.305 um against the card's 0.065 and 0.254 um) and tests/test_pelgrom.py.
    * - R2: ``set rndseed`` does not repeat the kit's AGAUSS draws, so two runs of one seed differ
      - serious
      - ``.option seed=N`` in every Monte Carlo deck, with a test that one seed run twice gives equal figures and two seeds give different ones.
-     - Not built yet (ellnoisesizer:devices:pelgrom).
+     - tests/test_pelgrom.py (test_one_seed_twice_gives_equal_draws, test_two_seeds_give_different_draws).
    * - R3: a free thermal factor absorbs a dropped factor 4 (theta 4.24), and a Nyquist check of the fitted term still passes
      - serious
      - mu_eff/L^2 from the DC fit, theta in the linear region between 0.7 and 1.3, and a test of the form against a hand calculation with literal numbers.
@@ -94,20 +94,52 @@ This table holds the findings of the design review of the architecture, the fix 
    * - E1: the operating point's qs + qd come from the BSIM4 capacitance model and do not follow the current in weak inversion (3.5e-16 C at 3.9 pA on nfet_01v8, W 4 um, L 2 um), so theta from them reads 0.002 in the weak linear region
      - serious
      - Q_INV is the channel charge of the EKV fit, integrated along the channel, with mu/L^2 from the same fit. A point enters a thermal fit only where the EKV model gives its current within 0.05 decades and i_f is at least 1e-4.
-     - tests/test_thermal.py and ``make devices-check`` (linear-region theta of 0.91 to 1.00 on both nfets).
-   * - E2: the pfet cards' holistic thermal noise (tnoimod 1, rnoia 0.69) gives theta 0.46 to 0.62 in weak inversion at VDS = 10 mV, under the plan's bound of 0.7 to 1.3, and about half of 2qID in weak saturation
+     - tests/test_thermal.py and ``make devices-check`` (linear-region theta of 0.91 to 0.97 on both nfets).
+   * - E2: the pfet cards' holistic thermal noise (tnoimod 1, rnoia 0.69) gives theta 0.46 to 0.58 in weak inversion at VDS = 10 mV, under the plan's bound of 0.7 to 1.3, and about half of 2qID in weak saturation
      - minor
      - None: it is the kit's model, and the sizer uses the fitted theta as it stands. The bound stays as written.
      - Listed misses in tests/test_thermal.py and ``make devices-check`` (ellnoisesizer:devices:linear_theta_pfet_01v8_weak, linear_theta_pfet_01v8_lvt_weak, linear_theta_pfet_01v8_lvt_moderate).
-   * - E3: one KF and AF for a whole device leaves 0.14 to 0.42 decades of rms error, because AF differs between the linear region and saturation and the size does not scale as 1/(WL) alone
+   * - E3: one KF and AF for a whole device leaves 0.13 to 0.45 decades of rms error, because AF differs between the linear region and saturation and the size does not scale as 1/(WL) alone; per size the form still misses by up to 0.36 decades
      - serious
-     - KF and AF for each mode and each size of the grid, K_sub for each size, interpolated in log W and log L. The predictor refuses a size outside the grid and a region without a fit.
-     - The held-out flicker check of ``make devices-check`` at W 2 um, L 3 um (within 0.1% to 22.3% at 100 Hz on all four devices).
+     - The forms are fitted and printed as the reference writes them, and the sizer's flicker figure comes from a table of S f^EF W L / ID^2 over i_f, per mode and size.
+     - The held-out flicker check of ``make devices-check`` (42 points within 0.0% to 22.8%).
    * - E4: below i_f = 1e-4 the models' channel noise falls to 0.01 to 0.2 of 2qID, so the thermal factor there is not a constant
      - minor
-     - The thermal fits start at i_f = 1e-4. The neuron's devices sit near i_f = 1e-3 and above (synapse at 50 pA, leak at 100 pA).
-     - The committed fits, which state the bound of the fitted range.
-   * - E5: the EKV fit of pfet_01v8 leaves 0.09 decades of rms error, because its subthreshold slope factor grows from about 1.4 to 2.2 through weak inversion
+     - The thermal fits start at i_f = 1e-4, which the committed files state. The neuron's devices sit near i_f = 1e-3 and above (synapse at 50 pA, leak at 100 pA).
+     - The committed fits (thermal_inversion_min).
+   * - E5: the EKV fit of pfet_01v8 leaves 0.08 decades of rms error, because its subthreshold slope factor grows from about 1.4 to 2.2 through weak inversion
      - minor
-     - None yet. A gate-dependent n was tried and did not lower the residual. The residual is printed and committed with every size.
-     - The printout of ``make devices`` and doc/devices.md.
+     - A gate-dependent n was tried and did not lower the residual. gm/ID for the sizer comes from a table read off the sweeps (row E6).
+     - The printout of ``make devices``, and the listed misses ellnoisesizer:devices:held_out_dc_pfet_01v8* (27% to 48% high at i_f 0.3 and 3).
+   * - E6: with one slope factor the EKV fit gives gm/ID 11.7% to 14.4% high on pfet_01v8 at the synapse's size from 50 pA to 1 nA, which would overstate the synapse's mismatch and its area
+     - serious
+     - gm/ID is read off each size's half-supply sweep and tabulated against the current per square at every corner. The sizer uses the table.
+     - ``make devices-check``: the table within 3% at every device and corner but pfet_01v8_lvt at ff, where the grid has no level of 50 pA (listed miss). The EKV figure is a listed miss (ellnoisesizer:devices:gm_over_id_ekv_pfet_01v8*).
+   * - E7: a leak at 65 pA rests at VDS of 41 to 44 mV, between the linear and saturation modes, where no thermal or flicker fit existed
+     - serious
+     - The thermal factor and the flicker table cover the mode between the two.
+     - The committed fits (between regions). An .op and .noise of the leak at its rest point against the predictor is not built yet (ellnoisesizer:devices:leak_rest).
+   * - E8: the grid stopped at W 1 um and L 16 um, while the neuron needs W 0.42 um (start-up stack) and long devices; a pfet at W 0.42 um, L 1 um needs 63 to 78 mV less VSG than at W 1 um for the same current per square
+     - serious
+     - The grid runs from W 0.42 um and to L 18.5 um. Extending it found nfet_01v8 at W 0.42 um stopping ngspice at ss from L 18.9 um, so the catalogue stops L at 18.5 um below W 0.5 um.
+     - tests/test_box.py (an .op at the corners of every device's box at every corner), and the held-out checks at W 0.6 um, L 12 um. No held-out point lies at W 0.42 um.
+   * - E9: a per-size flicker fit from few points over a narrow current span extrapolates far off (pfet_01v8_lvt, linear region, L 4 and 8 um: AF 0.62 to 0.67, 8 to 10 times off a fresh run)
+     - serious
+     - A size needs six points and a decade of current for a fit of its own, and the sizer's figure comes from the flicker table.
+     - The held-out flicker check at VDS = 10 mV.
+   * - E10: at the split between the two flicker forms (i_f = 0.1) the empirical table was 87% to 121% high
+     - minor
+     - The flicker table covers i_f from 0.1 to 1, where neither form holds.
+     - The held-out flicker check at i_f 0.3 (within 19.6%).
+   * - E11: noise is fitted at tt only, while the sizer evaluates the noise row at every corner; at the synapse size K_sub is 15% to 19% low at ss and 12% to 16% high at ff
+     - minor
+     - None yet.
+     - Not built yet (ellnoisesizer:devices:noise_corners).
+   * - E12: holes in the per-size tables, and a bilinear weight next to a missing value
+     - minor
+     - Every lookup refuses a size whose four neighbours do not all hold a value, and the gaps that the checks meet are listed.
+     - tests/test_flicker.py (test_grid_value_without_a_fit) and the listed misses of the held-out check.
+   * - E13: an interval of A_VT from the pooled sample count ignores its trade against a_L and a_W, so the 40-seed fit of nfet_01v8_lvt fell 18% from the 200-seed one against an interval of 8%
+     - minor
+     - The interval comes from the fit's covariance, and devices-check compares the fitted sigmas at the sizes, whose geometric mean carries no such trade.
+     - ``make devices-check`` (0.932 to 1.058 against 0.922 to 1.078).
