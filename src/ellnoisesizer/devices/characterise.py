@@ -33,7 +33,7 @@ GM_STEP = 1e-4
 LINEAR_BOUNDS = (0.7, 1.3)
 SLOPE_TOLERANCE = 0.02
 HELD_OUT_TOLERANCE = 0.25
-# a deck of three instances converges a little differently from one of 21, which moves the EKV
+# a deck of three instances converges a little differently from one of 32, which moves the EKV
 # fit of the same size by up to about 1% in Ispec
 DC_TOLERANCE = {"vt0": 2e-3, "n": 5e-3, "ispec": 2e-2}
 PASSIVE_TOLERANCE = 1e-4
