@@ -60,7 +60,7 @@ def plot_device(result: dict, table: pd.DataFrame, spectra: np.ndarray, dc_fits:
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("drain current noise (A$^2$/Hz)")
     axes.set_title(f"{result['device']}, W {width:g} um, L {length:g} um, VDS {SHOWN_VDS:g} V: "
-                   "ngspice (solid), fit (dashed) where the region has one", fontsize=8)
+                   "ngspice (solid), fit (dashed)", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(True, which="major", linewidth=0.3)
     figure.tight_layout()
