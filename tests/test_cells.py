@@ -7,16 +7,14 @@ import pytest
 from ellnoisesizer.__main__ import main
 from ellnoisesizer.layout import cells
 from ellnoisesizer.layout.layers import layer
-from ellnoisesizer.layout.placement import load_floorplan, parse_floorplan
+from ellnoisesizer.layout.placement import load_floorplan
 from ellnoisesizer.layout.primitives import Canvas, LayoutError, mos_row, strip_width
 from ellnoisesizer.layout.router import RouteError
 from ellnoisesizer.netlist import netlist_text
 
-ROOT = Path(__file__).resolve().parents[1]
-MIRROR = ROOT / "cells" / "mirror_synapse" / "floorplan.toml"
-SAMPLER = ROOT / "cells" / "device_sampler" / "floorplan.toml"
+from conftest import CASES, MIRROR, SAMPLER
 
-TWIN_RINGS = ROOT / "tests" / "cases" / "twin_pfet_floorplan.toml"
+TWIN_RINGS = CASES / "twin_pfet" / "floorplan.toml"
 
 
 def read_gds(canvas: Canvas, path: Path):
@@ -85,9 +83,8 @@ def test_strip_width_by_hand():
 
 # refusals
 
-def test_multi_pin_net_left_out_of_route_order():
-    text = MIRROR.read_text().replace('route_order = ["syn_in", "syn_out", "vdd"]', 'route_order = ["syn_in", "vdd"]')
-    floorplan = parse_floorplan(text, "mirror")
+def test_multi_pin_net_left_out_of_route_order(mirror_edit):
+    floorplan = mirror_edit('route_order = ["syn_in", "syn_out", "vdd"]', 'route_order = ["syn_in", "vdd"]')
     with pytest.raises(LayoutError, match="syn_out"):
         cells.build(floorplan)
 
@@ -100,14 +97,13 @@ def test_expansion_limit(monkeypatch):
 
 
 def test_ring_only_net_left_out_of_route_order():
-    floorplan = parse_floorplan(TWIN_RINGS.read_text(), "twin")
+    floorplan = load_floorplan(TWIN_RINGS)
     with pytest.raises(LayoutError, match="vss"):
         cells.build(floorplan)
 
 
 def test_command_line_reports_route_error(monkeypatch, tmp_path, capsys):
-    (tmp_path / "cells" / "mirror_synapse").mkdir(parents=True)
-    shutil.copy(MIRROR, tmp_path / "cells" / "mirror_synapse" / "floorplan.toml")
+    shutil.copytree(MIRROR.parent, tmp_path / "cells" / "mirror_synapse")
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(cells, "MAX_EXPANSIONS", 10)
 
@@ -138,7 +134,7 @@ def test_device_sampler_met3_ports(tmp_path):
 def test_picture_of_missing_layout_fails(tmp_path):
     from ellnoisesizer.layout.view import write_picture
 
-    with pytest.raises(FileNotFoundError, match="layout not found"):
+    with pytest.raises(LayoutError, match="layout not found"):
         write_picture(tmp_path / "nocell.gds", tmp_path / "nocell.png")
 
 

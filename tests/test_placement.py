@@ -1,19 +1,7 @@
-from pathlib import Path
-
 import pytest
 
-from ellnoisesizer.layout.placement import (
-    DUMMY, FloorplanError, abba_sequence, centroid, load_floorplan, parse_floorplan, strip_nets,
-)
-
-ROOT = Path(__file__).resolve().parents[1]
-MIRROR = ROOT / "cells" / "mirror_synapse" / "floorplan.toml"
-
-
-def mirror_with(old: str, new: str) -> str:
-    text = MIRROR.read_text()
-    assert old in text
-    return text.replace(old, new)
+from conftest import MIRROR
+from ellnoisesizer.layout.placement import DUMMY, FloorplanError, abba_sequence, centroid, load_floorplan, strip_nets
 
 
 # ABBA sequences
@@ -87,15 +75,14 @@ def test_mirror_strips_and_terminals():
      "route_order names 'vbias'"),
     ('{ kind = "p", net = "vss" }', '{ kind = "q", net = "vss" }', "kind 'n' or 'p'"),
 ], ids=["toml", "missing-key", "type", "device", "route-order", "ring-kind"])
-def test_garbled_floorplan(old, new, message):
+def test_garbled_floorplan(mirror_edit, old, new, message):
     with pytest.raises(FloorplanError, match=f"^mirror: .*{message}"):
-        parse_floorplan(mirror_with(old, new), "mirror")
+        mirror_edit(old, new)
 
 
-def test_device_entry_not_a_table():
-    text = mirror_with('devices.A = { gate = "syn_in", drain = "syn_in", count = 2 }', "devices.A = 3")
+def test_device_entry_not_a_table(mirror_edit):
     with pytest.raises(FloorplanError, match="device A"):
-        parse_floorplan(text, "mirror")
+        mirror_edit('devices.A = { gate = "syn_in", drain = "syn_in", count = 2 }', "devices.A = 3")
 
 
 def test_missing_floorplan_file(tmp_path):

@@ -65,12 +65,14 @@ def test_expansion_limit_is_exact():
     assert check_connected(net, route(5, 1, [net], max_expansions=5)["clk"])
 
 
-def test_expansion_limit_is_shared_by_all_nets():
+def test_expansion_limit_is_per_net():
+    # a pops five nodes and b seven, so a budget of five stops b alone and names it
     nets = [Net("a", [Pin("met1", 0, 0), Pin("met1", 4, 0)]),
-            Net("b", [Pin("met1", 0, 1), Pin("met1", 4, 1)])]
-    with pytest.raises(RouteError, match="b: expansion limit"):
-        route(5, 2, nets, max_expansions=9)
-    route(5, 2, nets, max_expansions=10)
+            Net("b", [Pin("met1", 0, 1), Pin("met1", 6, 1)])]
+    with pytest.raises(RouteError, match="^b: expansion limit of 5 for this net"):
+        route(7, 2, nets, max_expansions=5)
+    routed = route(7, 2, nets, max_expansions=7)
+    assert all(check_connected(net, routed[net.name]) for net in nets)
 
 
 def test_second_net_routes_around_first():

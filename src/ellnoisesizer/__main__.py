@@ -1,18 +1,21 @@
 """Command line: ellnoisesizer netlist|gds|view CELL, and ellnoisesizer devices."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from .errors import ToolError
 
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
-def main(argv=None) -> int:
+
+def arguments_of(argv):
     parser = argparse.ArgumentParser(prog="ellnoisesizer")
     commands = parser.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="write the sized netlist of a cell")
     netlist.add_argument("cell")
-    netlist.add_argument("--out", default="netlists")
+    netlist.add_argument("--out", default="build/netlists")
     gds = commands.add_parser("gds", help="draw a cell and write its GDS and placement record")
     gds.add_argument("cell")
     gds.add_argument("--out", default="build/gds")
@@ -27,41 +30,49 @@ def main(argv=None) -> int:
     devices.add_argument("--workers", type=int, default=None, help="at most one a core")
     devices.add_argument("--check", action="store_true",
                          help="rerun a fixed subset and compare it with the committed fits, without refitting")
-    arguments = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
+
+def run(arguments) -> int:
     if arguments.command == "devices":
         from .devices.characterise import characterise, check
-        try:
-            if arguments.check:
-                return check(Path(arguments.out), Path(arguments.models), arguments.workers)
-            characterise(Path(arguments.out), Path(arguments.models), Path(arguments.pictures), arguments.workers,
-                         "ellnoisesizer devices")
-        except (ToolError, FileNotFoundError) as error:
-            print(f"ellnoisesizer: {error}", file=sys.stderr)
-            return 1
+        if arguments.check:
+            return check(Path(arguments.out), Path(arguments.models), arguments.workers)
+        characterise(Path(arguments.out), Path(arguments.models), Path(arguments.pictures), arguments.workers,
+                     "ellnoisesizer devices")
         return 0
 
+    if not CELL_NAME.fullmatch(arguments.cell):
+        raise ToolError(f"cell name {arguments.cell!r} is not a plain name (letters, digits and _)")
     floorplan = Path("cells") / arguments.cell / "floorplan.toml"
-    try:
-        if arguments.command == "netlist":
-            from .netlist import write_netlist
-            target = Path(arguments.out) / f"{arguments.cell}.spice"
-            write_netlist(floorplan, target)
-            print(f"wrote {target}")
-        elif arguments.command == "view":
-            from .layout.view import write_picture
-            target = Path(arguments.out) / f"{arguments.cell}.png"
-            write_picture(Path(arguments.gds) / f"{arguments.cell}.gds", target)
-            print(f"wrote {target}")
-        else:
-            from .layout.cells import write_cell
-            out = Path(arguments.out)
-            record = write_cell(floorplan, out / f"{arguments.cell}.gds", out / f"{arguments.cell}.placement.json")
-            print(f"wrote {out / arguments.cell}.gds, {record['area_um2']} um2")
-    except (ToolError, FileNotFoundError) as error:
-        print(f"ellnoisesizer: {error}", file=sys.stderr)
-        return 1
+    if arguments.command == "netlist":
+        from .netlist import write_netlist
+        target = Path(arguments.out) / f"{arguments.cell}.spice"
+        write_netlist(floorplan, target)
+        print(f"wrote {target}")
+    elif arguments.command == "view":
+        from .layout.view import write_picture
+        target = Path(arguments.out) / f"{arguments.cell}.png"
+        write_picture(Path(arguments.gds) / f"{arguments.cell}.gds", target)
+        print(f"wrote {target}")
+    else:
+        from .layout.cells import write_cell
+        out = Path(arguments.out)
+        record = write_cell(floorplan, out / f"{arguments.cell}.gds", out / f"{arguments.cell}.placement.json")
+        print(f"wrote {out / arguments.cell}.gds, {record['area_um2']} um2")
     return 0
+
+
+def main(argv=None) -> int:
+    arguments = arguments_of(argv)
+    try:
+        return run(arguments)
+    except ToolError as error:
+        print(f"ellnoisesizer: {error}", file=sys.stderr)
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"ellnoisesizer: {where}{error.strerror or error}", file=sys.stderr)
+    return 1
 
 
 if __name__ == "__main__":

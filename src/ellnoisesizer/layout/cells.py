@@ -269,9 +269,21 @@ def build(floorplan: Floorplan):
 
 
 def write_cell(floorplan_path: str | Path, gds_path: str | Path, placement_path: str | Path):
+    """Draw a cell; the GDS and its placement record appear together or not at all."""
+    gds_path, placement_path = Path(gds_path), Path(placement_path)
+    for path in (gds_path, placement_path):
+        path.unlink(missing_ok=True)
     floorplan = load_floorplan(floorplan_path)
     canvas, record = build(floorplan)
-    Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
-    canvas.write(gds_path)
-    Path(placement_path).write_text(json.dumps(record, indent=1) + "\n")
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    partial_gds = gds_path.with_name(gds_path.name + ".partial")
+    partial_record = placement_path.with_name(placement_path.name + ".partial")
+    try:
+        canvas.write(partial_gds)
+        partial_record.write_text(json.dumps(record, indent=1) + "\n")
+        partial_gds.replace(gds_path)
+        partial_record.replace(placement_path)
+    finally:
+        for path in (partial_gds, partial_record):
+            path.unlink(missing_ok=True)
     return record

@@ -1,14 +1,27 @@
 """Floorplans and common-centroid placement of matched unit devices."""
 
+import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import ToolError
 from ..kit import KITS, KitError
-from .primitives import DEVICES
+from ..kit import device as catalogue_device
+from . import rules as R
+from .primitives import DEVICES, MET1_PAD
 
 DUMMY = "D"
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+# units of one device in one group; a larger group is a typing error, not a design
+MAX_UNITS = 64
+# via pads on neighbouring tracks must keep the met1 spacing
+MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
+TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "group"}
+GROUP_KEYS = {"name", "device", "width", "length", "rows", "source", "bulk", "dummy", "devices", "ring"}
+DEVICE_KEYS = {"gate", "drain", "count"}
+RING_KEYS = {"kind", "net"}
 
 
 class FloorplanError(ToolError):
@@ -76,8 +89,8 @@ class Unit:
 class Group:
     name: str
     device: str
-    width_um: float
-    length_um: float
+    width_nm: int
+    length_nm: int
     source: str
     bulk: str
     dummy: str
@@ -86,6 +99,14 @@ class Group:
     rings: list[dict] = field(default_factory=list)
     units: list[Unit] = field(default_factory=list)
     strips: list[list[str]] = field(default_factory=list)
+
+    @property
+    def width_um(self) -> float:
+        return self.width_nm / 1000
+
+    @property
+    def length_um(self) -> float:
+        return self.length_nm / 1000
 
 
 @dataclass
@@ -150,51 +171,98 @@ def place(group: Group) -> Group:
     return group
 
 
-def parse_floorplan(text: str, where: str = "floorplan") -> Floorplan:
+def _check_keys(table: dict, allowed: set[str], where: str) -> None:
+    unknown = sorted(set(table) - allowed)
+    if unknown:
+        raise FloorplanError(f"{where}: unknown key '{unknown[0]}' (known: {', '.join(sorted(allowed))})")
+
+
+def _name(value, what: str, where: str) -> str:
+    if not isinstance(value, str) or not NAME.match(value):
+        raise FloorplanError(f"{where}: {what} {value!r} is not a plain name (letters, digits and _)")
+    return value
+
+
+def _size(table: dict, key: str, sizes: dict[str, float] | None, where: str) -> int:
+    """A size named by its symbol, resolved from sizes.toml, in nm on the layout grid."""
+    symbol = _require(table, key, str, where)
+    if sizes is None or symbol not in sizes:
+        raise FloorplanError(f"{where}: '{key}' names size '{symbol}', which sizes.toml does not give")
+    value = sizes[symbol]
+    nm = round(value * 1000)
+    if abs(value * 1000 - nm) > 1e-6 or nm % R.GRID:
+        raise FloorplanError(f"{where}: '{key}' = {symbol} = {value} um is off the {R.GRID} nm grid")
+    return nm
+
+
+def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float] | None = None) -> Floorplan:
+    """A floorplan's topology, with its sizes taken by symbol from `sizes`."""
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise FloorplanError(f"{where}: not valid TOML ({error})") from None
+    _check_keys(data, TOP_KEYS, where)
 
     kit = _require(data, "kit", str, where)
     if kit not in KITS:
         raise KitError(f"{where}: unknown kit '{kit}'")
-    cell = _require(data, "cell", str, where)
+    cell = _name(_require(data, "cell", str, where), "cell", where)
     ports = _require(data, "ports", list, where)
     order = _require(data, "route_order", list, where)
+    if not ports:
+        raise FloorplanError(f"{where}: 'ports' is empty")
     for name in ports + order:
-        if not isinstance(name, str):
-            raise FloorplanError(f"{where}: ports and route_order must list net names, got {name!r}")
+        _name(name, "net", where)
+    for listed, key in ((ports, "ports"), (order, "route_order")):
+        repeated = sorted({name for name in listed if listed.count(name) > 1})
+        if repeated:
+            raise FloorplanError(f"{where}: '{key}' lists '{repeated[0]}' twice")
     pitch = _require(data, "track_pitch", float, where)
-    if pitch <= 0:
-        raise FloorplanError(f"{where}: track_pitch must be positive")
+    if not math.isfinite(pitch) or round(pitch * 1000) < MIN_TRACK_PITCH:
+        raise FloorplanError(f"{where}: track_pitch = {pitch} um is below {MIN_TRACK_PITCH / 1000} um, "
+                             "where via pads on neighbouring tracks keep the metal spacing")
 
-    groups = []
+    groups, names = [], set()
     for index, table in enumerate(_require(data, "group", list, where)):
         place_name = f"{where}: group {index + 1}"
         if not isinstance(table, dict):
             raise FloorplanError(f"{place_name}: must be a table")
-        device = _require(table, "device", str, place_name)
-        if device not in DEVICES:
-            raise FloorplanError(f"{place_name}: unknown device '{device}'")
+        _check_keys(table, GROUP_KEYS, place_name)
+        name = _name(_require(table, "name", str, place_name), "group name", place_name)
+        if name in names:
+            raise FloorplanError(f"{place_name}: group name '{name}' is used twice")
+        names.add(name)
+        device_name = _require(table, "device", str, place_name)
+        if device_name not in DEVICES:
+            raise FloorplanError(f"{place_name}: unknown device '{device_name}'")
+        width, length = _size(table, "width", sizes, place_name), _size(table, "length", sizes, place_name)
+        try:
+            catalogue_device(device_name, kit).check_size(width / 1000, length / 1000)
+        except KitError as error:
+            raise FloorplanError(f"{place_name}: {error}") from None
         devices = _require(table, "devices", dict, place_name)
         counts = {}
-        for name, spec in devices.items():
+        for unit, spec in devices.items():
+            if unit == DUMMY:
+                raise FloorplanError(f"{place_name}: '{DUMMY}' is reserved for dummies")
+            _name(unit, "device letter", place_name)
             if not isinstance(spec, dict):
-                raise FloorplanError(f"{place_name}: device {name} must be a table with gate, drain and count")
+                raise FloorplanError(f"{place_name}: device {unit} must be a table with gate, drain and count")
+            _check_keys(spec, DEVICE_KEYS, f"{place_name}, device {unit}")
             for key in ("gate", "drain"):
-                _require(spec, key, str, f"{place_name}, device {name}")
-            counts[name] = _require(spec, "count", int, f"{place_name}, device {name}")
+                _name(_require(spec, key, str, f"{place_name}, device {unit}"), key, f"{place_name}, device {unit}")
+            counts[unit] = _require(spec, "count", int, f"{place_name}, device {unit}")
+            if counts[unit] > MAX_UNITS:
+                raise FloorplanError(f"{place_name}, device {unit}: count = {counts[unit]} is above {MAX_UNITS}")
         rows = _require(table, "rows", int, place_name)
+        terminals = {key: _name(_require(table, key, str, place_name), key, place_name)
+                     for key in ("source", "bulk", "dummy")}
+        polarity = DEVICES[device_name]["polarity"]
         group = Group(
-            name=_require(table, "name", str, place_name), device=device,
-            width_um=_require(table, "width", float, place_name),
-            length_um=_require(table, "length", float, place_name),
-            source=_require(table, "source", str, place_name),
-            bulk=_require(table, "bulk", str, place_name),
-            dummy=_require(table, "dummy", str, place_name),
+            name=name, device=device_name, width_nm=width, length_nm=length,
+            source=terminals["source"], bulk=terminals["bulk"], dummy=terminals["dummy"],
             devices=devices, sequence=abba_sequence(counts, rows),
-            rings=_rings(table.get("ring", []), place_name))
+            rings=_rings(table.get("ring", []), polarity, terminals["bulk"], place_name))
         groups.append(place(group))
     if not groups:
         raise FloorplanError(f"{where}: no device group")
@@ -216,20 +284,66 @@ def parse_floorplan(text: str, where: str = "floorplan") -> Floorplan:
     return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer)
 
 
-def _rings(rings, where: str) -> list[dict]:
+def _rings(rings, polarity: str, bulk: str, where: str) -> list[dict]:
+    """An n ring (n-well tap) around pfets inside a p ring, or a p ring alone around nfets."""
     if not isinstance(rings, list):
         raise FloorplanError(f"{where}: 'ring' must be a list of tables")
     for ring in rings:
-        if not isinstance(ring, dict) or ring.get("kind") not in ("n", "p") or not isinstance(ring.get("net"), str):
+        if not isinstance(ring, dict):
             raise FloorplanError(f"{where}: a ring needs kind 'n' or 'p' and a net")
+        _check_keys(ring, RING_KEYS, f"{where}, ring")
+        if ring.get("kind") not in ("n", "p") or not isinstance(ring.get("net"), str):
+            raise FloorplanError(f"{where}: a ring needs kind 'n' or 'p' and a net")
+        _name(ring["net"], "ring net", where)
     kinds = [ring["kind"] for ring in rings]
-    if kinds not in (["p"], ["n", "p"], ["n"]):
-        raise FloorplanError(f"{where}: rings must be an n ring, a p ring, or an n ring inside a p ring, got {kinds}")
+    wanted = ["n", "p"] if polarity == "p" else ["p"]
+    if kinds != wanted:
+        well = "an n ring, whose n-well holds the pfets, inside a p ring" if polarity == "p" else "a p ring alone"
+        raise FloorplanError(f"{where}: a {polarity}fet group needs {well}, got {kinds}")
+    body = rings[0]["net"]
+    if bulk != body:
+        raise FloorplanError(f"{where}: bulk '{bulk}' is not the net of the {rings[0]['kind']} ring ('{body}')")
     return rings
 
 
+def template_symbols(text: str, where: str) -> dict[str, float]:
+    """The .param symbols of a template subcircuit and their defaults."""
+    symbols = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s]+)", line[6:]):
+            try:
+                symbols[name] = float(value)
+            except ValueError:
+                raise FloorplanError(f"{where}: .param {name} = {value} is not a number") from None
+    if not symbols:
+        raise FloorplanError(f"{where}: no .param symbols")
+    return symbols
+
+
+def load_sizes(folder: Path) -> dict[str, float]:
+    """sizes.toml of a cell, every symbol of which its template.spice must declare."""
+    template, sizes_path = folder / "template.spice", folder / "sizes.toml"
+    for path in (template, sizes_path):
+        if not path.is_file():
+            raise FloorplanError(f"{path} is missing")
+    symbols = template_symbols(template.read_text(), str(template))
+    try:
+        sizes = tomllib.loads(sizes_path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FloorplanError(f"{sizes_path}: not valid TOML ({error})") from None
+    for symbol, value in sizes.items():
+        if symbol not in symbols:
+            raise FloorplanError(f"{sizes_path}: '{symbol}' is not a .param of {template}")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise FloorplanError(f"{sizes_path}: {symbol} = {value!r} is not a positive number")
+    return {symbol: float(value) for symbol, value in sizes.items()}
+
+
 def load_floorplan(path: str | Path) -> Floorplan:
+    """A cell's floorplan with the sizes of sizes.toml beside it: the one placement of both views."""
     path = Path(path)
     if not path.is_file():
         raise FloorplanError(f"floorplan not found: {path}")
-    return parse_floorplan(path.read_text(), str(path))
+    return parse_floorplan(path.read_text(), str(path), load_sizes(path.parent))

@@ -74,7 +74,9 @@ class Canvas:
         return self.cell.bbox()
 
     def write(self, path: str):
-        self.layout.write(str(path))
+        options = kdb.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)
 
 
 def contact_count(length: int, cut: int, space: int, enclosure: int) -> int:

@@ -216,7 +216,7 @@ class _Router:
         searched = 0
         while heap:
             if self.expansions >= self.max_expansions:
-                raise RouteError(f"{name}: expansion limit of {self.max_expansions} reached "
+                raise RouteError(f"{name}: expansion limit of {self.max_expansions} for this net reached "
                                  f"while routing pin {waiting[0]} to the tree")
             _, _, _, cost, node = heapq.heappop(heap)
             self.expansions += 1
@@ -250,6 +250,8 @@ class _Router:
 
     def route_net(self, net: Net) -> list[Wire]:
         name = net.name
+        # the budget is per net, so the net that runs out is the one named
+        self.expansions = 0
         tree = self.drawn_run(net.pins[0].node, name)
         waiting = list(net.pins[1:])
         steps: dict[str, set[tuple[int, int]]] = {layer: set() for layer in LAYERS}

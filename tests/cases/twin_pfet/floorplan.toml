@@ -8,8 +8,8 @@ track_pitch = 0.46
 [[group]]
 name = "p"
 device = "pfet_01v8"
-width = 1.0
-length = 0.5
+width = "w_unit"
+length = "l_unit"
 rows = 1
 source = "vdd"
 bulk = "vdd"
@@ -20,8 +20,8 @@ ring = [{ kind = "n", net = "vdd" }, { kind = "p", net = "vss" }]
 [[group]]
 name = "q"
 device = "pfet_01v8"
-width = 1.0
-length = 0.5
+width = "w_unit"
+length = "l_unit"
 rows = 1
 source = "vdd"
 bulk = "vdd"
