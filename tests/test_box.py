@@ -1,12 +1,10 @@
-from pathlib import Path
-
 import pytest
 
+from conftest import LIMITS
 from ellnoisesizer.kit import DEVICES
 from ellnoisesizer.ngspice import Job, corner_header, run
 from ellnoisesizer.spec import load_corners
 
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "lif_neuron.limits.toml"
 
 
 def box(device):

@@ -10,7 +10,7 @@ from ellnoisesizer.layout.layers import layer
 from ellnoisesizer.layout.placement import load_floorplan
 from ellnoisesizer.layout.primitives import Canvas, LayoutError, mos_row, strip_width
 from ellnoisesizer.layout.router import RouteError
-from ellnoisesizer.netlist import netlist_text
+from ellnoisesizer.netlist import write_netlist
 
 from conftest import CASES, MIRROR, SAMPLER
 
@@ -38,13 +38,23 @@ def region_on(layout, top, number: int, datatype: int) -> kdb.Region:
 
 # mirror synapse
 
-def test_mirror_units_match_netlist():
-    floorplan = load_floorplan(MIRROR)
-    _, record = cells.build(floorplan)
-    instances = [line.split()[0][1:] for line in netlist_text(floorplan, "test").splitlines() if line.startswith("X")]
+def test_mirror_units_match_netlist(tmp_path):
+    # the gates read back from the GDS against the instances parsed from the written netlist
+    canvas, _ = cells.build(load_floorplan(MIRROR))
+    layout, top = read_gds(canvas, tmp_path / "mirror_synapse.gds")
+    gates = sorted((region_on(layout, top, *layer("poly.drawing")) &
+                    region_on(layout, top, *layer("diff.drawing"))).merged().each(), key=lambda gate: gate.bbox().left)
+    write_netlist(MIRROR, tmp_path / "mirror_synapse.spice")
+    lines = [line.split() for line in (tmp_path / "mirror_synapse.spice").read_text().splitlines()
+             if line.startswith("X")]
 
-    assert len(record["units"]) == 6
-    assert [unit["name"] for unit in record["units"]] == instances
+    assert len(gates) == len(lines) == 6
+    for gate, fields in zip(gates, lines):
+        sizes = dict(field.split("=") for field in fields[6:])
+        assert gate.bbox().width() * layout.dbu == pytest.approx(float(sizes["l"]), abs=1e-9)
+        assert gate.bbox().height() * layout.dbu == pytest.approx(float(sizes["w"]), abs=1e-9)
+    assert [fields[0] for fields in lines] == ["Xmirror_D1", "Xmirror_A1", "Xmirror_B1", "Xmirror_B2", "Xmirror_A2",
+                                               "Xmirror_D2"]
 
 
 def test_mirror_gds_labels_and_gates(tmp_path):
@@ -56,7 +66,7 @@ def test_mirror_gds_labels_and_gates(tmp_path):
         labels |= {shape.text_string for shape in top.shapes(index).each(kdb.Shapes.STexts)}
     assert {"vdd", "vss", "syn_in", "syn_out"} <= labels
 
-    gates = (region_on(layout, top, 66, 20) & region_on(layout, top, 65, 20)).merged()
+    gates = (region_on(layout, top, *layer("poly.drawing")) & region_on(layout, top, *layer("diff.drawing"))).merged()
     assert gates.count() == 6
     for gate in gates.each():
         assert gate.is_box()
@@ -64,11 +74,18 @@ def test_mirror_gds_labels_and_gates(tmp_path):
         assert gate.bbox().height() * layout.dbu == pytest.approx(1.5)
 
 
-def test_mirror_area_and_gate_pitch():
-    _, record = cells.build(load_floorplan(MIRROR))
-    centres = [unit["x_um"] for unit in record["units"]]
+def test_mirror_area_and_gate_pitch(tmp_path):
+    # the area of the drawn cell read back from its GDS, against the record and the signed-off figure
+    canvas, record = cells.build(load_floorplan(MIRROR))
+    layout, top = read_gds(canvas, tmp_path / "mirror_synapse.gds")
+    box = top.bbox()
+    drawn = box.width() * layout.dbu * box.height() * layout.dbu
+    gates = sorted((region_on(layout, top, *layer("poly.drawing")) &
+                    region_on(layout, top, *layer("diff.drawing"))).merged().each(), key=lambda gate: gate.bbox().left)
+    centres = [gate.bbox().center().x * layout.dbu for gate in gates]
 
-    assert record["area_um2"] == pytest.approx(record["width_um"] * record["height_um"], abs=1e-3)
+    assert drawn == pytest.approx(381.546, abs=1e-3)
+    assert record["area_um2"] == pytest.approx(drawn, abs=1e-3)
     assert [right - left for left, right in zip(centres, centres[1:])] == pytest.approx([10.58] * 5)
 
 
@@ -139,9 +156,15 @@ def test_picture_of_missing_layout_fails(tmp_path):
 
 
 def test_picture_of_mirror(tmp_path):
+    import klayout.lay as lay
     from ellnoisesizer.layout.view import write_picture
 
     canvas, _ = cells.build(load_floorplan(MIRROR))
     canvas.write(tmp_path / "mirror_synapse.gds")
     write_picture(tmp_path / "mirror_synapse.gds", tmp_path / "mirror_synapse.png")
-    assert (tmp_path / "mirror_synapse.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    picture = lay.PixelBuffer.read_png(str(tmp_path / "mirror_synapse.png"))
+    background = picture.pixel(0, 0)
+    drawn = sum(picture.pixel(x, y) != background
+                for x in range(0, picture.width(), 8) for y in range(0, picture.height(), 8))
+    assert (picture.width(), picture.height()) == (1600, 400)
+    assert drawn > 0.2 * (picture.width() // 8) * (picture.height() // 8)

@@ -1,8 +1,7 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from ellnoisesizer.__main__ import main
 from ellnoisesizer.devices import characterise, claims
 from ellnoisesizer.devices import fits as noise_fits
@@ -174,7 +173,7 @@ def test_card_incomplete():
 # command line
 
 def test_check_without_committed_fits(tmp_path, capsys, monkeypatch):
-    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    monkeypatch.chdir(ROOT)
     assert main(["devices", "--check", "--models", str(tmp_path / "none"), "--out", str(tmp_path / "run")]) == 1
     assert "ellnoisesizer: committed fit missing" in capsys.readouterr().err
 
@@ -190,7 +189,7 @@ def test_gm_over_id_of_an_exponential():
 
 
 def test_gm_over_id_table_of_the_committed_fit():
-    committed = read_fit(Path(__file__).resolve().parents[1] / "models" / "devices" / "pfet_01v8.toml")
+    committed = read_fit(ROOT / "models" / "devices" / "pfet_01v8.toml")
     value = noise_fits.transconductance_ratio(committed, "tt", 1.5, 10.0, 1e-9)
     assert 10.0 < value < 40.0
     with pytest.raises(FitError, match="outside the fitted grid"):

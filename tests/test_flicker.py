@@ -1,13 +1,12 @@
-from pathlib import Path
-
 import numpy as np
 import pandas as pd
 import pytest
 
+from conftest import CASES
 from ellnoisesizer.devices import fits, noise
 from ellnoisesizer.devices.dc import FitError
 
-SYNTHETIC = Path(__file__).resolve().parent / "cases" / "synthetic_flicker.csv"
+SYNTHETIC = CASES / "synthetic_flicker.csv"
 
 
 @pytest.fixture

@@ -1,12 +1,10 @@
-from pathlib import Path
-
 import pytest
 
+from conftest import MIRROR
 from ellnoisesizer.kit import KitError, kit_root, layer_properties
 from ellnoisesizer.layout.layers import LayerError, layer, parse_layer_properties
 from ellnoisesizer.layout.placement import parse_floorplan
 
-MIRROR = Path(__file__).resolve().parents[1] / "cells" / "mirror_synapse" / "floorplan.toml"
 
 
 # kit name and PDK_ROOT

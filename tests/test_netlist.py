@@ -1,37 +1,30 @@
 import re
-from collections import Counter
-from pathlib import Path
 
 import pytest
 
+from conftest import CELLS
 from ellnoisesizer.layout.placement import load_floorplan
-from ellnoisesizer.netlist import netlist_text
-
-ROOT = Path(__file__).resolve().parents[1]
+from ellnoisesizer.netlist import netlist_text, write_netlist
 
 
 def floorplan(cell: str):
-    return load_floorplan(ROOT / "cells" / cell / "floorplan.toml")
+    return load_floorplan(CELLS / cell / "floorplan.toml")
 
 
 def instances(text: str) -> list[list[str]]:
     return [line.split() for line in text.splitlines() if line.startswith("X")]
 
 
-@pytest.mark.parametrize("cell, count", [("mirror_synapse", 6), ("device_sampler", 16)])
-def test_one_instance_per_slot(cell, count):
-    plan = floorplan(cell)
-    text = netlist_text(plan, "test")
-    lines = instances(text)
-    names = Counter(fields[0] for fields in lines)
-    units = [unit.name for group in plan.groups for unit in group.units]
-    slots = sum(len(row) for group in plan.groups for row in group.sequence)
-
-    assert len(lines) == slots == count
-    assert names == Counter(f"X{name}" for name in units)
-    for line in text.splitlines():
-        if line.startswith("X"):
-            assert not re.search(r"\b(m|mult)\s*=", line, re.IGNORECASE)
+@pytest.mark.parametrize("cell, slots", [("mirror_synapse", ["D1", "A1", "B1", "B2", "A2", "D2"]),
+                                         ("device_sampler", ["D1", "M1", "M2", "D2"] * 4)])
+def test_one_instance_per_slot(tmp_path, cell, slots):
+    # the written file parsed back, against the slot order of the floorplan's ABBA rows
+    write_netlist(CELLS / cell / "floorplan.toml", tmp_path / f"{cell}.spice")
+    lines = instances((tmp_path / f"{cell}.spice").read_text())
+    assert [fields[0].split("_")[-1] for fields in lines] == slots
+    assert len({fields[0] for fields in lines}) == len(lines)
+    for fields in lines:
+        assert not any(re.match(r"(m|mult)=", field, re.IGNORECASE) for field in fields)
 
 
 def test_header_and_ports():

@@ -1,13 +1,10 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from conftest import CASES, LIMITS
 from ellnoisesizer.ngspice import Job, SimulationError, check_log, read_table, run, run_all
 from ellnoisesizer.spec import SpecError, load_corners, parse_corners
 
-CASES = Path(__file__).resolve().parent / "cases"
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "lif_neuron.limits.toml"
 
 DIVIDER = """* divider
 v1 a 0 dc 1

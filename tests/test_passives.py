@@ -4,13 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from ellnoisesizer.devices.dc import FitError
 from ellnoisesizer.devices.passives import (
     MIM_SIZES, RESISTOR_LENGTHS, body_temperature_card, fit_mim, fit_resistor, passive_jobs, read_passives)
 from ellnoisesizer.ngspice import run_all
 from ellnoisesizer.spec import corner, load_corners
 
-ROOT = Path(__file__).resolve().parents[1]
 CORNERS = load_corners(ROOT / "signoff" / "lif_neuron.limits.toml")
 
 # continuous/parameters_cap_nom.spice: sw_cap_mim_ca in F/um^2, sw_cap_mim_dw in m

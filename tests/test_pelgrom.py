@@ -1,8 +1,7 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from ellnoisesizer.devices import pelgrom
 from ellnoisesizer.devices.dc import FitError
 from ellnoisesizer.devices.store import read_fit
@@ -10,7 +9,6 @@ from ellnoisesizer.kit import device
 from ellnoisesizer.ngspice import SimulationError, corner_header, run
 from ellnoisesizer.spec import corner, load_corners
 
-ROOT = Path(__file__).resolve().parents[1]
 WIDTHS = [width for width, _ in pelgrom.SIZES]
 LENGTHS = [length for _, length in pelgrom.SIZES]
 

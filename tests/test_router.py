@@ -1,15 +1,15 @@
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
+from conftest import ROOT
 from ellnoisesizer.layout.router import (
     Net, Pin, RouteError, Wire, check_connected, route, wires_to_nodes,
 )
 
-SOURCE = Path(__file__).resolve().parents[1] / "src"
+SOURCE = ROOT / "src"
 
 
 def assert_on_tracks(wires):

@@ -1,8 +1,8 @@
 from dataclasses import replace
-from pathlib import Path
 
 import pytest
 
+from conftest import LIMITS
 from ellnoisesizer.devices import fits, noise
 from ellnoisesizer.devices.characterise import CHECK_GRID
 from ellnoisesizer.devices.dc import dc_job, fit_instance, read_dc
@@ -11,7 +11,6 @@ from ellnoisesizer.kit import DEVICES
 from ellnoisesizer.ngspice import run_all
 from ellnoisesizer.spec import corner, load_corners
 
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "lif_neuron.limits.toml"
 LINEAR = replace(CHECK_GRID, vds=(0.01,))
 
 # listed misses: the pfet cards' thermal noise (tnoimod 1, rnoia 0.69) sits below the

@@ -16,6 +16,8 @@ DUMMY = "D"
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 # units of one device in one group; a larger group is a typing error, not a design
 MAX_UNITS = 64
+# W and L are drawn about their centre lines, so halves must stay on the 5 nm layout grid
+SIZE_GRID = 2 * R.GRID
 # via pads on neighbouring tracks must keep the met1 spacing
 MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
 TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "group"}
@@ -190,8 +192,9 @@ def _size(table: dict, key: str, sizes: dict[str, float] | None, where: str) -> 
         raise FloorplanError(f"{where}: '{key}' names size '{symbol}', which sizes.toml does not give")
     value = sizes[symbol]
     nm = round(value * 1000)
-    if abs(value * 1000 - nm) > 1e-6 or nm % R.GRID:
-        raise FloorplanError(f"{where}: '{key}' = {symbol} = {value} um is off the {R.GRID} nm grid")
+    if abs(value * 1000 - nm) > 1e-6 or nm % SIZE_GRID:
+        raise FloorplanError(f"{where}: '{key}' = {symbol} = {value} um is off the {SIZE_GRID} nm grid of "
+                             "drawn sizes")
     return nm
 
 

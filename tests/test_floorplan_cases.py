@@ -1,0 +1,136 @@
+import shutil
+import tomllib
+
+import klayout.db as kdb
+import pytest
+
+from conftest import CASES, MIRROR
+from ellnoisesizer.__main__ import main
+from ellnoisesizer.errors import ToolError
+from ellnoisesizer.layout import cells
+from ellnoisesizer.layout.layers import kit_layers
+from ellnoisesizer.layout.placement import load_floorplan
+
+EDITS = tomllib.loads((CASES / "floorplan_edits.toml").read_text())["edit"]
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A copy of the mirror's cell folder in a scratch project root."""
+    shutil.copytree(MIRROR.parent, tmp_path / "cells" / "mirror_synapse")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def apply(project, edit):
+    folder = project / "cells" / "mirror_synapse"
+    path = folder / ("sizes.toml" if edit["file"] == "sizes" else "floorplan.toml")
+    text = path.read_text()
+    assert edit["old"] in text, edit["name"]
+    path.write_text(text.replace(edit["old"], edit["new"], 1))
+    if "sizes" in edit:
+        sizes = folder / "sizes.toml"
+        key = edit["sizes"].split("=")[0].strip()
+        lines = [line for line in sizes.read_text().splitlines() if not line.startswith(key)]
+        sizes.write_text("\n".join(lines + [edit["sizes"]]) + "\n")
+
+
+@pytest.mark.parametrize("edit", EDITS, ids=[edit["name"] for edit in EDITS])
+@pytest.mark.parametrize("command", ["gds", "netlist"])
+def test_refused_by_both_views(project, capsys, edit, command):
+    apply(project, edit)
+    assert main([command, "mirror_synapse", "--out", str(project / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ellnoisesizer: ") and error.count("\n") == 1, error
+    assert edit["says"] in error, error
+    assert not any((project / "out").glob("mirror_synapse*")) if (project / "out").exists() else True
+
+
+# cell names
+
+@pytest.mark.parametrize("name", ["../x", "/tmp/x", "mirror_synapse/", "a b", ""])
+def test_cell_name_is_a_plain_name(project, capsys, name):
+    assert main(["gds", name, "--out", str(project / "out")]) == 1
+    assert "is not a plain name" in capsys.readouterr().err
+    assert not (project / "out").exists()
+
+
+# outputs
+
+def test_out_that_is_a_file(project, capsys):
+    (project / "out").write_text("not a folder")
+    assert main(["gds", "mirror_synapse", "--out", str(project / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ellnoisesizer: ") and error.count("\n") == 1
+
+
+def test_failed_run_leaves_no_earlier_output(project, capsys):
+    out = project / "out"
+    assert main(["gds", "mirror_synapse", "--out", str(out)]) == 0
+    assert main(["netlist", "mirror_synapse", "--out", str(out)]) == 0
+    assert {path.name for path in out.iterdir()} == {"mirror_synapse.gds", "mirror_synapse.placement.json",
+                                                     "mirror_synapse.spice"}
+    apply(project, EDITS[0])
+    assert main(["gds", "mirror_synapse", "--out", str(out)]) == 1
+    assert main(["netlist", "mirror_synapse", "--out", str(out)]) == 1
+    assert list(out.iterdir()) == []
+
+
+def test_placement_record_not_writable(project, capsys):
+    out = project / "out"
+    (out / "mirror_synapse.placement.json.partial").mkdir(parents=True)
+    assert main(["gds", "mirror_synapse", "--out", str(out)]) == 1
+    assert capsys.readouterr().err.startswith("ellnoisesizer: ")
+    assert not (out / "mirror_synapse.gds").exists()
+
+
+def test_netlist_default_is_build(project, capsys):
+    assert main(["netlist", "mirror_synapse"]) == 0
+    assert (project / "build" / "netlists" / "mirror_synapse.spice").is_file()
+    assert not (project / "netlists").exists()
+
+
+# pictures and layer properties
+
+def test_picture_into_a_missing_folder(project, capsys):
+    assert main(["gds", "mirror_synapse", "--out", str(project / "gds")]) == 0
+    assert main(["view", "mirror_synapse", "--gds", str(project / "gds"), "--out", str(project / "a" / "b")]) == 0
+    assert (project / "a" / "b" / "mirror_synapse.png").is_file()
+
+
+def test_picture_of_a_garbled_gds(project, capsys):
+    (project / "gds").mkdir()
+    (project / "gds" / "mirror_synapse.gds").write_bytes(b"\x00\x06garbage" * 10)
+    assert main(["view", "mirror_synapse", "--gds", str(project / "gds"), "--out", str(project)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ellnoisesizer: ") and error.count("\n") == 1
+
+
+def test_broken_layer_properties(project, capsys, monkeypatch, tmp_path):
+    kit = tmp_path / "kit" / "sky130A" / "libs.tech" / "klayout" / "tech"
+    kit.mkdir(parents=True)
+    (kit / "sky130A.lyp").write_text("<layer-properties><properties><name>broken")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    kit_layers.cache_clear()
+    assert main(["gds", "mirror_synapse", "--out", str(project / "out")]) == 1
+    error = capsys.readouterr().err
+    kit_layers.cache_clear()
+    assert error.startswith("ellnoisesizer: ") and "not XML" in error and error.count("\n") == 1
+
+
+# the drawn views agree with the placement
+
+def test_one_placement_feeds_both_views(tmp_path):
+    floorplan = load_floorplan(MIRROR)
+    canvas, record = cells.build(floorplan)
+    canvas.write(tmp_path / "mirror.gds")
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "mirror.gds"))
+    group = floorplan.groups[0]
+    assert (group.width_nm, group.length_nm) == (1500, 10000)
+    assert all((unit["width_um"], unit["length_um"]) == (1.5, 10.0) for unit in record["units"])
+
+
+def test_refusal_is_a_tool_error():
+    from ellnoisesizer.layout.placement import FloorplanError
+    assert issubclass(FloorplanError, ToolError)
