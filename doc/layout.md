@@ -1,22 +1,24 @@
 # Layout generator
 
-Every cell is drawn by our own klayout.db code from a floorplan, cells/CELL/floorplan.toml. The floorplan names the matched groups, their unit counts and sizes, the rings around each group and the order in which the nets are routed. `ellnoisesizer gds CELL` writes build/gds/CELL.gds and build/gds/CELL.placement.json, and `ellnoisesizer netlist CELL` writes the sized netlist from the same placement, so the two cannot disagree on which units and dummies exist. Layer numbers are read at run time from the kit's KLayout layer properties (sky130A.lyp), and coordinates are integer nm on the 5 nm grid.
+Every cell is drawn by our own klayout.db code from three files in cells/CELL/. floorplan.toml holds the topology: the matched groups, their unit counts, the rings around each group and the order in which the nets are routed, with each size named by a symbol. template.spice is a plain subcircuit of the cell whose sizes are `.param` symbols with defaults, so it simulates as it stands. sizes.toml gives the values of those symbols, chosen by hand calculation until the sizer writes them. `ellnoisesizer gds CELL` writes build/gds/CELL.gds and build/gds/CELL.placement.json, and `ellnoisesizer netlist CELL` writes the sized netlist from the same placement, so the two cannot disagree on a unit, a dummy or a size. Both commands check the whole floorplan first and refuse any fault with one `ellnoisesizer:` line that names the file, the key and the value; a refused or failed run leaves no output of that cell behind, and `ellnoisesizer netlist` writes to build/netlists unless told otherwise. Layer numbers are read at run time from the kit's KLayout layer properties (sky130A.lyp), and coordinates are integer nm on the 5 nm grid.
 
 ## Floorplan
 
 | key | meaning |
 | --- | --- |
-| cell, kit | cell name and process kit (sky130 only) |
-| ports | port order of the subcircuit, for example `["vdd", "vss", "syn_in", "syn_out"]` |
+| cell, kit | cell name (letters, digits and _) and process kit (sky130 only) |
+| ports | port order of the subcircuit, for example `["vdd", "vss", "syn_in", "syn_out"]`; each a plain name, listed once |
 | route_order | nets in the order the router takes them; every net with more than one pin must be listed |
-| track_pitch | routing pitch in um (0.46) |
+| track_pitch | routing pitch in um (0.46); at least 0.43 um, the met1 via pad plus the met1 spacing |
 | pin_layer | met2 (default) or met3 for the signal ports |
 | group.device | nfet_01v8, pfet_01v8, nfet_01v8_lvt or pfet_01v8_lvt |
-| group.width, group.length | size of one unit in um |
+| group.width, group.length | the symbols of sizes.toml that give the size of one unit in um |
 | group.rows | 1 (2 is accepted by the placer but not drawn yet) |
 | group.source, group.bulk, group.dummy | the shared source net, the body net, and the net that ties every dummy's gate and outer strip |
-| group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group) |
-| group.ring | rings from the inside out: an n ring (n+ tap in its own n-well), a p ring (p+ tap in the substrate), or an n ring inside a p ring |
+| group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group, at most 64 units each) |
+| group.ring | rings from the inside out: an n ring (n+ tap in its own n-well) inside a p ring around pfets, a p ring (p+ tap in the substrate) alone around nfets; the innermost ring carries the group's bulk net |
+
+Any other key is refused by name. Sizes must lie inside the device catalogue of src/ellnoisesizer/kit.py (W 0.42 um to 100 um, L 0.35 um to 20 um, and L at most 18.5 um below W 0.5 um, where ngspice stops at ss with "Pclm is not positive"). W and L are drawn about their centre lines, so both must be whole multiples of 10 nm; 0.355 um, for example, is refused by name.
 
 ## Placement
 
@@ -32,7 +34,7 @@ The via stack goes from li1 through mcon, met1, via and met2 to via2 and met3. E
 
 ## Routing
 
-The router is a maze router on one track grid over the whole cell, with met1 carrying horizontal runs and met2 vertical runs. Before routing, every drawn met1 shape (pads and ring sides) marks the grid: a node whose metal would overlap a shape belongs to that shape's net, and a node that would only come within spacing of a shape is closed to every net. The nets are routed one by one in route_order, each as a tree from its first pin, and the search stops with the net's name when it finds no path or when the expansion count limit (400,000 expansions) is reached. Signal ports are pinned on the grid's top row, over the outer ring of a lone group. The ring nets get their labels on the ring's met1.
+The router is a maze router on one track grid over the whole cell, with met1 carrying horizontal runs and met2 vertical runs. Before routing, every drawn met1 shape (pads and ring sides) marks the grid: a node whose metal would overlap a shape belongs to that shape's net, and a node that would only come within spacing of a shape is closed to every net. The nets are routed one by one in route_order, each as a tree from its first pin, and the search stops with the net's name when it finds no path or when that net has used its expansion count limit (400,000 expansions a net). Signal ports are pinned on the grid's top row, over the outer ring of a lone group. The ring nets get their labels on the ring's met1.
 
 ## Cells
 

@@ -11,7 +11,7 @@ The six units are placed in one row as D A B B A D, so A and B share a centroid.
 | syn_in | input | diode node (gates of A and B, drains of A and D), from which the driver sinks the input current |
 | syn_out | output | drains of B, which source the copy into the membrane |
 
-At tt and 27 C, with syn_out held at 0.45 V, the sized netlist gives 1.008 nA out for 1 nA in and 0.2018 nA for 0.2 nA in, with syn_in at 1.015 V and 1.098 V. The copy is about 0.8% high because the output side sees a larger source-drain voltage (1.35 V) than the diode (0.70 V to 0.79 V). The dummies are off (VSG = 0), and each leaks 0.8 pA into syn_in at this corner.
+At tt and 27 C, with syn_out held at 0.45 V, the sized netlist gives 1.0082 nA out for 1 nA in and 0.2019 nA for 0.2 nA in, with syn_in at 1.015 V and 1.098 V. The copy is about 0.8% high because the output side sees a larger source-drain voltage (1.35 V) than the diode (0.70 V to 0.79 V). The dummies are off (VSG = 0). One dummy with its drain at 1.015 V draws 0.011 pA from syn_in at tt, ss and ff alike, of which its channel carries under 1e-16 A; the rest is the junction and the gmin of 1e-15 S that the sign-off configuration sets. At ngspice's default gmin of 1e-12 S the same dummy read 0.80 pA at tt and 0.89 pA at ff, nearly all of it gmin, which is why the configuration lowers it (a single-device `.op` at each corner, made with the device layer's corner header).
 
 ## Mismatch
 
@@ -79,13 +79,15 @@ All figures below are from the extracted netlist (Magic, RC) unless marked schem
 | figure | 1 nA input | 0.2 nA input | run |
 | --- | --- | --- | --- |
 | predicted mismatch (above) | 2.74% | 3.24% | hand calculation |
-| mismatch, 30 samples | 3.71% | 4.36% | `signoff run signoff/lif_neuron.toml` (the sign-off figure) |
-| mismatch, 300 samples | 2.81% | 3.31% | `signoff sim signoff/lif_neuron.toml synapse --corner tt --samples 300` |
-| mismatch, 300 samples, schematic | 2.76% | 3.25% | the same with `--schematic` |
-| output current at tt | 1.0077 nA | 0.2018 nA | `signoff sim signoff/lif_neuron.toml synapse --samples 0` |
-| output current at ss | 1.0056 nA | 0.2010 nA | as above |
-| output current at ff | 1.0095 nA | 0.2025 nA | as above |
-| output current at sf | 1.0070 nA | 0.2015 nA | as above |
-| output current at fs | 1.0085 nA | 0.2021 nA | as above |
+| mismatch, 30 samples | 3.72% | 4.42% | `signoff run signoff/lif_neuron.toml` (the sign-off figure) |
+| mismatch, 300 samples | 2.82% | 3.35% | `signoff sim signoff/lif_neuron.toml synapse --corner tt --samples 300` |
+| mismatch, 300 samples, schematic | 2.77% | 3.29% | the same with `--schematic` |
+| output current at tt | 1.0082 nA | 0.2019 nA | `signoff sim signoff/lif_neuron.toml synapse --samples 0` |
+| output current at ss | 1.0065 nA | 0.2016 nA | as above |
+| output current at ff | 1.0093 nA | 0.2019 nA | as above |
+| output current at sf | 1.0076 nA | 0.2018 nA | as above |
+| output current at fs | 1.0088 nA | 0.2021 nA | as above |
+
+These figures are with gmin = 1e-15 S. Before that option, at ngspice's default of 1e-12 S, the same runs gave 3.71% and 4.36% over 30 samples, and output currents of 1.0077 nA and 0.2018 nA at tt, 1.0056 nA and 0.2010 nA at ss, and 1.0095 nA and 0.2025 nA at ff.
 
 The hand calculation agrees with the 300-sample runs within 2%. The 30-sample sign-off figure lies higher, which is within what 30 samples allow: a sigma over 30 samples is uncertain by about 13%, and its value moves whenever the extraction renumbers the devices, because each instance takes its own draw. Both rows pass their 5% limit, the 0.2 nA row with less room. Across the five corners the copy stays within 1% of the input.
