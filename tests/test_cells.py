@@ -168,3 +168,44 @@ def test_picture_of_mirror(tmp_path):
                 for x in range(0, picture.width(), 8) for y in range(0, picture.height(), 8))
     assert (picture.width(), picture.height()) == (1600, 400)
     assert drawn > 0.2 * (picture.width() // 8) * (picture.height() // 8)
+
+
+# the drawn metal against the routed nets
+
+@pytest.mark.parametrize("pitch", ["0.2", "0.3"])
+def test_open_pad_caught_in_the_drawn_metal(monkeypatch, mirror_edit, pitch):
+    # with the least pitch lowered below the via pads, the router's grid joins a vdd pad the metal does not
+    from ellnoisesizer.layout import placement
+    monkeypatch.setattr(placement, "MIN_TRACK_PITCH", 100)
+    floorplan = mirror_edit("track_pitch = 0.46", f"track_pitch = {pitch}")
+    with pytest.raises(LayoutError, match="^vdd: the drawn metal splits the net into 2 parts"):
+        cells.build(floorplan)
+
+
+def drawn(*boxes):
+    from ellnoisesizer.layout.primitives import Canvas
+    canvas = Canvas("probe")
+    for shape in boxes:
+        canvas.add("met1.drawing", kdb.Box(*shape))
+    return canvas
+
+
+def test_drawn_check_passes_separate_nets():
+    from ellnoisesizer.layout.connectivity import check_drawn
+    check_drawn(drawn((0, 0, 1000, 200), (0, 1000, 1000, 1200)),
+                {"a": [("met1", 100, 100), ("met1", 900, 100)], "b": [("met1", 500, 1100)]})
+
+
+def test_drawn_check_finds_a_short():
+    from ellnoisesizer.layout.connectivity import check_drawn
+    with pytest.raises(LayoutError, match="^b: the drawn metal joins it to a"):
+        check_drawn(drawn((0, 0, 1000, 200), (0, 1000, 1000, 1200), (400, 0, 600, 1200)),
+                    {"a": [("met1", 100, 100)], "b": [("met1", 500, 1100)]})
+
+
+def test_drawn_check_finds_an_open_and_a_missing_pad():
+    from ellnoisesizer.layout.connectivity import check_drawn
+    with pytest.raises(LayoutError, match="^a: the drawn metal splits"):
+        check_drawn(drawn((0, 0, 400, 200), (600, 0, 1000, 200)), {"a": [("met1", 100, 100), ("met1", 900, 100)]})
+    with pytest.raises(LayoutError, match="^a: no drawn met1"):
+        check_drawn(drawn((0, 0, 400, 200)), {"a": [("met1", 100, 100), ("met1", 900, 100)]})

@@ -12,6 +12,7 @@ from .primitives import (
     GATE_CONTACT_OFFSET, LI_PAD_HEIGHT, MET1_PAD, MET3_PAD, Canvas, LayoutError, box, centred, gate_contact, guard_ring,
     mos_row, strip_drop, via_stack,
 )
+from .connectivity import check_drawn
 from .router import Net, Pin, check_connected, route
 
 WIRE = 260
@@ -225,6 +226,9 @@ def build(floorplan: Floorplan):
         if not check_connected(net, wires[net.name], owned):
             raise LayoutError(f"{net.name}: routed wires do not join every pin")
         draw_wires(canvas, grid, wires[net.name])
+
+    check_drawn(canvas, {net.name: [(pin.layer, grid.x(pin.ix), grid.y(pin.iy)) for pin in net.pins]
+                         for net in nets})
 
     # pins and labels
     for port, pin in port_pins.items():
