@@ -8,7 +8,8 @@ from ellnoisesizer.__main__ import main
 from ellnoisesizer.layout import cells
 from ellnoisesizer.layout.layers import layer
 from ellnoisesizer.layout.placement import load_floorplan
-from ellnoisesizer.layout.primitives import Canvas, LayoutError, mos_row, strip_width
+from ellnoisesizer.layout.canvas import Canvas, LayoutError
+from ellnoisesizer.layout.mos import mos_row, strip_width
 from ellnoisesizer.layout.router import RouteError
 from ellnoisesizer.netlist import write_netlist
 
@@ -183,7 +184,7 @@ def test_open_pad_caught_in_the_drawn_metal(monkeypatch, mirror_edit, pitch):
 
 
 def drawn(*boxes):
-    from ellnoisesizer.layout.primitives import Canvas
+    from ellnoisesizer.layout.canvas import Canvas
     canvas = Canvas("probe")
     for shape in boxes:
         canvas.add("met1.drawing", kdb.Box(*shape))

@@ -8,19 +8,18 @@ import klayout.db as kdb
 
 from . import rules as R
 from .placement import DUMMY, Floorplan, load_floorplan
-from .primitives import (
-    GATE_CONTACT_OFFSET, LI_PAD_HEIGHT, MET1_PAD, MET3_PAD, Canvas, LayoutError, box, centred, gate_contact, guard_ring,
-    mos_row, strip_drop, via_stack,
-)
+from .canvas import Canvas, LayoutError, box, centred
 from .connectivity import check_drawn
+from .mos import GATE_CONTACT_OFFSET, gate_contact, mos_row, strip_drop
+from .rings import RING_WIDTH, guard_ring
 from .router import Net, Pin, check_connected, route
+from .vias import LI_PAD_HEIGHT, MET1_PAD, MET3_PAD, via_stack
 
 WIRE = 260
 VIA_REACH = R.VIA // 2 + R.MET1_ENCLOSE_VIA_END
 TRACKS_BELOW = 0
 TRACKS_ABOVE = 0
 TRACKS_SIDE = 1
-RING_WIDTH = 410
 RING_GAP = 400
 NWELL_GAP = R.NWELL_ENCLOSE_NTAP + R.NWELL_PTAP_SPACE + 70
 MAX_EXPANSIONS = 400_000

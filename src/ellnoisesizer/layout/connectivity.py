@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from .primitives import Canvas, LayoutError
+from .canvas import Canvas, LayoutError
 
 # conductors from li1 up, each joined to the next through its cut layer
 STACK = ("li1", "mcon", "met1", "via", "met2", "via2", "met3")

@@ -7,10 +7,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import ToolError
-from ..kit import KITS, KitError
+from ..kit import DEVICES, KITS, KitError
 from ..kit import device as catalogue_device
 from . import rules as R
-from .primitives import DEVICES, MET1_PAD
+from .vias import MET1_PAD
 
 DUMMY = "D"
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -260,7 +260,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         rows = _require(table, "rows", int, place_name)
         terminals = {key: _name(_require(table, key, str, place_name), key, place_name)
                      for key in ("source", "bulk", "dummy")}
-        polarity = DEVICES[device_name]["polarity"]
+        polarity = DEVICES[device_name].polarity
         group = Group(
             name=name, device=device_name, width_nm=width, length_nm=length,
             source=terminals["source"], bulk=terminals["bulk"], dummy=terminals["dummy"],

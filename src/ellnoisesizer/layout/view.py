@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 from ..kit import layer_properties
-from .primitives import LayoutError
+from .canvas import LayoutError
 
 
 def write_picture(gds: str | Path, png: str | Path, kit: str = "sky130", width: int = 1600, height: int = 400):

@@ -1,0 +1,127 @@
+"""Transistor rows: gates over a shared diffusion, contacted strips and gate contacts."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from ..kit import DEVICES as CATALOGUE
+from . import rules as R
+from .canvas import Canvas, LayoutError, box, centred
+from .vias import licon_column, via_stack
+
+# the threshold flavour's marker layer; polarity and size limits come from the kit's catalogue
+MARKERS = {"nfet_01v8": None, "pfet_01v8": None, "nfet_01v8_lvt": "lvtn.drawing", "pfet_01v8_lvt": "lvtn.drawing"}
+
+# a gate contact's licon must clear the diffusion and the psdm around it, which reaches
+# IMPLANT_ENCLOSE_DIFF beyond the diffusion
+GATE_CONTACT_OFFSET = R.snap_up(max(R.POLY_LICON_DIFF_SPACE, R.POLY_LICON_PSDM_SPACE + R.IMPLANT_ENCLOSE_DIFF)) + \
+    R.LICON // 2 + R.GRID
+
+
+@dataclass
+class Strip:
+    """A source or drain diffusion between two gates, contacted by a licon column."""
+
+    index: int
+    x: int
+    net: str
+
+
+@dataclass
+class Gate:
+    index: int
+    x0: int
+    x1: int
+    net: str
+    unit: str
+    contact_x: int = 0
+    contact_y: int = 0
+
+
+@dataclass
+class MosRow:
+    device: str
+    width: int
+    length: int
+    strips: list[Strip] = field(default_factory=list)
+    gates: list[Gate] = field(default_factory=list)
+    diffusion: kdb.Box | None = None
+    outline: kdb.Box | None = None
+
+
+def strip_width(length: int, pitch: int) -> int:
+    """Width of a source or drain strip such that the gate pitch is a whole number of tracks."""
+    least = R.LICON + 2 * max(R.LICON_GATE_SPACE, R.DIFF_ENCLOSE_LICON_END)
+    least = max(least, R.snap_up(2 * R.POLY_DIFF_SPACE))
+    tracks = -(-(length + least) // pitch)
+    contact_head = R.LICON + 2 * R.POLY_ENCLOSE_LICON_END
+    if length < contact_head + pitch and tracks % 2:
+        # a short gate takes its contact at its centre, which then has to fall on a track
+        tracks += 1
+    return tracks * pitch - length
+
+
+def mos_row(canvas: Canvas, device: str, width: int, length: int, x0: int, y0: int,
+            gate_nets: list[str], strip_nets: list[str], units: list[str], pitch: int) -> MosRow:
+    """One row of gates over a shared diffusion, with every strip contacted on li1.
+
+    Strip k lies at x0 + k * (length + strip) and gate k between strips k and k + 1,
+    so the strips fall on a track grid of the given pitch that starts at x0.
+    The diffusion spans y0 to y0 + width; gate contacts sit above it on a poly head.
+    """
+    if device not in MARKERS:
+        raise LayoutError(f"unknown device '{device}'")
+    if len(strip_nets) != len(gate_nets) + 1 or len(units) != len(gate_nets):
+        raise LayoutError("a row needs one more strip than gates")
+    if width < round(CATALOGUE[device].width_min_um * 1000) or length < R.POLY_WIDTH:
+        raise LayoutError(f"{device} of W = {width} nm, L = {length} nm is below the drawn minimum")
+    polarity = CATALOGUE[device].polarity
+    strip = strip_width(length, pitch)
+    gate_pitch = length + strip
+    row = MosRow(device, width, length)
+    half = strip // 2
+
+    left = x0 - half
+    right = x0 + len(gate_nets) * gate_pitch + half
+    row.diffusion = canvas.add("diff.drawing", box(left, y0, right, y0 + width))
+
+    for index, net in enumerate(strip_nets):
+        x = x0 + index * gate_pitch
+        licon_column(canvas, x, y0, y0 + width, R.DIFF_ENCLOSE_LICON)
+        row.strips.append(Strip(index, x, net))
+
+    licon_y = y0 + width + GATE_CONTACT_OFFSET
+    head_top = licon_y + R.LICON // 2 + R.POLY_ENCLOSE_LICON_END
+    for index, (net, unit) in enumerate(zip(gate_nets, units)):
+        gx0 = x0 + index * gate_pitch + half
+        gx1 = gx0 + length
+        canvas.add("poly.drawing", box(gx0, y0 - R.POLY_ENDCAP, gx1, head_top))
+        row.gates.append(Gate(index, gx0, gx1, net, unit, 0, licon_y))
+
+    implant = "psdm.drawing" if polarity == "p" else "nsdm.drawing"
+    enclosure = R.IMPLANT_ENCLOSE_DIFF
+    canvas.add(implant, box(left - enclosure, y0 - enclosure, right + enclosure, y0 + width + enclosure))
+    marker = MARKERS[device]
+    if marker:
+        canvas.add(marker, box(left - enclosure, y0 - R.POLY_ENDCAP - enclosure, right + enclosure, head_top + enclosure))
+    row.outline = box(left, y0 - R.POLY_ENDCAP, right, head_top)
+    return row
+
+
+def gate_contact(canvas: Canvas, gate: Gate, x: int):
+    """Poly contact on the head of a gate at x, up to met1."""
+    y = gate.contact_y
+    if x - R.LICON // 2 - R.POLY_ENCLOSE_LICON_END < gate.x0 or x + R.LICON // 2 + R.POLY_ENCLOSE_LICON_END > gate.x1:
+        raise LayoutError(f"gate contact at x = {x} does not fit on gate {gate.index}")
+    canvas.add("licon1.drawing", centred(x, y, R.LICON, R.LICON))
+    npc = R.LICON + 2 * R.NPC_ENCLOSE_LICON
+    canvas.add("npc.drawing", centred(x, y, max(npc, R.NPC_WIDTH), npc))
+    canvas.add("li1.drawing", centred(x, y, R.LICON + 2 * R.LI_ENCLOSE_LICON_END, R.LICON + 2 * R.LI_ENCLOSE_LICON_END))
+    via_stack(canvas, x, y, "li1", "met1")
+    gate.contact_x = x
+
+
+def strip_drop(canvas: Canvas, strip: Strip, y_top: int, y_pad: int):
+    """li1 from a strip's contacts down to a met1 pad at y_pad."""
+    canvas.add("li1.drawing", box(strip.x - R.LI_WIDTH // 2, y_pad, strip.x + R.LI_WIDTH // 2, y_top))
+    via_stack(canvas, strip.x, y_pad, "li1", "met1")

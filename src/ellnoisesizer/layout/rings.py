@@ -1,0 +1,66 @@
+"""Closed tap rings, which are also the only substrate and well taps."""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from . import rules as R
+from .canvas import Canvas, LayoutError, box, centred, cut_positions
+
+# one column of licons with their tap enclosure on both sides
+RING_WIDTH = R.LICON + 2 * R.TAP_ENCLOSE_LICON
+
+
+@dataclass
+class Ring:
+    kind: str
+    net: str
+    outer: kdb.Box
+    inner: kdb.Box
+    metal: kdb.Region
+    sides: list
+
+
+def guard_ring(canvas: Canvas, kind: str, net: str, inner: kdb.Box, width: int = RING_WIDTH) -> Ring:
+    """A closed tap ring around 'inner': tap, implant, licons, li1 and met1 on all four sides.
+
+    kind 'n' is n+ tap in the n-well, kind 'p' is p+ tap in the substrate.
+    """
+    if kind not in ("n", "p"):
+        raise LayoutError(f"ring kind must be 'n' or 'p', not '{kind}'")
+    if width < R.LICON + 2 * R.TAP_ENCLOSE_LICON:
+        raise LayoutError(f"ring width {width} nm is too narrow for its contacts")
+    outer = inner.enlarged(width, width)
+    sides = [
+        box(outer.left, outer.bottom, outer.right, inner.bottom),
+        box(outer.left, inner.top, outer.right, outer.top),
+        box(outer.left, inner.bottom, inner.left, inner.top),
+        box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    ring = kdb.Region(outer) - kdb.Region(inner)
+    for shape in ring.each():
+        canvas.cell.shapes(canvas.index("tap.drawing")).insert(shape)
+        canvas.cell.shapes(canvas.index("li1.drawing")).insert(shape)
+    implant = "nsdm.drawing" if kind == "n" else "psdm.drawing"
+    implant_ring = kdb.Region(outer.enlarged(R.IMPLANT_ENCLOSE_DIFF, R.IMPLANT_ENCLOSE_DIFF)) - kdb.Region(
+        inner.enlarged(-R.IMPLANT_ENCLOSE_DIFF, -R.IMPLANT_ENCLOSE_DIFF))
+    for shape in implant_ring.each():
+        canvas.cell.shapes(canvas.index(implant)).insert(shape)
+
+    middle = width // 2
+    for index, side in enumerate(sides):
+        if index < 2:
+            y = side.bottom + middle
+            for x in cut_positions(side.left, side.right, R.LICON, R.LICON_SPACE, R.TAP_ENCLOSE_LICON):
+                canvas.add("licon1.drawing", centred(x, y, R.LICON, R.LICON))
+            for x in cut_positions(side.left, side.right, R.MCON, R.MCON_SPACE, R.TAP_ENCLOSE_LICON):
+                canvas.add("mcon.drawing", centred(x, y, R.MCON, R.MCON))
+        else:
+            x = side.left + middle
+            for y in cut_positions(side.bottom, side.top, R.LICON, R.LICON_SPACE, R.TAP_ENCLOSE_LICON):
+                canvas.add("licon1.drawing", centred(x, y, R.LICON, R.LICON))
+            for y in cut_positions(side.bottom, side.top, R.MCON, R.MCON_SPACE, R.TAP_ENCLOSE_LICON):
+                canvas.add("mcon.drawing", centred(x, y, R.MCON, R.MCON))
+    for shape in ring.each():
+        canvas.cell.shapes(canvas.index("met1.drawing")).insert(shape)
+    return Ring(kind, net, outer, inner, ring, sides)
