@@ -87,7 +87,7 @@ This table holds the findings of the design review of the architecture, the fix 
      - serious
      - The noise bench fails unless its ``.op`` shows vmem below 0.2 V and spike low, and the sizer holds the 65 pA leak floor at every corner.
      - Not built yet (ellnoisesizer:neuron:leak_floor).
-   * - D1: the mirror synapse, drawn at WL = 30 um2 per side in one ABBA row with two rings, takes 381.5 um2 against the 200 um2 budgeted for it
+   * - D1: the mirror synapse, drawn at WL = 30 um2 per side in one ABBA row with two rings, takes 371.0 um2 against the 200 um2 budgeted for it (381.5 um2 before slack in the ring and row clearances was found unnecessary by DRC)
      - minor
      - None yet. The mismatch rows need the gate area, so the neuron's floorplan has to absorb the difference (for example by sharing rings between blocks).
      - The area figure of mirror_synapse in the sign-off run. The neuron's area row is open (lif_neuron:spec:cell_area).

@@ -15,13 +15,15 @@ from .rings import RING_WIDTH, guard_ring
 from .router import Net, Pin, check_connected, route
 from .vias import LI_PAD_HEIGHT, MET1_PAD, MET3_PAD, via_stack
 
-WIRE = 260
+# a wire is as wide as a via's met1 pad across it, so pads and runs merge
+WIRE = R.VIA + 2 * R.MET1_ENCLOSE_VIA
 VIA_REACH = R.VIA // 2 + R.MET1_ENCLOSE_VIA_END
-TRACKS_BELOW = 0
-TRACKS_ABOVE = 0
 TRACKS_SIDE = 1
+# chosen with room to spare over the 270 nm tap spacing to a neighbouring group's ring
 RING_GAP = 400
-NWELL_GAP = R.NWELL_ENCLOSE_NTAP + R.NWELL_PTAP_SPACE + 70
+NWELL_GAP = R.NWELL_ENCLOSE_NTAP + R.NWELL_PTAP_SPACE
+# the pin of a ring net is a patch this wide on the ring's lower side
+RING_PIN_WIDTH = 1000
 MAX_EXPANSIONS = 400_000
 
 
@@ -105,8 +107,8 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
     pins = {}
 
     # device row, with the gate contacts on a track row
-    pad_y = TRACKS_BELOW * pitch
-    contact_row = -(-(pad_y + LI_PAD_HEIGHT // 2 + R.POLY_ENDCAP + 50 + width + GATE_CONTACT_OFFSET) // pitch)
+    pad_y = 0
+    contact_row = -(-(pad_y + LI_PAD_HEIGHT // 2 + R.POLY_ENDCAP + width + GATE_CONTACT_OFFSET) // pitch)
     y0 = contact_row * pitch - width - GATE_CONTACT_OFFSET
     x0 = column * pitch
     gate_nets = [group.dummy if kind == DUMMY else group.devices[kind]["gate"] for kind in row]
@@ -116,7 +118,7 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
     for strip in devices.strips:
         strip_drop(canvas, strip, y0 + width // 2, pad_y)
         fixed.append(("met1", strip.net, centred(strip.x, pad_y, MET1_PAD, MET1_PAD)))
-        pins.setdefault(strip.net, []).append(Pin("met1", strip.x // pitch, TRACKS_BELOW))
+        pins.setdefault(strip.net, []).append(Pin("met1", strip.x // pitch, 0))
 
     # one gate contact per gate, on the track nearest its centre
     for gate in devices.gates:
@@ -127,10 +129,10 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
 
     # guard rings, inner first; an n ring lies in its own well
     # the pads' li1 and the gate contacts need more room from the ring than a wire does
-    margin = WIRE // 2 + R.MET1_SPACE + 30
+    margin = WIRE // 2 + R.MET1_SPACE
     pad_margin = R.snap_up(max(margin, LI_PAD_HEIGHT // 2 + R.LI_SPACE, R.LICON // 2 + R.POLY_LICON_PSDM_SPACE + R.IMPLANT_ENCLOSE_DIFF))
     current = box(x0 - TRACKS_SIDE * pitch - margin, -pad_margin,
-                  devices.strips[-1].x + TRACKS_SIDE * pitch + margin, (contact_row + TRACKS_ABOVE) * pitch + pad_margin)
+                  devices.strips[-1].x + TRACKS_SIDE * pitch + margin, contact_row * pitch + pad_margin)
     rings = []
     for spec in group.rings:
         ring = guard_ring(canvas, spec["kind"], spec["net"], current, RING_WIDTH)
@@ -158,7 +160,7 @@ def build(floorplan: Floorplan):
     column = 0
     outer = None
     for group in floorplan.groups:
-        reach = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE + 30 + ring_thickness(group.rings)
+        reach = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE + ring_thickness(group.rings)
         if outer is not None:
             column = -(-(outer.right + reach) // pitch)
         else:
@@ -179,7 +181,7 @@ def build(floorplan: Floorplan):
         # one group needs no track above its rings: the signal pins sit on met2 over the outer ring
         top_row = round((all_rings[-1].outer.top - RING_WIDTH // 2) / pitch)
     else:
-        top_row = -(-(outer.top + 300) // pitch)
+        top_row = -(-outer.top // pitch)
     grid = Grid(first_column * pitch, first_row * pitch, pitch, last_column - first_column + 1, top_row - first_row + 1)
     blocked = block_nodes(grid, {layer: [(net, shape) for kind, net, shape in fixed if kind == layer]
                                  for layer in ("met1", "met2")})
@@ -243,7 +245,7 @@ def build(floorplan: Floorplan):
     for ring in all_rings:
         if ring.net not in labelled:
             x = ring.outer.center().x
-            canvas.label("met1", ring.net, box(x - 500, ring.outer.bottom, x + 500, ring.inner.bottom))
+            canvas.label("met1", ring.net, box(x - RING_PIN_WIDTH // 2, ring.outer.bottom, x + RING_PIN_WIDTH // 2, ring.inner.bottom))
             labelled.add(ring.net)
 
     extent = canvas.bounding_box()

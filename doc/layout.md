@@ -40,8 +40,8 @@ The router is a maze router on one track grid over the whole cell, with met1 car
 
 | cell | contents | area | run |
 | --- | --- | --- | --- |
-| mirror_synapse | PMOS 1:1 mirror, D A B B A D, W = 1.5 um, L = 10 um per unit, n ring to vdd and p ring to vss | 381.5 um2 | `signoff run signoff/lif_neuron.toml` |
-| device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.9 um2 | the same run |
+| mirror_synapse | PMOS 1:1 mirror, D A B B A D, W = 1.5 um, L = 10 um per unit, n ring to vdd and p ring to vss | 371.0 um2 | `signoff run signoff/lif_neuron.toml` |
+| device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.0 um2 | the same run |
 
 The device sampler has no bench. It is in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3, on each run.
 

@@ -70,7 +70,7 @@ The cell is drawn by `ellnoisesizer gds mirror_synapse` from cells/mirror_synaps
 
 ![mirror_synapse layout, written by make views](mirror_synapse.png)
 
-The cell measures 67.65 um by 5.64 um, or 381.5 um2. That is well above the 200 um2 that the architecture budgets for the synapse, because six 10 um gates in one row and two rings around them cost far more than the 90 um2 of gate area. The neuron's area row (3000 um2) therefore has less room than planned, and it stays open until the neuron is drawn.
+The cell measures 67.45 um by 5.50 um, or 371.0 um2. That is well above the 200 um2 that the architecture budgets for the synapse, because six 10 um gates in one row and two rings around them cost far more than the 90 um2 of gate area. The neuron's area row (3000 um2) therefore has less room than planned, and it stays open until the neuron is drawn.
 
 ## Sign-off figures
 
@@ -79,8 +79,8 @@ All figures below are from the extracted netlist (Magic, RC) unless marked schem
 | figure | 1 nA input | 0.2 nA input | run |
 | --- | --- | --- | --- |
 | predicted mismatch (above) | 2.74% | 3.24% | hand calculation |
-| mismatch, 30 samples | 3.72% | 4.42% | `signoff run signoff/lif_neuron.toml` (the sign-off figure) |
-| mismatch, 300 samples | 2.82% | 3.35% | `signoff sim signoff/lif_neuron.toml synapse --corner tt --samples 300` |
+| mismatch, 30 samples | 3.06% | 3.64% | `signoff run signoff/lif_neuron.toml` (the sign-off figure) |
+| mismatch, 300 samples | 2.80% | 3.32% | `signoff sim signoff/lif_neuron.toml synapse --corner tt --samples 300` |
 | mismatch, 300 samples, schematic | 2.77% | 3.29% | the same with `--schematic` |
 | output current at tt | 1.0082 nA | 0.2019 nA | `signoff sim signoff/lif_neuron.toml synapse --samples 0` |
 | output current at ss | 1.0065 nA | 0.2016 nA | as above |
@@ -88,6 +88,6 @@ All figures below are from the extracted netlist (Magic, RC) unless marked schem
 | output current at sf | 1.0076 nA | 0.2018 nA | as above |
 | output current at fs | 1.0088 nA | 0.2021 nA | as above |
 
-These figures are with gmin = 1e-15 S. Before that option, at ngspice's default of 1e-12 S, the same runs gave 3.71% and 4.36% over 30 samples, and output currents of 1.0077 nA and 0.2018 nA at tt, 1.0056 nA and 0.2010 nA at ss, and 1.0095 nA and 0.2025 nA at ff.
+These figures are with gmin = 1e-15 S and the 371.0 um2 layout. With gmin = 1e-15 S on the earlier 381.5 um2 layout the 30-sample figures were 3.72% and 4.42%, and the 300-sample ones 2.82% and 3.35%. Before that option, at ngspice's default of 1e-12 S, the earlier layout gave 3.71% and 4.36% over 30 samples, and output currents of 1.0077 nA and 0.2018 nA at tt, 1.0056 nA and 0.2010 nA at ss, and 1.0095 nA and 0.2025 nA at ff.
 
-The hand calculation agrees with the 300-sample runs within 2%. The 30-sample sign-off figure lies higher, which is within what 30 samples allow: a sigma over 30 samples is uncertain by about 13%, and its value moves whenever the extraction renumbers the devices, because each instance takes its own draw. Both rows pass their 5% limit, the 0.2 nA row with less room. Across the five corners the copy stays within 1% of the input.
+The hand calculation agrees with the 300-sample runs within 3%. The 30-sample sign-off figure lies higher, which is within what 30 samples allow: a sigma over 30 samples is uncertain by about 13%, and its value moves whenever the extraction renumbers the devices, because each instance takes its own draw. Both rows pass their 5% limit, the 0.2 nA row with less room. Across the five corners the copy stays within 1% of the input.
