@@ -2,9 +2,11 @@ import re
 
 import pytest
 
-from conftest import CELLS
+from conftest import CELLS, LIMITS, ROOT
 from ellnoisesizer.layout.placement import load_floorplan
 from ellnoisesizer.netlist import netlist_text, write_netlist
+from ellnoisesizer.ngspice import Job, corner_header, run
+from ellnoisesizer.spec import corner, load_corners
 
 
 def floorplan(cell: str):
@@ -42,3 +44,18 @@ def test_device_sampler_has_four_kinds():
         "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
         "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
     }
+
+
+# the template simulates as it stands
+
+@pytest.mark.parametrize("cell", ["mirror_synapse"])
+def test_template_runs_the_bench(tmp_path, cell):
+    typical = corner(load_corners(LIMITS), "tt")
+    bench = (ROOT / "benches" / "synapse.sp").read_text().splitlines()
+    deck = [bench[0]] + corner_header(typical) + [".option gmin=1e-15", f".param vdd={typical.vdd}",
+                                                   f".include {CELLS / cell / 'template.spice'}"] + bench[1:]
+    log = run(Job("template", "\n".join(deck) + "\n", tmp_path / "run"))
+    figures = dict(re.findall(r"(iout_\w+) = ([0-9.eE+-]+)", log))
+    # the sized netlist gives 1.0082 nA and 0.2019 nA at tt (doc/mirror_synapse.md); the template has no dummies
+    assert float(figures["iout_1n_na"]) == pytest.approx(1.0082, abs=0.005)
+    assert float(figures["iout_200p_na"]) == pytest.approx(0.2019, abs=0.001)
