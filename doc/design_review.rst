@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, and rows E1 to E13 when the device layer was built (doc/devices.md). Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), and rows L1 and L2 when the layout generator was repaired. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +143,11 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - The interval comes from the fit's covariance, and devices-check compares the fitted sigmas at the sizes, whose geometric mean carries no such trade.
      - ``make devices-check`` (0.932 to 1.058 against 0.922 to 1.078).
+   * - L1: at a track pitch of 0.2 or 0.3 um the router's grid joined a vdd pad that the drawn metal left open, and its own connection check, which reads the grid, passed it
+     - serious
+     - A pitch below 0.43 um (the met1 via pad plus the met1 spacing) is refused, and after routing the drawn metal is extracted with KLayout, so an open or a short between the routed nets' pins fails the cell.
+     - tests/test_cells.py (the open planted at both pitches with the limit lowered, and a short, an open and a missing pad drawn by hand) and tests/cases/floorplan_edits.toml.
+   * - L2: four tests could not fail as written: the mirror's area against the width and height it came from, the units against a netlist made from the same units, the picture's file signature, and every pytest.approx on a figure below 1e-12, whose default absolute tolerance of 1e-12 passes anything
+     - minor
+     - The area and gate sizes are read back from the GDS, the netlist is parsed from its written file, the picture's pixels are counted, and the small figures are compared with abs=0.
+     - tests/test_cells.py, tests/test_netlist.py, tests/test_thermal.py; the thermal_factor fault now fails the hand calculation.

@@ -14,7 +14,7 @@ The device layer fits the kit's four transistors (nfet_01v8, pfet_01v8, nfet_01v
 
 Both need Python 3.11 and the process kit under `$PDK_ROOT` (sky130A). Other targets: `make devices` (every device sweep, fit and Monte Carlo run, about 2.5 minutes on two cores; it rewrites models/devices/ and doc/devices/ and is never run by CI), `make gds`, `make netlists` (rewrites the committed netlists/), `make extract` and `make sim` (each with its own output folder under build/), `make pending`.
 
-The command line is `ellnoisesizer netlist CELL`, `ellnoisesizer gds CELL` and `ellnoisesizer devices [--check]`, run from the repository's root. A cell is described by cells/CELL/floorplan.toml: its matched groups, unit counts, sizes, rings and routing order (doc/layout.md). `make views` writes the PNG pictures of the cells into doc/.
+The command line is `ellnoisesizer netlist CELL` (into build/netlists unless --out says otherwise), `ellnoisesizer gds CELL` and `ellnoisesizer devices [--check]`, run from the repository's root. A cell is described by cells/CELL/floorplan.toml (matched groups, unit counts, rings and routing order), cells/CELL/template.spice (the subcircuit with its sizes as .param symbols) and cells/CELL/sizes.toml (their values); see doc/layout.md. `make views` writes the PNG pictures of the cells into doc/.
 
 ## Tools the project needs
 
