@@ -48,7 +48,7 @@ def test_refused_by_both_views(project, capsys, edit, command):
 
 # cell names
 
-@pytest.mark.parametrize("name", ["../x", "/tmp/x", "mirror_synapse/", "a b", ""])
+@pytest.mark.parametrize("name", ["../x", "/tmp/x", "mirror_synapse/", "a b", "", "mirror_synapse\n"])
 def test_cell_name_is_a_plain_name(project, capsys, name):
     assert main(["gds", name, "--out", str(project / "out")]) == 1
     assert "is not a plain name" in capsys.readouterr().err

@@ -1,13 +1,10 @@
 """Command line: ellnoisesizer netlist|gds|view CELL, and ellnoisesizer devices."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from .errors import ToolError
-
-CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def arguments_of(argv):
@@ -42,7 +39,8 @@ def run(arguments) -> int:
                      "ellnoisesizer devices")
         return 0
 
-    if not CELL_NAME.fullmatch(arguments.cell):
+    from .layout.placement import NAME
+    if not NAME.fullmatch(arguments.cell):
         raise ToolError(f"cell name {arguments.cell!r} is not a plain name (letters, digits and _)")
     floorplan = Path("cells") / arguments.cell / "floorplan.toml"
     if arguments.command == "netlist":

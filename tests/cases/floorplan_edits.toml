@@ -184,3 +184,10 @@ file = "sizes"
 old = "w_mirror = 1.5"
 new = "w_mirror = 1.5\nw_spare = 1.0"
 says = "'w_spare' is not a .param"
+
+[[edit]]
+name = "port with a trailing newline"
+file = "floorplan"
+old = 'ports = ["vdd", "vss", "syn_in", "syn_out"]'
+new = 'ports = ["vdd", "vss", "syn_in\n", "syn_out"]'
+says = "is not a plain name"

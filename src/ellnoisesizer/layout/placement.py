@@ -13,7 +13,7 @@ from . import rules as R
 from .vias import MET1_PAD
 
 DUMMY = "D"
-NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 # units of one device in one group; a larger group is a typing error, not a design
 MAX_UNITS = 64
 # W and L are drawn about their centre lines, so halves must stay on the 5 nm layout grid
@@ -180,7 +180,7 @@ def _check_keys(table: dict, allowed: set[str], where: str) -> None:
 
 
 def _name(value, what: str, where: str) -> str:
-    if not isinstance(value, str) or not NAME.match(value):
+    if not isinstance(value, str) or not NAME.fullmatch(value):
         raise FloorplanError(f"{where}: {what} {value!r} is not a plain name (letters, digits and _)")
     return value
 
