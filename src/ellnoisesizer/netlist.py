@@ -31,7 +31,7 @@ def netlist_text(floorplan: Floorplan, generator: str) -> str:
             terminals = " ".join([unit.drain, unit.gate, unit.source, unit.bulk])
             lines.append(
                 f"X{unit.name} {terminals} {MODEL_PREFIX}{unit.device} "
-                f"w={format_um(group.width_um)} l={format_um(group.length_um)}")
+                f"w={format_um(unit.width_nm / 1000)} l={format_um(unit.length_nm / 1000)}")
     lines.append(f".ends {floorplan.cell}")
     return "\n".join(lines) + "\n"
 

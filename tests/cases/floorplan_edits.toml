@@ -191,3 +191,17 @@ file = "floorplan"
 old = 'ports = ["vdd", "vss", "syn_in", "syn_out"]'
 new = 'ports = ["vdd", "vss", "syn_in\n", "syn_out"]'
 says = "is not a plain name"
+
+[[edit]]
+name = "tier out of range"
+file = "floorplan"
+old = "rows = 1"
+new = "rows = 1\ntier = 3"
+says = "tier must be 1 or 2, got 3"
+
+[[edit]]
+name = "tier as text"
+file = "floorplan"
+old = "rows = 1"
+new = "rows = 1\ntier = \"2\""
+says = "tier must be 1 or 2, got '2'"

@@ -44,6 +44,15 @@ class Canvas:
         self.cell.shapes(self.index(name)).insert(shape)
         return shape
 
+    def add_region(self, name: str, region: kdb.Region) -> kdb.Region:
+        merged = region.merged()
+        for polygon in merged.each():
+            for point in polygon.each_point_hull():
+                if point.x % R.GRID or point.y % R.GRID:
+                    raise LayoutError(f"shape on {name} is off the {R.GRID} nm grid: {polygon}")
+            self.cell.shapes(self.index(name)).insert(polygon)
+        return merged
+
     def region(self, name: str) -> kdb.Region:
         return kdb.Region(self.cell.begin_shapes_rec(self.index(name)))
 
@@ -58,6 +67,27 @@ class Canvas:
         options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
         self.layout.write(str(path), options)
+
+
+class Mirrored:
+    """A canvas seen through a mirror about the line y = axis: shapes drawn at y land at 2 axis - y."""
+
+    def __init__(self, canvas: Canvas, axis: int):
+        if axis % R.GRID:
+            raise LayoutError(f"mirror line y = {axis} is off the {R.GRID} nm grid")
+        self.canvas, self.axis = canvas, axis
+
+    def y(self, value: int) -> int:
+        return 2 * self.axis - value
+
+    def flip(self, shape: kdb.Box) -> kdb.Box:
+        return box(shape.left, self.y(shape.top), shape.right, self.y(shape.bottom))
+
+    def add(self, name: str, shape: kdb.Box) -> kdb.Box:
+        return self.canvas.add(name, self.flip(shape))
+
+    def add_region(self, name: str, region: kdb.Region) -> kdb.Region:
+        return self.canvas.add_region(name, region.transformed(kdb.Trans(0, True, 0, 2 * self.axis)))
 
 
 def contact_count(length: int, cut: int, space: int, enclosure: int) -> int:

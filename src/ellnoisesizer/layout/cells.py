@@ -7,8 +7,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import rules as R
-from .placement import DUMMY, Floorplan, load_floorplan
-from .canvas import Canvas, LayoutError, box, centred
+from .placement import Floorplan, load_floorplan
+from .canvas import Canvas, LayoutError, Mirrored, box, centred
 from .connectivity import check_drawn
 from .mos import GATE_CONTACT_OFFSET, gate_contact, mos_row, strip_drop
 from .rings import RING_WIDTH, guard_ring
@@ -25,6 +25,8 @@ NWELL_GAP = R.NWELL_ENCLOSE_NTAP + R.NWELL_PTAP_SPACE
 # the pin of a ring net is a patch this wide on the ring's lower side
 RING_PIN_WIDTH = 1000
 MAX_EXPANSIONS = 400_000
+# track rows from the first row's strip pads down to the second row's
+SECOND_ROW_PADS = 2
 
 
 def um(value: float) -> int:
@@ -97,42 +99,55 @@ def ring_thickness(specs: list[dict]) -> int:
     return sum(RING_WIDTH + ring_gap(spec["kind"]) for spec in specs)
 
 
-def draw_group(canvas: Canvas, group, pitch: int, column: int):
-    """One matched group with its rings; strips start on track 'column'."""
-    if len(group.sequence) != 1:
-        raise LayoutError(f"group {group.name}: this version draws a group in one row")
-    width, length = um(group.width_um), um(group.length_um)
-    row = group.sequence[0]
+def draw_group(canvas: Canvas, group, pitch: int, column: int, base_row: int = 0):
+    """One matched group with its rings; strips start on track 'column'.
+
+    The first row has its strip pads on track row 'base_row' and its gate contacts above. A second
+    row is the first drawn through a mirror, with its pads two track rows lower, because
+    the li1 pads of one track apart would break the li1 spacing. The free track between
+    the two pad rows is left to the router.
+    """
+    length = um(group.length_um)
+    width = max(unit.width_nm for unit in group.units)
     fixed = []
     pins = {}
+    rows = []
 
-    # device row, with the gate contacts on a track row
-    pad_y = 0
-    contact_row = -(-(pad_y + LI_PAD_HEIGHT // 2 + R.POLY_ENDCAP + width + GATE_CONTACT_OFFSET) // pitch)
+    pad_y = base_row * pitch
+    rows_up = -(-(LI_PAD_HEIGHT // 2 + R.POLY_ENDCAP + width + GATE_CONTACT_OFFSET) // pitch)
+    contact_row = base_row + rows_up
     y0 = contact_row * pitch - width - GATE_CONTACT_OFFSET
     x0 = column * pitch
-    gate_nets = [group.dummy if kind == DUMMY else group.devices[kind]["gate"] for kind in row]
-    devices = mos_row(canvas, group.device, width, length, x0, y0, gate_nets, group.strips[0], row, pitch)
+    for row_index, row in enumerate(group.sequence):
+        target = canvas if row_index == 0 else Mirrored(canvas, pad_y - SECOND_ROW_PADS * pitch // 2)
+        flip = (lambda y: y) if row_index == 0 else target.y
+        units = [unit for unit in group.units if unit.row == row_index]
+        gate_nets = [unit.gate for unit in units]
+        devices = mos_row(target, group.device, [unit.width_nm for unit in units], length, x0, y0,
+                          gate_nets, group.strips[row_index], row, pitch)
+        rows.append(devices)
 
-    # strips drop on li1 to a pad row under the gates
-    for strip in devices.strips:
-        strip_drop(canvas, strip, y0 + width // 2, pad_y)
-        fixed.append(("met1", strip.net, centred(strip.x, pad_y, MET1_PAD, MET1_PAD)))
-        pins.setdefault(strip.net, []).append(Pin("met1", strip.x // pitch, 0))
+        # strips drop on li1 to a pad row beside the gates' far side
+        for strip in devices.strips:
+            strip_drop(target, strip, y0 + width // 2, pad_y)
+            fixed.append(("met1", strip.net, centred(strip.x, flip(pad_y), MET1_PAD, MET1_PAD)))
+            pins.setdefault(strip.net, []).append(Pin("met1", strip.x // pitch, flip(pad_y) // pitch))
 
-    # one gate contact per gate, on the track nearest its centre
-    for gate in devices.gates:
-        x = round((gate.x0 + gate.x1) / 2 / pitch) * pitch
-        gate_contact(canvas, gate, x)
-        fixed.append(("met1", gate.net, centred(x, gate.contact_y, MET1_PAD, MET1_PAD)))
-        pins.setdefault(gate.net, []).append(Pin("met1", x // pitch, contact_row))
+        # one gate contact per gate, on the track nearest its centre
+        for gate in devices.gates:
+            x = round((gate.x0 + gate.x1) / 2 / pitch) * pitch
+            gate_contact(target, gate, x)
+            gate.contact_y = flip(gate.contact_y)
+            fixed.append(("met1", gate.net, centred(x, gate.contact_y, MET1_PAD, MET1_PAD)))
+            pins.setdefault(gate.net, []).append(Pin("met1", x // pitch, gate.contact_y // pitch))
 
     # guard rings, inner first; an n ring lies in its own well
     # the pads' li1 and the gate contacts need more room from the ring than a wire does
     margin = WIRE // 2 + R.MET1_SPACE
     pad_margin = R.snap_up(max(margin, LI_PAD_HEIGHT // 2 + R.LI_SPACE, R.LICON // 2 + R.POLY_LICON_PSDM_SPACE + R.IMPLANT_ENCLOSE_DIFF))
-    current = box(x0 - TRACKS_SIDE * pitch - margin, -pad_margin,
-                  devices.strips[-1].x + TRACKS_SIDE * pitch + margin, contact_row * pitch + pad_margin)
+    bottom = pad_y - pad_margin if len(rows) == 1 else pad_y - (rows_up + SECOND_ROW_PADS) * pitch - pad_margin
+    current = box(x0 - TRACKS_SIDE * pitch - margin, bottom,
+                  rows[0].strips[-1].x + TRACKS_SIDE * pitch + margin, contact_row * pitch + pad_margin)
     rings = []
     for spec in group.rings:
         ring = guard_ring(canvas, spec["kind"], spec["net"], current, RING_WIDTH)
@@ -141,37 +156,53 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int):
         if spec["kind"] == "n":
             canvas.add("nwell.drawing", ring.outer.enlarged(R.NWELL_ENCLOSE_NTAP, R.NWELL_ENCLOSE_NTAP))
         current = ring.outer.enlarged(ring_gap(spec["kind"]), ring_gap(spec["kind"]))
-    return devices, rings, fixed, pins, current
+    return rows, rings, fixed, pins, current
 
 
 def build(floorplan: Floorplan):
     """Draw a floorplan's cell and return the canvas and its placement record.
 
-    Groups stand side by side, each in its own rings, and share one track grid. The signal
-    ports are pinned on met2 in the grid's top row, over the outer ring of a lone group or
-    above the rings of several.
+    Groups stand side by side in one or two tiers, each in its own rings, and share one track
+    grid. A channel for the nets between groups runs above a single tier or between two. The
+    signal ports are pinned on met2 in the grid's top row, over the outer ring of a lone group
+    or above the rings of several.
     """
     canvas = Canvas(floorplan.cell, floorplan.kit)
     pitch = um(floorplan.track_pitch_um)
     if pitch % R.GRID:
         raise LayoutError(f"track pitch {pitch} nm is off the {R.GRID} nm grid")
 
-    fixed, pins, placed, all_rings = [], {}, [], []
-    column = 0
-    outer = None
+    # a channel of one track for each signal net that joins groups; ring nets join through
+    # the gaps between the rings
+    ring_nets = {ring["net"] for group in floorplan.groups for ring in group.rings}
+    groups_of = {}
     for group in floorplan.groups:
-        reach = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE + ring_thickness(group.rings)
+        for unit in group.units:
+            for net in (unit.gate, unit.drain, unit.source):
+                groups_of.setdefault(net, set()).add(group.name)
+    channel = sum(1 for net, groups in groups_of.items() if len(groups) > 1 and net not in ring_nets)
+
+    fixed, pins, placed, all_rings = [], {}, [], []
+    outer = None
+    for tier in sorted({group.tier for group in floorplan.groups}):
+        members = [group for group in floorplan.groups if group.tier == tier]
+        base_row = 0
         if outer is not None:
-            column = -(-(outer.right + reach) // pitch)
-        else:
-            column = -(-reach // pitch)
-        devices, rings, group_fixed, group_pins, extent = draw_group(canvas, group, pitch, column)
-        placed.append((group, devices))
-        all_rings.extend(rings)
-        fixed.extend(group_fixed)
-        for net, net_pins in group_pins.items():
-            pins.setdefault(net, []).extend(net_pins)
-        outer = extent if outer is None else outer + extent
+            # the upper tier's lowest ring clears the channel above the lower tier
+            drop = min(draw_group(Canvas("scratch", floorplan.kit), group, pitch, 0)[4].bottom for group in members)
+            base_row = -(-(outer.top + channel * pitch - drop) // pitch)
+        right = None
+        for group in members:
+            reach = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE + ring_thickness(group.rings)
+            column = -(-((right if right is not None else 0) + reach) // pitch)
+            rows, rings, group_fixed, group_pins, extent = draw_group(canvas, group, pitch, column, base_row)
+            placed.append((group, rows))
+            all_rings.extend(rings)
+            fixed.extend(group_fixed)
+            for net, net_pins in group_pins.items():
+                pins.setdefault(net, []).extend(net_pins)
+            right = extent.right
+            outer = extent if outer is None else outer + extent
 
     # track grid over the whole cell, with a row above the rings for the signal pins
     first_column = -(-outer.left // pitch)
@@ -180,6 +211,8 @@ def build(floorplan: Floorplan):
     if len(floorplan.groups) == 1:
         # one group needs no track above its rings: the signal pins sit on met2 over the outer ring
         top_row = round((all_rings[-1].outer.top - RING_WIDTH // 2) / pitch)
+    elif len({group.tier for group in floorplan.groups}) == 1:
+        top_row = -(-outer.top // pitch) + channel
     else:
         top_row = -(-outer.top // pitch)
     grid = Grid(first_column * pitch, first_row * pitch, pitch, last_column - first_column + 1, top_row - first_row + 1)
@@ -197,7 +230,6 @@ def build(floorplan: Floorplan):
                     return Pin("met1", ix, iy)
         raise LayoutError(f"{ring.net}: no track lies on its ring")
 
-    ring_nets = {ring.net for ring in all_rings}
     signal_ports = [port for port in floorplan.ports if port not in ring_nets]
     port_pins = {}
     for index, port in enumerate(signal_ports):
@@ -253,11 +285,12 @@ def build(floorplan: Floorplan):
     canvas.add("prBoundary.boundary", boundary)
 
     units = []
-    for group, devices in placed:
-        centre_y = (devices.diffusion.bottom + devices.diffusion.top) / 2000
-        for unit, gate in zip(group.units, devices.gates):
-            units.append(dict(asdict(unit), group=group.name, x_um=(gate.x0 + gate.x1) / 2000, y_um=centre_y,
-                              width_um=group.width_um, length_um=group.length_um))
+    for group, rows in placed:
+        gates = [(gate, row.diffusion) for row in rows for gate in row.gates]
+        for unit, (gate, diffusion) in zip(group.units, gates):
+            units.append(dict(asdict(unit), group=group.name, x_um=(gate.x0 + gate.x1) / 2000,
+                              y_um=(diffusion.bottom + diffusion.top) / 2000,
+                              width_um=unit.width_nm / 1000, length_um=unit.length_nm / 1000))
     record = {
         "cell": floorplan.cell,
         "kit": floorplan.kit,

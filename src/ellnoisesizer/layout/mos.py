@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from ..kit import DEVICES as CATALOGUE
 from . import rules as R
-from .canvas import Canvas, LayoutError, box, centred
+from .canvas import Canvas, LayoutError, Mirrored, box, centred
 from .vias import licon_column, via_stack
 
 # the threshold flavour's marker layer; polarity and size limits come from the kit's catalogue
@@ -61,33 +61,45 @@ def strip_width(length: int, pitch: int) -> int:
     return tracks * pitch - length
 
 
-def mos_row(canvas: Canvas, device: str, width: int, length: int, x0: int, y0: int,
+def mos_row(canvas: Canvas, device: str, widths: list[int], length: int, x0: int, y0: int,
             gate_nets: list[str], strip_nets: list[str], units: list[str], pitch: int) -> MosRow:
     """One row of gates over a shared diffusion, with every strip contacted on li1.
 
     Strip k lies at x0 + k * (length + strip) and gate k between strips k and k + 1,
     so the strips fall on a track grid of the given pitch that starts at x0.
-    The diffusion spans y0 to y0 + width; gate contacts sit above it on a poly head.
+    Gate k has the width widths[k]; its diffusion spans y0 to y0 + widths[k] from the middle
+    of one strip to the middle of the next, and a strip is contacted over the narrower of
+    its two gates. Gate contacts sit above the widest gate on a poly head.
     """
     if device not in MARKERS:
         raise LayoutError(f"unknown device '{device}'")
-    if len(strip_nets) != len(gate_nets) + 1 or len(units) != len(gate_nets):
-        raise LayoutError("a row needs one more strip than gates")
-    if width < round(CATALOGUE[device].width_min_um * 1000) or length < R.POLY_WIDTH:
-        raise LayoutError(f"{device} of W = {width} nm, L = {length} nm is below the drawn minimum")
+    if len(strip_nets) != len(gate_nets) + 1 or len(units) != len(gate_nets) or len(widths) != len(gate_nets):
+        raise LayoutError("a row needs one more strip than gates, and one width a gate")
+    if min(widths) < round(CATALOGUE[device].width_min_um * 1000) or length < R.POLY_WIDTH:
+        raise LayoutError(f"{device} of W = {min(widths)} nm, L = {length} nm is below the drawn minimum")
     polarity = CATALOGUE[device].polarity
     strip = strip_width(length, pitch)
     gate_pitch = length + strip
+    width = max(widths)
     row = MosRow(device, width, length)
     half = strip // 2
 
     left = x0 - half
     right = x0 + len(gate_nets) * gate_pitch + half
-    row.diffusion = canvas.add("diff.drawing", box(left, y0, right, y0 + width))
+    diffusion = kdb.Region()
+    for index, gate_width in enumerate(widths):
+        start = left if index == 0 else x0 + index * gate_pitch
+        stop = right if index == len(widths) - 1 else x0 + (index + 1) * gate_pitch
+        diffusion.insert(box(start, y0, stop, y0 + gate_width))
+    canvas.add_region("diff.drawing", diffusion)
+    row.diffusion = box(left, y0, right, y0 + width)
+    if isinstance(canvas, Mirrored):
+        row.diffusion = canvas.flip(row.diffusion)
 
     for index, net in enumerate(strip_nets):
         x = x0 + index * gate_pitch
-        licon_column(canvas, x, y0, y0 + width, R.DIFF_ENCLOSE_LICON)
+        contacted = min(widths[max(index - 1, 0):index + 1])
+        licon_column(canvas, x, y0, y0 + contacted, R.DIFF_ENCLOSE_LICON)
         row.strips.append(Strip(index, x, net))
 
     licon_y = y0 + width + GATE_CONTACT_OFFSET
@@ -105,6 +117,8 @@ def mos_row(canvas: Canvas, device: str, width: int, length: int, x0: int, y0: i
     if marker:
         canvas.add(marker, box(left - enclosure, y0 - R.POLY_ENDCAP - enclosure, right + enclosure, head_top + enclosure))
     row.outline = box(left, y0 - R.POLY_ENDCAP, right, head_top)
+    if isinstance(canvas, Mirrored):
+        row.outline = canvas.flip(row.outline)
     return row
 
 

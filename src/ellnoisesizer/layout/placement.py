@@ -21,7 +21,7 @@ SIZE_GRID = 2 * R.GRID
 # via pads on neighbouring tracks must keep the met1 spacing
 MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
 TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "group"}
-GROUP_KEYS = {"name", "device", "width", "length", "rows", "source", "bulk", "dummy", "devices", "ring"}
+GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "devices", "ring"}
 DEVICE_KEYS = {"gate", "drain", "count"}
 RING_KEYS = {"kind", "net"}
 
@@ -85,6 +85,8 @@ class Unit:
     gate: str
     source: str
     bulk: str
+    width_nm: int
+    length_nm: int
 
 
 @dataclass
@@ -99,6 +101,7 @@ class Group:
     devices: dict[str, dict]
     sequence: list[list[str]]
     rings: list[dict] = field(default_factory=list)
+    tier: int = 1
     units: list[Unit] = field(default_factory=list)
     strips: list[list[str]] = field(default_factory=list)
 
@@ -169,7 +172,8 @@ def place(group: Group) -> Group:
             gate = group.dummy if kind == DUMMY else group.devices[kind]["gate"]
             group.units.append(Unit(
                 name=f"{group.name}_{kind}{counters[kind]}", device=group.device, kind=kind,
-                row=row_index, slot=slot, drain=drain, gate=gate, source=source, bulk=group.bulk))
+                row=row_index, slot=slot, drain=drain, gate=gate, source=source, bulk=group.bulk,
+                width_nm=group.width_nm, length_nm=group.length_nm))
     return group
 
 
@@ -258,6 +262,9 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
             if counts[unit] > MAX_UNITS:
                 raise FloorplanError(f"{place_name}, device {unit}: count = {counts[unit]} is above {MAX_UNITS}")
         rows = _require(table, "rows", int, place_name)
+        tier = table.get("tier", 1)
+        if not isinstance(tier, int) or isinstance(tier, bool) or tier not in (1, 2):
+            raise FloorplanError(f"{place_name}: tier must be 1 or 2, got {tier!r}")
         terminals = {key: _name(_require(table, key, str, place_name), key, place_name)
                      for key in ("source", "bulk", "dummy")}
         polarity = DEVICES[device_name].polarity
@@ -265,7 +272,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
             name=name, device=device_name, width_nm=width, length_nm=length,
             source=terminals["source"], bulk=terminals["bulk"], dummy=terminals["dummy"],
             devices=devices, sequence=abba_sequence(counts, rows),
-            rings=_rings(table.get("ring", []), polarity, terminals["bulk"], place_name))
+            rings=_rings(table.get("ring", []), polarity, terminals["bulk"], place_name), tier=tier)
         groups.append(place(group))
     if not groups:
         raise FloorplanError(f"{where}: no device group")
