@@ -1,11 +1,12 @@
 # ellnoisesizer: sized netlists, layouts and sign-off of the neuron's cells
 
-CELLS := mirror_synapse device_sampler
+CELLS := mirror_synapse spike_comparator device_sampler
 CONFIG := signoff/lif_neuron.toml
 PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
-TOOL := $(BIN)/ellnoisesizer
+# the working tree's own source, so that a patched copy of the project builds from its patch
+TOOL := PYTHONPATH=src $(BIN)/python -m ellnoisesizer
 
 .PHONY: all install devices devices-check netlists rebuilt-netlists gds views extract sim signoff test pending clean
 
@@ -47,7 +48,7 @@ extract: gds
 	signoff extract $(CONFIG) --out build/extract --to build/extracted
 
 sim: gds rebuilt-netlists
-	signoff sim $(CONFIG) synapse --out build/sim
+	signoff sim $(CONFIG) synapse comparator comparator_timing --out build/sim
 
 signoff: gds rebuilt-netlists
 	signoff run $(CONFIG)

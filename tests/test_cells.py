@@ -13,7 +13,7 @@ from ellnoisesizer.layout.mos import mos_row, strip_width
 from ellnoisesizer.layout.router import RouteError
 from ellnoisesizer.netlist import write_netlist
 
-from conftest import CASES, MIRROR, SAMPLER
+from conftest import CASES, CELLS, MIRROR, SAMPLER
 
 TWIN_RINGS = CASES / "twin_pfet" / "floorplan.toml"
 
@@ -133,8 +133,46 @@ def test_narrow_gate_refused():
     arguments = dict(device="nfet_01v8", length=500, x0=0, y0=0,
                      gate_nets=["g"], strip_nets=["s", "d"], units=["M1"], pitch=460)
     with pytest.raises(LayoutError, match="W = 415 nm"):
-        mos_row(Canvas("narrow"), width=415, **arguments)
-    assert len(mos_row(Canvas("least"), width=420, **arguments).gates) == 1
+        mos_row(Canvas("narrow"), widths=[415], **arguments)
+    assert len(mos_row(Canvas("least"), widths=[420], **arguments).gates) == 1
+
+
+def test_unequal_gates_in_one_row(tmp_path):
+    # the middle gate at half width: its channel and both its strips' contacts stay inside it
+    canvas = Canvas("unequal")
+    row = mos_row(canvas, "nfet_01v8", [2000, 1000, 2000], 1000, 0, 0, ["a", "b", "a"], ["s", "d", "s", "d"],
+                  ["A1", "B1", "A2"], 460)
+    layout, top = read_gds(canvas, tmp_path / "unequal.gds")
+    gates = sorted((region_on(layout, top, *layer("poly.drawing")) &
+                    region_on(layout, top, *layer("diff.drawing"))).merged().each(), key=lambda gate: gate.bbox().left)
+    assert [gate.bbox().height() for gate in gates] == [2000, 1000, 2000]
+    contacts = region_on(layout, top, *layer("licon1.drawing"))
+    for strip in row.strips[1:3]:
+        column = contacts & kdb.Region(kdb.Box(strip.x - 100, -1000, strip.x + 100, 5000))
+        assert column.bbox().top <= 1000 - 40
+    assert (contacts & kdb.Region(kdb.Box(row.strips[0].x - 100, -1000, row.strips[0].x + 100, 5000))).bbox().top > 1000
+
+
+def test_unequal_widths_refused_when_the_count_differs():
+    with pytest.raises(LayoutError, match="one width a gate"):
+        mos_row(Canvas("short"), "nfet_01v8", [1000], 1000, 0, 0, ["a", "b"], ["s", "d", "s"], ["A1", "B1"], 460)
+
+
+# two tiers
+
+def test_upper_tier_stands_above_the_lower():
+    floorplan = load_floorplan(CELLS / "spike_comparator" / "floorplan.toml")
+    _, record = cells.build(floorplan)
+    tiers = {group.name: group.tier for group in floorplan.groups}
+    lower = [unit["y_um"] for unit in record["units"] if tiers[unit["group"]] == 1]
+    upper = [unit["y_um"] for unit in record["units"] if tiers[unit["group"]] == 2]
+    assert upper and lower and min(upper) > max(lower) + 4
+
+
+def test_sampler_unchanged_by_tiers():
+    # one tier keeps the channel above the rings, and the sampler's area of doc/layout.md
+    _, record = cells.build(load_floorplan(SAMPLER))
+    assert record["area_um2"] == pytest.approx(194.04, abs=0.01)
 
 
 # device sampler

@@ -1,0 +1,131 @@
+import re
+import shutil
+
+import pytest
+
+from conftest import CASES, CELLS, LIMITS, ROOT
+from ellnoisesizer.__main__ import main
+from ellnoisesizer.layout import cells
+from ellnoisesizer.layout.placement import DUMMY, load_floorplan
+from ellnoisesizer.ngspice import Job, SimulationError, corner_header, run
+from ellnoisesizer.spec import corner, load_corners
+
+COMPARATOR = CELLS / "spike_comparator"
+
+
+def bench_deck(bench: str, cell_lines: list[str], corner_name: str = "tt") -> str:
+    chosen = corner(load_corners(LIMITS), corner_name)
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    deck = [lines[0]] + corner_header(chosen) + [".option gmin=1e-15", f".param vdd={chosen.vdd}"]
+    return "\n".join(deck + cell_lines + lines[1:]) + "\n"
+
+
+def figures(log: str) -> dict[str, float]:
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([0-9.eE+-]+)\s*$", log, re.MULTILINE)}
+
+
+def offset_case(offset_mv: float, sense: int = 1) -> list[str]:
+    text = (CASES / "offset_comparator.spice").read_text()
+    return [text.replace(".param offset=0 sense=1", f".param offset={offset_mv / 1000} sense={sense}")]
+
+
+# the bench's trip-point reading
+
+@pytest.mark.parametrize("offset_mv", [49.9, -49.9, 0.3])
+def test_bench_reads_a_trip_point_inside_the_sweep(tmp_path, offset_mv):
+    log = run(Job("inside", bench_deck("comparator.sp", offset_case(offset_mv)), tmp_path / "run"))
+    assert figures(log)["vos_mv"] == pytest.approx(offset_mv, abs=0.06)
+
+
+@pytest.mark.parametrize("offset_mv", [50.1, -50.1])
+def test_bench_fails_past_the_sweep(tmp_path, offset_mv):
+    # a trip point outside the sweep must void the run, not report the sweep's end
+    with pytest.raises(SimulationError):
+        run(Job("outside", bench_deck("comparator.sp", offset_case(offset_mv)), tmp_path / "run"))
+
+
+def test_bench_fails_on_an_inverted_output(tmp_path):
+    with pytest.raises(SimulationError):
+        run(Job("inverted", bench_deck("comparator.sp", offset_case(0.0, sense=-1)), tmp_path / "run"))
+
+
+# the circuit at tt
+
+def test_template_runs_the_bench(tmp_path):
+    log = run(Job("template", bench_deck("comparator.sp", [f".include {COMPARATOR / 'template.spice'}"]),
+                  tmp_path / "run"))
+    # the sized netlist reads 0.35 mV here; the template has no dummies
+    assert figures(log)["vos_mv"] == pytest.approx(0.35, abs=0.1)
+
+
+def test_offset_is_the_trip_difference_over_the_gain(tmp_path):
+    log = run(Job("stages", bench_deck("comparator_stages.sp", [f".include {ROOT / 'netlists' / 'spike_comparator.spice'}"]),
+                  tmp_path / "run"))
+    values = figures(log)
+    # rail to rail 5 mV either side of the trip point
+    assert values["out_low_v"] < 0.01 and values["out_high_v"] > 1.79
+    # the swept slope against gm over gds at the operating point, two ways to the same gain
+    assert values["gain_swept"] == pytest.approx(values["gain_op"], rel=0.05)
+    assert values["vos_mv"] == pytest.approx(values["trip_mv"] / values["gain_swept"], abs=0.05)
+    # gm of the four input units by hand: I / (n UT) with n = 1.38 of the committed EKV fit at W 2 um, L 1 um
+    assert values["gm_in_ns"] == pytest.approx(values["branch_na"] / (1.38 * 0.025852), rel=0.1)
+
+
+# the drawn cell
+
+def test_matched_groups_drawn_in_two_rows():
+    _, record = cells.build(load_floorplan(COMPARATOR / "floorplan.toml"))
+    for name in ("input", "load"):
+        units = [unit for unit in record["units"] if unit["group"] == name]
+        rows = sorted({unit["y_um"] for unit in units})
+        assert len(rows) == 2
+        for y in rows:
+            row = sorted((unit for unit in units if unit["y_um"] == y), key=lambda unit: unit["x_um"])
+            assert [unit["kind"] for unit in row[::len(row) - 1]] == [DUMMY, DUMMY]
+            assert DUMMY not in [unit["kind"] for unit in row[1:-1]]
+        centres = {}
+        for kind in ("A", "B"):
+            chosen = [unit for unit in units if unit["kind"] == kind]
+            centres[kind] = (sum(unit["x_um"] for unit in chosen) / len(chosen),
+                             sum(unit["y_um"] for unit in chosen) / len(chosen))
+        assert centres["A"] == pytest.approx(centres["B"], abs=1e-6)
+
+
+def test_gain_stage_has_the_load_current_density():
+    sizes = load_floorplan(COMPARATOR / "floorplan.toml")
+    groups = {group.name: group for group in sizes.groups}
+    load, gain = groups["load"], groups["gain"]
+    assert load.width_nm / load.length_nm == gain.width_nm / gain.length_nm
+    assert load.devices["B"]["count"] == gain.devices["M"]["count"]
+    assert groups["tail"].devices["M"]["count"] == 2 * groups["bias"].devices["B"]["count"]
+
+
+# the sizes file
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    shutil.copytree(COMPARATOR, tmp_path / "cells" / "spike_comparator")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path / "cells" / "spike_comparator"
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("w_in = 2.0\n", "", "names size 'w_in', which sizes.toml does not give"),
+    ("w_in = 2.0", "w_in = \"two\"", "w_in = 'two' is not a positive number"),
+    ("w_in = 2.0", "w_in = [2.0", "sizes.toml: not valid TOML"),
+    ("l_load = 2.0", "l_loads = 2.0", "'l_loads' is not a .param of"),
+], ids=["missing", "text", "garbled", "unknown"])
+@pytest.mark.parametrize("command", ["gds", "netlist"])
+def test_sizes_refused(project, capsys, old, new, says, command):
+    sizes = project / "sizes.toml"
+    assert old in sizes.read_text()
+    sizes.write_text(sizes.read_text().replace(old, new))
+    assert main([command, "spike_comparator", "--out", "out"]) == 1
+    error = capsys.readouterr().err
+    assert says in error and error.count("\n") == 1, error
+
+
+def test_sizes_file_missing(project, capsys):
+    (project / "sizes.toml").unlink()
+    assert main(["gds", "spike_comparator", "--out", "out"]) == 1
+    assert "sizes.toml is missing" in capsys.readouterr().err
