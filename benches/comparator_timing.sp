@@ -1,15 +1,15 @@
-* spike comparator: delay for a 1 mV/us ramp through inn = 0.8 V, and the cell's own supply current
+* spike comparator: delay for a 1 mV/us ramp from 0 V through inn = 0.8 V, and the cell's own supply current
 xdut vdd 0 inp inn ibias out spike_comparator
 vdd vdd 0 {vdd}
 bhalf half 0 v=v(vdd)/2
 vbias bias 0 {vdd}
 iibias bias ibias 2.5n
 vinn inn 0 0.8
-vinp inp 0 pwl(0 0.7 200u 0.9)
+vinp inp 0 pwl(0 0 900u 0.9)
 
 .control
 set num_threads=1
-tran 50n 200u 0 50n
+tran 100n 900u 0 100n
 meas tran tcross when v(inp)=0.8 rise=1
 meas tran tout when v(out)=v(half) rise=1
 let delay = (tout - tcross) * 1e6

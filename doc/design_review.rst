@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), and rows L1 and L2 when the layout generator was repaired. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +26,14 @@ This table holds the findings of the design review of the architecture, the fix 
    * - R4: a half-width unit entered in the sizing table reaches netlist, placement and GDS alike, so LVS and the centroid rule both pass
      - serious
      - The layout check fails when the units of a group differ in drawn W, L, finger count or orientation. A unit drawn at half width in the GDS alone is one of its planted cases.
-     - Not built yet (ellnoisesizer:layout:check, ellnoisesizer:faults:comparator_half_width).
+     - The comparator_half_width fault, which halves input device A in the placement, so that netlist and GDS agree and LVS passes, and is caught by threshold_offset_nominal in the sign-off run of CI (18.55 mV to 27.95 mV over the five corners). The layout check's rule is not built yet (ellnoisesizer:layout:check, ellnoisesizer:faults:comparator_half_width_layout).
    * - R5: end dummies that share a drain with a signal unit are real devices, so a netlist without them fails LVS on device count
      - serious
      - The sized netlist lists every dummy, written from the same placement data as the layout.
-     - mirror_synapse: LVS in the sign-off run of CI. netlists/mirror_synapse.spice lists both dummies, and a test checks that every placed unit and dummy appears once. spike_comparator: not built yet.
+     - mirror_synapse: LVS in the sign-off run of CI. netlists/mirror_synapse.spice lists both dummies, and a test checks that every placed unit and dummy appears once. spike_comparator: LVS in the same run, 50 devices of which 18 are dummies.
    * - R6: with a fixed-width reset pulse, the only DC point at 1 nA has the membrane near the supply and the switch off, so the neuron never fires
      - serious
-     - The reset switch follows the comparator level as well as the pulse, every transient starts from ``.ic`` vmem = 0 without uic, and a recovery row starts with the membrane at the supply.
+     - The reset switch is held by a set-dominant latch that the comparator sets, every transient starts from ``.ic`` vmem = 0 without uic, and a recovery row starts with the membrane at the supply.
      - Not built yet (ellnoisesizer:neuron:reset, lif_neuron:spec:reset_recovery, lif_neuron:spec:firing_rate_spread).
    * - R7: a 20% margin leaves no feasible value on the 95 Hz to 105 Hz rate row, and min x (1 + m) loosens a negative bound
      - serious
@@ -62,7 +62,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - R13: a comparator sweep narrower than the half-width offset (about 26 mV at tt, 31 mV at 85 C) finds no trip point
      - minor
      - The sweep covers inn plus or minus 50 mV.
-     - Not built yet (ellnoisesizer:faults:comparator_half_width).
+     - The comparator_half_width fault, whose offsets the sweep finds at every corner (18.55 mV to 27.95 mV), and tests/test_comparator.py, where a trip point at plus or minus 50.1 mV voids the run and one at 49.9 mV is read.
    * - R14: an inverted AF does not show when AF = 1, as on the kit's cards
      - minor
      - The synthetic recovery case uses AF = 1.6 with ID over two decades.
@@ -151,3 +151,39 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - The area and gate sizes are read back from the GDS, the netlist is parsed from its written file, the picture's pixels are counted, and the small figures are compared with abs=0.
      - tests/test_cells.py, tests/test_netlist.py, tests/test_thermal.py; the thermal_factor fault now fails the hand calculation.
+   * - S1: a second stage whose threshold does not follow the first stage's load gave a nominal offset of -4.35 mV at ff in review, inside the 5 mV limit but outside the 4 mV sizing target
+     - serious
+     - The second stage is a pfet with the load's W/L that carries the load's current, so it trips where the load's diode sits at every corner. The rest (51.6 mV at tt over a first-stage gain of 140) is compared with a hand calculation and a second simulation.
+     - threshold_offset_nominal at every corner in the sign-off run of CI (0.35 mV to 0.45 mV after extraction), the three corner crossings of doc/spike_comparator.md, and tests/test_comparator.py (trip difference over gain against the bench, within 0.05 mV).
+   * - S2: the fault copy's ``make`` ran the tool from the editable install, which points at the original checkout, so a patch on the generator would not have reached the copy's netlist and GDS
+     - serious
+     - The Makefile runs the tool as ``python -m ellnoisesizer`` with PYTHONPATH=src, so every checkout builds from its own source.
+     - The comparator_half_width fault, a patch on src/ellnoisesizer/layout/placement.py, caught in the sign-off run of CI.
+   * - S3: a gain stage drawn with the load's units put 16 um2 of gate on stage1, and the schematic took 41.5 us to respond to a 1 mV/us ramp at tt
+     - minor
+     - Gain-stage units of W = 1 um, L = 1 um (the same W/L): 23.9 us on the schematic and 36.7 us extracted, for 0.35 mV of nominal offset instead of 0.05 mV. The wiring of stage1 across the channel adds the rest.
+     - benches/comparator_timing.sp, run by ``make sim`` on the extracted netlist. No row holds the delay, and the neuron's firing rows will.
+   * - S4: seven groups, each in its own rings, took 1109.1 um2 in one line against the plan's 420 um2 for the comparator. With 846.4 um2 in its place, the plan's neuron sum comes to 2981 um2 with the cell's own wiring as its routing share, or 3278 um2 with 35% routing on it, at or over the 3000 um2 limit (hand calculation of the review)
+     - serious
+     - The floorplan places groups in two tiers around one routing channel: 846.4 um2. Shared rings inside the comparator, or in the neuron as the plan proposes, are not done.
+     - The area figure of spike_comparator in the sign-off run. The neuron's area row is open (lif_neuron:spec:cell_area).
+   * - S5: the first-stage gain by hand, with gds from the EKV fit's DIBL and lambda, is 31% low at tt and 34% low at ss, outside the 25% that the plan asks of the nominal offset's inputs, and the trip difference left out the sink, which sits at VDS = vdd/2 against its diode's 0.39 V and carries 17% more
+     - serious
+     - The trip difference now carries the sink's current (55.2 mV by hand against 51.6 mV simulated at tt). The gain needs gds at the working drain voltage, which the device layer does not give yet.
+     - doc/spike_comparator.md and tests/test_comparator.py (the two simulated gains and trip over gain against the offset). The gain miss is listed (ellnoisesizer:sizing:offset_gain).
+   * - S6: with no current into ibias, as before the bias starts, stage2 settles where leakages balance and the output inverter conducts, 10.0 uA at ff, 1.89 V, 85 C, so out and the latch's set input are undefined
+     - minor
+     - None yet. The neuron's start-up bench must show that this ends once the bias runs, or the inverter is starved from the bias.
+     - Not built yet (ellnoisesizer:neuron:comparator_unbiased, lif_neuron:spec:bias_startup).
+   * - S7: stage2 falls at the sink current through the output inverter, which draws a peak of 3.4 uA at tt and 10.6 uA at ff, 3.3 pC a spike at tt and 14 to 15 pC at ff, 1.5 nA at 100 Hz at ff against the plan's 2 nA for all leakage and crowbar
+     - minor
+     - None yet. The supply predictor carries the charge, or the inverter is starved or given positive feedback.
+     - Not built yet (ellnoisesizer:neuron:comparator_crowbar, lif_neuron:spec:supply_current).
+   * - S8: the comparator draws 8.3 nA from vdd with out low (tail and a sink at VDS = vdd carrying 3.35 nA), and the 2.5 nA of ibias is a bias branch, where the plan counts a 5 nA tail
+     - minor
+     - None needed for the limit: about 6 nA at tt and 8 nA at ff more than the plan's 32 nA and 55 nA, still under the 80 nA sizing target.
+     - benches/comparator_timing.sp figures in doc/spike_comparator.md. The neuron's supply row is open (lif_neuron:spec:supply_current).
+   * - S9: the delay bench started its ramp at 0.7 V, where the membrane starts at 0 V after a reset, and the note put the extracted delay's rise on wiring without a figure
+     - minor
+     - The ramp now starts at 0 V. The review read 36.8 us from 0 V on the schematic at tt, which this bench does not reproduce (24.0 us). The extracted netlist adds 12.6 fF of wiring on stage1, 12.8 fF on stage2 and 15.5 fF on mirror, and the drain junctions that the sized netlist leaves out.
+     - benches/comparator_timing.sp and doc/spike_comparator.md.

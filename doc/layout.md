@@ -13,7 +13,8 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | pin_layer | met2 (default) or met3 for the signal ports |
 | group.device | nfet_01v8, pfet_01v8, nfet_01v8_lvt or pfet_01v8_lvt |
 | group.width, group.length | the symbols of sizes.toml that give the size of one unit in um |
-| group.rows | 1 (2 is accepted by the placer but not drawn yet) |
+| group.rows | 1, or 2 for ABBA over BAAB |
+| group.tier | 1 (default) for the lower line of groups, 2 for the line above the routing channel |
 | group.source, group.bulk, group.dummy | the shared source net, the body net, and the net that ties every dummy's gate and outer strip |
 | group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group, at most 64 units each) |
 | group.ring | rings from the inside out: an n ring (n+ tap in its own n-well) inside a p ring around pfets, a p ring (p+ tap in the substrate) alone around nfets; the innermost ring carries the group's bulk net |
@@ -24,9 +25,13 @@ Any other key is refused by name. Sizes must lie inside the device catalogue of 
 
 A group of two devices is placed ABBA with a dummy at each end, so a 2 + 2 group becomes D A B B A D. Unit counts must be even and equal. A group of one device is a plain row of fingers between dummies (D M M D). The strips between gates alternate between source and drain: the even strips carry the shared source (the two outer ones belong to the dummies and carry the dummy net), and each odd strip is the drain that the two units beside it share. The ABBA order always puts two units of one device on either side of an odd strip. An end dummy therefore shares its drain with a signal unit, so it is a real device in LVS and is listed in the netlist.
 
+With two rows the second row is the mirror image of the first (D A B B A D over D B A A B D), so the centroids of A and B coincide in x and in y. Each device then needs a multiple of four units. Every unit carries its own drawn W and L in the placement, and both the netlist and the drawing take them from there.
+
 ## Drawing
 
 A row of gates sits over one diffusion. Each strip is contacted over its full width and dropped on li1 to a met1 pad under the row, and each gate is contacted on a poly head above the row (licon in npc, li1, mcon, met1). The gate pitch is rounded up to a whole number of tracks so that every pad falls on the track grid. A gate too short to take its contact anywhere along it gets an even number of tracks, which puts its centre on a track. The implant (psdm or nsdm) and, for the LVT devices, the lvtn marker cover the row.
+
+A second row is the first row drawn through a mirror about a horizontal line, with its pads two tracks below the first row's pads and its gate contacts at the bottom. One track apart, the two rows of li1 pads would break the li1 spacing, so the track between them is left to the router. In a row whose gates differ in width (which only a fault produces), each gate's diffusion runs from the middle of one strip to the middle of the next, and a strip is contacted over the narrower of its two gates.
 
 Guard rings are closed loops of tap with licons, li1 and met1 on all four sides. They are also the only substrate and well taps. An n ring lies in an n-well that also covers the group, and a p ring surrounds it at the well spacing.
 
@@ -36,13 +41,18 @@ The via stack goes from li1 through mcon, met1, via and met2 to via2 and met3. E
 
 The router is a maze router on one track grid over the whole cell, with met1 carrying horizontal runs and met2 vertical runs. Before routing, every drawn met1 shape (pads and ring sides) marks the grid: a node whose metal would overlap a shape belongs to that shape's net, and a node that would only come within spacing of a shape is closed to every net. The nets are routed one by one in route_order, each as a tree from its first pin, and the search stops with the net's name when it finds no path or when that net has used its expansion count limit (400,000 expansions a net). Signal ports are pinned on the grid's top row, over the outer ring of a lone group. The ring nets get their labels on the ring's met1.
 
+Groups stand side by side, each in its own rings, in one line or in two tiers. A routing channel with one track for each signal net shared between groups runs above a single line, or between the two tiers, and the signal pins sit on a row above everything. Ring nets join through the gaps between the rings and need no channel track. In spike_comparator the input pair, the load and the inverter's nfet form the lower tier and the gain stage, the bias, the tail and the inverter's pfet the upper one. In one line the cell was 1109.1 um2, and in two tiers it is 846.4 um2.
+
 ## Cells
 
 | cell | contents | area | run |
 | --- | --- | --- | --- |
 | mirror_synapse | PMOS 1:1 mirror, D A B B A D, W = 1.5 um, L = 10 um per unit, n ring to vdd and p ring to vss | 371.0 um2 | `signoff run signoff/lif_neuron.toml` |
+| spike_comparator | NMOS input pair (W = 2 um, L = 1 um) and PMOS load (W = 2 um, L = 2 um), four units a device in ABBA over BAAB, with a pfet gain stage, nfet bias and tail, and an inverter, seven groups in two tiers | 846.4 um2 | the same run |
 | device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.0 um2 | the same run |
 
 The device sampler has no bench. It is in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3, on each run.
+
+![spike_comparator layout, written by make views](spike_comparator.png)
 
 ![device_sampler layout, written by make views](device_sampler.png)
