@@ -8,7 +8,7 @@ BIN := $(VENV)/bin
 # the working tree's own source, so that a patched copy of the project builds from its patch
 TOOL := PYTHONPATH=src $(BIN)/python -m ellnoisesizer
 
-.PHONY: all install devices devices-check netlists rebuilt-netlists gds views extract sim signoff test pending clean
+.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout views extract sim signoff test pending clean
 
 all: signoff
 
@@ -38,6 +38,10 @@ rebuilt-netlists: install
 
 gds: install
 	for cell in $(CELLS); do $(TOOL) gds $$cell --out build/gds || exit 1; done
+
+# centroids, equal units, end dummies and rings, read back from the GDS of every cell
+check-layout: gds
+	status=0; for cell in $(CELLS); do $(TOOL) check $$cell || status=1; done; exit $$status
 
 # pictures for the design notes
 views: gds

@@ -26,7 +26,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - R4: a half-width unit entered in the sizing table reaches netlist, placement and GDS alike, so LVS and the centroid rule both pass
      - serious
      - The layout check fails when the units of a group differ in drawn W, L, finger count or orientation. A unit drawn at half width in the GDS alone is one of its planted cases.
-     - The comparator_half_width fault, which halves input device A in the placement, so that netlist and GDS agree and LVS passes, and is caught by threshold_offset_nominal in the sign-off run of CI (18.55 mV to 27.95 mV over the five corners). The layout check's rule is not built yet (ellnoisesizer:layout:check, ellnoisesizer:faults:comparator_half_width_layout).
+     - The comparator_half_width fault, which halves input device A in the placement, so that netlist and GDS agree and LVS passes, and is caught by threshold_offset_nominal in the sign-off run of CI (18.55 mV to 27.95 mV over the five corners). The same patch is the comparator_half_width_layout fault, which ``make check-layout`` catches with its equal-unit rule. tests/test_layout_check.py plants a unit drawn at half width in the GDS alone and catches it the same way.
    * - R5: end dummies that share a drain with a signal unit are real devices, so a netlist without them fails LVS on device count
      - serious
      - The sized netlist lists every dummy, written from the same placement data as the layout.
@@ -78,7 +78,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - C1: the centroid check trusts the unit names in placement.json, so a pair whose lower row is wired A B instead of B A (A wholly left, B wholly right) passes LVS, the mismatch rows (simulation has no gradients) and the check
      - serious
      - Assign each gate to A or B from the GDS nets of its gate, drain and source, and plant a case in which two units have their wiring swapped.
-     - Not built yet (ellnoisesizer:layout:check).
+     - ``make check-layout`` in CI, which never reads placement.json, and tests/test_layout_check.py (the input pair and load drawn D B B B A D over D A A A B D, which fails on the centroids in y).
    * - C2: SLSQP's finite-difference step (about 1.5e-8 um) is far below the 5 nm layout grid, so every area slope reads zero, an oversized start is returned as the optimum, and unit counts never move
      - serious
      - Search on a smooth area formula of the sizes, trying the unit counts in turn, then check the result on the real placement. A test starts oversized and must end at a smaller area.

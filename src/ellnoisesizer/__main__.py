@@ -1,4 +1,4 @@
-"""Command line: ellnoisesizer netlist|gds|view CELL, and ellnoisesizer devices."""
+"""Command line: ellnoisesizer netlist|gds|view|check CELL, and ellnoisesizer devices."""
 
 import argparse
 import sys
@@ -20,6 +20,9 @@ def arguments_of(argv):
     picture.add_argument("cell")
     picture.add_argument("--gds", default="build/gds")
     picture.add_argument("--out", default="doc")
+    check = commands.add_parser("check", help="check the common-centroid form of a drawn cell from its GDS")
+    check.add_argument("cell")
+    check.add_argument("--gds", default="build/gds")
     devices = commands.add_parser("devices", help="sweep the four transistors and the passives, and fit them")
     devices.add_argument("--out", default="build/devices", help="run folders")
     devices.add_argument("--models", default="models/devices", help="committed fits")
@@ -48,6 +51,13 @@ def run(arguments) -> int:
         target = Path(arguments.out) / f"{arguments.cell}.spice"
         write_netlist(floorplan, target)
         print(f"wrote {target}")
+    elif arguments.command == "check":
+        from .layout.check import check_cell, report
+        from .layout.placement import load_floorplan
+        lines, passed = report(arguments.cell, check_cell(load_floorplan(floorplan),
+                                                          Path(arguments.gds) / f"{arguments.cell}.gds"))
+        print("\n".join(lines))
+        return 0 if passed else 1
     elif arguments.command == "view":
         from .layout.view import write_picture
         target = Path(arguments.out) / f"{arguments.cell}.png"

@@ -273,6 +273,11 @@ def build(floorplan: Floorplan):
             canvas.label("met3", port, centred(x, y, MET3_PAD, MET3_PAD))
         else:
             canvas.label("met2", port, pad)
+    # inner nets are named by a text alone, which makes no port
+    for net, net_pins in sorted(pins.items()):
+        if net not in port_pins and net not in ring_nets:
+            pin = net_pins[0]
+            canvas.cell.shapes(canvas.index(f"{pin.layer}.label")).insert(kdb.Text(net, pin.ix * pitch, pin.iy * pitch))
     labelled = set()
     for ring in all_rings:
         if ring.net not in labelled:

@@ -1,0 +1,339 @@
+"""Common-centroid check of a drawn cell, read from its GDS.
+
+The floorplan gives the groups, their devices and unit counts. Everything else comes from
+the layout: each gate (poly over diffusion) is traced through the drawn layers with KLayout's
+layout-to-netlist connectivity to the labelled nets of its gate and its two diffusions, and
+is called A, B or a dummy from those nets alone.
+"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import ToolError
+from . import rules as R
+from .layers import layer
+from .placement import DUMMY, Floorplan, Group
+
+# conductors from the diffusions and poly up, each joined to the next through its cut layer
+CONDUCTORS = ("li1", "met1", "met2", "met3")
+CUTS = {("li1", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2"}
+LABELLED = ("li1", "met1", "met2", "met3")
+# a position or size compared between units is equal within one layout grid step
+STEP = R.GRID
+
+
+class CheckError(ToolError):
+    pass
+
+
+@dataclass
+class Gate:
+    x: int
+    y: int
+    bottom: int
+    top: int
+    width: int
+    length: int
+    vertical: bool
+    gate: str
+    diffusions: frozenset
+    role: str = ""
+    name: str = ""
+
+    def where(self) -> str:
+        return f"({self.x / 1000:g}, {self.y / 1000:g}) um"
+
+    def size(self) -> str:
+        direction = "vertical" if self.vertical else "horizontal"
+        return f"W = {self.width / 1000:g} um, L = {self.length / 1000:g} um, {direction} gate"
+
+
+@dataclass
+class Ring:
+    kind: str
+    net: str
+    hole: kdb.Box
+
+
+@dataclass
+class Drawn:
+    gates: list[Gate]
+    rings: list[Ring]
+
+
+@dataclass
+class GroupResult:
+    group: str
+    units: list[Gate] = field(default_factory=list)
+    rings: list[Ring] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+
+
+def read_layout(path: str | Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"layout not found: {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not a layout KLayout can read ({str(error).splitlines()[0]})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"{path}: holds no cell named {cell}")
+    return layout, top
+
+
+def drawn(layout: kdb.Layout, top: kdb.Cell, kit: str = "sky130") -> Drawn:
+    """Gates with the names of their nets, and the closed tap rings, of one cell."""
+
+    def shapes(name: str) -> kdb.RecursiveShapeIterator:
+        number, datatype = layer(name, kit)
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            index = layout.layer(number, datatype)
+        return kdb.RecursiveShapeIterator(layout, top, index)
+
+    def region(name: str) -> kdb.Region:
+        return kdb.Region(shapes(name)).merged()
+
+    diffusion, poly = region("diff.drawing"), region("poly.drawing")
+    extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    nets = {"diffusion": diffusion - poly, "poly": poly, "tap": region("tap.drawing"),
+            "licon": region("licon1.drawing")}
+    for name in CONDUCTORS + tuple(CUTS.values()):
+        nets[name] = region(f"{name}.drawing")
+    for name, flat in nets.items():
+        extraction.register(flat, name)
+        extraction.connect(flat)
+    for lower in ("diffusion", "poly", "tap"):
+        extraction.connect(nets[lower], nets["licon"])
+    extraction.connect(nets["licon"], nets["li1"])
+    for (lower, upper), cut in CUTS.items():
+        extraction.connect(nets[lower], nets[cut])
+        extraction.connect(nets[cut], nets[upper])
+    extraction.extract_netlist()
+
+    names = {}
+    for metal in LABELLED:
+        number, datatype = layer(f"{metal}.label", kit)
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for item in kdb.RecursiveShapeIterator(layout, top, index).each():
+            if not item.shape().is_text():
+                continue
+            point = item.trans() * item.shape().text.trans.disp
+            net = extraction.probe_net(nets[metal], kdb.Point(point.x, point.y))
+            if net is None:
+                raise CheckError(f"label {item.shape().text.string} at ({point.x / 1000:g}, {point.y / 1000:g}) um "
+                                 f"lies on no drawn {metal}")
+            text = item.shape().text.string
+            if names.setdefault(net.cluster_id, text) != text:
+                raise CheckError(f"labels {names[net.cluster_id]} and {text} name one drawn net")
+
+    def net_name(layer_name: str, x: int, y: int) -> str:
+        net = extraction.probe_net(nets[layer_name], kdb.Point(x, y))
+        if net is None:
+            return "nothing"
+        return names.get(net.cluster_id, f"unlabelled net {net.cluster_id}")
+
+    gates = []
+    for polygon in (diffusion & poly).merged().each():
+        area = polygon.bbox()
+        x, y = area.center().x, area.center().y
+        beside = (kdb.Region(kdb.Box(area.left - 1, area.bottom, area.left, area.top)) +
+                  kdb.Region(kdb.Box(area.right, area.bottom, area.right + 1, area.top)))
+        vertical = not (beside & (diffusion - poly)).is_empty()
+        if vertical:
+            ends = ((area.left - 1, y), (area.right + 1, y))
+            width, length = area.height(), area.width()
+        else:
+            ends = ((x, area.bottom - 1), (x, area.top + 1))
+            width, length = area.width(), area.height()
+        gates.append(Gate(x, y, area.bottom, area.top, width, length, vertical, net_name("poly", x, y),
+                          frozenset(net_name("diffusion", *end) for end in ends)))
+
+    wells = region("nwell.drawing")
+    rings = []
+    for polygon in region("tap.drawing").each():
+        if polygon.holes() != 1:
+            continue
+        hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+        kind = "n" if not (kdb.Region(polygon) & wells).is_empty() else "p"
+        corner = polygon.bbox()
+        rings.append(Ring(kind, net_name("tap", corner.left + 1, corner.bottom + 1), hole))
+    return Drawn(gates, rings)
+
+
+def role(gate: Gate, group: Group) -> str:
+    """The device letter, DUMMY or '' for a gate whose nets fit no unit of the group."""
+    drains = {spec["drain"] for spec in group.devices.values()}
+    for letter, spec in group.devices.items():
+        if gate.gate == spec["gate"] and gate.diffusions == frozenset((spec["drain"], group.source)):
+            return letter
+    if gate.gate == group.dummy and group.dummy in gate.diffusions and gate.diffusions <= drains | {group.dummy}:
+        return DUMMY
+    return ""
+
+
+def centroid(units: list[Gate]) -> tuple[float, float]:
+    return (sum(unit.x for unit in units) / len(units), sum(unit.y for unit in units) / len(units))
+
+
+def centroid_failure(group: str, first: list[Gate], second: list[Gate], letters: tuple[str, str],
+                     step: int = STEP) -> str | None:
+    """A message when the centroids of two devices differ by more than one grid step in x or y."""
+    (x0, y0), (x1, y1) = centroid(first), centroid(second)
+    if abs(x1 - x0) > step or abs(y1 - y0) > step:
+        return (f"group {group}: centroids: {letters[0]} at ({x0 / 1000:.4f}, {y0 / 1000:.4f}) um and "
+                f"{letters[1]} at ({x1 / 1000:.4f}, {y1 / 1000:.4f}) um differ by more than {step} nm")
+    return None
+
+
+def rows_of(units: list[Gate]) -> list[list[Gate]]:
+    """Units in rows of overlapping height, bottom row first, each from left to right."""
+    rows = []
+    for unit in sorted(units, key=lambda unit: unit.bottom):
+        if rows and unit.bottom < max(member.top for member in rows[-1]):
+            rows[-1].append(unit)
+        else:
+            rows.append([unit])
+    return [sorted(row, key=lambda unit: unit.x) for row in rows]
+
+
+def check_group(group: Group, units: list[Gate], rings: list[Ring]) -> GroupResult:
+    result = GroupResult(group.name, units, rings)
+    fail = result.failures.append
+    for unit in units:
+        unit.role = role(unit, group)
+
+    # names in the placement's order: rows from the first drawn (top) down, each from the left
+    counters = {}
+    units = [unit for row in reversed(rows_of(units)) for unit in row]
+    result.units = units
+    for unit in units:
+        letter = unit.role or "?"
+        counters[letter] = counters.get(letter, 0) + 1
+        unit.name = f"{letter}{counters[letter]}"
+
+    for unit in units:
+        if not unit.role:
+            fail(f"group {group.name}: unit at {unit.where()}: nets (gate {unit.gate}, diffusions "
+                 f"{' and '.join(sorted(unit.diffusions))}) fit neither a device nor a dummy")
+
+    for letter, spec in group.devices.items():
+        found = sum(1 for unit in units if unit.role == letter)
+        if found != spec["count"]:
+            fail(f"group {group.name}: device {letter} has {found} units drawn, the floorplan lists {spec['count']}")
+
+    # every unit, dummies included, against the size most of them have
+    sizes = {}
+    for unit in units:
+        sizes.setdefault((unit.width, unit.length, unit.vertical), []).append(unit)
+    # most units, and on a tie the larger size, so the listing order never decides
+    common = max(sizes, key=lambda size: (len(sizes[size]), size))
+    for unit in units:
+        if (unit.width, unit.length, unit.vertical) != common:
+            fail(f"group {group.name}: equal units: {unit.name} at {unit.where()} is drawn {unit.size()}, "
+                 f"where the group's units are {sizes[common][0].size()}")
+
+    rows = rows_of(units)
+    if len(rows) != len(group.sequence):
+        fail(f"group {group.name}: drawn in {len(rows)} rows, the floorplan has {len(group.sequence)}")
+    for row in rows:
+        for side, unit in (("left", row[0]), ("right", row[-1])):
+            if unit.role != DUMMY:
+                fail(f"group {group.name}: the row at y = {row[0].bottom / 1000:g} um has no dummy at its {side} end "
+                     f"({unit.name} at {unit.where()})")
+
+    letters = list(group.devices)
+    if len(letters) == 2:
+        first = [unit for unit in units if unit.role == letters[0]]
+        second = [unit for unit in units if unit.role == letters[1]]
+        if first and second:
+            message = centroid_failure(group.name, first, second, (letters[0], letters[1]))
+            if message:
+                fail(message)
+
+    wanted = [(ring["kind"], ring["net"]) for ring in group.rings]
+    found = [(ring.kind, ring.net) for ring in rings]
+    if found != wanted:
+        describe = lambda listed: ", ".join(f"{kind} ({net})" for kind, net in listed) or "none"
+        fail(f"group {group.name}: closed guard rings around the group, inside out: {describe(found)}; "
+             f"the floorplan has {describe(wanted)}")
+    return result
+
+
+def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
+    """Every group of the floorplan against the gates and rings drawn in the GDS."""
+    layout, top = read_layout(gds, floorplan.cell)
+    cell = drawn(layout, top, floorplan.kit)
+    if not cell.gates:
+        raise CheckError(f"{gds}: cell {floorplan.cell} holds no gate")
+
+    # gates by the innermost closed ring around them
+    def enclosing(gate: Gate) -> list[Ring]:
+        around = [ring for ring in cell.rings if ring.hole.contains(kdb.Point(gate.x, gate.y))]
+        return sorted(around, key=lambda ring: ring.hole.area())
+
+    clusters = {}
+    for gate in cell.gates:
+        around = enclosing(gate)
+        clusters.setdefault(id(around[0]) if around else None, []).append(gate)
+
+    results = []
+    taken = set()
+    for group in floorplan.groups:
+        best, fits = None, 0
+        for key, gates in clusters.items():
+            count = sum(1 for gate in gates if role(gate, group))
+            if count > fits:
+                best, fits = key, count
+        if fits == 0:
+            results.append(GroupResult(group.name, failures=[
+                f"group {group.name}: the GDS holds no unit whose nets fit the group"]))
+            continue
+        if best is None:
+            units = [gate for gate in clusters[None] if role(gate, group)]
+            result = check_group(group, units, [])
+            result.failures.insert(0, f"group {group.name}: no closed guard ring lies around its units")
+            results.append(result)
+            continue
+        if best in taken:
+            results.append(GroupResult(group.name, failures=[
+                f"group {group.name}: its units share a ring with another group"]))
+            continue
+        taken.add(best)
+        units = clusters[best]
+        others = [gate for key, gates in clusters.items() if key != best for gate in gates]
+        rings = [ring for ring in enclosing(units[0])
+                 if all(ring.hole.contains(kdb.Point(unit.x, unit.y)) for unit in units)
+                 and not any(ring.hole.contains(kdb.Point(gate.x, gate.y)) for gate in others)]
+        results.append(check_group(group, units, rings))
+
+    for key, gates in clusters.items():
+        if key is not None and key not in taken:
+            results.append(GroupResult("(none)", failures=[
+                f"units at {gates[0].where()} and {len(gates) - 1} more lie in a ring of no floorplan group"]))
+    return results
+
+
+def report(cell: str, results: list[GroupResult]) -> tuple[list[str], bool]:
+    """One line a group, then one a failure; true when every group passed."""
+    lines = []
+    for result in results:
+        if result.units:
+            letters = sorted({unit.role for unit in result.units if unit.role and unit.role != DUMMY})
+            centres = "; ".join(
+                "{} at ({:.3f}, {:.3f}) um".format(letter, *(value / 1000 for value in centroid(
+                    [unit for unit in result.units if unit.role == letter]))) for letter in letters)
+            rings = ", ".join(f"{ring.kind} ({ring.net})" for ring in result.rings) or "no ring"
+            state = "FAIL" if result.failures else "pass"
+            rows = len(rows_of(result.units))
+            lines.append(f"{state}  {cell} group {result.group}: {len(result.units)} units in "
+                         f"{rows} row{'s' if rows > 1 else ''}, {centres}; rings {rings}")
+        lines.extend(f"FAIL  {cell} {failure}" for failure in result.failures)
+    return lines, not any(result.failures for result in results)

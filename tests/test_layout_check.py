@@ -1,0 +1,271 @@
+import klayout.db as kdb
+import pytest
+
+from conftest import CELLS, MIRROR
+from ellnoisesizer.__main__ import main
+from ellnoisesizer.layout import cells, placement
+from ellnoisesizer.layout.check import CheckError, Gate, centroid_failure, check_cell, drawn, read_layout, report
+from ellnoisesizer.layout.layers import layer
+from ellnoisesizer.layout.placement import load_floorplan, parse_floorplan, load_sizes
+
+COMPARATOR = CELLS / "spike_comparator" / "floorplan.toml"
+
+
+def write(floorplan, path):
+    canvas, _ = cells.build(floorplan)
+    canvas.write(path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def mirror_gds(tmp_path_factory):
+    return write(load_floorplan(MIRROR), tmp_path_factory.mktemp("mirror") / "mirror_synapse.gds")
+
+
+@pytest.fixture(scope="module")
+def comparator_gds(tmp_path_factory):
+    return write(load_floorplan(COMPARATOR), tmp_path_factory.mktemp("comparator") / "spike_comparator.gds")
+
+
+def failures(floorplan_path, gds) -> list[str]:
+    return [failure for result in check_cell(load_floorplan(floorplan_path), gds) for failure in result.failures]
+
+
+def edited(gds, tmp_path, change):
+    """A copy of a drawn cell changed with klayout.db."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    change(layout, layout.top_cell())
+    copy = tmp_path / gds.name
+    layout.write(str(copy))
+    return copy
+
+
+def index(layout, name):
+    return layout.find_layer(*layer(name))
+
+
+def gates_of(layout, top):
+    diffusion = kdb.Region(top.begin_shapes_rec(index(layout, "diff.drawing")))
+    poly = kdb.Region(top.begin_shapes_rec(index(layout, "poly.drawing")))
+    return sorted((gate.bbox() for gate in (diffusion & poly).merged().each()), key=lambda box: (box.left, box.bottom))
+
+
+def replace(layout, top, name, region):
+    shapes = top.shapes(index(layout, name))
+    shapes.clear()
+    shapes.insert(region)
+
+
+# the drawn cells pass
+
+@pytest.mark.parametrize("cell", ["mirror_synapse", "spike_comparator", "device_sampler"])
+def test_drawn_cells_pass(tmp_path, cell):
+    floorplan = CELLS / cell / "floorplan.toml"
+    results = check_cell(load_floorplan(floorplan), write(load_floorplan(floorplan), tmp_path / f"{cell}.gds"))
+    assert [failure for result in results for failure in result.failures] == []
+    assert len(results) == len(load_floorplan(floorplan).groups)
+
+
+def test_units_named_and_assigned_from_the_nets(comparator_gds):
+    results = {result.group: result for result in check_cell(load_floorplan(COMPARATOR), comparator_gds)}
+    roles = [unit.role for unit in sorted(results["input"].units, key=lambda unit: (-unit.y, unit.x))]
+    assert roles == list("DABBAD") + list("DBAABD")
+    assert {unit.gate for unit in results["input"].units if unit.role == "A"} == {"inp"}
+    assert {unit.diffusions for unit in results["load"].units if unit.role == "B"} == {frozenset({"stage1", "vdd"})}
+
+
+# planted cases, each a copy of a drawn cell changed with klayout.db
+
+def test_half_width_unit_in_the_gds_alone(mirror_gds, tmp_path):
+    def narrow(layout, top):
+        gate = gates_of(layout, top)[1]
+        diffusion = kdb.Region(top.begin_shapes_rec(index(layout, "diff.drawing")))
+        cut = kdb.Box(gate.left, gate.bottom + gate.height() // 2, gate.right, gate.top)
+        replace(layout, top, "diff.drawing", diffusion - kdb.Region(cut))
+    found = failures(MIRROR, edited(mirror_gds, tmp_path, narrow))
+    assert any("group mirror: equal units: A1" in failure and "W = 0.75 um" in failure for failure in found), found
+
+
+def stretched(layout, top, cut: int, distance: int):
+    """Everything right of x = cut moves right by distance; shapes across the cut stretch."""
+    def moved(point):
+        return kdb.Point(point.x + distance, point.y) if point.x > cut else point
+    for number in layout.layer_indexes():
+        shapes = top.shapes(number)
+        for shape in list(shapes.each()):
+            if shape.is_text():
+                if shape.text.x > cut:
+                    shape.text = shape.text.moved(distance, 0)
+                continue
+            polygon = shape.polygon
+            hull = [moved(point) for point in polygon.each_point_hull()]
+            new = kdb.Polygon(hull)
+            for hole in range(polygon.holes()):
+                new.insert_hole([moved(point) for point in polygon.each_point_hole(hole)])
+            shapes.replace(shape, new)
+
+
+def cut_before_last_a(layout, top):
+    # in D A B B A D, a line through the source strip between B2 and A2
+    gates = gates_of(layout, top)
+    return (gates[3].right + gates[4].left) // 2
+
+
+def test_unit_moved_by_a_pitch(mirror_gds, tmp_path):
+    found = failures(MIRROR, edited(mirror_gds, tmp_path,
+                                    lambda layout, top: stretched(layout, top, cut_before_last_a(layout, top), 460)))
+    assert [failure for failure in found if "centroids" in failure] == found and len(found) == 1, found
+
+
+@pytest.mark.parametrize("distance, fails", [(10, False), (12, True)])
+def test_centroid_just_inside_and_just_past_one_step_in_the_gds(mirror_gds, tmp_path, distance, fails):
+    # A2 alone moves, so the centroid of A moves by half the distance: 5 nm passes, 6 nm fails
+    found = failures(MIRROR, edited(mirror_gds, tmp_path,
+                                    lambda layout, top: stretched(layout, top, cut_before_last_a(layout, top), distance)))
+    assert bool([failure for failure in found if "centroids" in failure]) == fails, found
+
+
+def test_end_dummy_removed(mirror_gds, tmp_path):
+    def remove(layout, top):
+        dummy = gates_of(layout, top)[0]
+        poly = kdb.Region(top.begin_shapes_rec(index(layout, "poly.drawing")))
+        stripe = kdb.Region(kdb.Box(dummy.left, poly.bbox().bottom, dummy.right, poly.bbox().top))
+        replace(layout, top, "poly.drawing", poly - stripe)
+        diffusion = kdb.Region(top.begin_shapes_rec(index(layout, "diff.drawing")))
+        replace(layout, top, "diff.drawing", diffusion - kdb.Region(
+            kdb.Box(diffusion.bbox().left, diffusion.bbox().bottom, dummy.right, diffusion.bbox().top)))
+    found = failures(MIRROR, edited(mirror_gds, tmp_path, remove))
+    assert any("has no dummy at its left end (A1" in failure for failure in found), found
+
+
+def test_gap_in_a_ring(mirror_gds, tmp_path):
+    def cut(layout, top):
+        tap = kdb.Region(top.begin_shapes_rec(index(layout, "tap.drawing")))
+        inner = min((polygon for polygon in tap.each()), key=lambda polygon: polygon.bbox().area()).bbox()
+        gap = kdb.Box(inner.center().x - 200, inner.bottom - 10, inner.center().x + 200, inner.bottom + 1000)
+        replace(layout, top, "tap.drawing", tap - kdb.Region(gap))
+    found = failures(MIRROR, edited(mirror_gds, tmp_path, cut))
+    assert any("closed guard rings around the group, inside out: p (vss); the floorplan has n (vdd), p (vss)"
+               in failure for failure in found), found
+
+
+def test_wiring_of_two_units_swapped(tmp_path, monkeypatch):
+    # drawn by the generator from a changed sequence: the first units of the two rows of the
+    # input pair trade their gate and drain nets, which LVS cannot see
+    original = placement.abba_sequence
+
+    def swapped(counts, rows=1):
+        if rows == 2 and counts == {"A": 4, "B": 4}:
+            return [list("DBBBAD"), list("DAAABD")]
+        return original(counts, rows)
+    monkeypatch.setattr(placement, "abba_sequence", swapped)
+    gds = write(load_floorplan(COMPARATOR), tmp_path / "spike_comparator.gds")
+    monkeypatch.setattr(placement, "abba_sequence", original)
+    found = failures(COMPARATOR, gds)
+    assert any(failure.startswith("group input: centroids") for failure in found), found
+    assert any(failure.startswith("group load: centroids") for failure in found), found
+
+
+# the centroid rule itself, in x and in y
+
+def unit(x, y):
+    return Gate(x, y, y - 500, y + 500, 1000, 500, True, "g", frozenset({"d", "s"}))
+
+
+@pytest.mark.parametrize("offset, fails", [(5, False), (6, True), (-6, True)])
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_centroid_step(offset, fails, axis):
+    first = [unit(0, 0), unit(1000, 0)]
+    shift = (offset, 0) if axis == "x" else (0, offset)
+    second = [unit(500 + shift[0], shift[1]), unit(500 + shift[0], shift[1])]
+    assert (centroid_failure("g", first, second, ("A", "B")) is not None) == fails
+    assert (centroid_failure("g", second, first, ("B", "A")) is not None) == fails
+
+
+# inputs that cannot be checked
+
+def test_missing_gds(tmp_path):
+    with pytest.raises(CheckError, match="layout not found"):
+        check_cell(load_floorplan(MIRROR), tmp_path / "mirror_synapse.gds")
+
+
+def test_gds_without_the_cell(tmp_path):
+    layout = kdb.Layout()
+    layout.create_cell("other")
+    layout.write(str(tmp_path / "mirror_synapse.gds"))
+    with pytest.raises(CheckError, match="holds no cell named mirror_synapse"):
+        check_cell(load_floorplan(MIRROR), tmp_path / "mirror_synapse.gds")
+
+
+def test_garbled_gds(tmp_path):
+    (tmp_path / "mirror_synapse.gds").write_bytes(b"not a layout")
+    with pytest.raises(CheckError, match="not a layout KLayout can read"):
+        check_cell(load_floorplan(MIRROR), tmp_path / "mirror_synapse.gds")
+
+
+def test_group_the_gds_does_not_hold(mirror_gds):
+    text = MIRROR.read_text() + """
+[[group]]
+name = "spare"
+device = "nfet_01v8"
+width = "w_mirror"
+length = "l_mirror"
+rows = 1
+source = "vss"
+bulk = "vss"
+dummy = "vss"
+devices.M = { gate = "syn_in", drain = "syn_out", count = 2 }
+ring = [{ kind = "p", net = "vss" }]
+"""
+    floorplan = parse_floorplan(text, "mirror", load_sizes(MIRROR.parent))
+    found = [failure for result in check_cell(floorplan, mirror_gds) for failure in result.failures]
+    assert found == ["group spare: the GDS holds no unit whose nets fit the group"]
+
+
+def test_command_line(tmp_path, monkeypatch, capsys, mirror_gds):
+    monkeypatch.chdir(MIRROR.parents[2])
+    assert main(["check", "mirror_synapse", "--gds", str(mirror_gds.parent)]) == 0
+    assert capsys.readouterr().out.startswith("pass  mirror_synapse group mirror: 6 units in 1 row,")
+    assert main(["check", "mirror_synapse", "--gds", str(tmp_path)]) == 1
+    assert "layout not found" in capsys.readouterr().err
+
+
+# the group rules on units given directly
+
+def mirror_group():
+    return load_floorplan(MIRROR).groups[0]
+
+
+def mirror_units(sizes):
+    roles = ["vdd", "syn_in", "syn_in", "syn_in", "syn_in", "vdd"]
+    drains = ["syn_in", "syn_in", "syn_out", "syn_out", "syn_in", "syn_in"]
+    return [Gate(1000 * slot, 0, -size // 2, size // 2, size, 10000, True, gate, frozenset({drain, "vdd"}))
+            for slot, (gate, drain, size) in enumerate(zip(roles, drains, sizes))]
+
+
+@pytest.mark.parametrize("sizes, odd", [
+    ([1500] * 5 + [750], [5]),
+    ([750] + [1500] * 5, [0]),
+    ([1500, 1500, 750, 750, 750, 750], [0, 1]),
+    ([750, 750, 750, 750, 1500, 1500], [4, 5]),
+    ([1500, 1500, 1500, 750, 750, 750], [3, 4, 5]),
+    ([750, 750, 750, 1500, 1500, 1500], [0, 1, 2]),
+], ids=["last", "first", "two-first", "two-last", "tie-big-first", "tie-small-first"])
+def test_equal_units_flags_the_odd_ones_in_either_order(sizes, odd):
+    from ellnoisesizer.layout.check import check_group
+    units = mirror_units(sizes)
+    result = check_group(mirror_group(), units, [])
+    flagged = sorted(index for index, unit in enumerate(units)
+                     if any(f"equal units: {unit.name} at" in failure for failure in result.failures))
+    assert flagged == odd, result.failures
+
+
+def test_unit_whose_nets_fit_nothing():
+    from ellnoisesizer.layout.check import check_group
+    units = mirror_units([1500] * 6)
+    units[2].gate = "syn_out"
+    result = check_group(mirror_group(), units, [])
+    assert any("nets (gate syn_out, diffusions syn_out and vdd) fit neither a device nor a dummy" in failure
+               for failure in result.failures), result.failures
+    assert any("device B has 1 units drawn, the floorplan lists 2" in failure for failure in result.failures)

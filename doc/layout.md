@@ -43,6 +43,33 @@ The router is a maze router on one track grid over the whole cell, with met1 car
 
 Groups stand side by side, each in its own rings, in one line or in two tiers. A routing channel with one track for each signal net shared between groups runs above a single line, or between the two tiers, and the signal pins sit on a row above everything. Ring nets join through the gaps between the rings and need no channel track. In spike_comparator the input pair, the load and the inverter's nfet form the lower tier and the gain stage, the bias, the tail and the inverter's pfet the upper one. In one line the cell was 1109.1 um2, and in two tiers it is 846.4 um2.
 
+## Layout check
+
+Extraction and LVS cannot see where a unit sits, so `make check-layout` runs `ellnoisesizer check CELL` on every drawn cell before the sign-off. The check takes only the groups, their devices, unit counts, rows and rings from the floorplan. Everything else comes from the GDS. Each gate (poly over diffusion) is traced through diffusion, poly, tap, licon, li1 and the metals to the labelled nets of its gate and its two diffusions with KLayout's layout-to-netlist connectivity, and is called A, B or a dummy from those nets alone. The generator labels every net with a text on one of its pads, a port with a pin as well. Gates are grouped by the innermost closed tap ring around them, and the placement record is never read.
+
+A group fails, with the group and the unit named, when
+
+- a unit's nets fit neither device nor a dummy,
+- a device has more or fewer units than the floorplan lists,
+- any unit, dummies included, differs from the rest of its group in drawn W, L or gate orientation (each gate is one finger, so a unit drawn in two fingers counts as two units),
+- the centroids of A and B differ by more than one grid step (5 nm) in x or in y,
+- the group has another number of rows than the floorplan, or a row has no dummy at either end,
+- the closed rings around the group, inside out, are not the floorplan's (a gap turns a ring into a strip that encloses nothing).
+
+On the mirror synapse the check prints
+
+```
+pass  mirror_synapse group mirror: 6 units in 1 row, A at (34.040, 1.225) um; B at (34.040, 1.225) um; rings n (vdd), p (vss)
+```
+
+and on a copy in which the half-width fault has drawn input device A of the comparator at W = 1 um, it prints, among others,
+
+```
+FAIL  spike_comparator group input: equal units: A1 at (3.91, 0.935) um is drawn W = 1 um, L = 1 um, vertical gate, where the group's units are W = 2 um, L = 1 um, vertical gate
+```
+
+The centroids of that copy still agree, because ABBA over BAAB keeps them together whatever the width, so the equal-unit rule is what catches it. tests/test_layout_check.py plants the other cases in copies of the drawn mirror with klayout.db: one unit's diffusion cut to half width, the last A unit moved by one track pitch (everything right of a line through its source strip shifted, so no net changes), the left end dummy removed, and a gap cut in the n ring. The centroid rule is also tried there with the unit moved by 10 nm (5 nm at the centroid, passes) and 12 nm (6 nm, fails). The case of two units whose gate and drain wiring are swapped is drawn by the generator itself from a sequence changed inside the test (D B B B A D over D A A A B D), because rewiring a drawn row with klayout.db would mean rerouting it. Both views of such a cell come from one placement, so LVS against its netlist passes, and the check fails it on the centroids in y.
+
 ## Cells
 
 | cell | contents | area | run |

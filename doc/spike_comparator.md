@@ -76,7 +76,7 @@ The simulated columns come from benches/comparator_stages.sp on the sized netlis
 
 ## Layout
 
-The input pair and the load are each placed ABBA over BAAB with a dummy at both ends of both rows, so the centroids of A and B coincide in x and in y, each group in its own guard ring. The seven groups stand in two tiers around one routing channel: the input pair, the load and the inverter's nfet below, and the gain stage, the bias, the tail and the inverter's pfet above. doc/layout.md describes the two-row drawing and the tiers.
+The input pair and the load are each placed ABBA over BAAB with a dummy at both ends of both rows, so the centroids of A and B coincide in x and in y, each group in its own guard ring. `make check-layout` confirms this from the GDS on every CI run. The seven groups stand in two tiers around one routing channel: the input pair, the load and the inverter's nfet below, and the gain stage, the bias, the tail and the inverter's pfet above. doc/layout.md describes the two-row drawing and the tiers.
 
 ![spike_comparator layout, written by make views](spike_comparator.png)
 
@@ -127,4 +127,4 @@ No crossing misses a row, so none became a row of our configuration. The ss and 
 
 ## The half-width fault
 
-tests/faults/comparator_half_width.patch halves the width of every unit of input device A in a copy of the project (a one-line change in the placement, so the netlist and the GDS agree and LVS passes). signoff remakes both views in the copy with `make rebuilt-netlists gds` and runs threshold_offset_nominal, which then reads 23.25, 25.15, 23.15, 18.55 and 27.95 mV at tt, ss, ff, sf and fs, every one outside the 5 mV limit and inside the +/- 50 mV sweep (`signoff run signoff/lif_neuron.toml`). About n UT ln 2 = 1.387 x 25.86 mV x 0.693 = 24.9 mV was expected at tt. The layout check, which must also catch this fault through its equal-unit rule, is not built yet, and its [[fault]] entry is listed in signoff/pending.
+tests/faults/comparator_half_width.patch halves the width of every unit of input device A in a copy of the project (a one-line change in the placement, so the netlist and the GDS agree and LVS passes). signoff remakes both views in the copy with `make rebuilt-netlists gds` and runs threshold_offset_nominal, which then reads 23.25, 25.15, 23.15, 18.55 and 27.95 mV at tt, ss, ff, sf and fs, every one outside the 5 mV limit and inside the +/- 50 mV sweep (`signoff run signoff/lif_neuron.toml`). About n UT ln 2 = 1.387 x 25.86 mV x 0.693 = 24.9 mV was expected at tt. The same patch is the [[fault]] comparator_half_width_layout, which `make check-layout` catches with its equal-unit rule on the four A units of the input pair (doc/layout.md shows its output). The centroids of that copy still agree, so this rule is the one that sees it in the layout.
