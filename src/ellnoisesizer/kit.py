@@ -86,3 +86,28 @@ def device(name: str, kit: str = "sky130") -> Device:
     if name not in DEVICES:
         raise KitError(f"device '{name}' is not in the catalogue of kit {kit}: {', '.join(DEVICES)}")
     return DEVICES[name]
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """A poly resistor of the kit, drawn as straight segments of one width with a contact head at each end."""
+
+    name: str
+    width_um: float
+    length_min_um: float
+    length_max_um: float
+
+    @property
+    def model(self) -> str:
+        return f"sky130_fd_pr__{self.name}"
+
+    def check_length(self, length_um: float) -> None:
+        if not isinstance(length_um, (int, float)) or isinstance(length_um, bool) or not math.isfinite(length_um):
+            raise KitError(f"{self.name}: L = {length_um!r} is not a number")
+        if not self.length_min_um <= length_um <= self.length_max_um:
+            raise KitError(f"{self.name}: L = {length_um} um is outside {self.length_min_um} to "
+                           f"{self.length_max_um} um")
+
+
+# a body shorter than its 2 um contact heads would be mostly head
+RESISTORS = {"res_xhigh_po_0p35": Resistor("res_xhigh_po_0p35", 0.35, 2.0, 100.0)}

@@ -7,10 +7,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import rules as R
-from .placement import Floorplan, load_floorplan
+from .placement import Floorplan, Resistor, load_floorplan
 from .canvas import Canvas, LayoutError, Mirrored, box, centred
 from .connectivity import check_drawn
 from .mos import GATE_CONTACT_OFFSET, gate_contact, mos_row, strip_drop
+from .resistor import HEAD, HEAD_MET1, MARKER_WIDTH, PSDM_ENCLOSE_MARKER, head_centres, resistor_array
 from .rings import RING_WIDTH, guard_ring
 from .router import Net, Pin, check_connected, route
 from .vias import LI_PAD_HEIGHT, MET1_PAD, MET3_PAD, via_stack
@@ -27,6 +28,8 @@ RING_PIN_WIDTH = 1000
 MAX_EXPANSIONS = 400_000
 # track rows from the first row's strip pads down to the second row's
 SECOND_ROW_PADS = 2
+# resistor segments stand two tracks apart, above the 0.83 um that poly.9 asks for
+SEGMENT_TRACKS = 2
 
 
 def um(value: float) -> int:
@@ -159,6 +162,40 @@ def draw_group(canvas: Canvas, group, pitch: int, column: int, base_row: int = 0
     return rows, rings, fixed, pins, current
 
 
+def draw_resistor(canvas: Canvas, resistor: Resistor, pitch: int, column: int, base_row: int = 0):
+    """One resistor's segments in series inside its ring; segment centres stand on tracks."""
+    length = resistor.length_nm
+    y0 = base_row * pitch + HEAD
+    array = resistor_array(canvas, 350, length, resistor.segments, column * pitch, y0, SEGMENT_TRACKS * pitch)
+    nets = resistor.nets()
+    fixed, pins = [], {}
+    for segment in array.segments:
+        bottom, top = head_centres(segment)
+        entering, leaving = (bottom, top) if segment.index % 2 == 0 else (top, bottom)
+        for y, net in ((entering, nets[segment.index]), (leaving, nets[segment.index + 1])):
+            fixed.append(("met1", net, centred(segment.x, y, *HEAD_MET1)))
+    for index, link in enumerate(array.links):
+        fixed.append(("met1", nets[index + 1], link))
+    for (x, y), net in zip(array.ends, resistor.ends):
+        pins.setdefault(net, []).append(Pin("met1", x // pitch, round(y / pitch)))
+
+    margin = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE
+    current = array.outline.enlarged(margin, margin)
+    rings = []
+    for spec in resistor.rings:
+        ring = guard_ring(canvas, spec["kind"], spec["net"], current, RING_WIDTH)
+        rings.append(ring)
+        fixed.extend(("met1", ring.net, side) for side in ring.sides)
+        current = ring.outer.enlarged(ring_gap(spec["kind"]), ring_gap(spec["kind"]))
+    return array, rings, fixed, pins, current
+
+
+def draw_block(canvas: Canvas, block, pitch: int, column: int, base_row: int = 0):
+    if isinstance(block, Resistor):
+        return draw_resistor(canvas, block, pitch, column, base_row)
+    return draw_group(canvas, block, pitch, column, base_row)
+
+
 def build(floorplan: Floorplan):
     """Draw a floorplan's cell and return the canvas and its placement record.
 
@@ -174,28 +211,35 @@ def build(floorplan: Floorplan):
 
     # a channel of one track for each signal net that joins groups; ring nets join through
     # the gaps between the rings
-    ring_nets = {ring["net"] for group in floorplan.groups for ring in group.rings}
+    blocks = floorplan.groups + floorplan.resistors
+    ring_nets = {ring["net"] for block in blocks for ring in block.rings}
     groups_of = {}
     for group in floorplan.groups:
         for unit in group.units:
             for net in (unit.gate, unit.drain, unit.source):
                 groups_of.setdefault(net, set()).add(group.name)
+    for resistor in floorplan.resistors:
+        for net in resistor.ends:
+            groups_of.setdefault(net, set()).add(resistor.name)
     channel = sum(1 for net, groups in groups_of.items() if len(groups) > 1 and net not in ring_nets)
 
     fixed, pins, placed, all_rings = [], {}, [], []
     outer = None
-    for tier in sorted({group.tier for group in floorplan.groups}):
-        members = [group for group in floorplan.groups if group.tier == tier]
+    for tier in sorted({block.tier for block in blocks}):
+        members = [block for block in blocks if block.tier == tier]
         base_row = 0
         if outer is not None:
             # the upper tier's lowest ring clears the channel above the lower tier
-            drop = min(draw_group(Canvas("scratch", floorplan.kit), group, pitch, 0)[4].bottom for group in members)
+            drop = min(draw_block(Canvas("scratch", floorplan.kit), block, pitch, 0)[4].bottom for block in members)
             base_row = -(-(outer.top + channel * pitch - drop) // pitch)
         right = None
         for group in members:
             reach = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE + ring_thickness(group.rings)
+            if isinstance(group, Resistor):
+                # the marker and implant stand out from the first segment's centre
+                reach += MARKER_WIDTH // 2 + PSDM_ENCLOSE_MARKER
             column = -(-((right if right is not None else 0) + reach) // pitch)
-            rows, rings, group_fixed, group_pins, extent = draw_group(canvas, group, pitch, column, base_row)
+            rows, rings, group_fixed, group_pins, extent = draw_block(canvas, group, pitch, column, base_row)
             placed.append((group, rows))
             all_rings.extend(rings)
             fixed.extend(group_fixed)
@@ -208,10 +252,10 @@ def build(floorplan: Floorplan):
     first_column = -(-outer.left // pitch)
     first_row = -(-outer.bottom // pitch)
     last_column = outer.right // pitch
-    if len(floorplan.groups) == 1:
+    if len(blocks) == 1:
         # one group needs no track above its rings: the signal pins sit on met2 over the outer ring
         top_row = round((all_rings[-1].outer.top - RING_WIDTH // 2) / pitch)
-    elif len({group.tier for group in floorplan.groups}) == 1:
+    elif len({block.tier for block in blocks}) == 1:
         top_row = -(-outer.top // pitch) + channel
     else:
         top_row = -(-outer.top // pitch)
@@ -289,8 +333,15 @@ def build(floorplan: Floorplan):
     boundary = box(R.snap_down(extent.left), R.snap_down(extent.bottom), R.snap_up(extent.right), R.snap_up(extent.top))
     canvas.add("prBoundary.boundary", boundary)
 
-    units = []
+    units, segments = [], []
     for group, rows in placed:
+        if isinstance(group, Resistor):
+            nets = group.nets()
+            segments.extend({"name": f"{group.name}_R{segment.index + 1}", "resistor": group.name,
+                             "device": group.device, "x_um": segment.x / 1000,
+                             "bottom_um": segment.bottom / 1000, "top_um": segment.top / 1000,
+                             "nets": nets[segment.index:segment.index + 2]} for segment in rows.segments)
+            continue
         gates = [(gate, row.diffusion) for row in rows for gate in row.gates]
         for unit, (gate, diffusion) in zip(group.units, gates):
             units.append(dict(asdict(unit), group=group.name, x_um=(gate.x0 + gate.x1) / 2000,
@@ -303,8 +354,9 @@ def build(floorplan: Floorplan):
         "height_um": boundary.height() / 1000,
         "area_um2": round(boundary.width() * boundary.height() * 1e-6, 3),
         "groups": [{"name": group.name, "device": group.device, "sequence": group.sequence, "strips": group.strips}
-                   for group, _ in placed],
+                   for group, _ in placed if not isinstance(group, Resistor)],
         "units": units,
+        "segments": segments,
         "routing": {"pitch_um": pitch / 1000, "columns": grid.nx, "rows": grid.ny,
                     "wires": sum(len(w) for w in wires.values())},
     }

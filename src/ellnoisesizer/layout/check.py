@@ -270,6 +270,8 @@ def check_group(group: Group, units: list[Gate], rings: list[Ring]) -> GroupResu
 def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
     """Every group of the floorplan against the gates and rings drawn in the GDS."""
     layout, top = read_layout(gds, floorplan.cell)
+    if not floorplan.groups:
+        return []
     cell = drawn(layout, top, floorplan.kit)
     if not cell.gates:
         raise CheckError(f"{gds}: cell {floorplan.cell} holds no gate")
@@ -323,7 +325,7 @@ def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
 
 def report(cell: str, results: list[GroupResult]) -> tuple[list[str], bool]:
     """One line a group, then one a failure; true when every group passed."""
-    lines = []
+    lines = [] if results else [f"pass  {cell}: no transistor group"]
     for result in results:
         if result.units:
             letters = sorted({unit.role for unit in result.units if unit.role and unit.role != DUMMY})

@@ -7,7 +7,8 @@ from functools import lru_cache
 from ..errors import ToolError
 from ..kit import layer_properties
 
-NAME_PATTERN = re.compile(r"^\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*$")
+# "met1.drawing - 68/20"; a few layers, such as "urpm - 79/20", have no purpose and stand for their drawing
+NAME_PATTERN = re.compile(r"^\s*([A-Za-z0-9_]+)(?:\.([A-Za-z0-9_]+))?\s*-\s*(\d+)/(\d+)\s*$")
 
 
 class LayerError(ToolError):
@@ -24,7 +25,7 @@ def parse_layer_properties(text: str) -> dict[str, tuple[int, int]]:
         match = NAME_PATTERN.match(element.text or "")
         if match:
             name, purpose, layer, datatype = match.groups()
-            layers[f"{name}.{purpose}"] = (int(layer), int(datatype))
+            layers.setdefault(f"{name}.{purpose or 'drawing'}", (int(layer), int(datatype)))
     if not layers:
         raise LayerError("layer properties name no layers")
     return layers

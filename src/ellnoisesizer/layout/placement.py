@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import ToolError
-from ..kit import DEVICES, KITS, KitError
+from ..kit import DEVICES, KITS, RESISTORS, KitError
 from ..kit import device as catalogue_device
 from . import rules as R
 from .vias import MET1_PAD
@@ -20,10 +20,13 @@ MAX_UNITS = 64
 SIZE_GRID = 2 * R.GRID
 # via pads on neighbouring tracks must keep the met1 spacing
 MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
-TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "group"}
+TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "group", "resistor"}
 GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "devices", "ring"}
 DEVICE_KEYS = {"gate", "drain", "count"}
 RING_KEYS = {"kind", "net"}
+RESISTOR_KEYS = {"name", "device", "length", "segments", "ends", "bulk", "tier", "ring"}
+# segments of one resistor; more is a typing error
+MAX_SEGMENTS = 256
 
 
 class FloorplanError(ToolError):
@@ -115,6 +118,25 @@ class Group:
 
 
 @dataclass
+class Resistor:
+    """Straight segments of one poly resistor in series, between two end nets."""
+
+    name: str
+    device: str
+    length_nm: int
+    segments: int
+    ends: tuple[str, str]
+    bulk: str
+    rings: list[dict]
+    tier: int = 1
+
+    def nets(self) -> list[str]:
+        """The net at each end of each segment, in series from the first end to the second."""
+        inner = [f"{self.name}_{index}" for index in range(1, self.segments)]
+        return [self.ends[0]] + inner + [self.ends[1]]
+
+
+@dataclass
 class Floorplan:
     cell: str
     kit: str
@@ -123,6 +145,7 @@ class Floorplan:
     track_pitch_um: float
     groups: list[Group]
     pin_layer: str = "met2"
+    resistors: list[Resistor] = field(default_factory=list)
 
 
 def _require(table: dict, key: str, kind, where: str):
@@ -230,7 +253,10 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
                              "where via pads on neighbouring tracks keep the metal spacing")
 
     groups, names = [], set()
-    for index, table in enumerate(_require(data, "group", list, where)):
+    tables = data.get("group", [])
+    if not isinstance(tables, list):
+        raise FloorplanError(f"{where}: 'group' must be list, got {tables!r}")
+    for index, table in enumerate(tables):
         place_name = f"{where}: group {index + 1}"
         if not isinstance(table, dict):
             raise FloorplanError(f"{place_name}: must be a table")
@@ -274,7 +300,39 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
             devices=devices, sequence=abba_sequence(counts, rows),
             rings=_rings(table.get("ring", []), polarity, terminals["bulk"], place_name), tier=tier)
         groups.append(place(group))
-    if not groups:
+    resistors = []
+    for index, table in enumerate(data.get("resistor", [])):
+        place_name = f"{where}: resistor {index + 1}"
+        if not isinstance(table, dict):
+            raise FloorplanError(f"{place_name}: must be a table")
+        _check_keys(table, RESISTOR_KEYS, place_name)
+        name = _name(_require(table, "name", str, place_name), "resistor name", place_name)
+        if name in names:
+            raise FloorplanError(f"{place_name}: name '{name}' is used twice")
+        names.add(name)
+        device_name = _require(table, "device", str, place_name)
+        if device_name not in RESISTORS:
+            raise FloorplanError(f"{place_name}: unknown resistor '{device_name}'")
+        length = _size(table, "length", sizes, place_name)
+        try:
+            RESISTORS[device_name].check_length(length / 1000)
+        except KitError as error:
+            raise FloorplanError(f"{place_name}: {error}") from None
+        segments = _require(table, "segments", int, place_name)
+        if not 1 <= segments <= MAX_SEGMENTS:
+            raise FloorplanError(f"{place_name}: segments = {segments} is outside 1 to {MAX_SEGMENTS}")
+        ends = _require(table, "ends", list, place_name)
+        if len(ends) != 2 or ends[0] == ends[1]:
+            raise FloorplanError(f"{place_name}: 'ends' must name two different nets, got {ends!r}")
+        ends = tuple(_name(end, "end net", place_name) for end in ends)
+        bulk = _name(_require(table, "bulk", str, place_name), "bulk", place_name)
+        tier = table.get("tier", 1)
+        if not isinstance(tier, int) or isinstance(tier, bool) or tier not in (1, 2):
+            raise FloorplanError(f"{place_name}: tier must be 1 or 2, got {tier!r}")
+        # the body lies on field oxide over the substrate, so its one ring is a p ring on the bulk
+        resistors.append(Resistor(name, device_name, length, segments, ends, bulk,
+                                  _rings(table.get("ring", []), "", bulk, place_name), tier))
+    if not groups and not resistors:
         raise FloorplanError(f"{where}: no device group")
 
     pin_layer = data.get("pin_layer", "met2")
@@ -282,6 +340,8 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         raise FloorplanError(f"{where}: pin_layer must be met2 or met3, got {pin_layer!r}")
 
     nets = set()
+    for resistor in resistors:
+        nets |= set(resistor.nets()) | {resistor.bulk} | {ring["net"] for ring in resistor.rings}
     for group in groups:
         nets |= {ring["net"] for ring in group.rings}
         nets |= {unit.drain for unit in group.units} | {unit.gate for unit in group.units} | {group.source, group.bulk}
@@ -291,7 +351,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     for port in ports:
         if port not in nets:
             raise FloorplanError(f"{where}: port '{port}' is on no device or ring")
-    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer)
+    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors)
 
 
 def _rings(rings, polarity: str, bulk: str, where: str) -> list[dict]:
@@ -309,7 +369,8 @@ def _rings(rings, polarity: str, bulk: str, where: str) -> list[dict]:
     wanted = ["n", "p"] if polarity == "p" else ["p"]
     if kinds != wanted:
         well = "an n ring, whose n-well holds the pfets, inside a p ring" if polarity == "p" else "a p ring alone"
-        raise FloorplanError(f"{where}: a {polarity}fet group needs {well}, got {kinds}")
+        what = "resistor" if polarity == "" else f"{polarity}fet group"
+        raise FloorplanError(f"{where}: a {what} needs {well}, got {kinds}")
     body = rings[0]["net"]
     if bulk != body:
         raise FloorplanError(f"{where}: bulk '{bulk}' is not the net of the {rings[0]['kind']} ring ('{body}')")

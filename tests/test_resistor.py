@@ -1,0 +1,104 @@
+import re
+
+import klayout.db as kdb
+import pytest
+
+from conftest import CELLS, LIMITS
+from ellnoisesizer.layout import cells
+from ellnoisesizer.layout.layers import layer
+from ellnoisesizer.layout.placement import FloorplanError, load_floorplan, load_sizes, parse_floorplan
+from ellnoisesizer.netlist import netlist_text
+from ellnoisesizer.ngspice import Job, corner_header, run
+from ellnoisesizer.spec import corner, load_corners
+from test_passives import CARD_HEAD, CARD_HEAD_WIDTH, CARD_LENGTH_SHRINK, CARD_XHIGH_RS, WIDTH_DRAWN
+
+SAMPLER = CELLS / "resistor_sampler" / "floorplan.toml"
+
+
+def sampler_edit(old: str, new: str):
+    text = SAMPLER.read_text()
+    assert old in text, old
+    return parse_floorplan(text.replace(old, new), "sampler", load_sizes(SAMPLER.parent))
+
+
+# the resistor table of a floorplan
+
+@pytest.mark.parametrize("old, new, says", [
+    ("segments = 4", "segments = 0", "segments = 0 is outside 1 to 256"),
+    ("segments = 4", "segments = 257", "segments = 257 is outside 1 to 256"),
+    ('length = "l_segment"', 'length = "l_short"', "names size 'l_short'"),
+    ('device = "res_xhigh_po_0p35"', 'device = "res_high_po_0p35"', "unknown resistor 'res_high_po_0p35'"),
+    ('ends = ["a", "b"]', 'ends = ["a", "a"]', "'ends' must name two different nets"),
+    ('ends = ["a", "b"]', 'ends = ["a"]', "'ends' must name two different nets"),
+    ('ring = [{ kind = "p", net = "vss" }]', 'ring = [{ kind = "n", net = "vss" }]', "a resistor needs a p ring alone"),
+    ("segments = 4", "segments = 4\nwidth = 1", "unknown key 'width'"),
+], ids=["none", "too-many", "unknown-size", "device", "one-net", "one-end", "n-ring", "unknown-key"])
+def test_resistor_table_refused(old, new, says):
+    with pytest.raises(FloorplanError, match=re.escape(says)):
+        sampler_edit(old, new)
+
+
+@pytest.mark.parametrize("length, fails", [(1.99, True), (2.0, False), (100.0, False), (100.01, True)])
+def test_segment_length_range(length, fails):
+    text = SAMPLER.read_text()
+    if fails:
+        with pytest.raises(FloorplanError, match=f"L = {length} um is outside 2.0 to 100.0 um"):
+            parse_floorplan(text, "sampler", {"l_segment": length})
+    else:
+        assert parse_floorplan(text, "sampler", {"l_segment": length}).resistors[0].length_nm == round(length * 1000)
+
+
+# the drawn sampler
+
+def test_segments_drawn_and_listed(tmp_path):
+    floorplan = load_floorplan(SAMPLER)
+    canvas, record = cells.build(floorplan)
+    canvas.write(tmp_path / "resistor_sampler.gds")
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "resistor_sampler.gds"))
+    top = layout.top_cell()
+
+    def shapes(name):
+        return kdb.Region(top.begin_shapes_rec(layout.find_layer(*layer(name)))).merged()
+
+    bodies = sorted((polygon.bbox() for polygon in shapes("poly.res").each()), key=lambda box: box.left)
+    assert [(body.width(), body.height()) for body in bodies] == [(350, 10000)] * 4
+    heads = [polygon.bbox() for polygon in shapes("licon1.drawing").each() if polygon.bbox().height() > 170]
+    assert sorted((head.width(), head.height()) for head in heads) == [(190, 2000)] * 8
+    assert not shapes("urpm.drawing").is_empty()
+
+    lines = [line.split() for line in netlist_text(floorplan, "test").splitlines() if line.startswith("X")]
+    assert [fields[1:4] for fields in lines] == [["a", "r_1", "vss"], ["r_1", "r_2", "vss"], ["r_2", "r_3", "vss"],
+                                                 ["r_3", "b", "vss"]]
+    assert [segment["nets"] for segment in record["segments"]] == [fields[1:3] for fields in lines]
+
+
+# resistance of the drawn segments against the card, by hand
+
+def by_hand(length_um: float) -> float:
+    """Body and both heads of one res_xhigh_po_0p35 segment at tt, from the card's own equations."""
+    body = CARD_XHIGH_RS * (length_um - CARD_LENGTH_SHRINK) / WIDTH_DRAWN
+    return body + 2 * CARD_HEAD / (WIDTH_DRAWN + CARD_HEAD_WIDTH)
+
+
+def agrees(measured: float, expected: float, tolerance: float = 0.01) -> bool:
+    return abs(measured / expected - 1.0) <= tolerance
+
+
+@pytest.mark.parametrize("ratio, result", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_agreement_just_inside_and_past(ratio, result):
+    assert agrees(73546.0 * ratio, 73546.0) is result
+
+
+def test_sampler_resistance_by_hand(tmp_path):
+    typical = corner(load_corners(LIMITS), "tt")
+    deck = ["* resistor sampler at 0.1 V"] + corner_header(typical) + [
+        f".include {CELLS.parent / 'netlists' / 'resistor_sampler.spice'}",
+        "xdut 0 a 0 resistor_sampler", "va a 0 0.1",
+        ".control", "set num_threads=1", "op", "let resistance = -0.1 / i(va)",
+        'echo "resistance = $&resistance"', ".endc", ".end"]
+    log = run(Job("sampler", "\n".join(deck) + "\n", tmp_path / "run"))
+    measured = float(re.search(r"^resistance = (\S+)", log, re.MULTILINE).group(1))
+    # four 10 um segments: 4 x (2000 x 9.9408 / 0.2712 + 2 x 188.2 / 1.6812) = 294.2 kOhm
+    assert agrees(measured, 4 * by_hand(10.0))
+    assert not agrees(measured, 2 * by_hand(10.0))

@@ -17,6 +17,9 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | group.tier | 1 (default) for the lower line of groups, 2 for the line above the routing channel |
 | group.source, group.bulk, group.dummy | the shared source net, the body net, and the net that ties every dummy's gate and outer strip |
 | group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group, at most 64 units each) |
+| resistor.name, resistor.device | a resistor's name and its kind (res_xhigh_po_0p35) |
+| resistor.length, resistor.segments | the symbol of sizes.toml that gives one segment's body length in um (2 um to 100 um), and the number of segments in series (1 to 256) |
+| resistor.ends, resistor.bulk, resistor.tier, resistor.ring | the nets at the two ends of the chain, the substrate net, the tier, and its one p ring on the bulk |
 | group.ring | rings from the inside out: an n ring (n+ tap in its own n-well) inside a p ring around pfets, a p ring (p+ tap in the substrate) alone around nfets; the innermost ring carries the group's bulk net |
 
 Any other key is refused by name. Sizes must lie inside the device catalogue of src/ellnoisesizer/kit.py (W 0.42 um to 100 um, L 0.35 um to 20 um, and L at most 18.5 um below W 0.5 um, where ngspice stops at ss with "Pclm is not positive"). W and L are drawn about their centre lines, so both must be whole multiples of 10 nm; 0.355 um, for example, is refused by name.
@@ -36,6 +39,8 @@ A second row is the first row drawn through a mirror about a horizontal line, wi
 Guard rings are closed loops of tap with licons, li1 and met1 on all four sides. They are also the only substrate and well taps. An n ring lies in an n-well that also covers the group, and a p ring surrounds it at the well spacing.
 
 The via stack goes from li1 through mcon, met1, via and met2 to via2 and met3. Each landing pad is drawn large enough for the enclosure, width and area rules, with the longer enclosure along the wire.
+
+A resistor is drawn as straight vertical segments of res_xhigh_po_0p35, two tracks (0.92 um) apart, above the 0.83 um that poly.9 asks for. Each segment is poly 0.35 um wide with poly.res over its body. At each end a head of poly holds a licon of 0.19 um x 2.0 um under li1, five mcons and a met1 pad. The urpm marker, 1.27 um wide around a single segment, covers the whole array and its heads, with psdm and npc around it. Neighbouring segments are joined in series by met1 links at their tops and bottoms in turn, so the two free heads are the ends that the router reaches. The sized netlist lists every segment as its own instance (res_xhigh_po_0p35 with its l), with the inner nets named after the resistor. The resistor has no gate, so the layout check passes over it.
 
 ## Routing
 
@@ -76,10 +81,13 @@ The centroids of that copy still agree, because ABBA over BAAB keeps them togeth
 | --- | --- | --- | --- |
 | mirror_synapse | PMOS 1:1 mirror, D A B B A D, W = 1.5 um, L = 10 um per unit, n ring to vdd and p ring to vss | 371.0 um2 | `signoff run signoff/lif_neuron.toml` |
 | spike_comparator | NMOS input pair (W = 2 um, L = 1 um) and PMOS load (W = 2 um, L = 2 um), four units a device in ABBA over BAAB, with a pfet gain stage, nfet bias and tail, and an inverter, seven groups in two tiers | 846.4 um2 | the same run |
+| resistor_sampler | four res_xhigh_po_0p35 segments of 10 um in series inside a p ring, ports on met3 | 118.4 um2 | the same run |
 | device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.0 um2 | the same run |
 
-The device sampler has no bench. It is in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3, on each run.
+The device sampler and the resistor sampler have no bench. They are in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3 and the resistor's heads and links, on each run. tests/test_resistor.py simulates the resistor sampler's sized netlist at tt and holds its resistance within 1% of the card's own equations worked by hand (4 x 73.5 kOhm).
 
 ![spike_comparator layout, written by make views](spike_comparator.png)
 
 ![device_sampler layout, written by make views](device_sampler.png)
+
+![resistor_sampler layout, written by make views](resistor_sampler.png)
