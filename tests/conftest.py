@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from ellnoisesizer.layout.placement import load_sizes, parse_floorplan
@@ -20,3 +21,13 @@ def mirror_edit():
         assert old in text, old
         return parse_floorplan(text.replace(old, new), "mirror", sizes or load_sizes(MIRROR.parent))
     return edit
+
+
+def drawn_cell(floorplan, path):
+    """A floorplan drawn, written to path and read back, with its placement record."""
+    from ellnoisesizer.layout import cells
+    canvas, record = cells.build(floorplan)
+    canvas.write(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell(), record

@@ -4,10 +4,9 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES, MIRROR
+from conftest import CASES, MIRROR, drawn_cell
 from ellnoisesizer.__main__ import main
 from ellnoisesizer.errors import ToolError
-from ellnoisesizer.layout import cells
 from ellnoisesizer.layout.layers import kit_layers
 from ellnoisesizer.layout.placement import load_floorplan
 
@@ -121,14 +120,17 @@ def test_broken_layer_properties(project, capsys, monkeypatch, tmp_path):
 # the drawn views agree with the placement
 
 def test_one_placement_feeds_both_views(tmp_path):
+    # the gates read back from the GDS against the instances of the netlist of the same floorplan
+    from ellnoisesizer.layout.layers import layer
+    from ellnoisesizer.netlist import netlist_text
     floorplan = load_floorplan(MIRROR)
-    canvas, record = cells.build(floorplan)
-    canvas.write(tmp_path / "mirror.gds")
-    layout = kdb.Layout()
-    layout.read(str(tmp_path / "mirror.gds"))
-    group = floorplan.groups[0]
-    assert (group.width_nm, group.length_nm) == (1500, 10000)
-    assert all((unit["width_um"], unit["length_um"]) == (1.5, 10.0) for unit in record["units"])
+    layout, top, record = drawn_cell(floorplan, tmp_path / "mirror.gds")
+    regions = [kdb.Region(top.begin_shapes_rec(layout.find_layer(*layer(name)))) for name in ("poly.drawing", "diff.drawing")]
+    gates = [gate.bbox() for gate in (regions[0] & regions[1]).merged().each()]
+    instances = [line for line in netlist_text(floorplan, "test").splitlines() if line.startswith("X")]
+    assert len(gates) == len(instances) == len(record["units"]) == 6
+    assert {(gate.height(), gate.width()) for gate in gates} == {(1500, 10000)}
+    assert all(line.endswith("w=1.5 l=10") for line in instances)
 
 
 def test_refusal_is_a_tool_error():

@@ -3,8 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from conftest import CELLS, LIMITS
-from ellnoisesizer.layout import cells
+from conftest import CELLS, LIMITS, drawn_cell
 from ellnoisesizer.layout.layers import layer
 from ellnoisesizer.layout.placement import FloorplanError, load_floorplan, load_sizes, parse_floorplan
 from ellnoisesizer.netlist import netlist_text
@@ -48,15 +47,18 @@ def test_segment_length_range(length, fails):
         assert parse_floorplan(text, "sampler", {"l_segment": length}).resistors[0].length_nm == round(length * 1000)
 
 
+def test_resistor_name_used_twice():
+    text = SAMPLER.read_text()
+    second = text[text.index("[[resistor]]"):]
+    with pytest.raises(FloorplanError, match="name 'r' is used twice"):
+        parse_floorplan(text + "\n" + second, "sampler", load_sizes(SAMPLER.parent))
+
+
 # the drawn sampler
 
 def test_segments_drawn_and_listed(tmp_path):
     floorplan = load_floorplan(SAMPLER)
-    canvas, record = cells.build(floorplan)
-    canvas.write(tmp_path / "resistor_sampler.gds")
-    layout = kdb.Layout()
-    layout.read(str(tmp_path / "resistor_sampler.gds"))
-    top = layout.top_cell()
+    layout, top, record = drawn_cell(floorplan, tmp_path / "resistor_sampler.gds")
 
     def shapes(name):
         return kdb.Region(top.begin_shapes_rec(layout.find_layer(*layer(name)))).merged()

@@ -212,6 +212,28 @@ def _name(value, what: str, where: str) -> str:
     return value
 
 
+def _named_table(table, keys: set[str], catalogue: dict, names: set[str], where: str, what: str) -> tuple[str, str]:
+    """Name and device of a group or resistor table, the name unused so far."""
+    if not isinstance(table, dict):
+        raise FloorplanError(f"{where}: must be a table")
+    _check_keys(table, keys, where)
+    name = _name(_require(table, "name", str, where), f"{what} name", where)
+    if name in names:
+        raise FloorplanError(f"{where}: name '{name}' is used twice")
+    names.add(name)
+    device_name = _require(table, "device", str, where)
+    if device_name not in catalogue:
+        raise FloorplanError(f"{where}: unknown {'device' if what == 'group' else what} '{device_name}'")
+    return name, device_name
+
+
+def _tier(table: dict, where: str) -> int:
+    tier = table.get("tier", 1)
+    if not isinstance(tier, int) or isinstance(tier, bool) or tier not in (1, 2):
+        raise FloorplanError(f"{where}: tier must be 1 or 2, got {tier!r}")
+    return tier
+
+
 def _size(table: dict, key: str, sizes: dict[str, float] | None, where: str) -> int:
     """A size named by its symbol, resolved from sizes.toml, in nm on the layout grid."""
     symbol = _require(table, key, str, where)
@@ -258,16 +280,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         raise FloorplanError(f"{where}: 'group' must be list, got {tables!r}")
     for index, table in enumerate(tables):
         place_name = f"{where}: group {index + 1}"
-        if not isinstance(table, dict):
-            raise FloorplanError(f"{place_name}: must be a table")
-        _check_keys(table, GROUP_KEYS, place_name)
-        name = _name(_require(table, "name", str, place_name), "group name", place_name)
-        if name in names:
-            raise FloorplanError(f"{place_name}: group name '{name}' is used twice")
-        names.add(name)
-        device_name = _require(table, "device", str, place_name)
-        if device_name not in DEVICES:
-            raise FloorplanError(f"{place_name}: unknown device '{device_name}'")
+        name, device_name = _named_table(table, GROUP_KEYS, DEVICES, names, place_name, "group")
         width, length = _size(table, "width", sizes, place_name), _size(table, "length", sizes, place_name)
         try:
             catalogue_device(device_name, kit).check_size(width / 1000, length / 1000)
@@ -288,9 +301,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
             if counts[unit] > MAX_UNITS:
                 raise FloorplanError(f"{place_name}, device {unit}: count = {counts[unit]} is above {MAX_UNITS}")
         rows = _require(table, "rows", int, place_name)
-        tier = table.get("tier", 1)
-        if not isinstance(tier, int) or isinstance(tier, bool) or tier not in (1, 2):
-            raise FloorplanError(f"{place_name}: tier must be 1 or 2, got {tier!r}")
+        tier = _tier(table, place_name)
         terminals = {key: _name(_require(table, key, str, place_name), key, place_name)
                      for key in ("source", "bulk", "dummy")}
         polarity = DEVICES[device_name].polarity
@@ -303,16 +314,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     resistors = []
     for index, table in enumerate(data.get("resistor", [])):
         place_name = f"{where}: resistor {index + 1}"
-        if not isinstance(table, dict):
-            raise FloorplanError(f"{place_name}: must be a table")
-        _check_keys(table, RESISTOR_KEYS, place_name)
-        name = _name(_require(table, "name", str, place_name), "resistor name", place_name)
-        if name in names:
-            raise FloorplanError(f"{place_name}: name '{name}' is used twice")
-        names.add(name)
-        device_name = _require(table, "device", str, place_name)
-        if device_name not in RESISTORS:
-            raise FloorplanError(f"{place_name}: unknown resistor '{device_name}'")
+        name, device_name = _named_table(table, RESISTOR_KEYS, RESISTORS, names, place_name, "resistor")
         length = _size(table, "length", sizes, place_name)
         try:
             RESISTORS[device_name].check_length(length / 1000)
@@ -326,9 +328,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
             raise FloorplanError(f"{place_name}: 'ends' must name two different nets, got {ends!r}")
         ends = tuple(_name(end, "end net", place_name) for end in ends)
         bulk = _name(_require(table, "bulk", str, place_name), "bulk", place_name)
-        tier = table.get("tier", 1)
-        if not isinstance(tier, int) or isinstance(tier, bool) or tier not in (1, 2):
-            raise FloorplanError(f"{place_name}: tier must be 1 or 2, got {tier!r}")
+        tier = _tier(table, place_name)
         # the body lies on field oxide over the substrate, so its one ring is a p ring on the bulk
         resistors.append(Resistor(name, device_name, length, segments, ends, bulk,
                                   _rings(table.get("ring", []), "", bulk, place_name), tier))
