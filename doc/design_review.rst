@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Row B1 was found when the resistor primitive was built. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,7 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - The ramp now starts at 0 V. The review read 36.8 us from 0 V on the schematic at tt, which this bench does not reproduce (24.0 us). The extracted netlist adds 12.6 fF of wiring on stage1, 12.8 fF on stage2 and 15.5 fF on mirror, and the drain junctions that the sized netlist leaves out.
      - benches/comparator_timing.sp and doc/spike_comparator.md.
+   * - B1: the kit's KLayout layer properties name urpm (79/20) without a purpose, so our layer table had no urpm, and a first resistor drawn under rpm extracted as res_high_po where the netlist has res_xhigh_po_0p35
+     - serious
+     - A layer named without a purpose stands for its drawing, unless a name with a purpose already holds it. The segments are drawn under urpm.
+     - LVS of resistor_sampler in the sign-off run of CI (4 devices match), and tests/test_kit.py with the bare name before and after the named one.

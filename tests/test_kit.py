@@ -47,6 +47,16 @@ def test_layer_properties_without_names():
         parse_layer_properties(text)
 
 
+@pytest.mark.parametrize("order", [("urpm - 79/20", "met1.drawing - 68/20", "met1 - 1/1"),
+                                   ("met1 - 1/1", "urpm - 79/20", "met1.drawing - 68/20")])
+def test_layer_without_purpose_is_its_drawing(order):
+    text = "<layer-properties>" + "".join(f"<properties><name>{name}</name></properties>" for name in order) + \
+        "</layer-properties>"
+    # a name with its purpose wins over a bare one of the same layer, in either order
+    assert parse_layer_properties(text) == {"urpm.drawing": (79, 20), "met1.drawing": (68, 20)}
+    assert layer("urpm.drawing") == (79, 20)
+
+
 def test_unknown_layer():
     with pytest.raises(LayerError, match="nosuch.drawing"):
         layer("nosuch.drawing")

@@ -233,17 +233,17 @@ def build(floorplan: Floorplan):
             drop = min(draw_block(Canvas("scratch", floorplan.kit), block, pitch, 0)[4].bottom for block in members)
             base_row = -(-(outer.top + channel * pitch - drop) // pitch)
         right = None
-        for group in members:
-            reach = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE + ring_thickness(group.rings)
-            if isinstance(group, Resistor):
+        for block in members:
+            reach = TRACKS_SIDE * pitch + WIRE // 2 + R.MET1_SPACE + ring_thickness(block.rings)
+            if isinstance(block, Resistor):
                 # the marker and implant stand out from the first segment's centre
                 reach += MARKER_WIDTH // 2 + PSDM_ENCLOSE_MARKER
             column = -(-((right if right is not None else 0) + reach) // pitch)
-            rows, rings, group_fixed, group_pins, extent = draw_block(canvas, group, pitch, column, base_row)
-            placed.append((group, rows))
+            drawn, rings, block_fixed, block_pins, extent = draw_block(canvas, block, pitch, column, base_row)
+            placed.append((block, drawn))
             all_rings.extend(rings)
-            fixed.extend(group_fixed)
-            for net, net_pins in group_pins.items():
+            fixed.extend(block_fixed)
+            for net, net_pins in block_pins.items():
                 pins.setdefault(net, []).extend(net_pins)
             right = extent.right
             outer = extent if outer is None else outer + extent

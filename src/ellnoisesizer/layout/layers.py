@@ -20,12 +20,17 @@ def parse_layer_properties(text: str) -> dict[str, tuple[int, int]]:
         root = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
         raise LayerError(f"layer properties are not XML: {error}") from None
-    layers = {}
+    layers, bare = {}, {}
     for element in root.iter("name"):
         match = NAME_PATTERN.match(element.text or "")
         if match:
             name, purpose, layer, datatype = match.groups()
-            layers.setdefault(f"{name}.{purpose or 'drawing'}", (int(layer), int(datatype)))
+            if purpose:
+                layers[f"{name}.{purpose}"] = (int(layer), int(datatype))
+            else:
+                bare.setdefault(f"{name}.drawing", (int(layer), int(datatype)))
+    for name, numbers in bare.items():
+        layers.setdefault(name, numbers)
     if not layers:
         raise LayerError("layer properties name no layers")
     return layers
