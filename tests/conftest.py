@@ -31,3 +31,19 @@ def drawn_cell(floorplan, path):
     layout = kdb.Layout()
     layout.read(str(path))
     return layout, layout.top_cell(), record
+
+
+def bench_deck(bench: str, cell_lines: list[str], corner_name: str = "tt") -> str:
+    """A bench of benches/ with the models of one corner, as signoff runs it, on the given cell lines."""
+    from ellnoisesizer.ngspice import corner_header
+    from ellnoisesizer.spec import corner, load_corners
+    chosen = corner(load_corners(LIMITS), corner_name)
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    deck = [lines[0]] + corner_header(chosen) + [".option gmin=1e-15", f".param vdd={chosen.vdd}"]
+    return "\n".join(deck + cell_lines + lines[1:]) + "\n"
+
+
+def figures(log: str) -> dict[str, float]:
+    """Every "name = number" line that a bench printed."""
+    import re
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([0-9.eE+-]+)\s*$", log, re.MULTILINE)}

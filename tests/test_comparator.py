@@ -1,27 +1,14 @@
-import re
 import shutil
 
 import pytest
 
-from conftest import CASES, CELLS, LIMITS, ROOT
+from conftest import CASES, CELLS, ROOT, bench_deck, figures
 from ellnoisesizer.__main__ import main
 from ellnoisesizer.layout import cells
 from ellnoisesizer.layout.placement import DUMMY, load_floorplan
-from ellnoisesizer.ngspice import Job, SimulationError, corner_header, run
-from ellnoisesizer.spec import corner, load_corners
+from ellnoisesizer.ngspice import Job, SimulationError, run
 
 COMPARATOR = CELLS / "spike_comparator"
-
-
-def bench_deck(bench: str, cell_lines: list[str], corner_name: str = "tt") -> str:
-    chosen = corner(load_corners(LIMITS), corner_name)
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
-    deck = [lines[0]] + corner_header(chosen) + [".option gmin=1e-15", f".param vdd={chosen.vdd}"]
-    return "\n".join(deck + cell_lines + lines[1:]) + "\n"
-
-
-def figures(log: str) -> dict[str, float]:
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([0-9.eE+-]+)\s*$", log, re.MULTILINE)}
 
 
 def offset_case(offset_mv: float, sense: int = 1) -> list[str]:
