@@ -1,6 +1,6 @@
 # ellnoisesizer: sized netlists, layouts and sign-off of the neuron's cells
 
-CELLS := mirror_synapse spike_comparator device_sampler resistor_sampler
+CELLS := mirror_synapse spike_comparator beta_bias device_sampler resistor_sampler
 CONFIG := signoff/lif_neuron.toml
 PYTHON ?= python3
 VENV := build/venv

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B3 were found when the resistor primitive and the bias schematic were built, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -195,19 +195,23 @@ This table holds the findings of the design review of the architecture, the fix 
      - serious
      - The start-up bench prints the bias after the fast ramp as well, and it must be at least 1 nA.
      - tests/test_bias.py (start-up at every corner, and the missing injector planted at tt).
-   * - B3: the textbook I_ref = UT ln K / R gives 7.8 nA for 4.60 MOhm, where the simulation reads 10.28 nA, so the plan's 5.2 MOhm (and the 6.9 nA of row C3) do not set the current
+   * - B3: the textbook I_ref = UT ln K / R gives 7.8 nA for 4.6 MOhm, where the simulation reads about 10.3 nA, so the plan's 5.2 MOhm (and the 6.9 nA of row C3) do not set the current
      - minor
-     - The resistor is sized by simulation: 24 segments of 26 um, 10.28 nA at tt.
+     - The resistor is sized by simulation: 48 segments of 13 um, 10.33 nA at tt.
      - tests/test_bias.py (the simulated reference between the textbook value and twice it) and doc/beta_bias.md.
    * - F2: a single always-on long pfet sources about half a microamp, so it cannot start the bias
      - serious
-     - Four diode-connected pfets of W 0.42 um, L 1 um in series pull the start node up, and a mirrored nfet pulls it down once the core runs. The stack sources 0.41 pA at tt and 33 pA at ff, and the injector then carries 0.08 pA and 3.3 pA.
-     - tests/test_bias.py on the schematic at every corner. The cell's layout and sign-off rows are not built (ellnoisesizer:cells:beta_bias).
+     - Four diode-connected pfet stages (W 0.42 um, L 1 um, two units each) in series pull the start node up, and a mirrored nfet pulls it down once the core runs. The stack sources 0.82 pA at tt and 66.5 pA at ff, and the injector then carries 0.17 pA and 6.7 pA.
+     - The bias_start_ratio and bias_start_current rows of our configuration after extraction at every corner (ratio 0.9994 to 1.0004), and tests/test_bias.py (stack and injector on the schematic, and the missing injector planted).
    * - F4: narrow, long devices stop ngspice at ss with "Pclm is not positive"
      - serious
      - The device catalogue stops L at 18.5 um below W 0.5 um, and every device's box is run at every corner.
      - tests/test_box.py. The bias uses no device longer than 4 um.
    * - F5: ngspice applies no temperature coefficient to the resistor body, so the bias at ff sits about 13% below what the card implies
      - serious
-     - The bias is simulated a second time with each segment scaled by the card's tc1 and tc2, and the worse leak of the two is held against the 65 pA floor (79.3 pA at ss with the card's coefficient).
-     - tests/test_bias.py at every corner, and doc/beta_bias.md. The predictors that must carry both figures are not built (ellnoisesizer:devices:resistor_tc).
+     - The bias is simulated a second time with each segment scaled by the card's tc1 and tc2, and the worse leak of the two is held against the 65 pA floor (84.0 pA at ss with the card's coefficient, 88.6 pA as simulated after extraction).
+     - The bias_leak_floor row of our configuration after extraction, tests/test_bias.py at every corner with the card's coefficient, and doc/beta_bias.md. The predictors that must carry both figures are not built (ellnoisesizer:devices:resistor_tc).
+   * - B4: the bias, drawn as thirteen groups each in its own rings and a resistor in two tiers, takes 3833.0 um2 against about 1050 um2 in the plan, so the three drawn cells alone exceed the neuron's 3000 um2
+     - serious
+     - None yet. The neuron needs shared rings, a denser placement than two tiers of single lines, and the membrane capacitor over the resistor array, as the plan proposes.
+     - The area figures of the sign-off run. The neuron's area row is open (lif_neuron:spec:cell_area).

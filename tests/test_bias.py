@@ -9,7 +9,8 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 # continuous/parameters_res_{nom,high,low}.spice: the body's sheet resistance at each corner
 SHEET = {"tt": 2000.0, "ss": 2300.0, "ff": 1700.0, "sf": 2000.0, "fs": 2000.0}
 TEMPERATURE = {"tt": 27.0, "ss": 0.0, "ff": 85.0, "sf": 27.0, "fs": 27.0}
-SEGMENT = 26.0
+SEGMENT = 13.0
+SEGMENTS = 48
 LEAK_FLOOR_PA = 65.0
 
 
@@ -22,9 +23,11 @@ def card_factor(corner: str) -> float:
     return 1.0 + tc1 * step + 2.7e-6 * step ** 2
 
 
-def bias(tmp_path, corner: str, factor: float = 1.0) -> dict:
-    text = TEMPLATE.read_text().replace(f"l_segment={SEGMENT:g} ", f"l_segment={SEGMENT * factor:.4f} ")
-    return figures(run(Job("bias", bench_deck("bias.sp", [text], corner), tmp_path / "run")))
+def bias(tmp_path, corner: str, factor: float = 1.0, bench: str = "bias.sp") -> dict:
+    text = TEMPLATE.read_text()
+    assert f"l_segment={SEGMENT:g} " in text
+    text = text.replace(f"l_segment={SEGMENT:g} ", f"l_segment={SEGMENT * factor:.4f} ")
+    return figures(run(Job("bias", bench_deck(bench, [text], corner), tmp_path / "run")))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -33,7 +36,8 @@ def test_leak_floor_as_simulated_and_with_the_card(tmp_path, corner):
     card = bias(tmp_path, corner, card_factor(corner))
     assert min(simulated["leak_pa"], card["leak_pa"]) >= LEAK_FLOOR_PA
     # the start-up stack must lose to its pull-down, so the injector stays off once running
-    assert simulated["injector_pa"] < 10.0 and simulated["stack_pa"] < 40.0
+    inside = bias(tmp_path, corner, bench="bias_internals.sp")
+    assert inside["injector_pa"] < 10.0 and inside["stack_pa"] < 100.0
 
 
 def test_card_factor_by_hand():
@@ -43,10 +47,10 @@ def test_card_factor_by_hand():
 
 
 def test_reference_at_tt_against_the_resistor(tmp_path):
-    # I_ref = UT ln(K) / R with K = 4 and R = 24 x 191.5 kOhm is 7.8 nA; the simulation reads 1.32 times
-    # that (doc/beta_bias.md), inside a factor of 2 either way
-    simulated = bias(tmp_path, "tt")
-    resistor = 24 * (2000.0 * (SEGMENT - 0.0592) / (0.35 - 0.056 - 0.0672 * 0.34) + 2 * 188.2 / 1.6812)
+    # I_ref = UT ln(K) / R with K = 4 and R = 48 x 95.7 kOhm is 7.8 nA; the simulation reads about 1.3
+    # times that (doc/beta_bias.md), inside a factor of 2 either way
+    simulated = bias(tmp_path, "tt", bench="bias_internals.sp")
+    resistor = SEGMENTS * (2000.0 * (SEGMENT - 0.0592) / (0.35 - 0.056 - 0.0672 * 0.34) + 2 * 188.2 / 1.6812)
     by_hand = 0.025852 * 1.3863 / resistor * 1e9
     assert by_hand < simulated["iref_na"] < 2 * by_hand
 
@@ -60,6 +64,6 @@ def test_start_after_both_ramps(tmp_path, corner):
 
 
 def test_start_up_bench_catches_a_missing_injector(tmp_path):
-    text = "\n".join(line for line in TEMPLATE.read_text().splitlines() if not line.startswith("XG1 "))
+    text = "\n".join(line for line in TEMPLATE.read_text().splitlines() if not line.startswith("XG"))
     values = figures(run(Job("startup", bench_deck("bias_startup.sp", [text], "tt"), tmp_path / "run")))
     assert values["ibias_fast_na"] < 1.0

@@ -59,7 +59,7 @@ def replace(layout, top, name, region):
 
 # the drawn cells pass
 
-@pytest.mark.parametrize("cell", ["mirror_synapse", "spike_comparator", "device_sampler"])
+@pytest.mark.parametrize("cell", ["mirror_synapse", "spike_comparator", "beta_bias", "device_sampler", "resistor_sampler"])
 def test_drawn_cells_pass(tmp_path, cell):
     floorplan = CELLS / cell / "floorplan.toml"
     results = check_cell(load_floorplan(floorplan), write(load_floorplan(floorplan), tmp_path / f"{cell}.gds"))

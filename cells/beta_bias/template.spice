@@ -1,6 +1,6 @@
 * beta-multiplier bias: K = 4 on res_xhigh_po_0p35, four diode pfets for start-up, 2.5 nA outputs and the leak gate
 .subckt beta_bias vdd vss ibias threshold leak_gate timer
-.param w_n=2 w_leak=3 l_n=4 w_p=1 l_p=4 l_segment=26 w_start=0.42 l_start=1
+.param w_n=1 w_leak=2.3 l_n=2 w_p=0.5 l_p=2 l_segment=13 w_start=0.42 l_start=1
 * nfet pair, M2 four times M1 with the resistor in its source
 XA1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
 XA2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
@@ -12,24 +12,36 @@ XB5 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
 XB6 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
 XB7 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
 XB8 pbias nbias rs vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
-* pfet mirror, four units a side
+* pfet mirror, eight units a side
 XC1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XC2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XC3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XC4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XC5 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XC6 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XC7 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XC8 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XD1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XD2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XD3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XD4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
-* outputs, one unit each
+XD5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XD6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XD7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XD8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+* outputs, two units each, a quarter of the reference
 XE1 ibias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
-XE2 threshold pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
-XE3 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
-XE4 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
-* leak gate: a diode at one output unit, 24 times the W/L of the neuron's leak device
+XE2 ibias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XE3 threshold pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XE4 threshold pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XE5 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XE6 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XE7 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+XE8 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
+* leak gate: a diode at one output, 36 times the W/L of the neuron's leak device
 XJ1 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_n}
 XJ2 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_n}
-* resistor, 24 segments in series
+* resistor, 48 segments in series
 XR1 rs r_1 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR2 r_1 r_2 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR3 r_2 r_3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
@@ -53,12 +65,42 @@ XR20 r_19 r_20 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR21 r_20 r_21 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR22 r_21 r_22 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR23 r_22 r_23 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR24 r_23 vss vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR24 r_23 r_24 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR25 r_24 r_25 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR26 r_25 r_26 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR27 r_26 r_27 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR28 r_27 r_28 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR29 r_28 r_29 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR30 r_29 r_30 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR31 r_30 r_31 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR32 r_31 r_32 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR33 r_32 r_33 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR34 r_33 r_34 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR35 r_34 r_35 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR36 r_35 r_36 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR37 r_36 r_37 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR38 r_37 r_38 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR39 r_38 r_39 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR40 r_39 r_40 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR41 r_40 r_41 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR42 r_41 r_42 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR43 r_42 r_43 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR44 r_43 r_44 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR45 r_44 r_45 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR46 r_45 r_46 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR47 r_46 r_47 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR48 r_47 vss vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 * start-up: four diode pfets pull start up, the injector draws from pbias, a mirrored nfet pulls start down
 XF1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
-XF2 s2 s2 s1 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
-XF3 s3 s3 s2 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
-XF4 start start s3 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
+XF2 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
+XF3 s2 s2 s1 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
+XF4 s2 s2 s1 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
+XF5 s3 s3 s2 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
+XF6 s3 s3 s2 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
+XF7 start start s3 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
+XF8 start start s3 vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
 XG1 pbias start vss vss sky130_fd_pr__nfet_01v8 w={w_start} l={l_start}
+XG2 pbias start vss vss sky130_fd_pr__nfet_01v8 w={w_start} l={l_start}
 XH1 start nbias vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
+XH2 start nbias vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
 .ends beta_bias

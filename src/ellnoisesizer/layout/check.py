@@ -101,7 +101,8 @@ def drawn(layout: kdb.Layout, top: kdb.Cell, kit: str = "sky130") -> Drawn:
 
     diffusion, poly = region("diff.drawing"), region("poly.drawing")
     extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    nets = {"diffusion": diffusion - poly, "poly": poly, "tap": region("tap.drawing"),
+    # a resistor body is poly under poly.res, and it must not join the nets at its two heads
+    nets = {"diffusion": diffusion - poly, "poly": poly - region("poly.res"), "tap": region("tap.drawing"),
             "licon": region("licon1.drawing")}
     for name in CONDUCTORS + tuple(CUTS.values()):
         nets[name] = region(f"{name}.drawing")
@@ -289,12 +290,14 @@ def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
     results = []
     taken = set()
     for group in floorplan.groups:
-        best, fits = None, 0
+        # units of the group's own devices decide, and dummies, which many groups share, only break ties
+        best, fits = None, (0, 0)
         for key, gates in clusters.items():
-            count = sum(1 for gate in gates if role(gate, group))
+            roles = [role(gate, group) for gate in gates]
+            count = (sum(1 for found in roles if found and found != DUMMY), sum(1 for found in roles if found))
             if count > fits:
                 best, fits = key, count
-        if fits == 0:
+        if fits[1] == 0:
             results.append(GroupResult(group.name, failures=[
                 f"group {group.name}: the GDS holds no unit whose nets fit the group"]))
             continue
