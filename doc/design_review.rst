@@ -210,7 +210,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - F5: ngspice applies no temperature coefficient to the resistor body, so the bias at ff sits about 13% below what the card implies
      - serious
      - The bias is simulated a second time with each segment scaled by the card's tc1 and tc2, and the worse leak of the two is held against the 65 pA floor (84.0 pA at ss with the card's coefficient, 88.6 pA as simulated after extraction).
-     - The bias_leak_floor row of our configuration after extraction, tests/test_bias.py at every corner with the card's coefficient, and doc/beta_bias.md. The predictors that must carry both figures are not built (ellnoisesizer:devices:resistor_tc).
+     - The bias_leak_floor row of our configuration after extraction, tests/test_bias.py at every corner with the card's coefficient, tests/test_resistor.py (the resistor sampler flat within 0.2% at 0, 27 and 85 C, where the card asks for +6.9% and -13.4%), and doc/beta_bias.md. The predictors that must carry both figures are not built (ellnoisesizer:devices:resistor_tc).
    * - B4: the bias, drawn as thirteen groups each in its own rings and a resistor in two tiers, takes 3833.0 um2 against about 1050 um2 in the plan, so the three drawn cells alone exceed the neuron's 3000 um2
      - serious
      - None yet. The neuron needs shared rings, a denser placement than two tiers of single lines, and the membrane capacitor over the resistor array, as the plan proposes.

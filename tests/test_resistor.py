@@ -104,3 +104,24 @@ def test_sampler_resistance_by_hand(tmp_path):
     # four 10 um segments: 4 x (2000 x 9.9408 / 0.2712 + 2 x 188.2 / 1.6812) = 294.2 kOhm
     assert agrees(measured, 4 * by_hand(10.0))
     assert not agrees(measured, 2 * by_hand(10.0))
+
+
+def test_body_has_no_temperature_coefficient_in_ngspice(tmp_path):
+    # R of the sampler at tt at 0, 27 and 85 C, against what the card's tc1 and tc2 imply (F5)
+    import dataclasses
+    typical = corner(load_corners(LIMITS), "tt")
+    measured = {}
+    for temperature in (0.0, 27.0, 85.0):
+        deck = ["* resistor sampler at 0.1 V"] + corner_header(dataclasses.replace(typical, temp=temperature)) + [
+            f".include {CELLS.parent / 'netlists' / 'resistor_sampler.spice'}",
+            "xdut 0 a 0 resistor_sampler", "va a 0 0.1",
+            ".control", "set num_threads=1", "op", "let resistance = -0.1 / i(va)",
+            'echo "resistance = $&resistance"', ".endc", ".end"]
+        log = run(Job(f"sampler{temperature:g}", "\n".join(deck) + "\n", tmp_path / f"run{temperature:g}"))
+        measured[temperature] = float(re.search(r"^resistance = (\S+)", log, re.MULTILINE).group(1))
+    tc1, tc2 = -1.47e-3 - 5e-7 * CARD_XHIGH_RS, 2.7e-6
+    for temperature in (0.0, 85.0):
+        card = (1 + tc1 * (temperature - 25) + tc2 * (temperature - 25) ** 2) / (1 + tc1 * 2 + tc2 * 4)
+        # flat within 0.2% in ngspice, where the card asks for -13.4% at 85 C and +6.9% at 0 C
+        assert measured[temperature] / measured[27.0] == pytest.approx(1.0, abs=0.002)
+        assert abs(card - 1.0) > 0.05
