@@ -11,7 +11,7 @@ The bias cell (cell beta_bias) makes every bias current of the neuron from one r
 | timer | output | the same, into the latch timer |
 | leak_gate | output | gate voltage for the neuron's leak device |
 
-The leak device of the neuron is taken here as an nfet_01v8 of W = 0.42 um, L = 10 um with its drain at 0.2 V, the membrane at rest. Its current is the leak figure below.
+The leak device of the neuron is taken here as an nfet_01v8 of W = 0.42 um, L = 10 um with its drain at 0.2 V, the membrane at rest. Its current is the leak figure below. By the ratio of W/L alone the leak would be 2.57 nA x 0.042 / 2.3 = 47 pA at tt, where the simulation reads 115.7 pA. The narrow, long leak device and the wide, short diode differ in threshold and slope factor, which this ratio leaves out, so the diode's size was set by simulation for a leak near 115 pA at tt and above 65 pA everywhere.
 
 ## Start-up
 
