@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and doc/beta_bias.md and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +215,23 @@ This table holds the findings of the design review of the architecture, the fix 
      - serious
      - None yet. The neuron needs shared rings, a denser placement than two tiers of single lines, and the membrane capacitor over the resistor array, as the plan proposes.
      - The area figures of the sign-off run. The neuron's area row is open (lif_neuron:spec:cell_area).
+   * - B5: with 10 us steps over the fast ramp, the start-up bench on the template at fs, 0 C, 1.71 V settled on a solution with the resistor's top far outside the rails (the card's voltage term lets R collapse) and reported ratios of 1360 and 6.6e-5 without an error
+     - minor
+     - The fast ramp has a time point every 2 us, and the bench prints the highest voltage on the resistor's top over both ramps, held under 500 mV by a row of ours.
+     - The bias_start_node row after extraction (57 mV to 77 mV) and tests/test_bias.py at every corner.
+   * - B6: the timer output rises from 2.55 nA at tt to 3.60 nA at ff (4.14 nA with the card's coefficient, 5.07 nA at the worst of 40 mismatch seeds), so a timer sized for 13 us at tt runs 6.5 us to 9.2 us at ff
+     - serious
+     - None yet: the timer is part of the neuron, and must be sized against the bias at ff with the card's coefficient and mismatch.
+     - Not built yet (ellnoisesizer:neuron:timer_bias).
+   * - B7: the leak diode (W 2.3 um, L 2 um) does not track the leak device (W 0.42 um, L 10 um) across the skewed corners, so the leak is 70.1 pA at fs, 0 C, 1.71 V with the card's coefficient, and 21 of 80 mismatch samples there fall under 65 pA
+     - minor
+     - None yet. A diode built from units of the leak device's own geometry held the ratio within 1.3% at every corner in the review's run, at the cost of a long row.
+     - The bias_leak_floor row (nominal corners only). Listed (ellnoisesizer:neuron:leak_tracking).
+   * - B8: with mismatch at ff, 13 of 40 seeds put the comparator bias over the 4.5 nA that the comparator was simulated to (highest 5.26 nA)
+     - minor
+     - None yet. The comparator's offset is to be run up to 5.5 nA, or the reference's spread reduced.
+     - Listed (ellnoisesizer:neuron:comparator_bias_spread).
+   * - B9: after a power cycle the stack's inner node sits near -1 V and the core starts 1.4 ms after a 10 ms ramp ends (sf, 0 C, 1.71 V), where a clean ramp starts it at about 0.8 V
+     - minor
+     - None needed for the 3 ms wait of the start-up row. A power-cycle case in the neuron's start-up bench is to come.
+     - Listed (ellnoisesizer:neuron:power_cycle).

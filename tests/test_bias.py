@@ -61,6 +61,7 @@ def test_start_after_both_ramps(tmp_path, corner):
                              tmp_path / "run")))
     assert 0.9 <= values["ratio"] <= 1.1
     assert values["ibias_fast_na"] >= 1.0
+    assert values["rs_max_mv"] < 500
 
 
 def test_start_up_bench_catches_a_missing_injector(tmp_path):

@@ -38,7 +38,7 @@ XE5 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE6 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE7 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE8 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
-* leak gate: a diode at one output, 36 times the W/L of the neuron's leak device
+* leak gate: a diode at one output, about 55 times the W/L of the neuron's leak device
 XJ1 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_n}
 XJ2 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_n}
 * resistor, 48 segments in series
