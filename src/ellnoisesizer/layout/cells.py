@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..kit import RESISTORS
 from . import rules as R
 from .placement import Floorplan, Resistor, load_floorplan
 from .canvas import Canvas, LayoutError, Mirrored, box, centred
@@ -166,7 +167,8 @@ def draw_resistor(canvas: Canvas, resistor: Resistor, pitch: int, column: int, b
     """One resistor's segments in series inside its ring; segment centres stand on tracks."""
     length = resistor.length_nm
     y0 = base_row * pitch + HEAD
-    array = resistor_array(canvas, 350, length, resistor.segments, column * pitch, y0, SEGMENT_TRACKS * pitch)
+    width = round(RESISTORS[resistor.device].width_um * 1000)
+    array = resistor_array(canvas, width, length, resistor.segments, column * pitch, y0, SEGMENT_TRACKS * pitch)
     nets = resistor.nets()
     fixed, pins = [], {}
     for segment in array.segments:
