@@ -47,3 +47,40 @@ def figures(log: str) -> dict[str, float]:
     """Every "name = number" line that a bench printed."""
     import re
     return {name: float(value) for name, value in re.findall(r"^(\w+) = ([0-9.eE+-]+)\s*$", log, re.MULTILINE)}
+
+
+def spice_instances(text: str) -> list[list[str]]:
+    """Instance lines of a netlist as SPICE reads them: comments dropped, continuations joined, case folded.
+
+    Two instances whose names are one to SPICE are refused, as ngspice refuses them.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line with no line before it")
+            lines[-1] += " " + line[1:]
+            continue
+        lines.append(line)
+    instances = [line.casefold().split() for line in lines if line[0] in "xX"]
+    names = [fields[0] for fields in instances]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"instance {repeated[0]} is given twice")
+    return instances
+
+
+def series_chain(segments: list[list[str]], start: str, end: str) -> list[list[str]]:
+    """Resistor instances in series from net start to net end, each inner net joining exactly two."""
+    chain, net = [], start.casefold()
+    while net != end.casefold():
+        touching = [fields for fields in segments if net in fields[1:3]]
+        onward = [fields for fields in touching if fields not in chain]
+        if len(onward) != 1 or (chain and len(touching) != 2):
+            raise ValueError(f"net {net} joins {len(touching)} segments")
+        chain.append(onward[0])
+        net = onward[0][2] if onward[0][1] == net else onward[0][1]
+    return chain

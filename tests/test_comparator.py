@@ -97,7 +97,7 @@ def project(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("w_in = 2.0\n", "", "names size 'w_in', which sizes.toml does not give"),
+    ("w_in = 2.0\n", "", "template.spice: line 5 uses 'w_in', which sizes.toml does not give"),
     ("w_in = 2.0", "w_in = \"two\"", "w_in = 'two' is not a positive number"),
     ("w_in = 2.0", "w_in = [2.0", "sizes.toml: not valid TOML"),
     ("l_load = 2.0", "l_loads = 2.0", "'l_loads' is not a .param of"),

@@ -4,9 +4,8 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES, MIRROR, drawn_cell
+from conftest import CASES, CELLS, MIRROR, drawn_cell, spice_instances
 from ellnoisesizer.__main__ import main
-from ellnoisesizer.errors import ToolError
 from ellnoisesizer.layout.layers import kit_layers
 from ellnoisesizer.layout.placement import load_floorplan
 
@@ -119,20 +118,63 @@ def test_broken_layer_properties(project, capsys, monkeypatch, tmp_path):
 
 # the drawn views agree with the placement
 
-def test_one_placement_feeds_both_views(tmp_path):
-    # the gates read back from the GDS against the instances of the netlist of the same floorplan
-    from ellnoisesizer.layout.layers import layer
-    from ellnoisesizer.netlist import netlist_text
-    floorplan = load_floorplan(MIRROR)
-    layout, top, record = drawn_cell(floorplan, tmp_path / "mirror.gds")
-    regions = [kdb.Region(top.begin_shapes_rec(layout.find_layer(*layer(name)))) for name in ("poly.drawing", "diff.drawing")]
-    gates = [gate.bbox() for gate in (regions[0] & regions[1]).merged().each()]
-    instances = [line for line in netlist_text(floorplan, "test").splitlines() if line.startswith("X")]
-    assert len(gates) == len(instances) == len(record["units"]) == 6
-    assert {(gate.height(), gate.width()) for gate in gates} == {(1500, 10000)}
-    assert all(line.endswith("w=1.5 l=10") for line in instances)
+@pytest.mark.parametrize("cell", ["mirror_synapse", "spike_comparator", "beta_bias", "device_sampler",
+                                  "resistor_sampler"])
+def test_one_placement_feeds_both_views(tmp_path, cell):
+    # gates and resistor bodies read back from the GDS against the written netlist, read as SPICE reads it
+    from collections import Counter
+    from ellnoisesizer.layout.check import drawn
+    from ellnoisesizer.netlist import write_netlist
+    write_netlist(CELLS / cell / "floorplan.toml", tmp_path / f"{cell}.spice")
+    listed = spice_instances((tmp_path / f"{cell}.spice").read_text())
+    layout, top, _ = drawn_cell(load_floorplan(CELLS / cell / "floorplan.toml"), tmp_path / f"{cell}.gds")
+    shapes = drawn(layout, top)
+
+    def size(fields, key):
+        return round(float(next(field for field in fields if field.startswith(f"{key}="))[2:]) * 1000)
+
+    transistors = Counter((fields[5].removeprefix("sky130_fd_pr__"), size(fields, "w"), size(fields, "l"))
+                          for fields in listed if "fet_" in fields[5])
+    resistors = Counter(size(fields, "l") for fields in listed if "res_" in fields[4])
+    assert transistors == Counter((gate.device, gate.width, gate.length) for gate in shapes.gates)
+    assert resistors == Counter(segment.length for segment in shapes.segments)
+    assert sum(transistors.values()) + sum(resistors.values()) == len(listed) > 0
 
 
-def test_refusal_is_a_tool_error():
-    from ellnoisesizer.layout.placement import FloorplanError
-    assert issubclass(FloorplanError, ToolError)
+def test_refusal_reaches_the_command_line_as_one_line(project, capsys):
+    # an odd unit count raised deep in the placement, read back from what the command prints
+    apply(project, {"name": "odd", "file": "floorplan", "old": "count = 2 }", "new": "count = 3 }"})
+    assert main(["gds", "mirror_synapse", "--out", str(project / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ellnoisesizer: cells/mirror_synapse/floorplan.toml: ") and error.count("\n") == 1, error
+    assert "Traceback" not in error
+
+
+# names that SPICE would read apart from the drawing, and rings off their rail
+
+NAME_EDITS = tomllib.loads((CASES / "name_edits.toml").read_text())["edit"]
+
+
+@pytest.mark.parametrize("edit", NAME_EDITS, ids=[edit["name"] for edit in NAME_EDITS])
+@pytest.mark.parametrize("command", ["gds", "netlist"])
+def test_name_refused_by_both_views(tmp_path, monkeypatch, capsys, edit, command):
+    folder = tmp_path / "cells" / edit["cell"]
+    shutil.copytree(CELLS / edit["cell"], folder)
+    monkeypatch.chdir(tmp_path)
+    path = folder / "floorplan.toml"
+    text = path.read_text()
+    for old, new in [(edit["old"], edit["new"])] + ([tuple(edit["also"])] if "also" in edit else []):
+        assert old in text, edit["name"]
+        text = text.replace(old, new)
+    path.write_text(text)
+    assert main([command, edit["cell"], "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"ellnoisesizer: cells/{edit['cell']}/floorplan.toml: ") and error.count("\n") == 1, error
+    assert edit["says"] in error, error
+    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss ellnoisesizer:layout:track_pitch_range")
+def test_mirror_draws_at_an_accepted_pitch(project, capsys):
+    apply(project, {"name": "pitch", "file": "floorplan", "old": "track_pitch = 0.46", "new": "track_pitch = 0.69"})
+    assert main(["gds", "mirror_synapse", "--out", str(project / "out")]) == 0, capsys.readouterr().err

@@ -1,7 +1,12 @@
+import shutil
+import tempfile
+import tomllib
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
-from conftest import CELLS, MIRROR
+from conftest import CASES, CELLS, MIRROR
 from ellnoisesizer.__main__ import main
 from ellnoisesizer.layout import cells, placement
 from ellnoisesizer.layout.check import CheckError, Gate, centroid_failure, check_cell, drawn, read_layout, report
@@ -45,9 +50,13 @@ def index(layout, name):
     return layout.find_layer(*layer(name))
 
 
+def shapes_of(layout, top, name):
+    number = index(layout, name)
+    return kdb.Region() if number is None else kdb.Region(top.begin_shapes_rec(number))
+
+
 def gates_of(layout, top):
-    diffusion = kdb.Region(top.begin_shapes_rec(index(layout, "diff.drawing")))
-    poly = kdb.Region(top.begin_shapes_rec(index(layout, "poly.drawing")))
+    diffusion, poly = shapes_of(layout, top, "diff.drawing"), shapes_of(layout, top, "poly.drawing")
     return sorted((gate.bbox() for gate in (diffusion & poly).merged().each()), key=lambda box: (box.left, box.bottom))
 
 
@@ -61,10 +70,20 @@ def replace(layout, top, name, region):
 
 @pytest.mark.parametrize("cell", ["mirror_synapse", "spike_comparator", "beta_bias", "device_sampler", "resistor_sampler"])
 def test_drawn_cells_pass(tmp_path, cell):
-    floorplan = CELLS / cell / "floorplan.toml"
-    results = check_cell(load_floorplan(floorplan), write(load_floorplan(floorplan), tmp_path / f"{cell}.gds"))
+    # every gate and resistor body that the GDS holds is judged by a group or resistor of the floorplan
+    floorplan = load_floorplan(CELLS / cell / "floorplan.toml")
+    gds = write(floorplan, tmp_path / f"{cell}.gds")
+    results = check_cell(floorplan, gds)
     assert [failure for result in results for failure in result.failures] == []
-    assert len(results) == len(load_floorplan(floorplan).groups)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    units = sum(len(result.units) for result in results)
+    segments = sum(len(result.segments) for result in results)
+    assert (units, segments) == (len(gates_of(layout, top)), len(bodies(layout, top)))
+    assert units + segments > 0
+    assert [result.group for result in results] == (
+        ["(cell)"] + [group.name for group in floorplan.groups] + [resistor.name for resistor in floorplan.resistors])
 
 
 def test_units_named_and_assigned_from_the_nets(comparator_gds):
@@ -269,3 +288,85 @@ def test_unit_whose_nets_fit_nothing():
     assert any("nets (gate syn_out, diffusions syn_out and vdd) fit neither a device nor a dummy" in failure
                for failure in result.failures), result.failures
     assert any("device B has 1 units drawn, the floorplan lists 2" in failure for failure in result.failures)
+
+
+# cases of tests/cases/layout_check_edits.toml, each failed by the command line
+
+CHECK_CASES = tomllib.loads((CASES / "layout_check_edits.toml").read_text())["case"]
+_drawn = {}
+
+
+def drawn_gds(cell: str, folder) -> "Path":
+    """A cell drawn once a session, copied into folder."""
+    if cell not in _drawn:
+        scratch = Path(tempfile.mkdtemp(prefix=f"{cell}_"))
+        _drawn[cell] = write(load_floorplan(CELLS / cell / "floorplan.toml"), scratch / f"{cell}.gds")
+    target = Path(folder) / f"{cell}.gds"
+    shutil.copy(_drawn[cell], target)
+    return target
+
+
+def bodies(layout, top):
+    poly, marked = shapes_of(layout, top, "poly.drawing"), shapes_of(layout, top, "poly.res")
+    return sorted((body.bbox() for body in (poly & marked).merged().each()), key=lambda box: (box.left, box.bottom))
+
+
+def remove_body(number):
+    def change(layout, top):
+        body = kdb.Region(bodies(layout, top)[number - 1])
+        for name in ("poly.drawing", "poly.res"):
+            replace(layout, top, name, kdb.Region(top.begin_shapes_rec(index(layout, name))) - body)
+    return change
+
+
+def remove_marker(number):
+    def change(layout, top):
+        body = kdb.Region(bodies(layout, top)[number - 1])
+        replace(layout, top, "poly.res", kdb.Region(top.begin_shapes_rec(index(layout, "poly.res"))) - body)
+    return change
+
+
+def gate_outside(layout, top):
+    # the first unit's diffusion, poly and implants, copied to the right of everything drawn
+    area = gates_of(layout, top)[0].enlarged(1000, 1000)
+    shift = kdb.Trans(top.bbox().width() + 5000, 0)
+    for name in ("diff.drawing", "poly.drawing", "psdm.drawing", "nsdm.drawing", "nwell.drawing"):
+        shapes = kdb.Region(top.begin_shapes_rec(index(layout, name))) & kdb.Region(area)
+        top.shapes(index(layout, name)).insert(shapes.transformed(shift))
+
+
+def well_to_ring(layout, top):
+    tap = kdb.Region(top.begin_shapes_rec(index(layout, "tap.drawing"))).merged()
+    wells = kdb.Region(top.begin_shapes_rec(index(layout, "nwell.drawing")))
+    holes = [kdb.Polygon(list(ring.each_point_hole(0))) for ring in tap.each()
+             if ring.holes() == 1 and not (kdb.Region(ring) & wells).is_empty()]
+    replace(layout, top, "nwell.drawing", wells - kdb.Region(min(holes, key=lambda hole: hole.area())))
+
+
+def case_gds(case, folder):
+    cell = case["cell"]
+    if case["edit"] == "empty":
+        layout = kdb.Layout()
+        layout.create_cell(cell)
+        layout.write(str(Path(folder) / f"{cell}.gds"))
+        return
+    if case["edit"] == "ring_nets":
+        floorplan = load_floorplan(CELLS / cell / "floorplan.toml")
+        group = next(group for group in floorplan.groups if group.name == case["group"])
+        for ring, net in zip(group.rings, case["nets"]):
+            ring["net"] = net
+        write(floorplan, Path(folder) / f"{cell}.gds")
+        return
+    changes = {"remove_body": lambda: remove_body(case["segment"]), "remove_marker": lambda: remove_marker(case["segment"]),
+               "gate_outside": lambda: gate_outside, "well_to_ring": lambda: well_to_ring}
+    source = drawn_gds(cell, Path(tempfile.mkdtemp()))
+    edited(source, Path(folder), changes[case["edit"]]())
+
+
+@pytest.mark.parametrize("case", CHECK_CASES, ids=[case["name"] for case in CHECK_CASES])
+def test_check_case_fails(case, tmp_path, monkeypatch, capsys):
+    case_gds(case, tmp_path)
+    monkeypatch.chdir(CELLS.parent)
+    assert main(["check", case["cell"], "--gds", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert case["says"] in captured.out + captured.err, captured.out + captured.err

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import CELLS, LIMITS, ROOT
+from conftest import CASES, CELLS, LIMITS, ROOT, spice_instances
 from ellnoisesizer.layout.placement import load_floorplan
 from ellnoisesizer.netlist import netlist_text, write_netlist
 from ellnoisesizer.ngspice import Job, corner_header, run
@@ -22,11 +22,15 @@ def instances(text: str) -> list[list[str]]:
 def test_one_instance_per_slot(tmp_path, cell, slots):
     # the written file parsed back, against the slot order of the floorplan's ABBA rows
     write_netlist(CELLS / cell / "floorplan.toml", tmp_path / f"{cell}.spice")
-    lines = instances((tmp_path / f"{cell}.spice").read_text())
-    assert [fields[0].split("_")[-1] for fields in lines] == slots
-    assert len({fields[0] for fields in lines}) == len(lines)
+    lines = spice_instances((tmp_path / f"{cell}.spice").read_text())
+    assert [fields[0].split("_")[-1] for fields in lines] == [slot.casefold() for slot in slots]
     for fields in lines:
-        assert not any(re.match(r"(m|mult)=", field, re.IGNORECASE) for field in fields)
+        assert not any(re.match(r"(m|mult)=", field) for field in fields)
+
+
+def test_reader_finds_instances_that_differ_only_in_case():
+    with pytest.raises(ValueError, match="instance xmirror_a1 is given twice"):
+        spice_instances((CASES / "instances_in_two_cases.spice").read_text())
 
 
 def test_header_and_ports():

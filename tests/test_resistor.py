@@ -1,12 +1,11 @@
 import re
 
-import klayout.db as kdb
 import pytest
 
-from conftest import CELLS, LIMITS, drawn_cell
-from ellnoisesizer.layout.layers import layer
+from conftest import CASES, CELLS, LIMITS, drawn_cell, series_chain, spice_instances
+from ellnoisesizer.layout.check import chain_end, chains, drawn
 from ellnoisesizer.layout.placement import FloorplanError, load_floorplan, load_sizes, parse_floorplan
-from ellnoisesizer.netlist import netlist_text
+from ellnoisesizer.netlist import write_netlist
 from ellnoisesizer.ngspice import Job, corner_header, run
 from ellnoisesizer.spec import corner, load_corners
 from test_passives import CARD_HEAD, CARD_HEAD_WIDTH, CARD_LENGTH_SHRINK, CARD_XHIGH_RS, WIDTH_DRAWN
@@ -23,16 +22,20 @@ def sampler_edit(old: str, new: str):
 # the resistor table of a floorplan
 
 @pytest.mark.parametrize("old, new, says", [
-    ("segments = 4", "segments = 0", "segments = 0 is outside 1 to 256"),
-    ("segments = 4", "segments = 257", "segments = 257 is outside 1 to 256"),
+    ("segments = 4", "segments = 0", "segments = 0 is outside 1 to 64"),
+    ("segments = 4", "segments = 64", None),
+    ("segments = 4", "segments = 65", "segments = 65 is outside 1 to 64"),
     ('length = "l_segment"', 'length = "l_short"', "names size 'l_short'"),
     ('device = "res_xhigh_po_0p35"', 'device = "res_high_po_0p35"', "unknown resistor 'res_high_po_0p35'"),
     ('ends = ["a", "b"]', 'ends = ["a", "a"]', "'ends' must name two different nets"),
     ('ends = ["a", "b"]', 'ends = ["a"]', "'ends' must name two different nets"),
     ('ring = [{ kind = "p", net = "vss" }]', 'ring = [{ kind = "n", net = "vss" }]', "a resistor needs a p ring alone"),
     ("segments = 4", "segments = 4\nwidth = 1", "unknown key 'width'"),
-], ids=["none", "too-many", "unknown-size", "device", "one-net", "one-end", "n-ring", "unknown-key"])
+], ids=["none", "at-the-limit", "too-many", "unknown-size", "device", "one-net", "one-end", "n-ring", "unknown-key"])
 def test_resistor_table_refused(old, new, says):
+    if says is None:
+        assert sampler_edit(old, new).resistors[0].segments == 64
+        return
     with pytest.raises(FloorplanError, match=re.escape(says)):
         sampler_edit(old, new)
 
@@ -57,22 +60,25 @@ def test_resistor_name_used_twice():
 # the drawn sampler
 
 def test_segments_drawn_and_listed(tmp_path):
-    floorplan = load_floorplan(SAMPLER)
-    layout, top, record = drawn_cell(floorplan, tmp_path / "resistor_sampler.gds")
+    # the chain traced through the GDS against the chain of the written netlist, read as SPICE reads it
+    write_netlist(SAMPLER, tmp_path / "resistor_sampler.spice")
+    listed = series_chain(resistors_of((tmp_path / "resistor_sampler.spice").read_text()), "a", "b")
+    layout, top, _ = drawn_cell(load_floorplan(SAMPLER), tmp_path / "resistor_sampler.gds")
+    cell = drawn(layout, top)
+    traced = [chain for chain in chains("a", cell.segments) if chain_end("a", chain) == "b"]
+    assert len(traced) == 1
+    assert [(segment.width, segment.length) for segment in traced[0]] == [(350, 10000)] * 4
+    assert [fields[-1] for fields in listed] == ["l=10"] * 4
+    assert len(cell.segments) == len(listed) == 4
 
-    def shapes(name):
-        return kdb.Region(top.begin_shapes_rec(layout.find_layer(*layer(name)))).merged()
 
-    bodies = sorted((polygon.bbox() for polygon in shapes("poly.res").each()), key=lambda box: box.left)
-    assert [(body.width(), body.height()) for body in bodies] == [(350, 10000)] * 4
-    heads = [polygon.bbox() for polygon in shapes("licon1.drawing").each() if polygon.bbox().height() > 170]
-    assert sorted((head.width(), head.height()) for head in heads) == [(190, 2000)] * 8
-    assert not shapes("urpm.drawing").is_empty()
+def test_chain_reader_refuses_the_loop_of_an_end_on_an_inner_net():
+    with pytest.raises(ValueError, match="net r_2 joins 3 segments"):
+        series_chain(resistors_of((CASES / "resistor_loop.spice").read_text()), "a", "b")
 
-    lines = [line.split() for line in netlist_text(floorplan, "test").splitlines() if line.startswith("X")]
-    assert [fields[1:4] for fields in lines] == [["a", "r_1", "vss"], ["r_1", "r_2", "vss"], ["r_2", "r_3", "vss"],
-                                                 ["r_3", "b", "vss"]]
-    assert [segment["nets"] for segment in record["segments"]] == [fields[1:3] for fields in lines]
+
+def resistors_of(text: str) -> list[list[str]]:
+    return [fields for fields in spice_instances(text) if "res_" in fields[4]]
 
 
 # resistance of the drawn segments against the card, by hand

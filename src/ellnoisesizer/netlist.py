@@ -35,7 +35,7 @@ def netlist_text(floorplan: Floorplan, generator: str) -> str:
     for resistor in floorplan.resistors:
         nets = resistor.nets()
         for index in range(resistor.segments):
-            name = f"{resistor.name}_R{index + 1}"
+            name = resistor.instance(index)
             if name in seen:
                 raise NetlistError(f"unit {name} is placed twice")
             seen.add(name)

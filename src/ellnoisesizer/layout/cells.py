@@ -14,7 +14,7 @@ from .connectivity import check_drawn
 from .mos import GATE_CONTACT_OFFSET, gate_contact, mos_row, strip_drop
 from .resistor import HEAD, HEAD_MET1, MARKER_WIDTH, PSDM_ENCLOSE_MARKER, head_centres, resistor_array
 from .rings import RING_WIDTH, guard_ring
-from .router import Net, Pin, check_connected, route
+from .router import Net, Pin, RouteError, check_connected, route
 from .vias import LI_PAD_HEIGHT, MET1_PAD, MET3_PAD, via_stack
 
 # a wire is as wide as a via's met1 pad across it, so pads and runs merge
@@ -339,7 +339,7 @@ def build(floorplan: Floorplan):
     for group, rows in placed:
         if isinstance(group, Resistor):
             nets = group.nets()
-            segments.extend({"name": f"{group.name}_R{segment.index + 1}", "resistor": group.name,
+            segments.extend({"name": group.instance(segment.index), "resistor": group.name,
                              "device": group.device, "x_um": segment.x / 1000,
                              "bottom_um": segment.bottom / 1000, "top_um": segment.top / 1000,
                              "nets": nets[segment.index:segment.index + 2]} for segment in rows.segments)
@@ -371,7 +371,10 @@ def write_cell(floorplan_path: str | Path, gds_path: str | Path, placement_path:
     for path in (gds_path, placement_path):
         path.unlink(missing_ok=True)
     floorplan = load_floorplan(floorplan_path)
-    canvas, record = build(floorplan)
+    try:
+        canvas, record = build(floorplan)
+    except (LayoutError, RouteError) as error:
+        raise type(error)(" ".join(f"{floorplan_path}: {error}".split())) from None
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     partial_gds = gds_path.with_name(gds_path.name + ".partial")
     partial_record = placement_path.with_name(placement_path.name + ".partial")

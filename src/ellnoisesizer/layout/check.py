@@ -3,7 +3,8 @@
 The floorplan gives the groups, their devices and unit counts. Everything else comes from
 the layout: each gate (poly over diffusion) is traced through the drawn layers with KLayout's
 layout-to-netlist connectivity to the labelled nets of its gate and its two diffusions, and
-is called A, B or a dummy from those nets alone.
+is called A, B or a dummy from those nets alone. Resistor segments (poly under poly.res) are
+traced the same way from head to head and followed in series from one end net to the other.
 """
 
 from dataclasses import dataclass, field
@@ -12,9 +13,10 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..errors import ToolError
+from ..kit import RESISTORS
 from . import rules as R
 from .layers import layer
-from .placement import DUMMY, Floorplan, Group
+from .placement import DUMMY, Floorplan, Group, Resistor
 
 # conductors from the diffusions and poly up, each joined to the next through its cut layer
 CONDUCTORS = ("li1", "met1", "met2", "met3")
@@ -41,6 +43,8 @@ class Gate:
     diffusions: frozenset
     role: str = ""
     name: str = ""
+    device: str = ""
+    in_well: bool = False
 
     def where(self) -> str:
         return f"({self.x / 1000:g}, {self.y / 1000:g}) um"
@@ -51,16 +55,36 @@ class Gate:
 
 
 @dataclass
+class Segment:
+    """A resistor body, with the nets of the heads at its two ends."""
+
+    x: int
+    y: int
+    width: int
+    length: int
+    nets: tuple[str, str]
+
+    def where(self) -> str:
+        return f"({self.x / 1000:g}, {self.y / 1000:g}) um"
+
+
+@dataclass
 class Ring:
     kind: str
     net: str
     hole: kdb.Box
+    in_well: bool = False
+    partly_in_well: bool = False
+
+    def where(self) -> str:
+        return f"({self.hole.left / 1000:g}, {self.hole.bottom / 1000:g}) um"
 
 
 @dataclass
 class Drawn:
     gates: list[Gate]
     rings: list[Ring]
+    segments: list[Segment] = field(default_factory=list)
 
 
 @dataclass
@@ -69,6 +93,8 @@ class GroupResult:
     units: list[Gate] = field(default_factory=list)
     rings: list[Ring] = field(default_factory=list)
     failures: list[str] = field(default_factory=list)
+    segments: list[Segment] = field(default_factory=list)
+    ends: tuple[str, str] = ("", "")
 
 
 def read_layout(path: str | Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
@@ -141,6 +167,13 @@ def drawn(layout: kdb.Layout, top: kdb.Cell, kit: str = "sky130") -> Drawn:
             return "nothing"
         return names.get(net.cluster_id, f"unlabelled net {net.cluster_id}")
 
+    wells, lvt = region("nwell.drawing"), region("lvtn.drawing")
+    implants = {"p": region("psdm.drawing"), "n": region("nsdm.drawing")}
+
+    def polarity(shape: kdb.Region) -> str:
+        kinds = [kind for kind, implant in implants.items() if not (shape & implant).is_empty()]
+        return kinds[0] if len(kinds) == 1 else "?"
+
     gates = []
     for polygon in (diffusion & poly).merged().each():
         area = polygon.bbox()
@@ -154,19 +187,36 @@ def drawn(layout: kdb.Layout, top: kdb.Cell, kit: str = "sky130") -> Drawn:
         else:
             ends = ((x, area.bottom - 1), (x, area.top + 1))
             width, length = area.width(), area.height()
+        shape = kdb.Region(polygon)
+        kind = polarity(shape)
+        device = f"{kind}fet_01v8{'_lvt' if not (shape & lvt).is_empty() else ''}" if kind != "?" else "?"
         gates.append(Gate(x, y, area.bottom, area.top, width, length, vertical, net_name("poly", x, y),
-                          frozenset(net_name("diffusion", *end) for end in ends)))
+                          frozenset(net_name("diffusion", *end) for end in ends), device=device,
+                          in_well=(shape - wells).is_empty()))
 
-    wells = region("nwell.drawing")
+    # resistor bodies, each with the nets of the poly heads just beyond its two ends
+    segments = []
+    for polygon in (poly & region("poly.res")).merged().each():
+        area = polygon.bbox()
+        x, y = area.center().x, area.center().y
+        if area.height() >= area.width():
+            ends = ((x, area.bottom - 1), (x, area.top + 1))
+            width, length = area.width(), area.height()
+        else:
+            ends = ((area.left - 1, y), (area.right + 1, y))
+            width, length = area.height(), area.width()
+        segments.append(Segment(x, y, width, length, tuple(net_name("poly", *end) for end in ends)))
+
     rings = []
     for polygon in region("tap.drawing").each():
         if polygon.holes() != 1:
             continue
         hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
-        kind = "n" if not (kdb.Region(polygon) & wells).is_empty() else "p"
+        shape = kdb.Region(polygon)
         corner = polygon.bbox()
-        rings.append(Ring(kind, net_name("tap", corner.left + 1, corner.bottom + 1), hole))
-    return Drawn(gates, rings)
+        rings.append(Ring(polarity(shape), net_name("tap", corner.left + 1, corner.bottom + 1), hole,
+                          in_well=(shape - wells).is_empty(), partly_in_well=not (shape & wells).is_empty()))
+    return Drawn(gates, rings, segments)
 
 
 def role(gate: Gate, group: Group) -> str:
@@ -224,6 +274,9 @@ def check_group(group: Group, units: list[Gate], rings: list[Ring]) -> GroupResu
         if not unit.role:
             fail(f"group {group.name}: unit at {unit.where()}: nets (gate {unit.gate}, diffusions "
                  f"{' and '.join(sorted(unit.diffusions))}) fit neither a device nor a dummy")
+        if unit.device and unit.device != group.device:
+            fail(f"group {group.name}: {unit.name} at {unit.where()} is drawn as {unit.device}, "
+                 f"where the group is {group.device}")
 
     for letter, spec in group.devices.items():
         found = sum(1 for unit in units if unit.role == letter)
@@ -268,77 +321,216 @@ def check_group(group: Group, units: list[Gate], rings: list[Ring]) -> GroupResu
     return result
 
 
-def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
-    """Every group of the floorplan against the gates and rings drawn in the GDS."""
-    layout, top = read_layout(gds, floorplan.cell)
-    if not floorplan.groups:
-        return []
-    cell = drawn(layout, top, floorplan.kit)
-    if not cell.gates:
-        raise CheckError(f"{gds}: cell {floorplan.cell} holds no gate")
+def chains(start: str, segments: list[Segment]) -> list[list[Segment]]:
+    """Segments in series from the net 'start', each chain followed through unlabelled nets.
 
-    # gates by the innermost closed ring around them
-    def enclosing(gate: Gate) -> list[Ring]:
-        around = [ring for ring in cell.rings if ring.hole.contains(kdb.Point(gate.x, gate.y))]
+    A chain stops at a labelled net, or at an unlabelled one that meets no other segment or
+    more than one.
+    """
+    found = []
+    for first in [segment for segment in segments if start in segment.nets]:
+        chain, net = [first], first.nets[1] if first.nets[0] == start else first.nets[0]
+        while net.startswith("unlabelled net"):
+            onward = [segment for segment in segments if net in segment.nets and segment not in chain]
+            if len(onward) != 1:
+                break
+            chain.append(onward[0])
+            net = onward[0].nets[1] if onward[0].nets[0] == net else onward[0].nets[0]
+        found.append(chain)
+    return found
+
+
+def chain_end(start: str, chain: list[Segment]) -> str:
+    net = start
+    for segment in chain:
+        net = segment.nets[1] if segment.nets[0] == net else segment.nets[0]
+    return net
+
+
+def check_resistor(resistor: Resistor, chain: list[Segment], rings: list[Ring]) -> GroupResult:
+    result = GroupResult(resistor.name, rings=rings, segments=chain, ends=resistor.ends)
+    fail = result.failures.append
+    if len(chain) != resistor.segments:
+        fail(f"resistor {resistor.name}: {len(chain)} segments drawn in series from {resistor.ends[0]} to "
+             f"{resistor.ends[1]}, the floorplan lists {resistor.segments}")
+    width = round(RESISTORS[resistor.device].width_um * 1000)
+    for index, segment in enumerate(chain, start=1):
+        if (segment.width, segment.length) != (width, resistor.length_nm):
+            fail(f"resistor {resistor.name}: segment {index} at {segment.where()} is drawn W = "
+                 f"{segment.width / 1000:g} um, L = {segment.length / 1000:g} um, the floorplan's is W = "
+                 f"{width / 1000:g} um, L = {resistor.length_nm / 1000:g} um")
+    wanted = [(ring["kind"], ring["net"]) for ring in resistor.rings]
+    found = [(ring.kind, ring.net) for ring in rings]
+    if found != wanted:
+        fail(f"resistor {resistor.name}: closed guard rings around it, inside out: {describe(found)}; "
+             f"the floorplan has {describe(wanted)}")
+    return result
+
+
+def describe(rings: list[tuple[str, str]]) -> str:
+    return ", ".join(f"{kind} ({net})" for kind, net in rings) or "none"
+
+
+def cell_failures(floorplan: Floorplan, cell: Drawn) -> list[str]:
+    """Wells and rails: every pfet in an n-well, every nfet out of one, every ring on its rail."""
+    failures = []
+    for gate in cell.gates:
+        if gate.device == "?":
+            failures.append(f"gate at {gate.where()} has no single implant (psdm or nsdm)")
+        elif gate.device.startswith("p") and not gate.in_well:
+            failures.append(f"pfet gate at {gate.where()} lies outside every n-well")
+        elif gate.device.startswith("n") and gate.in_well:
+            failures.append(f"nfet gate at {gate.where()} lies in an n-well")
+    for ring in cell.rings:
+        if ring.kind == "?":
+            failures.append(f"ring with its hole at {ring.where()} has no single tap implant (psdm or nsdm)")
+            continue
+        if ring.kind == "n" and not ring.in_well:
+            failures.append(f"n ring with its hole at {ring.where()} is not inside an n-well")
+        if ring.kind == "p" and ring.partly_in_well:
+            failures.append(f"p ring with its hole at {ring.where()} lies partly in an n-well")
+        rail = floorplan.rail(ring.kind)
+        if ring.net != rail:
+            failures.append(f"{ring.kind} ring with its hole at {ring.where()} is on {ring.net}, where every "
+                            f"{ring.kind} ring must be on {rail}")
+    return failures
+
+
+def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
+    """Every group and resistor of the floorplan against what the GDS holds.
+
+    The first result, named "(cell)", holds the failures that belong to no group: wells, ring
+    rails, and gates or segments in no ring or in a ring of no group.
+    """
+    layout, top = read_layout(gds, floorplan.cell)
+    cell = drawn(layout, top, floorplan.kit)
+    if not cell.gates and not cell.segments:
+        raise CheckError(f"{gds}: cell {floorplan.cell} holds no gate and no resistor segment, so nothing "
+                         "can be checked")
+    if floorplan.groups and not cell.gates:
+        raise CheckError(f"{gds}: cell {floorplan.cell} holds no gate, where the floorplan has "
+                         f"{len(floorplan.groups)} transistor groups")
+    whole = GroupResult("(cell)", failures=cell_failures(floorplan, cell))
+
+    # gates and segments by the innermost closed ring around them
+    def enclosing(x: int, y: int) -> list[Ring]:
+        around = [ring for ring in cell.rings if ring.hole.contains(kdb.Point(x, y))]
         return sorted(around, key=lambda ring: ring.hole.area())
 
-    clusters = {}
+    def key(item) -> int | None:
+        around = enclosing(item.x, item.y)
+        return id(around[0]) if around else None
+
+    clusters, held = {}, {}
     for gate in cell.gates:
-        around = enclosing(gate)
-        clusters.setdefault(id(around[0]) if around else None, []).append(gate)
+        clusters.setdefault(key(gate), []).append(gate)
+    for segment in cell.segments:
+        held.setdefault(key(segment), []).append(segment)
+
+    def rings_around(items: list, others: list) -> list[Ring]:
+        return [ring for ring in enclosing(items[0].x, items[0].y)
+                if all(ring.hole.contains(kdb.Point(item.x, item.y)) for item in items)
+                and not any(ring.hole.contains(kdb.Point(item.x, item.y)) for item in others)]
 
     results = []
-    taken = set()
+    taken, used_gates = {}, set()
     for group in floorplan.groups:
         # units of the group's own devices decide, and dummies, which many groups share, only break ties
         best, fits = None, (0, 0)
-        for key, gates in clusters.items():
+        for place, gates in clusters.items():
             roles = [role(gate, group) for gate in gates]
             count = (sum(1 for found in roles if found and found != DUMMY), sum(1 for found in roles if found))
             if count > fits:
-                best, fits = key, count
+                best, fits = place, count
         if fits[1] == 0:
             results.append(GroupResult(group.name, failures=[
                 f"group {group.name}: the GDS holds no unit whose nets fit the group"]))
             continue
         if best is None:
             units = [gate for gate in clusters[None] if role(gate, group)]
+            used_gates |= {id(gate) for gate in units}
             result = check_group(group, units, [])
             result.failures.insert(0, f"group {group.name}: no closed guard ring lies around its units")
             results.append(result)
             continue
         if best in taken:
             results.append(GroupResult(group.name, failures=[
-                f"group {group.name}: its units share a ring with another group"]))
+                f"group {group.name}: its units share a ring with {taken[best]}"]))
             continue
-        taken.add(best)
+        taken[best] = f"group {group.name}"
         units = clusters[best]
-        others = [gate for key, gates in clusters.items() if key != best for gate in gates]
-        rings = [ring for ring in enclosing(units[0])
-                 if all(ring.hole.contains(kdb.Point(unit.x, unit.y)) for unit in units)
-                 and not any(ring.hole.contains(kdb.Point(gate.x, gate.y)) for gate in others)]
-        results.append(check_group(group, units, rings))
+        others = [gate for place, gates in clusters.items() if place != best for gate in gates]
+        others += [segment for segments in held.values() for segment in segments]
+        results.append(check_group(group, units, rings_around(units, others)))
 
-    for key, gates in clusters.items():
-        if key is not None and key not in taken:
-            results.append(GroupResult("(none)", failures=[
-                f"units at {gates[0].where()} and {len(gates) - 1} more lie in a ring of no floorplan group"]))
-    return results
+    used_segments = set()
+    for resistor in floorplan.resistors:
+        candidates = [chain for chain in chains(resistor.ends[0], cell.segments)
+                      if chain_end(resistor.ends[0], chain) == resistor.ends[1]
+                      and not any(id(segment) in used_segments for segment in chain)]
+        if not candidates:
+            reached = [f"{len(chain)} segment{'s' if len(chain) > 1 else ''} to {chain_end(resistor.ends[0], chain)}"
+                       for chain in chains(resistor.ends[0], cell.segments)]
+            results.append(GroupResult(resistor.name, ends=resistor.ends, failures=[
+                f"resistor {resistor.name}: no segments in series join {resistor.ends[0]} to {resistor.ends[1]} "
+                f"in the GDS (from {resistor.ends[0]}: {'; '.join(reached) or 'no segment'})"]))
+            continue
+        # of several chains between the same nets, the one of the floorplan's length
+        chain = min(candidates, key=lambda chain: (abs(len(chain) - resistor.segments), len(chain)))
+        used_segments |= {id(segment) for segment in chain}
+        places = {key(segment) for segment in chain}
+        if len(places) != 1:
+            result = check_resistor(resistor, chain, [])
+            result.failures.insert(0, f"resistor {resistor.name}: its segments lie in {len(places)} different rings")
+            results.append(result)
+            continue
+        place = places.pop()
+        if place is not None and place in taken:
+            result = check_resistor(resistor, chain, [])
+            result.failures.insert(0, f"resistor {resistor.name}: its segments share a ring with {taken[place]}")
+            results.append(result)
+            continue
+        if place is not None:
+            taken[place] = f"resistor {resistor.name}"
+        others = [gate for gates in clusters.values() for gate in gates]
+        others += [segment for segment in cell.segments if segment not in chain]
+        rings = rings_around(chain, others) if place is not None else []
+        results.append(check_resistor(resistor, chain, rings))
+
+    # what no group or resistor took
+    for gate in clusters.get(None, []):
+        if id(gate) not in used_gates:
+            whole.failures.append(f"gate at {gate.where()} lies in no ring")
+    stray = [segment for segment in cell.segments if id(segment) not in used_segments]
+    if stray:
+        more = f" and {len(stray) - 1} more" if len(stray) > 1 else ""
+        whole.failures.append(f"resistor segment at {stray[0].where()}{more} in series with no resistor of the "
+                              "floorplan")
+    for place, gates in clusters.items():
+        if place is not None and place not in taken:
+            whole.failures.append(f"units at {gates[0].where()} and {len(gates) - 1} more lie in a ring of no "
+                                  "floorplan group")
+    return [whole] + results
 
 
 def report(cell: str, results: list[GroupResult]) -> tuple[list[str], bool]:
-    """One line a group, then one a failure; true when every group passed."""
-    lines = [] if results else [f"pass  {cell}: no transistor group"]
+    """One line a group or resistor, then one a failure; true when nothing failed."""
+    lines = []
     for result in results:
+        state = "FAIL" if result.failures else "pass"
+        rings = ", ".join(f"{ring.kind} ({ring.net})" for ring in result.rings) or "no ring"
         if result.units:
             letters = sorted({unit.role for unit in result.units if unit.role and unit.role != DUMMY})
             centres = "; ".join(
                 "{} at ({:.3f}, {:.3f}) um".format(letter, *(value / 1000 for value in centroid(
                     [unit for unit in result.units if unit.role == letter]))) for letter in letters)
-            rings = ", ".join(f"{ring.kind} ({ring.net})" for ring in result.rings) or "no ring"
-            state = "FAIL" if result.failures else "pass"
             rows = len(rows_of(result.units))
             lines.append(f"{state}  {cell} group {result.group}: {len(result.units)} units in "
                          f"{rows} row{'s' if rows > 1 else ''}, {centres}; rings {rings}")
+        elif result.segments:
+            sizes = sorted({(segment.width, segment.length) for segment in result.segments})
+            drawn_sizes = ", ".join(f"W = {width / 1000:g} um, L = {length / 1000:g} um" for width, length in sizes)
+            lines.append(f"{state}  {cell} resistor {result.group}: {len(result.segments)} segments in series from "
+                         f"{result.ends[0]} to {result.ends[1]}, {drawn_sizes}; rings {rings}")
         lines.extend(f"FAIL  {cell} {failure}" for failure in result.failures)
-    return lines, not any(result.failures for result in results)
+    return lines, bool(results) and not any(result.failures for result in results)

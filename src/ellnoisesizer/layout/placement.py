@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..errors import ToolError
+from ..errors import ToolError, read_text
 from ..kit import DEVICES, KITS, RESISTORS, KitError
 from ..kit import device as catalogue_device
 from . import rules as R
@@ -20,13 +20,21 @@ MAX_UNITS = 64
 SIZE_GRID = 2 * R.GRID
 # via pads on neighbouring tracks must keep the met1 spacing
 MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
-TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "group", "resistor"}
+# gate pitches are rounded up to whole tracks, so a coarser grid only wastes area
+MAX_TRACK_PITCH = 2000
+TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "ground", "supply", "group",
+            "resistor"}
 GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "devices", "ring"}
 DEVICE_KEYS = {"gate", "drain", "count"}
 RING_KEYS = {"kind", "net"}
 RESISTOR_KEYS = {"name", "device", "length", "segments", "ends", "bulk", "tier", "ring"}
-# segments of one resistor; more is a typing error
-MAX_SEGMENTS = 256
+# .param pairs, and the names inside the braces of other template lines
+PARAM_PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s=]+)(?!\S)")
+PARAM_LIST = re.compile(rf"(?:\s*{PARAM_PAIR.pattern})+\s*")
+BRACED = re.compile(r"\{([^{}]*)\}")
+EXPRESSION_TOKEN = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?[A-Za-z]*|([A-Za-z_][A-Za-z0-9_]*)(\s*\()?")
+# segments of one resistor, the same bound as the units of one device
+MAX_SEGMENTS = MAX_UNITS
 
 
 class FloorplanError(ToolError):
@@ -135,6 +143,9 @@ class Resistor:
         inner = [f"{self.name}_{index}" for index in range(1, self.segments)]
         return [self.ends[0]] + inner + [self.ends[1]]
 
+    def instance(self, index: int) -> str:
+        return f"{self.name}_R{index + 1}"
+
 
 @dataclass
 class Floorplan:
@@ -146,6 +157,12 @@ class Floorplan:
     groups: list[Group]
     pin_layer: str = "met2"
     resistors: list[Resistor] = field(default_factory=list)
+    ground: str = "vss"
+    supply: str = "vdd"
+
+    def rail(self, kind: str) -> str:
+        """The net of every ring of a kind: p+ taps on ground, n+ taps on supply."""
+        return self.ground if kind == "p" else self.supply
 
 
 def _require(table: dict, key: str, kind, where: str):
@@ -175,7 +192,7 @@ def strip_nets(group: Group, row: list[str]) -> list[str]:
         else:
             drains = {group.devices[unit]["drain"] for unit in (left, right) if unit and unit != DUMMY}
             if len(drains) != 1:
-                raise FloorplanError(f"group {group.name}: units beside strip {index} do not share a drain")
+                raise FloorplanError(f"units beside strip {index} of group {group.name} do not share a drain")
             nets.append(drains.pop())
     return nets
 
@@ -218,9 +235,9 @@ def _named_table(table, keys: set[str], catalogue: dict, names: set[str], where:
         raise FloorplanError(f"{where}: must be a table")
     _check_keys(table, keys, where)
     name = _name(_require(table, "name", str, where), f"{what} name", where)
-    if name in names:
-        raise FloorplanError(f"{where}: name '{name}' is used twice")
-    names.add(name)
+    if name.casefold() in names:
+        raise FloorplanError(f"{where}: name '{name}' is used twice (SPICE reads names without case)")
+    names.add(name.casefold())
     device_name = _require(table, "device", str, where)
     if device_name not in catalogue:
         raise FloorplanError(f"{where}: unknown {'device' if what == 'group' else what} '{device_name}'")
@@ -240,6 +257,8 @@ def _size(table: dict, key: str, sizes: dict[str, float] | None, where: str) -> 
     if sizes is None or symbol not in sizes:
         raise FloorplanError(f"{where}: '{key}' names size '{symbol}', which sizes.toml does not give")
     value = sizes[symbol]
+    if not math.isfinite(value * 1000):
+        raise FloorplanError(f"{where}: '{key}' = {symbol} = {value} um is out of range")
     nm = round(value * 1000)
     if abs(value * 1000 - nm) > 1e-6 or nm % SIZE_GRID:
         raise FloorplanError(f"{where}: '{key}' = {symbol} = {value} um is off the {SIZE_GRID} nm grid of "
@@ -270,9 +289,14 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         if repeated:
             raise FloorplanError(f"{where}: '{key}' lists '{repeated[0]}' twice")
     pitch = _require(data, "track_pitch", float, where)
-    if not math.isfinite(pitch) or round(pitch * 1000) < MIN_TRACK_PITCH:
+    if not math.isfinite(pitch):
+        raise FloorplanError(f"{where}: track_pitch = {pitch} is not a number")
+    if round(pitch * 1000) < MIN_TRACK_PITCH:
         raise FloorplanError(f"{where}: track_pitch = {pitch} um is below {MIN_TRACK_PITCH / 1000} um, "
                              "where via pads on neighbouring tracks keep the metal spacing")
+    if round(pitch * 1000) > MAX_TRACK_PITCH:
+        raise FloorplanError(f"{where}: track_pitch = {pitch} um is above {MAX_TRACK_PITCH / 1000} um, "
+                             "where gate pitches rounded up to whole tracks only waste area")
 
     groups, names = [], set()
     tables = data.get("group", [])
@@ -305,14 +329,24 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         terminals = {key: _name(_require(table, key, str, place_name), key, place_name)
                      for key in ("source", "bulk", "dummy")}
         polarity = DEVICES[device_name].polarity
+        try:
+            sequence = abba_sequence(counts, rows)
+        except FloorplanError as error:
+            raise FloorplanError(f"{place_name}: {error}") from None
         group = Group(
             name=name, device=device_name, width_nm=width, length_nm=length,
             source=terminals["source"], bulk=terminals["bulk"], dummy=terminals["dummy"],
-            devices=devices, sequence=abba_sequence(counts, rows),
+            devices=devices, sequence=sequence,
             rings=_rings(table.get("ring", []), polarity, terminals["bulk"], place_name), tier=tier)
-        groups.append(place(group))
+        try:
+            groups.append(place(group))
+        except FloorplanError as error:
+            raise FloorplanError(f"{place_name}: {error}") from None
     resistors = []
-    for index, table in enumerate(data.get("resistor", [])):
+    tables = data.get("resistor", [])
+    if not isinstance(tables, list):
+        raise FloorplanError(f"{where}: 'resistor' must be list, got {tables!r}")
+    for index, table in enumerate(tables):
         place_name = f"{where}: resistor {index + 1}"
         name, device_name = _named_table(table, RESISTOR_KEYS, RESISTORS, names, place_name, "resistor")
         length = _size(table, "length", sizes, place_name)
@@ -338,20 +372,61 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     pin_layer = data.get("pin_layer", "met2")
     if pin_layer not in ("met2", "met3"):
         raise FloorplanError(f"{where}: pin_layer must be met2 or met3, got {pin_layer!r}")
+    ground = _name(data.get("ground", "vss"), "ground", where)
+    supply = _name(data.get("supply", "vdd"), "supply", where)
+    if ground.casefold() == supply.casefold():
+        raise FloorplanError(f"{where}: ground and supply are one net ('{ground}')")
 
-    nets = set()
+    # every ring on the rail of its tap, outer rings included
+    for block in groups + resistors:
+        what = "resistor" if isinstance(block, Resistor) else "group"
+        for ring in block.rings:
+            rail = ground if ring["kind"] == "p" else supply
+            if ring["net"] != rail:
+                raise FloorplanError(f"{where}: {what} {block.name}: its {ring['kind']} ring is on '{ring['net']}', "
+                                     f"where every {ring['kind']} ring must be on {rail}")
+
+    used = set()
     for resistor in resistors:
-        nets |= set(resistor.nets()) | {resistor.bulk} | {ring["net"] for ring in resistor.rings}
+        used |= set(resistor.ends) | {resistor.bulk} | {ring["net"] for ring in resistor.rings}
     for group in groups:
-        nets |= {ring["net"] for ring in group.rings}
-        nets |= {unit.drain for unit in group.units} | {unit.gate for unit in group.units} | {group.source, group.bulk}
+        used |= {ring["net"] for ring in group.rings} | {group.source, group.bulk}
+        used |= {unit.drain for unit in group.units} | {unit.gate for unit in group.units}
+    nets = used | set(ports) | set(order) | {ground, supply}
+    _one_spelling(sorted(nets), "nets", where)
+
+    # a resistor's inner nets are named after it, and must meet no other net
+    inner = {}
+    for resistor in resistors:
+        for index, net in enumerate(resistor.nets()[1:-1], start=1):
+            inner[net.casefold()] = (resistor.name, index)
+    for net in sorted(nets):
+        if net.casefold() in inner:
+            name, index = inner[net.casefold()]
+            raise FloorplanError(f"{where}: net '{net}' is also the inner net between segments {index} and "
+                                 f"{index + 1} of resistor {name}; rename the net or the resistor")
+
+    instances = [unit.name for group in groups for unit in group.units]
+    instances += [resistor.instance(index) for resistor in resistors for index in range(resistor.segments)]
+    _one_spelling(instances, "instances", where)
+
     for net in order:
-        if net not in nets:
+        if net not in used:
             raise FloorplanError(f"{where}: route_order names '{net}', which no device or ring uses")
     for port in ports:
-        if port not in nets:
+        if port not in used:
             raise FloorplanError(f"{where}: port '{port}' is on no device or ring")
-    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors)
+    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply)
+
+
+def _one_spelling(names: list[str], what: str, where: str) -> None:
+    """Refuse two names that are one to SPICE, which reads names without case."""
+    seen = {}
+    for name in names:
+        if name.casefold() in seen:
+            raise FloorplanError(f"{where}: {what} '{seen[name.casefold()]}' and '{name}' are one name to SPICE, "
+                                 "which reads names without case")
+        seen[name.casefold()] = name
 
 
 def _rings(rings, polarity: str, bulk: str, where: str) -> list[dict]:
@@ -377,38 +452,90 @@ def _rings(rings, polarity: str, bulk: str, where: str) -> list[dict]:
     return rings
 
 
-def template_symbols(text: str, where: str) -> dict[str, float]:
-    """The .param symbols of a template subcircuit and their defaults."""
-    symbols = {}
-    for line in text.splitlines():
-        if not line.lower().startswith(".param"):
+def spice_statements(text: str, where: str) -> list[tuple[int, str]]:
+    """Statements of a SPICE file with the number of their first line, '+' lines joined to the one before."""
+    statements = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
             continue
-        for name, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s]+)", line[6:]):
-            try:
-                symbols[name] = float(value)
-            except ValueError:
-                raise FloorplanError(f"{where}: .param {name} = {value} is not a number") from None
+        if stripped.startswith("+"):
+            if not statements:
+                raise FloorplanError(f"{where}: line {number} continues no line")
+            first, joined = statements[-1]
+            statements[-1] = (first, f"{joined} {stripped[1:]}")
+        else:
+            statements.append((number, stripped))
+    return statements
+
+
+def template_symbols(text: str, where: str) -> tuple[dict[str, float], dict[str, tuple[str, int]]]:
+    """The .param symbols of a template with their defaults, and the symbols its other lines use in braces.
+
+    Both are keyed in lower case, because SPICE reads names without case. A used symbol comes
+    with its spelling and the line of its first use.
+    """
+    symbols, given, used = {}, {}, {}
+    for number, statement in spice_statements(text, where):
+        keyword, body = (statement.split(None, 1) + [""])[:2]
+        if keyword.lower() == ".param":
+            if not PARAM_LIST.fullmatch(body):
+                raise FloorplanError(f"{where}: line {number}: cannot read '{statement}' as name=value pairs")
+            for name, value in PARAM_PAIR.findall(body):
+                key = name.casefold()
+                if key in given:
+                    spelling, written, line = given[key]
+                    raise FloorplanError(f"{where}: .param '{name}' is given twice, as {spelling}={written} on "
+                                         f"line {line} and {name}={value} on line {number}")
+                given[key] = (name, value, number)
+                try:
+                    symbols[key] = float(value)
+                except ValueError:
+                    raise FloorplanError(f"{where}: .param {name} = {value} is not a number") from None
+            continue
+
+        if BRACED.sub("", statement).count("{") or BRACED.sub("", statement).count("}"):
+            raise FloorplanError(f"{where}: line {number} has a brace without its pair")
+        # a name before an opening parenthesis, as in max(a, b), is a function
+        for expression in BRACED.findall(statement):
+            for match in EXPRESSION_TOKEN.finditer(expression):
+                name, call = match.groups()
+                if name and not call:
+                    used.setdefault(name.casefold(), (name, number))
     if not symbols:
         raise FloorplanError(f"{where}: no .param symbols")
-    return symbols
+    return symbols, used
 
 
 def load_sizes(folder: Path) -> dict[str, float]:
-    """sizes.toml of a cell, every symbol of which its template.spice must declare."""
+    """sizes.toml of a cell, checked against its template.spice.
+
+    Every size is a .param of the template, and every symbol that the template's instances use
+    is a size, so the template cannot simulate a device at another size than the one drawn.
+    """
     template, sizes_path = folder / "template.spice", folder / "sizes.toml"
     for path in (template, sizes_path):
         if not path.is_file():
             raise FloorplanError(f"{path} is missing")
-    symbols = template_symbols(template.read_text(), str(template))
+    symbols, used = template_symbols(read_text(template, FloorplanError), str(template))
     try:
-        sizes = tomllib.loads(sizes_path.read_text())
+        sizes = tomllib.loads(read_text(sizes_path, FloorplanError))
     except tomllib.TOMLDecodeError as error:
         raise FloorplanError(f"{sizes_path}: not valid TOML ({error})") from None
+    spellings = {}
     for symbol, value in sizes.items():
-        if symbol not in symbols:
+        key = symbol.casefold()
+        if key in spellings:
+            raise FloorplanError(f"{sizes_path}: '{spellings[key]}' and '{symbol}' are one symbol to SPICE, "
+                                 "which reads names without case")
+        spellings[key] = symbol
+        if key not in symbols:
             raise FloorplanError(f"{sizes_path}: '{symbol}' is not a .param of {template}")
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
             raise FloorplanError(f"{sizes_path}: {symbol} = {value!r} is not a positive number")
+    for key, (symbol, number) in used.items():
+        if key not in spellings:
+            raise FloorplanError(f"{template}: line {number} uses '{symbol}', which {sizes_path.name} does not give")
     return {symbol: float(value) for symbol, value in sizes.items()}
 
 
@@ -417,4 +544,4 @@ def load_floorplan(path: str | Path) -> Floorplan:
     path = Path(path)
     if not path.is_file():
         raise FloorplanError(f"floorplan not found: {path}")
-    return parse_floorplan(path.read_text(), str(path), load_sizes(path.parent))
+    return parse_floorplan(read_text(path, FloorplanError), str(path), load_sizes(path.parent))

@@ -1,0 +1,71 @@
+# test input: changes to a freshly drawn cell's GDS (or to the floorplan it is drawn from, past the
+# generator's own refusals), each of which `ellnoisesizer check CELL` must fail with a line holding "says"
+
+[[case]]
+name = "empty top cell"
+cell = "resistor_sampler"
+edit = "empty"
+says = "holds no gate and no resistor segment, so nothing can be checked"
+
+[[case]]
+name = "empty top cell of a transistor cell"
+cell = "mirror_synapse"
+edit = "empty"
+says = "holds no gate and no resistor segment, so nothing can be checked"
+
+[[case]]
+name = "segment body removed"
+cell = "resistor_sampler"
+edit = "remove_body"
+segment = 2
+says = "resistor r: no segments in series join a to b in the GDS (from a: 1 segment to unlabelled net"
+
+[[case]]
+name = "segment marker removed"
+cell = "resistor_sampler"
+edit = "remove_marker"
+segment = 3
+says = "resistor r: 3 segments drawn in series from a to b, the floorplan lists 4"
+
+[[case]]
+name = "segment body removed in the bias"
+cell = "beta_bias"
+edit = "remove_body"
+segment = 20
+says = "resistor r: no segments in series join rs to vss in the GDS (from rs: 19 segments to unlabelled net"
+
+[[case]]
+name = "gate outside every ring"
+cell = "mirror_synapse"
+edit = "gate_outside"
+says = "lies in no ring"
+
+[[case]]
+name = "well cut to the ring"
+cell = "mirror_synapse"
+edit = "well_to_ring"
+says = "pfet gate at (7.59, 1.225) um lies outside every n-well"
+
+[[case]]
+name = "outer p ring on vdd"
+cell = "mirror_synapse"
+edit = "ring_nets"
+group = "mirror"
+nets = ["vdd", "vdd"]
+says = "is on vdd, where every p ring must be on vss"
+
+[[case]]
+name = "outer p ring on a signal net"
+cell = "device_sampler"
+edit = "ring_nets"
+group = "p"
+nets = ["vdd", "p_d"]
+says = "is on p_d, where every p ring must be on vss"
+
+[[case]]
+name = "pfet rings on the wrong rails"
+cell = "mirror_synapse"
+edit = "ring_nets"
+group = "mirror"
+nets = ["vss", "vdd"]
+says = "is on vss, where every n ring must be on vdd"
