@@ -8,7 +8,7 @@ BIN := $(VENV)/bin
 # the working tree's own source, so that a patched copy of the project builds from its patch
 TOOL := PYTHONPATH=src $(BIN)/python -m ellnoisesizer
 
-.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout views extract sim signoff test pending clean
+.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout views extract sim signoff test bench-layout pending clean
 
 all: signoff
 
@@ -59,6 +59,10 @@ signoff: gds rebuilt-netlists
 
 test: install
 	$(BIN)/python -m pytest -q
+
+# CPU time to build the mirror synapse at 8, 32 and 64 units a device (the tests never run it)
+bench-layout: install
+	$(TOOL).layout.benchmark
 
 pending:
 	@cat signoff/pending

@@ -62,23 +62,40 @@ def block_nodes(grid: Grid, fixed: dict[str, list[tuple[str, kdb.Box]]]) -> dict
     comes within spacing of a shape, or near shapes of two nets, is closed to every net,
     because a wire there would leave a gap narrower than the spacing rule.
     """
+    if grid.pitch < 1:
+        raise LayoutError(f"track pitch {grid.pitch} nm is not positive")
     blocked = {}
     space = {"met1": R.MET1_SPACE, "met2": R.MET2_SPACE}
     for layer in ("met1", "met2"):
-        shapes = fixed.get(layer, [])
-        for ix in range(grid.nx):
-            for iy in range(grid.ny):
-                area = footprint(layer, grid.x(ix), grid.y(iy))
-                halo = area.enlarged(space[layer], space[layer])
-                touching = {net for net, shape in shapes if shape.overlaps(area)}
-                near = {net for net, shape in shapes if shape.overlaps(halo)}
-                if not near:
-                    continue
-                if len(touching) == 1 and near == touching:
-                    blocked[(layer, ix, iy)] = touching.pop()
-                else:
-                    blocked[(layer, ix, iy)] = None
+        # the footprint is one box moved onto each node, so its reach is read once at the origin
+        area = footprint(layer, 0, 0)
+        halo = area.enlarged(space[layer], space[layer])
+        touching, near = {}, {}
+        for net, shape in fixed.get(layer, []):
+            if shape.empty():
+                continue
+            for reach, seen in ((area, touching), (halo, near)):
+                columns = node_span(shape.left, shape.right, grid.x0, grid.pitch, grid.nx, reach.left, reach.right)
+                rows = node_span(shape.bottom, shape.top, grid.y0, grid.pitch, grid.ny, reach.bottom, reach.top)
+                for ix in columns:
+                    for iy in rows:
+                        seen.setdefault((ix, iy), set()).add(net)
+
+        # same key order as a scan over ix, then iy
+        for ix, iy in sorted(near):
+            nets = touching.get((ix, iy), set())
+            blocked[(layer, ix, iy)] = next(iter(nets)) if len(nets) == 1 and near[(ix, iy)] == nets else None
     return blocked
+
+
+def node_span(low: int, high: int, origin: int, pitch: int, count: int, start: int, stop: int) -> range:
+    """Nodes on one axis whose box [node + start, node + stop] overlaps the span low to high.
+
+    The overlap is klayout's strict one, so a box that only touches the span is left out.
+    """
+    first = max(0, (low - stop - origin) // pitch + 1)
+    last = min(count - 1, (high - start - origin - 1) // pitch)
+    return range(first, last + 1)
 
 
 def draw_wires(canvas: Canvas, grid: Grid, wires):
@@ -271,8 +288,10 @@ def build(floorplan: Floorplan):
     def ring_pin(ring) -> Pin:
         for ix in range(grid.nx):
             for iy in range(grid.ny):
+                if blocked.get(("met1", ix, iy)) != ring.net:
+                    continue
                 area = footprint("met1", grid.x(ix), grid.y(iy))
-                if blocked.get(("met1", ix, iy)) == ring.net and not (kdb.Region(area) & ring.metal).is_empty():
+                if not (kdb.Region(area) & ring.metal).is_empty():
                     return Pin("met1", ix, iy)
         raise LayoutError(f"{ring.net}: no track lies on its ring")
 

@@ -6,6 +6,8 @@ import heapq
 from dataclasses import dataclass
 from typing import Iterable
 
+import numpy
+
 from ..errors import ToolError
 
 LAYERS = ("met1", "met2")
@@ -138,6 +140,32 @@ def _merge_runs(name: str, steps: dict[str, set[tuple[int, int]]],
     return wires
 
 
+def goal_distance(nx: int, ny: int, goals: Iterable[tuple[int, int]]) -> list[list[int]]:
+    """Least Manhattan distance from every node of the grid to a goal, as distance[ix][iy].
+
+    The transform runs along x and then along y, which is exact for the Manhattan metric.
+    Along each axis a running minimum of (value - index) gives the distance from the goals
+    below a node, and of (value + index) taken from the far end the distance from above.
+    """
+    goals = list(goals)
+    if not goals:
+        raise ValueError("no goal to measure a distance to")
+    for ix, iy in goals:
+        if not (0 <= ix < nx and 0 <= iy < ny):
+            raise ValueError(f"goal ({ix}, {iy}) is outside the {nx} x {ny} grid")
+
+    # any real distance on the grid is shorter than nx + ny
+    distance = numpy.full((nx, ny), nx + ny, dtype=numpy.int64)
+    columns, rows = zip(*goals)
+    distance[list(columns), list(rows)] = 0
+    for axis, count in ((0, nx), (1, ny)):
+        index = numpy.arange(count).reshape((-1, 1) if axis == 0 else (1, -1))
+        distance = numpy.minimum.accumulate(distance - index, axis=axis) + index
+        backward = numpy.flip(distance + index, axis=axis)
+        distance = numpy.flip(numpy.minimum.accumulate(backward, axis=axis), axis=axis) - index
+    return distance.tolist()
+
+
 class _Router:
     def __init__(self, nx: int, ny: int, blocked: dict, max_expansions: int, via_cost: int):
         self.nx = nx
@@ -147,6 +175,7 @@ class _Router:
         self.max_expansions = max_expansions
         self.via_cost = via_cost
         self.expansions = 0
+        self.runs: dict[tuple[Node, str], frozenset[Node]] = {}
 
     def inside(self, node: Node) -> bool:
         _, ix, iy = node
@@ -158,11 +187,15 @@ class _Router:
         holder = self.owner.get(node, _FREE)
         return holder is _FREE or holder == name
 
-    def drawn_run(self, node: Node, name: str) -> set[Node]:
+    def drawn_run(self, node: Node, name: str) -> frozenset[Node]:
         """The node plus the straight run of nodes the net already had drawn through it."""
-        run = {node}
         if self.drawn.get(node, _FREE) != name:
-            return run
+            return frozenset((node,))
+
+        # every node of a run has the same run, and the drawn nodes never change while routing
+        if (node, name) in self.runs:
+            return self.runs[(node, name)]
+        run = {node}
         for direction in (0, 1):
             cursor = node
             while True:
@@ -170,6 +203,9 @@ class _Router:
                 if not self.inside(cursor) or self.drawn.get(cursor, _FREE) != name:
                     break
                 run.add(cursor)
+        run = frozenset(run)
+        for member in run:
+            self.runs[(member, name)] = run
         return run
 
     def check_pins(self, net: Net) -> None:
@@ -194,31 +230,37 @@ class _Router:
 
     def search(self, name: str, tree: set[Node], targets: dict[Node, Pin],
                waiting: list[Pin]) -> list[Node]:
-        goals = sorted({(ix, iy) for _, ix, iy in targets})
+        distance = goal_distance(self.nx, self.ny, {(ix, iy) for _, ix, iy in targets})
 
         def estimate(node: Node) -> int:
-            return min(abs(node[1] - x) + abs(node[2] - y) for x, y in goals)
+            return distance[node[1]][node[2]]
 
         # heap entries sort on (f, h, counter); the counter settles all remaining ties
-        best: dict[Node, int] = {}
-        came_from: dict[Node, Node | None] = {}
+        best: dict[Node, int] = dict.fromkeys(tree, 0)
+        came_from: dict[Node, Node | None] = dict.fromkeys(tree)
         heap = []
-        counter = 0
-        for node in sorted(tree):
-            best[node] = 0
-            came_from[node] = None
-            h = estimate(node)
-            heap.append((h, h, counter, 0, node))
-            counter += 1
-        heapq.heapify(heap)
+
+        # Tree nodes skip the heap. Each would enter as (h, h, its index in seeds, 0, node), so they
+        # wait in that order in a list whose head is weighed against the heap's top at every pop.
+        # The pops are those of the full heap, but a search no longer pays for the whole tree.
+        seeds = sorted(tree)
+        heights = [distance[ix][iy] for _, ix, iy in seeds]
+        order = sorted(range(len(seeds)), key=heights.__getitem__)
+        next_seed = 0
+        counter = len(seeds)
 
         done = set()
         searched = 0
-        while heap:
+        while heap or next_seed < len(order):
             if self.expansions >= self.max_expansions:
                 raise RouteError(f"{name}: expansion limit of {self.max_expansions} for this net reached "
                                  f"while routing pin {waiting[0]} to the tree")
-            _, _, _, cost, node = heapq.heappop(heap)
+            seed = order[next_seed] if next_seed < len(order) else None
+            if seed is not None and (not heap or (heights[seed], heights[seed], seed) < heap[0][:3]):
+                cost, node = 0, seeds[seed]
+                next_seed += 1
+            else:
+                _, _, _, cost, node = heapq.heappop(heap)
             self.expansions += 1
             searched += 1
             if node in done or cost > best[node]:
@@ -252,7 +294,7 @@ class _Router:
         name = net.name
         # the budget is per net, so the net that runs out is the one named
         self.expansions = 0
-        tree = self.drawn_run(net.pins[0].node, name)
+        tree = set(self.drawn_run(net.pins[0].node, name))
         waiting = list(net.pins[1:])
         steps: dict[str, set[tuple[int, int]]] = {layer: set() for layer in LAYERS}
         vias: set[tuple[int, int]] = set()
