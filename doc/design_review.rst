@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and doc/beta_bias.md and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and doc/beta_bias.md and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +235,35 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - None needed for the 3 ms wait of the start-up row. A power-cycle case in the neuron's start-up bench is to come.
      - Listed (ellnoisesizer:neuron:power_cycle).
+   * - P1: the layout check passed a GDS holding only an empty top cell, a resistor with one body missing, a transistor outside every ring (dropped silently), and pfets whose n-well was cut down to the ring
+     - serious
+     - The check fails a cell with no gate and no resistor body, follows each resistor's bodies in series from one end net to the other and counts them, fails every gate in no ring and every body in series with no resistor, and reads each gate's device from its implant and marker, failing a pfet outside every n-well and an nfet inside one.
+     - tests/cases/layout_check_edits.toml through ``ellnoisesizer check`` in tests/test_layout_check.py (empty cells, a body removed in the sampler and in the bias, a poly.res marker removed, a unit copied outside the rings, the well cut to the ring).
+   * - P2: a resistor's inner nets (r_1, r_2, ...) could meet a floorplan net, so ``ends = ["a", "r_2"]`` looped segments 3 and 4 in the netlist alone (LVS read L=20 against L=40), and a port renamed r_5 tied the bias's timer output into the resistor
+     - serious
+     - A floorplan net that equals an inner net of a resistor, in any case, is refused with the segments it would join.
+     - tests/cases/name_edits.toml through ``gds`` and ``netlist`` in tests/test_floorplan_cases.py; tests/cases/resistor_loop.spice for the netlist chain reader of tests/test_resistor.py.
+   * - P3: names differing only in case (device letters A and a, groups n and N, nets syn_in and SYN_IN) gave a netlist that ngspice refuses or reads with an open output, while LVS passed
+     - serious
+     - Group and resistor names, nets and instance names are compared without case, as SPICE reads them, and two that meet are refused. Instance names that two devices reach in different ways (A with 12 units and A1) are refused the same way.
+     - tests/cases/name_edits.toml; tests/cases/instances_in_two_cases.spice for the reader that the netlist tests use.
+   * - P4: only the innermost ring's net was checked, so an outer p ring on vdd or on p_d, and a pfet group with its n ring on vss and its p ring on vdd, were drawn and passed the check, where LVS finds the rails shorted through the substrate
+     - serious
+     - Every ring, outer rings included, must be on the rail of its tap (p+ on ground, n+ on supply, vss and vdd unless the floorplan names others), in the generator and in the check. The check reads a ring's kind from its implant.
+     - tests/cases/name_edits.toml (refused by the generator) and tests/cases/layout_check_edits.toml (drawn from a floorplan changed after parsing, failed by the check).
+   * - P5: the template could disagree with sizes.toml: a symbol absent from sizes.toml simulated at the template's default, a second .param of a symbol was taken silently, and a .param continued on a + line lost its symbols
+     - serious
+     - The template is read as SPICE reads it, with continuation lines joined and names compared without case. Each symbol is defined once, and every symbol that an instance uses in braces must be given by sizes.toml, else the template and the symbol are named in the refusal.
+     - tests/test_inputs.py with tests/cases/input_edits.toml.
+   * - P6: non-UTF-8 inputs and ``track_pitch = 1e9`` ended in tracebacks, a second met1.drawing in the layer properties won silently, some refusals named no file, and 256 segments of 100 um were accepted and took 50 s to draw
+     - minor
+     - Each is refused in one line naming the file, errors raised while drawing included. track_pitch has an upper limit of 2 um, a layer given twice with other numbers is refused, and a resistor holds at most 64 segments, the bound on the units of one device. Pitches other than 0.46 um often do not draw, which is listed.
+     - tests/test_inputs.py with tests/cases/latin1 and tests/cases/layers, tests/test_resistor.py (64 accepted, 65 refused); ellnoisesizer:layout:track_pitch_range.
+   * - P7: five tests could not fail: a class relation fixed by its own definition, a drawn-cell test that compared 0 with 0 for the resistor sampler, a resistor test whose two sides both came from one floorplan's nets, a unit count of netlist against placement, and instance names compared with case
+     - minor
+     - Each now reads an independent source: the command line's output, every gate and body of the GDS against the groups and resistors that judged them, the GDS chain against the written netlist read as SPICE reads it, and the GDS devices and sizes against the netlist's.
+     - tests/test_floorplan_cases.py, tests/test_layout_check.py, tests/test_resistor.py, tests/test_netlist.py, each with a failing input from the cases above.
+   * - P8: the node blocker tested every grid node against every shape, so drawing time grew with the square of the unit count (0.46 s, 2.9 s and 10.4 s of CPU for a mirror copy at 8, 32 and 64 units a device)
+     - minor
+     - The blocker finds each shape's nodes by arithmetic on the track grid, and the router reads its goal estimate from a distance map made once a search. The GDS of all five cells is unchanged. The mirror copy now takes 0.24 s, 0.90 s and 2.43 s (ratio 10.3, where linear is 8), and beta_bias 1.2 s instead of 8.9 s.
+     - ``make bench-layout`` (never a timed test); tests/test_blocker.py against a brute-force blocker, a brute-force distance and the former search.

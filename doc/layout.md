@@ -9,7 +9,7 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | cell, kit | cell name (letters, digits and _) and process kit (sky130 only) |
 | ports | port order of the subcircuit, for example `["vdd", "vss", "syn_in", "syn_out"]`; each a plain name, listed once |
 | route_order | nets in the order the router takes them; every net with more than one pin must be listed |
-| track_pitch | routing pitch in um (0.46); at least 0.43 um, the met1 via pad plus the met1 spacing |
+| track_pitch | routing pitch in um (0.46); at least 0.43 um, the met1 via pad plus the met1 spacing, and at most 2 um |
 | pin_layer | met2 (default) or met3 for the signal ports |
 | group.device | nfet_01v8, pfet_01v8, nfet_01v8_lvt or pfet_01v8_lvt |
 | group.width, group.length | the symbols of sizes.toml that give the size of one unit in um |
@@ -18,11 +18,14 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | group.source, group.bulk, group.dummy | the shared source net, the body net, and the net that ties every dummy's gate and outer strip |
 | group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group, at most 64 units each) |
 | resistor.name, resistor.device | a resistor's name and its kind (res_xhigh_po_0p35) |
-| resistor.length, resistor.segments | the symbol of sizes.toml that gives one segment's body length in um (2 um to 100 um), and the number of segments in series (1 to 256) |
+| resistor.length, resistor.segments | the symbol of sizes.toml that gives one segment's body length in um (2 um to 100 um), and the number of segments in series (1 to 64, the same bound as the units of one device) |
 | resistor.ends, resistor.bulk, resistor.tier, resistor.ring | the nets at the two ends of the chain, the substrate net, the tier, and its one p ring on the bulk |
 | group.ring | rings from the inside out: an n ring (n+ tap in its own n-well) inside a p ring around pfets, a p ring (p+ tap in the substrate) alone around nfets; the innermost ring carries the group's bulk net |
+| ground, supply | the rails (vss and vdd unless given); every p ring, outer rings included, is on ground and every n ring on supply |
 
-Any other key is refused by name. Sizes must lie inside the device catalogue of src/ellnoisesizer/kit.py (W 0.42 um to 100 um, L 0.35 um to 20 um, and L at most 18.5 um below W 0.5 um, where ngspice stops at ss with "Pclm is not positive"). W and L are drawn about their centre lines, so both must be whole multiples of 10 nm; 0.355 um, for example, is refused by name.
+template.spice is read as SPICE reads it. A line that starts with `+` continues the line before, and symbols are compared without case. Every `.param` symbol is given once, every size in sizes.toml is a `.param` of the template, and every symbol that an instance uses inside braces (`w={w_b}` or `l={2*l_n}`) must be given by sizes.toml, so the template always simulates the sizes that are drawn. Every input file must be UTF-8. A layer that the kit's layer properties give twice with different numbers is refused with both pairs. A bare name such as boundary, to which the kit's own file gives four numbers, is refused only when a layer is looked up by it.
+
+Any other key is refused by name. SPICE reads names without case, so two nets, two groups or resistors, or two instances whose names differ only in case (`syn_in` and `SYN_IN`, device letters `A` and `a`) are refused, as is an instance name that two groups reach in different ways (`A` with 12 units and `A1` both give `mirror_A11`). A resistor named `r` takes the inner nets `r_1`, `r_2` and so on between its segments, and a floorplan net with one of those names is refused, because the netlist would join it to the middle of the resistor while the drawing keeps it apart. Sizes must lie inside the device catalogue of src/ellnoisesizer/kit.py (W 0.42 um to 100 um, L 0.35 um to 20 um, and L at most 18.5 um below W 0.5 um, where ngspice stops at ss with "Pclm is not positive"). W and L are drawn about their centre lines, so both must be whole multiples of 10 nm; 0.355 um, for example, is refused by name.
 
 ## Placement
 
@@ -40,7 +43,7 @@ Guard rings are closed loops of tap with licons, li1 and met1 on all four sides.
 
 The via stack goes from li1 through mcon, met1, via and met2 to via2 and met3. Each landing pad is drawn large enough for the enclosure, width and area rules, with the longer enclosure along the wire.
 
-A resistor is drawn as straight vertical segments of res_xhigh_po_0p35, two tracks (0.92 um) apart, above the 0.83 um that poly.9 asks for. Each segment is poly 0.35 um wide with poly.res over its body. At each end a head of poly holds a licon of 0.19 um x 2.0 um under li1, five mcons and a met1 pad. The urpm marker, 1.27 um wide around a single segment, covers the whole array and its heads, with psdm and npc around it. Neighbouring segments are joined in series by met1 links at their tops and bottoms in turn, so the two free heads are the ends that the router reaches. The sized netlist lists every segment as its own instance (res_xhigh_po_0p35 with its l), with the inner nets named after the resistor. The resistor has no gate, so the layout check passes over it.
+A resistor is drawn as straight vertical segments of res_xhigh_po_0p35, two tracks (0.92 um) apart, above the 0.83 um that poly.9 asks for. Each segment is poly 0.35 um wide with poly.res over its body. At each end a head of poly holds a licon of 0.19 um x 2.0 um under li1, five mcons and a met1 pad. The urpm marker, 1.27 um wide around a single segment, covers the whole array and its heads, with psdm and npc around it. Neighbouring segments are joined in series by met1 links at their tops and bottoms in turn, so the two free heads are the ends that the router reaches. The sized netlist lists every segment as its own instance (res_xhigh_po_0p35 with its l), with the inner nets named after the resistor.
 
 ## Routing
 
@@ -48,23 +51,38 @@ The router is a maze router on one track grid over the whole cell, with met1 car
 
 Groups stand side by side, each in its own rings, in one line or in two tiers. A routing channel with one track for each signal net shared between groups runs above a single line, or between the two tiers, and the signal pins sit on a row above everything. Ring nets join through the gaps between the rings and need no channel track. In spike_comparator the input pair, the load and the inverter's nfet form the lower tier and the gain stage, the bias, the tail and the inverter's pfet the upper one. In one line the cell was 1109.1 um2, and in two tiers it is 846.4 um2.
 
+## Drawing time
+
+The node blocker finds, for each drawn shape, the range of grid nodes whose footprint or spacing halo it overlaps by arithmetic on the track grid, instead of testing every node against every shape. The router's goal estimate, the least Manhattan distance to any goal node, is read from a distance map computed once a search, and the routed tree waits in a sorted list instead of being pushed onto the heap at every search. The drawn GDS and placement records of all five cells are the same as before the change (KLayout's LayoutDiff, and the records compared byte for byte).
+
+`make bench-layout` builds the mirror synapse with 8, 32 and 64 units in each of A and B and prints the CPU time of each whole build (placement, drawing and routing). On two cores of this machine the builds took 0.24 s, 0.90 s and 2.43 s, a ratio of 10.3 from 8 to 64 units where a linear tool would give 8. The code before the change took 0.42 s, 3.84 s and 15.67 s (ratio 37.3) in the same run, and beta_bias now draws in 1.2 s of CPU instead of 8.9 s. What remains above linear is the router, which computes its distance map over the whole grid for every pin it joins.
+
 ## Layout check
 
-Extraction and LVS cannot see where a unit sits, so `make check-layout` runs `ellnoisesizer check CELL` on every drawn cell before the sign-off. The check takes only the groups, their devices, unit counts, rows and rings from the floorplan. Everything else comes from the GDS. Each gate (poly over diffusion) is traced through diffusion, poly, tap, licon, li1 and the metals to the labelled nets of its gate and its two diffusions with KLayout's layout-to-netlist connectivity, and is called A, B or a dummy from those nets alone. The generator labels every net with a text on one of its pads, a port with a pin as well. Gates are grouped by the innermost closed tap ring around them, and the placement record is never read.
+Extraction and LVS cannot see where a unit sits, so `make check-layout` runs `ellnoisesizer check CELL` on every drawn cell before the sign-off. The check takes only the groups, their devices, unit counts, rows and rings, the resistors and the two rails from the floorplan. Everything else comes from the GDS. Each gate (poly over diffusion) is traced through diffusion, poly, tap, licon, li1 and the metals to the labelled nets of its gate and its two diffusions with KLayout's layout-to-netlist connectivity, and is called A, B or a dummy from those nets alone. Its device is read from the implant over it (psdm or nsdm) and the lvtn marker. Each resistor body (poly under poly.res) is traced the same way to the nets of its two heads, and the bodies are followed in series from the resistor's first end net through the unlabelled inner nets to its second. The generator labels every net with a text on one of its pads, a port with a pin as well, and leaves a resistor's inner nets unlabelled. Gates and bodies are grouped by the innermost closed tap ring around them, and the placement record is never read.
+
+The check fails the whole cell when the GDS holds no gate and no resistor body, or no gate while the floorplan has transistor groups. It fails, naming the place, when
+
+- a pfet gate lies outside every n-well, an nfet gate inside one, or a gate has no single implant,
+- a ring's net is not the rail of its tap (p+ on ground, n+ on supply), for every closed ring including the outer ones, or an n ring lies outside the well or a p ring partly in one,
+- a gate lies in no ring, a ring holds units of no group, or a resistor body is in series with no resistor of the floorplan.
 
 A group fails, with the group and the unit named, when
 
-- a unit's nets fit neither device nor a dummy,
+- a unit's nets fit neither device nor a dummy, or its drawn device is not the group's,
 - a device has more or fewer units than the floorplan lists,
 - any unit, dummies included, differs from the rest of its group in drawn W, L or gate orientation (each gate is one finger, so a unit drawn in two fingers counts as two units),
 - the centroids of A and B differ by more than one grid step (5 nm) in x or in y,
 - the group has another number of rows than the floorplan, or a row has no dummy at either end,
 - the closed rings around the group, inside out, are not the floorplan's (a gap turns a ring into a strip that encloses nothing).
 
-On the mirror synapse the check prints
+A resistor fails when no bodies in series join its two end nets, when the chain has another number of segments than the floorplan, when a body differs from the catalogue's width or the floorplan's length, or when its rings are not the floorplan's.
+
+On the mirror synapse and the resistor sampler the check prints
 
 ```
 pass  mirror_synapse group mirror: 6 units in 1 row, A at (34.040, 1.225) um; B at (34.040, 1.225) um; rings n (vdd), p (vss)
+pass  resistor_sampler resistor r: 4 segments in series from a to b, W = 0.35 um, L = 10 um; rings p (vss)
 ```
 
 and on a copy in which the half-width fault has drawn input device A of the comparator at W = 1 um, it prints, among others,
@@ -74,6 +92,8 @@ FAIL  spike_comparator group input: equal units: A1 at (3.91, 0.935) um is drawn
 ```
 
 The centroids of that copy still agree, because ABBA over BAAB keeps them together whatever the width, so the equal-unit rule is what catches it. tests/test_layout_check.py plants the other cases in copies of the drawn mirror with klayout.db: one unit's diffusion cut to half width, the last A unit moved by one track pitch (everything right of a line through its source strip shifted, so no net changes), the left end dummy removed, and a gap cut in the n ring. The centroid rule is also tried there with the unit moved by 10 nm (5 nm at the centroid, passes) and 12 nm (6 nm, fails). The case of two units whose gate and drain wiring are swapped is drawn by the generator itself from a sequence changed inside the test (D B B B A D over D A A A B D), because rewiring a drawn row with klayout.db would mean rerouting it. Both views of such a cell come from one placement, so LVS against its netlist passes, and the check fails it on the centroids in y.
+
+tests/cases/layout_check_edits.toml lists the cases that the check must fail through its command line: an empty top cell, one resistor body removed (in the sampler and in the bias), one poly.res marker removed (three segments in series where the floorplan lists four), a unit copied outside every ring, the mirror's n-well cut down to its ring, and rings drawn on the wrong net. The last are drawn by the generator from a floorplan changed in memory after parsing, because the generator itself refuses a ring off its rail.
 
 ## Cells
 
