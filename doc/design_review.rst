@@ -238,7 +238,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - P1: the layout check passed a GDS holding only an empty top cell, a resistor with one body missing, a transistor outside every ring (dropped silently), and pfets whose n-well was cut down to the ring
      - serious
      - The check fails a cell with no gate and no resistor body, follows each resistor's bodies in series from one end net to the other and counts them, fails every gate in no ring and every body in series with no resistor, and reads each gate's device from its implant and marker, failing a pfet outside every n-well and an nfet inside one.
-     - tests/cases/layout_check_edits.toml through ``ellnoisesizer check`` in tests/test_layout_check.py (empty cells, a body removed in the sampler and in the bias, a poly.res marker removed, a unit copied outside the rings, the well cut to the ring).
+     - tests/cases/layout_check_edits.toml through ``ellnoisesizer check`` in tests/test_layout_check.py (empty cells, a body removed in the sampler and in the bias, a poly.res marker removed, a unit copied outside the rings, the well cut to the ring, a well over an nfet, the lvtn marker removed).
    * - P2: a resistor's inner nets (r_1, r_2, ...) could meet a floorplan net, so ``ends = ["a", "r_2"]`` looped segments 3 and 4 in the netlist alone (LVS read L=20 against L=40), and a port renamed r_5 tied the bias's timer output into the resistor
      - serious
      - A floorplan net that equals an inner net of a resistor, in any case, is refused with the segments it would join.

@@ -9,7 +9,8 @@ import pytest
 from conftest import CASES, CELLS, MIRROR
 from ellnoisesizer.__main__ import main
 from ellnoisesizer.layout import cells, placement
-from ellnoisesizer.layout.check import CheckError, Gate, centroid_failure, check_cell, drawn, read_layout, report
+from ellnoisesizer.layout.check import (CheckError, Gate, Segment, centroid_failure, check_cell, closest_chain,
+                                        drawn, read_layout, report)
 from ellnoisesizer.layout.layers import layer
 from ellnoisesizer.layout.placement import load_floorplan, parse_floorplan, load_sizes
 
@@ -343,6 +344,18 @@ def well_to_ring(layout, top):
     replace(layout, top, "nwell.drawing", wells - kdb.Region(min(holes, key=lambda hole: hole.area())))
 
 
+def remove_layer(name):
+    def change(layout, top):
+        replace(layout, top, name, kdb.Region())
+    return change
+
+
+def well_over_first_group(layout, top):
+    # a well over the first unit's gate alone, inside its ring
+    gate = gates_of(layout, top)[0]
+    top.shapes(index(layout, "nwell.drawing")).insert(gate.enlarged(300, 300))
+
+
 def case_gds(case, folder):
     cell = case["cell"]
     if case["edit"] == "empty":
@@ -358,7 +371,8 @@ def case_gds(case, folder):
         write(floorplan, Path(folder) / f"{cell}.gds")
         return
     changes = {"remove_body": lambda: remove_body(case["segment"]), "remove_marker": lambda: remove_marker(case["segment"]),
-               "gate_outside": lambda: gate_outside, "well_to_ring": lambda: well_to_ring}
+               "gate_outside": lambda: gate_outside, "well_to_ring": lambda: well_to_ring,
+               "remove_layer": lambda: remove_layer(case["layer"]), "well_over_first_group": lambda: well_over_first_group}
     source = drawn_gds(cell, Path(tempfile.mkdtemp()))
     edited(source, Path(folder), changes[case["edit"]]())
 
@@ -370,3 +384,20 @@ def test_check_case_fails(case, tmp_path, monkeypatch, capsys):
     assert main(["check", case["cell"], "--gds", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert case["says"] in captured.out + captured.err, captured.out + captured.err
+
+
+def segment(x):
+    return Segment(x, 0, 350, 10000, ("a", "b"))
+
+
+@pytest.mark.parametrize("count, picked", [(4, 4), (3, 3), (2, 3), (5, 4), (7, 4)])
+def test_closest_chain_in_either_order(count, picked):
+    three, four = [segment(0)] * 3, [segment(1)] * 4
+    assert len(closest_chain([three, four], count)) == picked
+    assert len(closest_chain([four, three], count)) == picked
+
+
+def test_closest_chain_of_equal_distance_takes_the_shorter_in_either_order():
+    three, five = [segment(0)] * 3, [segment(1)] * 5
+    assert closest_chain([three, five], 4) is three
+    assert closest_chain([five, three], 4) is three

@@ -69,3 +69,16 @@ edit = "ring_nets"
 group = "mirror"
 nets = ["vss", "vdd"]
 says = "is on vss, where every n ring must be on vdd"
+
+[[case]]
+name = "lvt marker removed"
+cell = "device_sampler"
+edit = "remove_layer"
+layer = "lvtn.drawing"
+says = "group nl: M1 at (18.86, 1.015) um is drawn as nfet_01v8, where the group is nfet_01v8_lvt"
+
+[[case]]
+name = "n-well over an nfet group"
+cell = "device_sampler"
+edit = "well_over_first_group"
+says = "nfet gate at (2.3, 1.015) um lies in an n-well"

@@ -1,6 +1,6 @@
 # test input: edits of a copy of one cell's floorplan.toml that give names the two views would
-# read apart, or rings off their rail; both `gds` and `netlist` must refuse each with a line holding
-# "says". "old" is replaced by "new" everywhere in the file.
+# read apart, rings off their rail, or a resistor past its segment count; both `gds` and `netlist`
+# must refuse each with a line holding "says". "old" is replaced by "new" everywhere in the file.
 
 [[edit]]
 name = "resistor end on an inner net"
@@ -97,3 +97,10 @@ old = 'track_pitch = 0.46'
 new = """track_pitch = 0.46
 ground = 'VDD'"""
 says = "ground and supply are one net ('VDD')"
+
+[[edit]]
+name = "resistor past its segment count"
+cell = "resistor_sampler"
+old = "segments = 4"
+new = "segments = 65"
+says = "resistor 1: segments = 65 is outside 1 to 64"

@@ -315,7 +315,6 @@ def check_group(group: Group, units: list[Gate], rings: list[Ring]) -> GroupResu
     wanted = [(ring["kind"], ring["net"]) for ring in group.rings]
     found = [(ring.kind, ring.net) for ring in rings]
     if found != wanted:
-        describe = lambda listed: ", ".join(f"{kind} ({net})" for kind, net in listed) or "none"
         fail(f"group {group.name}: closed guard rings around the group, inside out: {describe(found)}; "
              f"the floorplan has {describe(wanted)}")
     return result
@@ -338,6 +337,14 @@ def chains(start: str, segments: list[Segment]) -> list[list[Segment]]:
             net = onward[0].nets[1] if onward[0].nets[0] == net else onward[0].nets[0]
         found.append(chain)
     return found
+
+
+def closest_chain(candidates: list[list[Segment]], count: int) -> list[Segment]:
+    """Of several chains between the same two nets, the one nearest the floorplan's count, the shorter on a tie.
+
+    Another chain between those nets is then in series with no resistor, which fails the cell.
+    """
+    return min(candidates, key=lambda chain: (abs(len(chain) - count), len(chain)))
 
 
 def chain_end(start: str, chain: list[Segment]) -> str:
@@ -475,8 +482,7 @@ def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
                 f"resistor {resistor.name}: no segments in series join {resistor.ends[0]} to {resistor.ends[1]} "
                 f"in the GDS (from {resistor.ends[0]}: {'; '.join(reached) or 'no segment'})"]))
             continue
-        # of several chains between the same nets, the one of the floorplan's length
-        chain = min(candidates, key=lambda chain: (abs(len(chain) - resistor.segments), len(chain)))
+        chain = closest_chain(candidates, resistor.segments)
         used_segments |= {id(segment) for segment in chain}
         places = {key(segment) for segment in chain}
         if len(places) != 1:

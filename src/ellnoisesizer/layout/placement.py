@@ -299,10 +299,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
                              "where gate pitches rounded up to whole tracks only waste area")
 
     groups, names = [], set()
-    tables = data.get("group", [])
-    if not isinstance(tables, list):
-        raise FloorplanError(f"{where}: 'group' must be list, got {tables!r}")
-    for index, table in enumerate(tables):
+    for index, table in enumerate(_tables(data, "group", where)):
         place_name = f"{where}: group {index + 1}"
         name, device_name = _named_table(table, GROUP_KEYS, DEVICES, names, place_name, "group")
         width, length = _size(table, "width", sizes, place_name), _size(table, "length", sizes, place_name)
@@ -343,10 +340,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         except FloorplanError as error:
             raise FloorplanError(f"{place_name}: {error}") from None
     resistors = []
-    tables = data.get("resistor", [])
-    if not isinstance(tables, list):
-        raise FloorplanError(f"{where}: 'resistor' must be list, got {tables!r}")
-    for index, table in enumerate(tables):
+    for index, table in enumerate(_tables(data, "resistor", where)):
         place_name = f"{where}: resistor {index + 1}"
         name, device_name = _named_table(table, RESISTOR_KEYS, RESISTORS, names, place_name, "resistor")
         length = _size(table, "length", sizes, place_name)
@@ -417,6 +411,13 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         if port not in used:
             raise FloorplanError(f"{where}: port '{port}' is on no device or ring")
     return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply)
+
+
+def _tables(data: dict, key: str, where: str) -> list:
+    tables = data.get(key, [])
+    if not isinstance(tables, list):
+        raise FloorplanError(f"{where}: '{key}' must be list, got {tables!r}")
+    return tables
 
 
 def _one_spelling(names: list[str], what: str, where: str) -> None:
