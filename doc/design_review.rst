@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and doc/beta_bias.md and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and doc/beta_bias.md and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,7 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - The blocker finds each shape's nodes by arithmetic on the track grid, and the router reads its goal estimate from a distance map made once a search. The GDS of all five cells is unchanged. The mirror copy now takes 0.24 s, 0.90 s and 2.43 s (ratio 10.3, where linear is 8), and beta_bias 1.2 s instead of 8.9 s.
      - ``make bench-layout`` (never a timed test); tests/test_blocker.py against a brute-force blocker, a brute-force distance and the former search.
+   * - P9: ten more tests could not fail or checked less than their names say: the card's temperature figure and a corner's tc1 built from the run's own numbers, the netlist's ports against the list they were written from, the card bound against a copy of its rule, the comparator's rows read from the placement record, a unit order against the sequence it was placed from, a table read back by its frequency column alone, an inversion charge against itself, a tolerance of 1e-40 on a spectrum's f^2 term, and an EKV current compared under numpy's absolute tolerance of 1e-8 A
+     - minor
+     - Each now reads an independent source: the card's expressions evaluated by ngspice, hand figures with literal numbers, the template's subcircuit line, the verdict that devices-check prints, the gates read back from the GDS. The EKV current, compared at 1% with no absolute tolerance, reads up to 2.3% high and is a listed miss.
+     - tests/test_resistor.py, test_passives.py, test_netlist.py, test_pelgrom.py, test_comparator.py, test_placement.py, test_ngspice.py, test_devices.py, test_flicker.py; ellnoisesizer:devices:ekv_full_supply_synthetic.

@@ -1,10 +1,11 @@
 import shutil
+from collections import Counter
 
 import pytest
 
-from conftest import CASES, CELLS, ROOT, bench_deck, figures
+from conftest import CASES, CELLS, ROOT, bench_deck, drawn_cell, figures
 from ellnoisesizer.__main__ import main
-from ellnoisesizer.layout import cells
+from ellnoisesizer.layout.check import drawn
 from ellnoisesizer.layout.placement import DUMMY, load_floorplan
 from ellnoisesizer.ngspice import Job, SimulationError, run
 
@@ -60,22 +61,36 @@ def test_offset_is_the_trip_difference_over_the_gain(tmp_path):
 
 # the drawn cell
 
-def test_matched_groups_drawn_in_two_rows():
-    _, record = cells.build(load_floorplan(COMPARATOR / "floorplan.toml"))
-    for name in ("input", "load"):
-        units = [unit for unit in record["units"] if unit["group"] == name]
-        rows = sorted({unit["y_um"] for unit in units})
-        assert len(rows) == 2
-        for y in rows:
-            row = sorted((unit for unit in units if unit["y_um"] == y), key=lambda unit: unit["x_um"])
-            assert [unit["kind"] for unit in row[::len(row) - 1]] == [DUMMY, DUMMY]
-            assert DUMMY not in [unit["kind"] for unit in row[1:-1]]
-        centres = {}
-        for kind in ("A", "B"):
-            chosen = [unit for unit in units if unit["kind"] == kind]
-            centres[kind] = (sum(unit["x_um"] for unit in chosen) / len(chosen),
-                             sum(unit["y_um"] for unit in chosen) / len(chosen))
-        assert centres["A"] == pytest.approx(centres["B"], abs=1e-6)
+# devices of the two matched groups by their gate and drain nets in the floorplan, and the rail of their dummies
+MATCHED = {"input": ("nfet_01v8", "vss", {("inp", "mirror"): "A", ("inn", "stage1"): "B"}),
+           "load": ("pfet_01v8", "vdd", {("mirror", "mirror"): "A", ("mirror", "stage1"): "B"})}
+
+
+@pytest.mark.parametrize("name", sorted(MATCHED))
+def test_matched_groups_drawn_in_two_rows(tmp_path, name):
+    # gates read back from the GDS, each named by the nets that the drawn metal gives it
+    layout, top, _ = drawn_cell(load_floorplan(COMPARATOR / "floorplan.toml"), tmp_path / "spike_comparator.gds")
+    kind, rail, devices = MATCHED[name]
+    units = []
+    for gate in drawn(layout, top).gates:
+        drains = gate.diffusions & {"mirror", "stage1"}
+        if gate.device != kind or not drains:
+            continue
+        letter = DUMMY if gate.gate == rail else devices.get((gate.gate, *drains), "?")
+        units.append((letter, gate.x / 1000, gate.y / 1000))
+
+    assert Counter(letter for letter, _, _ in units) == {"A": 4, "B": 4, DUMMY: 4}, units
+    rows = sorted({y for _, _, y in units})
+    assert len(rows) == 2
+    for row in rows:
+        letters = [letter for letter, _, y in sorted(units, key=lambda unit: unit[1]) if y == row]
+        assert [letters[0], letters[-1]] == [DUMMY, DUMMY]
+        assert DUMMY not in letters[1:-1]
+    centres = {}
+    for letter in ("A", "B"):
+        chosen = [unit for unit in units if unit[0] == letter]
+        centres[letter] = (sum(x for _, x, _ in chosen) / len(chosen), sum(y for _, _, y in chosen) / len(chosen))
+    assert centres["A"] == pytest.approx(centres["B"], abs=1e-6)
 
 
 def test_gain_stage_has_the_load_current_density():

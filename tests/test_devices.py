@@ -30,10 +30,19 @@ def test_ekv_fit_recovers_its_parameters():
     assert fit["dibl"] == pytest.approx(0.01, abs=2e-3)
     assert fit["rms"] < 0.01
 
+
+# The 1% is relative alone (atol=0), because np.allclose's default atol of 1e-8 A passes every current here
+# below 1 uA. The fit puts 0.0109 on DIBL and 0.0090 on lambda and reads 1% to 2.3% high from 0.31 V to 0.57 V.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: full-supply current of the EKV fit up to 2.3% high in weak inversion, "
+                          "past the 1% bound")
+def test_ekv_fit_gives_the_full_supply_current():
     # DIBL takes up part of lambda, and the two together give the full-supply current
+    gate = np.arange(0.0, 1.8001, 0.005)
+    fit = fit_instance(gate, sweeps_of(TRUE_FIT, gate), 27.0)
     selected = (gate > 0.3) & (gate < 0.7)
     full = ekv_current(fit, gate[selected], 1.8, 27.0)
-    assert np.allclose(full, ekv_current(TRUE_FIT, gate[selected], 1.8, 27.0), rtol=0.01)
+    assert np.allclose(full, ekv_current(TRUE_FIT, gate[selected], 1.8, 27.0), rtol=0.01, atol=0)
 
 
 def test_ekv_fit_refuses_a_flat_sweep():
@@ -47,6 +56,9 @@ def test_inversion_charge_limits():
     # weak inversion in saturation: Q = 2 n Cox UT W L qs / 2, and qs = i for small i
     charges = normalised_charges(TRUE_FIT, 0.2, 0.9, 27.0)
     assert charges[1] < 1e-6 * charges[0]
+    # by hand: vp = (0.2 - 0.55 + 0.01 x 0.9) / 1.4 = -0.24357 V = -9.4171 UT, i = ln^2(1 + e^-4.7085) = 8.0598e-5,
+    # qs = sqrt(0.25 + i) - 0.5 = 8.0591e-5
+    assert charges[0] == pytest.approx(8.0591e-5, rel=1e-4)
     charge = inversion_charge(TRUE_FIT, 0.2, 0.9, 4e-6, 2e-6, 8e-3, 27.0)
     thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
     assert charge == pytest.approx(1.4 * 8e-3 * thermal * 8e-12 * charges[0], rel=1e-3, abs=0)

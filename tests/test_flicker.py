@@ -78,7 +78,8 @@ def test_split_finds_the_floor():
     flicker, floor, rise = noise.separate(frequency, spectrum(frequency, 1e-20, 1e-26, 0.84), 0.84)
     assert floor == pytest.approx(1e-26, rel=1e-6, abs=0)
     assert flicker == pytest.approx(1e-20, rel=1e-6, abs=0)
-    assert rise == pytest.approx(0.0, abs=1e-40)
+    # the f^2 term is judged where it is largest, at 1 GHz, against a millionth of the floor
+    assert rise * frequency[-1] ** 2 == pytest.approx(0.0, abs=1e-6 * 1e-26)
 
 
 @pytest.mark.parametrize("exponent", [0.84, 1.0, 1.2])

@@ -85,6 +85,7 @@ def test_table_reads_back(tmp_path):
     path = write(tmp_path / "t.txt", " frequency onoise_spectrum\n 1 2e-12\n 10 1e-12\n")
     table = read_table(path, columns=["onoise_spectrum"], rows=2)
     assert np.allclose(table["frequency"], [1, 10])
+    assert table["onoise_spectrum"].tolist() == [2e-12, 1e-12]
 
 
 @pytest.mark.parametrize("text, message", [

@@ -19,6 +19,8 @@ CARD_MIM_DW_UM = 1.5e-07 * 1e6
 
 # continuous/parameters_res_nom.spice: sw_sky130_fd_pr__res_xhigh_po_rs
 CARD_XHIGH_RS = 2000.0
+# the same parameter in parameters_res_{nom,high,low}.spice, by the res of a corner
+CARD_XHIGH_RS_BY_RES = {"nom": 2000.0, "high": 2300.0, "low": 1700.0}
 # continuous/models_resistors.spice, subcircuit sky130_fd_pr__res_xhigh_po: leff, weff, the
 # current-crowding term below w = 0.69 um, rhead0, and the body's voltage terms bp2, bq2, bp22, bp23
 CARD_LENGTH_SHRINK = 0.0592
@@ -193,10 +195,13 @@ def test_every_corner(tmp_path):
         resistor = result[item.name]["resistor"]
         temperature = resistor["temperature"]
         step = item.temp - CARD_TNOM
-        expected = 1 + temperature["tc1"] * step + temperature["tc2"] * step ** 2
+        # the card's tc1 at this corner's sheet by hand, not the tc1 that the run read back
+        tc1 = -1.47e-3 - 5e-7 * CARD_XHIGH_RS_BY_RES[item.res]
+        expected = 1 + tc1 * step + CARD_TC2 * step ** 2
         # ngspice leaves the behavioural body at its nominal value at every temperature
         assert temperature["rsq_tnom_ohm"] == pytest.approx(resistor["rsq_ohm"], rel=1e-6)
-        assert temperature["ratio"] == pytest.approx(expected, rel=1e-6)
+        assert temperature["tc1"] == pytest.approx(tc1, rel=1e-9), item.name
+        assert temperature["ratio"] == pytest.approx(expected, rel=1e-6), item.name
         assert temperature["tc2"] == CARD_TC2
 
     assert result["tt"]["resistor"]["temperature"]["tc1"] == pytest.approx(CARD_TC1, rel=1e-9)

@@ -1,8 +1,10 @@
+import copy
+
 import numpy as np
 import pytest
 
 from conftest import ROOT
-from ellnoisesizer.devices import pelgrom
+from ellnoisesizer.devices import characterise, pelgrom
 from ellnoisesizer.devices.dc import FitError
 from ellnoisesizer.devices.store import read_fit
 from ellnoisesizer.kit import device
@@ -95,8 +97,21 @@ def test_worst_ratio_in_both_orders(fitted, worst):
 
 
 @pytest.mark.parametrize("ratio, inside", [(1.1999, True), (1.2001, False), (0.8001, True), (0.7999, False)])
-def test_card_bound(ratio, inside):
+def test_card_bound(committed, monkeypatch, capsys, tmp_path, ratio, inside):
     assert (abs(pelgrom.worst_ratio([ratio], [1.0]) - 1.0) <= pelgrom.CARD_TOLERANCE) == inside
+
+    # devices-check's own verdict, read from the line it prints. The Monte Carlo run is replaced by a
+    # fresh fit that sits at the card everywhere but at one size.
+    fresh = copy.deepcopy(committed["nfet_01v8"])
+    fitted = list(fresh["sizes"]["card_vt"])
+    fitted[3] *= ratio
+    fresh["sizes"]["fitted_vt"] = fitted
+    monkeypatch.setattr(characterise, "run_mismatch", lambda *arguments: {"nfet_01v8": fresh})
+    checks = characterise.Checks(set())
+    characterise.check_mismatch(checks, [device("nfet_01v8")], None, {}, committed, tmp_path, 1)
+    verdicts = {line.split()[1].rstrip(":"): line.split()[0] for line in capsys.readouterr().out.splitlines()}
+    assert verdicts["card_nfet_01v8_fresh"] == ("ok" if inside else "FAIL"), verdicts
+    assert verdicts["card_nfet_01v8_committed"] == "ok", verdicts
 
 
 def test_worst_ratio_refuses_nothing():

@@ -54,7 +54,7 @@ def test_mirror_strips_and_terminals():
     assert group.strips == [expected]
 
     kinds = [unit.kind for unit in group.units]
-    assert kinds == group.sequence[0]
+    assert kinds == group.sequence[0] == ["D", "A", "B", "B", "A", "D"]
     for unit in group.units:
         if unit.kind == DUMMY:
             assert (unit.gate, unit.source, unit.drain) == ("vdd", "vdd", "syn_in")

@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from conftest import CASES, CELLS, LIMITS, drawn_cell, series_chain, spice_instances
+from conftest import CASES, CELLS, LIMITS, drawn_cell, figures, series_chain, spice_instances
+from ellnoisesizer.devices.passives import body_temperature_card
 from ellnoisesizer.layout.check import chain_end, chains, drawn
 from ellnoisesizer.layout.placement import FloorplanError, load_floorplan, load_sizes, parse_floorplan
 from ellnoisesizer.netlist import write_netlist
@@ -113,21 +114,35 @@ def test_sampler_resistance_by_hand(tmp_path):
 
 
 def test_body_has_no_temperature_coefficient_in_ngspice(tmp_path):
-    # R of the sampler at tt at 0, 27 and 85 C, against what the card's tc1 and tc2 imply (F5)
+    # R of the sampler at tt at 0, 27 and 85 C against what the kit's card asks for (F5). Each deck also
+    # evaluates the card's own tc1 and tc2 expressions at the corner it runs.
     import dataclasses
     typical = corner(load_corners(LIMITS), "tt")
+    card = body_temperature_card()
     measured = {}
     for temperature in (0.0, 27.0, 85.0):
         deck = ["* resistor sampler at 0.1 V"] + corner_header(dataclasses.replace(typical, temp=temperature)) + [
             f".include {CELLS.parent / 'netlists' / 'resistor_sampler.spice'}",
             "xdut 0 a 0 resistor_sampler", "va a 0 0.1",
+            f"vtc1 tc1 0 dc {card['tc1']}", f"vtc2 tc2 0 dc {card['tc2']}",
             ".control", "set num_threads=1", "op", "let resistance = -0.1 / i(va)",
-            'echo "resistance = $&resistance"', ".endc", ".end"]
+            "let card_tc1 = v(tc1)", "let card_tc2 = v(tc2)",
+            'echo "resistance = $&resistance"', 'echo "card_tc1 = $&card_tc1"', 'echo "card_tc2 = $&card_tc2"',
+            ".endc", ".end"]
         log = run(Job(f"sampler{temperature:g}", "\n".join(deck) + "\n", tmp_path / f"run{temperature:g}"))
-        measured[temperature] = float(re.search(r"^resistance = (\S+)", log, re.MULTILINE).group(1))
-    tc1, tc2 = -1.47e-3 - 5e-7 * CARD_XHIGH_RS, 2.7e-6
+        measured[temperature] = figures(log)
+
+    def card_factor(values, temperature):
+        step = temperature - card["tnom"]
+        return 1 + values["card_tc1"] * step + values["card_tc2"] * step ** 2
+
+    # by hand at rs = 2000: tc1 = -2.47e-3 and tc2 = 2.7e-6 about 25 C, so over 27 C the card asks for
+    # (1 - 0.1482 + 0.00972) / 0.99507 = 0.8658 at 85 C and (1 + 0.06175 + 0.00169) / 0.99507 = 1.0687 at 0 C
+    by_hand = {0.0: 1.0687, 85.0: 0.8658}
     for temperature in (0.0, 85.0):
-        card = (1 + tc1 * (temperature - 25) + tc2 * (temperature - 25) ** 2) / (1 + tc1 * 2 + tc2 * 4)
+        card_ratio = card_factor(measured[temperature], temperature) / card_factor(measured[27.0], 27.0)
         # flat within 0.2% in ngspice, where the card asks for -13.4% at 85 C and +6.9% at 0 C
-        assert measured[temperature] / measured[27.0] == pytest.approx(1.0, abs=0.002)
-        assert abs(card - 1.0) > 0.05
+        ratio = measured[temperature]["resistance"] / measured[27.0]["resistance"]
+        assert ratio == pytest.approx(1.0, abs=0.002)
+        assert abs(card_ratio - 1.0) > 0.05
+        assert card_ratio == pytest.approx(by_hand[temperature], abs=1e-3)
