@@ -356,6 +356,13 @@ def well_over_first_group(layout, top):
     top.shapes(index(layout, "nwell.drawing")).insert(gate.enlarged(300, 300))
 
 
+def ring_gap(layout, top):
+    tap = kdb.Region(top.begin_shapes_rec(index(layout, "tap.drawing"))).merged()
+    inner = min(tap.each(), key=lambda polygon: polygon.bbox().area()).bbox()
+    gap = kdb.Box(inner.center().x - 200, inner.bottom - 10, inner.center().x + 200, inner.bottom + 1000)
+    replace(layout, top, "tap.drawing", tap - kdb.Region(gap))
+
+
 def case_gds(case, folder):
     cell = case["cell"]
     if case["edit"] == "empty":
@@ -372,7 +379,8 @@ def case_gds(case, folder):
         return
     changes = {"remove_body": lambda: remove_body(case["segment"]), "remove_marker": lambda: remove_marker(case["segment"]),
                "gate_outside": lambda: gate_outside, "well_to_ring": lambda: well_to_ring,
-               "remove_layer": lambda: remove_layer(case["layer"]), "well_over_first_group": lambda: well_over_first_group}
+               "remove_layer": lambda: remove_layer(case["layer"]), "well_over_first_group": lambda: well_over_first_group,
+               "ring_gap": lambda: ring_gap}
     source = drawn_gds(cell, Path(tempfile.mkdtemp()))
     edited(source, Path(folder), changes[case["edit"]]())
 

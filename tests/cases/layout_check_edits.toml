@@ -82,3 +82,9 @@ name = "n-well over an nfet group"
 cell = "device_sampler"
 edit = "well_over_first_group"
 says = "nfet gate at (2.3, 1.015) um lies in an n-well"
+
+[[case]]
+name = "gap in a resistor's ring"
+cell = "resistor_sampler"
+edit = "ring_gap"
+says = "resistor r: closed guard rings around the resistor, inside out: none; the floorplan has p (vss)"

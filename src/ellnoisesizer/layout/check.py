@@ -312,11 +312,9 @@ def check_group(group: Group, units: list[Gate], rings: list[Ring]) -> GroupResu
             if message:
                 fail(message)
 
-    wanted = [(ring["kind"], ring["net"]) for ring in group.rings]
-    found = [(ring.kind, ring.net) for ring in rings]
-    if found != wanted:
-        fail(f"group {group.name}: closed guard rings around the group, inside out: {describe(found)}; "
-             f"the floorplan has {describe(wanted)}")
+    message = ring_failure("group", group.name, group.rings, rings)
+    if message:
+        fail(message)
     return result
 
 
@@ -366,16 +364,23 @@ def check_resistor(resistor: Resistor, chain: list[Segment], rings: list[Ring]) 
             fail(f"resistor {resistor.name}: segment {index} at {segment.where()} is drawn W = "
                  f"{segment.width / 1000:g} um, L = {segment.length / 1000:g} um, the floorplan's is W = "
                  f"{width / 1000:g} um, L = {resistor.length_nm / 1000:g} um")
-    wanted = [(ring["kind"], ring["net"]) for ring in resistor.rings]
-    found = [(ring.kind, ring.net) for ring in rings]
-    if found != wanted:
-        fail(f"resistor {resistor.name}: closed guard rings around it, inside out: {describe(found)}; "
-             f"the floorplan has {describe(wanted)}")
+    message = ring_failure("resistor", resistor.name, resistor.rings, rings)
+    if message:
+        fail(message)
     return result
 
 
-def describe(rings: list[tuple[str, str]]) -> str:
-    return ", ".join(f"{kind} ({net})" for kind, net in rings) or "none"
+def ring_failure(what: str, name: str, specs: list[dict], rings: list[Ring]) -> str | None:
+    """A message when the closed rings drawn around a group or resistor, inside out, are not the floorplan's."""
+    def describe(listed):
+        return ", ".join(f"{kind} ({net})" for kind, net in listed) or "none"
+
+    wanted = [(spec["kind"], spec["net"]) for spec in specs]
+    found = [(ring.kind, ring.net) for ring in rings]
+    if found == wanted:
+        return None
+    return (f"{what} {name}: closed guard rings around the {what}, inside out: {describe(found)}; "
+            f"the floorplan has {describe(wanted)}")
 
 
 def cell_failures(floorplan: Floorplan, cell: Drawn) -> list[str]:

@@ -93,7 +93,7 @@ FAIL  spike_comparator group input: equal units: A1 at (3.91, 0.935) um is drawn
 
 The centroids of that copy still agree, because ABBA over BAAB keeps them together whatever the width, so the equal-unit rule is what catches it. tests/test_layout_check.py plants the other cases in copies of the drawn mirror with klayout.db: one unit's diffusion cut to half width, the last A unit moved by one track pitch (everything right of a line through its source strip shifted, so no net changes), the left end dummy removed, and a gap cut in the n ring. The centroid rule is also tried there with the unit moved by 10 nm (5 nm at the centroid, passes) and 12 nm (6 nm, fails). The case of two units whose gate and drain wiring are swapped is drawn by the generator itself from a sequence changed inside the test (D B B B A D over D A A A B D), because rewiring a drawn row with klayout.db would mean rerouting it. Both views of such a cell come from one placement, so LVS against its netlist passes, and the check fails it on the centroids in y.
 
-tests/cases/layout_check_edits.toml lists the cases that the check must fail through its command line: an empty top cell, one resistor body removed (in the sampler and in the bias), one poly.res marker removed (three segments in series where the floorplan lists four), a unit copied outside every ring, the mirror's n-well cut down to its ring, an n-well drawn over one nfet, the lvtn marker removed from the device sampler, and rings drawn on the wrong net. The last are drawn by the generator from a floorplan changed in memory after parsing, because the generator itself refuses a ring off its rail.
+tests/cases/layout_check_edits.toml lists the cases that the check must fail through its command line: an empty top cell, one resistor body removed (in the sampler and in the bias), one poly.res marker removed (three segments in series where the floorplan lists four), a unit copied outside every ring, the mirror's n-well cut down to its ring, an n-well drawn over one nfet, the lvtn marker removed from the device sampler, a gap cut in the resistor sampler's ring, and rings drawn on the wrong net. The last are drawn by the generator from a floorplan changed in memory after parsing, because the generator itself refuses a ring off its rail.
 
 ## Cells
 
