@@ -1,6 +1,8 @@
 # ellnoisesizer: sized netlists, layouts and sign-off of the neuron's cells
 
 CELLS := mirror_synapse spike_comparator beta_bias device_sampler resistor_sampler
+# cells with a template and sizes but no floorplan yet, which have a netlist and no layout
+SCHEMATIC_CELLS := lif_neuron
 CONFIG := signoff/lif_neuron.toml
 PYTHON ?= python3
 VENV := build/venv
@@ -8,7 +10,7 @@ BIN := $(VENV)/bin
 # the working tree's own source, so that a patched copy of the project builds from its patch
 TOOL := PYTHONPATH=src $(BIN)/python -m ellnoisesizer
 
-.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout views extract sim signoff test bench-layout pending clean
+.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout views extract sim neuron-sim signoff test bench-layout pending clean
 
 all: signoff
 
@@ -30,11 +32,11 @@ devices-check: install
 
 # committed sized netlists, rewritten only on request
 netlists: install
-	for cell in $(CELLS); do $(TOOL) netlist $$cell --out netlists || exit 1; done
+	for cell in $(CELLS) $(SCHEMATIC_CELLS); do $(TOOL) netlist $$cell --out netlists || exit 1; done
 
 # the same netlists rebuilt for the [[rebuilt]] comparison
 rebuilt-netlists: install
-	for cell in $(CELLS); do $(TOOL) netlist $$cell --out build/netlists || exit 1; done
+	for cell in $(CELLS) $(SCHEMATIC_CELLS); do $(TOOL) netlist $$cell --out build/netlists || exit 1; done
 
 gds: install
 	for cell in $(CELLS); do $(TOOL) gds $$cell --out build/gds || exit 1; done
@@ -54,6 +56,10 @@ extract: gds
 sim: gds rebuilt-netlists
 	signoff sim $(CONFIG) synapse comparator comparator_timing --out build/sim
 
+# the neuron's benches on its schematic at every corner, as doc/lif_neuron.md quotes them
+neuron-sim: rebuilt-netlists
+	signoff sim $(CONFIG) firing startup recovery neuron_parts --schematic --out build/neuron-sim
+
 signoff: gds rebuilt-netlists
 	signoff run $(CONFIG)
 
@@ -68,4 +74,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/netlists build/extract build/extracted build/sim build/signoff build/devices build/devices-check
+	rm -rf build/gds build/netlists build/extract build/extracted build/sim build/neuron-sim build/signoff build/devices build/devices-check

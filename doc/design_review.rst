@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and doc/beta_bias.md and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and doc/beta_bias.md and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. Rows N1 to N6 are the plan's fourth round, on the neuron drawn whole, and rows K1 and K2 were found when the neuron's schematic was built (doc/lif_neuron.md). A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - F4: narrow, long devices stop ngspice at ss with "Pclm is not positive"
      - serious
      - The device catalogue stops L at 18.5 um below W 0.5 um, and every device's box is run at every corner.
-     - tests/test_box.py. The bias uses no device longer than 4 um.
+     - tests/test_box.py. The longest devices of the bias are the leak diode's units (W 0.42 um, L 10 um), inside the catalogue's box, and the sign-off run simulates them at ss.
    * - F5: ngspice applies no temperature coefficient to the resistor body, so the bias at ff sits about 13% below what the card implies
      - serious
      - The bias is simulated a second time with each segment scaled by the card's tc1 and tc2, and the worse leak of the two is held against the 65 pA floor (84.0 pA at ss with the card's coefficient, 88.6 pA as simulated after extraction).
@@ -218,14 +218,14 @@ This table holds the findings of the design review of the architecture, the fix 
    * - B5: with 10 us steps over the fast ramp, the start-up bench on the template at fs, 0 C, 1.71 V settled on a solution with the resistor's top far outside the rails (the card's voltage term lets R collapse) and reported ratios of 1360 and 6.6e-5 without an error
      - minor
      - The fast ramp has a time point every 2 us, and the bench prints the highest voltage on the resistor's top over both ramps, held under 500 mV by a row of ours.
-     - The bias_start_node row after extraction (57 mV to 77 mV) and tests/test_bias.py at every corner.
+     - The bias_start_node row after extraction (43 mV to 74 mV) and tests/test_bias.py at every corner.
    * - B6: the timer output rises from 2.55 nA at tt to 3.60 nA at ff (4.14 nA with the card's coefficient, 5.07 nA at the worst of 40 mismatch seeds), so a timer sized for 13 us at tt runs 6.5 us to 9.2 us at ff
      - serious
      - None yet: the timer is part of the neuron, and must be sized against the bias at ff with the card's coefficient and mismatch.
      - Not built yet (ellnoisesizer:neuron:timer_bias).
    * - B7: the leak diode (W 2.3 um, L 2 um) does not track the leak device (W 0.42 um, L 10 um) across the skewed corners, so the leak is 70.1 pA at fs, 0 C, 1.71 V with the card's coefficient, and 21 of 80 mismatch samples there fall under 65 pA
      - minor
-     - None yet. A diode built from units of the leak device's own geometry held the ratio within 1.3% at every corner in the review's run, at the cost of a long row.
+     - The leak diode is 22 units of the leak device's own geometry in one row, and the leak stays at 44.7e-3 to 45.4e-3 of the comparator bias at every corner. The row doubles the cell's area. With mismatch on the high sheet with the card's coefficient, 5 of 80 samples still fall under 65 pA.
      - The bias_leak_floor row (nominal corners only). Listed (ellnoisesizer:neuron:leak_tracking).
    * - B8: with mismatch at ff, 13 of 40 seeds put the comparator bias over the 4.5 nA that the comparator was simulated to (highest 5.26 nA)
      - minor
@@ -271,3 +271,35 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - Each now reads an independent source: the card's expressions evaluated by ngspice, hand figures with literal numbers, the template's subcircuit line, the verdict that devices-check prints, the gates read back from the GDS. The EKV current, compared at 1% with no absolute tolerance, reads up to 2.3% high and is a listed miss.
      - tests/test_resistor.py, test_passives.py, test_netlist.py, test_pelgrom.py, test_comparator.py, test_placement.py, test_ngspice.py, test_devices.py, test_flicker.py; ellnoisesizer:devices:ekv_full_supply_synthetic.
+   * - N1: a capm edge may not straddle nwell, diff, tap, poly, li1 or met1, so a 1 pF MIM cannot sit over part of a serpentine resistor
+     - serious
+     - The neuron takes 1 pF, one 22 um x 22 um cap_mim_m3_1 (981 fF at tt from the committed fit), which the layout must draw over a resistor sub-array of about that size with its heads and joins inside. Every bench and hand calculation carries this value.
+     - The neuron's benches and hand calculations (doc/lif_neuron.md). The drawn capacitor and its own test of capm.10 on all six layers are not built yet: ellnoisesizer:layout:mim_over_resistor.
+   * - N2: at a 1 us step the neuron's transients on the extracted netlist alone would take about 47 minutes of CPU
+     - serious
+     - Each bench saves only vmem, spike and the supply current, and its maximum step (5 us, gear) was fixed by a run at a tenth of it. The power bench's calibration belongs to the next part of the neuron.
+     - The CPU table and the tenth-step comparison in doc/lif_neuron.md. The power bench is held by lif_neuron:spec:supply_current.
+   * - N3: SLSQP cannot see the generator's area, because its finite differences leave the bounding box unchanged
+     - serious
+     - A smooth area model fitted to the packed boxes, a discrete pass over unit counts and rows, and the generator's box as the final check.
+     - Not built: ellnoisesizer:sizing:search.
+   * - N4: the routing lever was counted twice in the area estimate
+     - minor
+     - Corrected in the plan. The neuron's area is judged only on its layout.
+     - lif_neuron:spec:cell_area, pending until the neuron is drawn.
+   * - N5: the CI times in the plan disagreed, and the CI table summed past its target
+     - minor
+     - Corrected in the plan. The neuron's benches have their CPU time on one thread measured and listed.
+     - The CPU table in doc/lif_neuron.md and the two-core time of .ci/run in the closing note of the landing.
+   * - N6: the plan gave the timer two targets, 13 us and 21 us at tt, and 13 us leaves about 6 us at ff with mismatch
+     - minor
+     - The timer is sized for the longer target. Its refractory time is printed by the firing bench as width_min_us at every corner and sample.
+     - ``signoff sim signoff/lif_neuron.toml firing --schematic`` (doc/lif_neuron.md, Timer).
+   * - K1: with trapezoidal integration at a 1 us step, the membrane jumped to 0.5 V after a reset and the latch cleared early, without an error
+     - serious
+     - The neuron's benches use gear integration.
+     - The tenth-step comparison in doc/lif_neuron.md.
+   * - K2: with gear at a 5 us step and ngspice's default chgtol (1e-14 C) and trtol (7), the step control did not see the latch's femtofarad nodes flip as the comparator fell, and spikes 0.6 us to 0.9 us wide appeared in samples at tt, ff, sf and fs; with chgtol = 1e-16 C alone, one sample at sf counted a second spike 0.3 us after the first and one at fs lost a spike
+     - serious
+     - chgtol = 1e-16 C and trtol = 3 in the neuron's benches. The firing bench prints the narrowest spike of each run (width_min_us), so a short one shows.
+     - ``signoff sim signoff/lif_neuron.toml firing recovery --schematic`` at the five corners, 30 samples each: the narrowest spike is listed in doc/lif_neuron.md.

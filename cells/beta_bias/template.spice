@@ -1,6 +1,6 @@
 * beta-multiplier bias: K = 4 on res_xhigh_po_0p35, four diode pfets for start-up, 2.5 nA outputs and the leak gate
 .subckt beta_bias vdd vss ibias threshold leak_gate timer
-.param w_n=1 w_leak=2.3 l_n=2 w_p=0.5 l_p=2 l_segment=13 w_start=0.42 l_start=1
+.param w_n=1 w_leak=0.42 l_leak=10 l_n=2 w_p=0.5 l_p=2 l_segment=13 w_start=0.42 l_start=1
 * nfet pair, M2 four times M1 with the resistor in its source
 XA1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
 XA2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
@@ -38,9 +38,29 @@ XE5 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE6 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE7 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE8 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
-* leak gate: a diode at one output, about 55 times the W/L of the neuron's leak device
-XJ1 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_n}
-XJ2 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_n}
+* leak gate: 22 units of the neuron's leak device as a diode, so the leak is 1/22 of an output
+XJ1 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ2 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ3 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ4 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ5 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ6 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ7 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ8 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ9 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ10 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ11 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ12 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ13 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ14 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ15 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ16 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ17 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ18 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ19 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ20 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ21 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
+XJ22 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 * resistor, 48 segments in series
 XR1 rs r_1 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR2 r_1 r_2 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}

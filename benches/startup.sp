@@ -1,0 +1,28 @@
+* lif neuron: rate at 1 nA after a 10 ms supply ramp and after a power cycle, each over the rate after a 10 us ramp
+xfast fast 0 fast_in fast_vmem fast_spike lif_neuron
+xslow slow 0 slow_in slow_vmem slow_spike lif_neuron
+xcycle cycle 0 cycle_in cycle_vmem cycle_spike lif_neuron
+vfast fast 0 pwl(0 0 10u {vdd})
+vslow slow 0 pwl(0 0 10m {vdd})
+* up for 1 ms, at 0 V for 1 ms, then the 10 ms ramp again
+vcycle cycle 0 pwl(0 0 10u {vdd} 1m {vdd} 1.01m 0 2.01m 0 12.01m {vdd})
+ifast fast_in 0 1n
+islow slow_in 0 1n
+icycle cycle_in 0 1n
+.ic v(fast_vmem)=0 v(slow_vmem)=0 v(cycle_vmem)=0
+* Trapezoidal steps of 1 us left the membrane at 0.5 V after a reset, without an error. With gear,
+* the default chgtol of 1e-14 C and trtol of 7 let a step flip the latch's femtofarad nodes as the
+* comparator fell, and a 5 us maximum step then gave spikes 0.1 us to 1.4 us wide.
+.option method=gear chgtol=1e-16 trtol=3
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(fast_vmem) v(fast_spike) v(fast) v(slow_vmem) v(slow_spike) v(slow) v(cycle_vmem) v(cycle_spike) v(cycle) i(vfast) i(vslow) i(vcycle)
+tran 5u 17m 0 5u
+wrdata fast.txt v(fast_vmem) v(fast_spike) v(fast)
+wrdata slow.txt v(slow_vmem) v(slow_spike) v(slow)
+wrdata cycle.txt v(cycle_vmem) v(cycle_spike) v(cycle)
+.endc
+.end
