@@ -82,6 +82,16 @@ The figures are from `signoff sim signoff/lif_neuron.toml firing startup recover
 
 The worst figures are 4.42% spread at ff, a ratio of 0.9986 at tt and 4 spikes at ss and fs. At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the ratios are 1.0002 after the slow ramp and 0.9973 after the power cycle (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`). The extracted items of these rows stay pending until the neuron is drawn.
 
+## Corner crossings
+
+The firing, start-up, recovery and parts benches were run once at each of three crossings of process, supply and temperature on the schematic, with `signoff sim signoff/lif_neuron.toml firing startup recovery neuron_parts --schematic --corner C --at vdd=V --at temp=T --samples 0`. The passives stay at the process corner's own (signoff's --at sets only the deck's parameters), so transistors against passives are not crossed. Every row held.
+
+| process, supply, temperature | threshold | leak | rate | spike width | rate_ratio (slow, cycle) | spikes in 5 ms from the supply |
+| --- | --- | --- | --- | --- | --- | --- |
+| ff, 1.71 V, 85 C | 0.626 V | 167.6 pA | 1443.0 Hz | 14.8 us | 1.0003, 1.0014 | 7 |
+| ff, 1.89 V, 0 C | 0.835 V | 127.9 pA | 1134.9 Hz | 20.0 us | 1.0007, 0.9999 | 5 |
+| ss, 1.71 V, 85 C | 0.675 V | 123.7 pA | 1102.6 Hz | 24.5 us | 0.9996, 1.0002 | 5 |
+
 ## Period by hand
 
 The period is the ramp from the reset to the trip plus the refractory time:
