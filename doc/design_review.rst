@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (doc/devices.md), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (doc/spike_comparator.md). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and doc/beta_bias.md and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and doc/spike_comparator.md, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and doc/devices.md, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. Rows N1 to N6 are the plan's fourth round, on the neuron drawn whole, and rows K1 and K2 were found when the neuron's schematic was built (doc/lif_neuron.md). A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (design note Device layer), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (design note Spike comparator). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and the design note Beta-multiplier bias and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and the design note Spike comparator, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and the design note Device layer, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. Rows N1 to N6 are the plan's fourth round, on the neuron drawn whole, and rows K1 and K2 were found when the neuron's schematic was built (design note Leaky integrate-and-fire neuron). A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - S1: a second stage whose threshold does not follow the first stage's load gave a nominal offset of -4.35 mV at ff in review, inside the 5 mV limit but outside the 4 mV sizing target
      - serious
      - The second stage is a pfet with the load's W/L that carries the load's current, so it trips where the load's diode sits at every corner. The rest (51.6 mV at tt over a first-stage gain of 140) is compared with a hand calculation and a second simulation.
-     - threshold_offset_nominal at every corner in the sign-off run of CI (0.35 mV to 0.45 mV after extraction), the three corner crossings of doc/spike_comparator.md, and tests/test_comparator.py (trip difference over gain against the bench, within 0.05 mV).
+     - threshold_offset_nominal at every corner in the sign-off run of CI (0.35 mV to 0.45 mV after extraction), the three corner crossings of the design note Spike comparator, and tests/test_comparator.py (trip difference over gain against the bench, within 0.05 mV).
    * - S2: the fault copy's ``make`` ran the tool from the editable install, which points at the original checkout, so a patch on the generator would not have reached the copy's netlist and GDS
      - serious
      - The Makefile runs the tool as ``python -m ellnoisesizer`` with PYTHONPATH=src, so every checkout builds from its own source.
@@ -170,7 +170,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - S5: the first-stage gain by hand, with gds from the EKV fit's DIBL and lambda, is 31% low at tt and 34% low at ss, outside the 25% that the plan asks of the nominal offset's inputs, and the trip difference left out the sink, which sits at VDS = vdd/2 against its diode's 0.39 V and carries 17% more
      - serious
      - The trip difference now carries the sink's current (55.2 mV by hand against 51.6 mV simulated at tt). The gain needs gds at the working drain voltage, which the device layer does not give yet.
-     - doc/spike_comparator.md and tests/test_comparator.py (the two simulated gains and trip over gain against the offset). The gain miss is listed (ellnoisesizer:sizing:offset_gain).
+     - the design note Spike comparator and tests/test_comparator.py (the two simulated gains and trip over gain against the offset). The gain miss is listed (ellnoisesizer:sizing:offset_gain).
    * - S6: with no current into ibias, as before the bias starts, stage2 settles where leakages balance and the output inverter conducts, 10.0 uA at ff, 1.89 V, 85 C, so out and the latch's set input are undefined
      - minor
      - None yet. The neuron's start-up bench must show that this ends once the bias runs, or the inverter is starved from the bias.
@@ -182,11 +182,11 @@ This table holds the findings of the design review of the architecture, the fix 
    * - S8: the comparator draws 8.3 nA from vdd with out low (tail and a sink at VDS = vdd carrying 3.35 nA), and the 2.5 nA of ibias is a bias branch, where the plan counts a 5 nA tail
      - minor
      - None needed for the limit: about 6 nA at tt and 8 nA at ff more than the plan's 32 nA and 55 nA, still under the 80 nA sizing target.
-     - benches/comparator_timing.sp figures in doc/spike_comparator.md. The neuron's supply row is open (lif_neuron:spec:supply_current).
+     - benches/comparator_timing.sp figures in the design note Spike comparator. The neuron's supply row is open (lif_neuron:spec:supply_current).
    * - S9: the delay bench started its ramp at 0.7 V, where the membrane starts at 0 V after a reset, and the note put the extracted delay's rise on wiring without a figure
      - minor
      - The ramp now starts at 0 V. The review read 36.8 us from 0 V on the schematic at tt, which this bench does not reproduce (24.0 us). The extracted netlist adds 12.6 fF of wiring on stage1, 12.8 fF on stage2 and 15.5 fF on mirror, and the drain junctions that the sized netlist leaves out.
-     - benches/comparator_timing.sp and doc/spike_comparator.md.
+     - benches/comparator_timing.sp and the design note Spike comparator.
    * - B1: the kit's KLayout layer properties name urpm (79/20) without a purpose, so our layer table had no urpm, and a first resistor drawn under rpm extracted as res_high_po where the netlist has res_xhigh_po_0p35
      - serious
      - A layer named without a purpose stands for its drawing, unless a name with a purpose already holds it. The segments are drawn under urpm.
@@ -198,7 +198,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - B3: the textbook I_ref = UT ln K / R gives 7.8 nA for 4.6 MOhm, where the simulation reads about 10.3 nA, so the plan's 5.2 MOhm (and the 6.9 nA of row C3) do not set the current
      - minor
      - The resistor is sized by simulation: 48 segments of 13 um, 10.33 nA at tt.
-     - tests/test_bias.py (the simulated reference between the textbook value and twice it) and doc/beta_bias.md.
+     - tests/test_bias.py (the simulated reference between the textbook value and twice it) and the design note Beta-multiplier bias.
    * - F2: a single always-on long pfet sources about half a microamp, so it cannot start the bias
      - serious
      - Four diode-connected pfet stages (W 0.42 um, L 1 um, two units each) in series pull the start node up, and a mirrored nfet pulls it down once the core runs. The stack sources 0.82 pA at tt and 66.5 pA at ff, and the injector then carries 0.17 pA and 6.7 pA.
@@ -210,7 +210,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - F5: ngspice applies no temperature coefficient to the resistor body, so the bias at ff sits about 13% below what the card implies
      - serious
      - The bias is simulated a second time with each segment scaled by the card's tc1 and tc2, and the worse leak of the two is held against the 65 pA floor (84.0 pA at ss with the card's coefficient, 88.6 pA as simulated after extraction).
-     - The bias_leak_floor row of our configuration after extraction, tests/test_bias.py at every corner with the card's coefficient, tests/test_resistor.py (the resistor sampler flat within 0.2% at 0, 27 and 85 C, where the card asks for +6.9% and -13.4%), and doc/beta_bias.md. The predictors that must carry both figures are not built (ellnoisesizer:devices:resistor_tc).
+     - The bias_leak_floor row of our configuration after extraction, tests/test_bias.py at every corner with the card's coefficient, tests/test_resistor.py (the resistor sampler flat within 0.2% at 0, 27 and 85 C, where the card asks for +6.9% and -13.4%), and the design note Beta-multiplier bias. The predictors that must carry both figures are not built (ellnoisesizer:devices:resistor_tc).
    * - B4: the bias, drawn as thirteen groups each in its own rings and a resistor in two tiers, takes 3833.0 um2 against about 1050 um2 in the plan, so the three drawn cells alone exceed the neuron's 3000 um2
      - serious
      - None yet. The neuron needs shared rings, a denser placement than two tiers of single lines, and the membrane capacitor over the resistor array, as the plan proposes.
@@ -274,11 +274,11 @@ This table holds the findings of the design review of the architecture, the fix 
    * - N1: a capm edge may not straddle nwell, diff, tap, poly, li1 or met1, so a 1 pF MIM cannot sit over part of a serpentine resistor
      - serious
      - The neuron takes 1 pF, one 22 um x 22 um cap_mim_m3_1 (981 fF at tt from the committed fit), which the layout must draw over a resistor sub-array of about that size with its heads and joins inside. Every bench and hand calculation carries this value.
-     - The neuron's benches and hand calculations (doc/lif_neuron.md). The drawn capacitor and its own test of capm.10 on all six layers are not built yet: ellnoisesizer:layout:mim_over_resistor.
+     - The neuron's benches and hand calculations (design note Leaky integrate-and-fire neuron). The drawn capacitor and its own test of capm.10 on all six layers are not built yet: ellnoisesizer:layout:mim_over_resistor.
    * - N2: at a 1 us step the neuron's transients on the extracted netlist alone would take about 47 minutes of CPU
      - serious
      - Each bench saves only vmem, spike and the supply current, and its maximum step (5 us, gear) was fixed by a run at a tenth of it. The power bench's calibration belongs to the next part of the neuron.
-     - The CPU table and the tenth-step comparison in doc/lif_neuron.md. The power bench is held by lif_neuron:spec:supply_current.
+     - The CPU table and the tenth-step comparison in the design note Leaky integrate-and-fire neuron. The power bench is held by lif_neuron:spec:supply_current.
    * - N3: SLSQP cannot see the generator's area, because its finite differences leave the bounding box unchanged
      - serious
      - A smooth area model fitted to the packed boxes, a discrete pass over unit counts and rows, and the generator's box as the final check.
@@ -290,16 +290,16 @@ This table holds the findings of the design review of the architecture, the fix 
    * - N5: the CI times in the plan disagreed, and the CI table summed past its target
      - minor
      - Corrected in the plan. The neuron's benches have their CPU time on one thread measured and listed.
-     - The CPU table in doc/lif_neuron.md and the two-core time of .ci/run in the closing note of the landing.
+     - The CPU table in the design note Leaky integrate-and-fire neuron and the two-core time of .ci/run in the closing note of the landing.
    * - N6: the plan gave the timer two targets, 13 us and 21 us at tt, and 13 us leaves about 6 us at ff with mismatch
      - minor
      - The timer is sized for the longer target. Its refractory time is printed by the firing bench as width_min_us at every corner and sample.
-     - ``signoff sim signoff/lif_neuron.toml firing --schematic`` (doc/lif_neuron.md, Timer).
+     - ``signoff sim signoff/lif_neuron.toml firing --schematic`` (design note Leaky integrate-and-fire neuron, Timer).
    * - K1: with trapezoidal integration at a 1 us step, the membrane jumped to 0.5 V after a reset and the latch cleared early, without an error
      - serious
      - The neuron's benches use gear integration.
-     - The tenth-step comparison in doc/lif_neuron.md.
+     - The tenth-step comparison in the design note Leaky integrate-and-fire neuron.
    * - K2: with gear at a 5 us step and ngspice's default chgtol (1e-14 C) and trtol (7), the step control did not see the latch's femtofarad nodes flip as the comparator fell, and spikes 0.6 us to 0.9 us wide appeared in samples at tt, ff, sf and fs; with chgtol = 1e-16 C alone, one sample at sf counted a second spike 0.3 us after the first and one at fs lost a spike
      - serious
      - chgtol = 1e-16 C and trtol = 3 in the neuron's benches. The firing bench prints the narrowest spike of each run (width_min_us), so a short one shows.
-     - ``signoff sim signoff/lif_neuron.toml firing recovery --schematic`` at the five corners, 30 samples each: the narrowest spike is listed in doc/lif_neuron.md.
+     - ``signoff sim signoff/lif_neuron.toml firing recovery --schematic`` at the five corners, 30 samples each: the narrowest spike is listed in the design note Leaky integrate-and-fire neuron.

@@ -71,7 +71,7 @@ def test_template_runs_the_bench(tmp_path, cell):
                                                    f".include {CELLS / cell / 'template.spice'}"] + bench[1:]
     log = run(Job("template", "\n".join(deck) + "\n", tmp_path / "run"))
     figures = dict(re.findall(r"(iout_\w+) = ([0-9.eE+-]+)", log))
-    # the sized netlist gives 1.0082 nA and 0.2019 nA at tt (doc/mirror_synapse.md); the template has no dummies
+    # the sized netlist gives 1.0082 nA and 0.2019 nA at tt (design note Mirror synapse); the template has no dummies
     assert float(figures["iout_1n_na"]) == pytest.approx(1.0082, abs=0.005)
     assert float(figures["iout_200p_na"]) == pytest.approx(0.2019, abs=0.001)
 

@@ -29,11 +29,11 @@ Every pfet has L of at least 0.5 um, and the subcircuit has no ideal element.
 
 At rest the latch is cleared (q low), so the reset switch is off, and the synapse's output charges the membrane. The leak device takes a fixed current of about 118 pA at tt out of it, set by the bias's leak gate, so with 1 nA in the membrane rises at about 0.9 mV/us. The comparator's inp is the membrane and its inn is the threshold, so out rises once the membrane has passed the threshold by the comparator's delay times the membrane's slope. out sets the latch (q high), which turns the reset switch on and pulls the membrane to ground within a fraction of a microsecond. The comparator then falls again.
 
-The latch is a set-dominant AOI21 with an inverter: qb = not((q and tmb) or out), q = not(qb). While out is high the latch is held set whatever the timer does. Once out is low, q holds itself through tmb until the timer has run out. The timer capacitor is discharged by XD while out is high and charged by the bias's timer output (2.57 nA at tt) while out is low. Its long-channel inverter holds tmb high until the timer node reaches the inverter's trip, about 0.68 V at tt, and then the latch clears. The refractory time therefore starts only after the comparator has fallen, and the clear cannot race the discharge (design review, G1). The trip lies far below 1.5 V, up to which the bias's outputs hold their current within 1%. The spike port is a separate inverter on qb, so its load stays off the latch.
+The latch is a set-dominant AOI21 with an inverter: qb = not((q and tmb) or out), q = not(qb). While out is high the latch is held set whatever the timer does. Once out is low, q holds itself through tmb until the timer has run out. The timer capacitor is discharged by XD while out is high and charged by the bias's timer output (2.57 nA at tt) while out is low. Its long-channel inverter holds tmb high until the timer node reaches the inverter's trip, about 0.68 V at tt (the timer node as the spike falls, read from a tt run), and then the latch clears. The refractory time therefore starts only after the comparator has fallen, and the clear cannot race the discharge (design review, G1). The trip lies far below 1.5 V, up to which the bias's outputs hold their current within 1%. The spike port is a separate inverter on qb, so its load stays off the latch.
 
 In the AOI21 the pfet gated by out sits at vdd and the two pfets gated by q and tmb sit at qb. With the order reversed, the node between the stacks was left charged at vdd while out was high and shared its charge onto qb as out fell, which pulled that node from 1.73 V to 0.66 V in a run at tt with a 0.1 us step. With the present order that node can reach qb only through q or tmb, when the latch is clearing anyway.
 
-An unbiased comparator can set the latch once at power-on (ellnoisesizer:neuron:comparator_unbiased). The start-up bench shows that the neuron then fires at its normal rate once the bias runs, after a 10 ms ramp and after a power cycle.
+Until the bias runs, the comparator's output stage is undefined, so an unbiased comparator can set the latch once at power-on. The start-up bench shows that the neuron then fires at its normal rate once the bias runs, after a 10 ms ramp and after a power cycle.
 
 ## Membrane capacitor
 
@@ -41,7 +41,7 @@ We chose 1 pF, one cap_mim_m3_1 of 22 um x 22 um. The committed fit gives 981.2 
 
 ## Leak and threshold
 
-The leak is one nfet_01v8 of W 0.42 um, L 10 um, whose gate is on the bias's leak diode of 22 units of the same device (doc/beta_bias.md, Leak gate). The threshold is two diode-connected nfets of W 3 um, L 1 um in series, fed by the bias's threshold output. The figures below come from benches/neuron_parts.sp, which holds vmem at 0.4 V and reads the threshold, the net charging current with 1 nA in, and the leak with no input, by `signoff sim signoff/lif_neuron.toml neuron_parts --schematic`.
+The leak is one nfet_01v8 of W 0.42 um, L 10 um, whose gate is on the bias's leak diode of 22 units of the same device (design note Beta-multiplier bias, Leak gate). The threshold is two diode-connected nfets of W 3 um, L 1 um in series, fed by the bias's threshold output. The figures below come from benches/neuron_parts.sp, which holds vmem at 0.4 V and reads the threshold, the net charging current with 1 nA in, and the leak with no input, by `signoff sim signoff/lif_neuron.toml neuron_parts --schematic`.
 
 | corner | threshold | leak | net charging current, 1 nA in |
 | --- | --- | --- | --- |
@@ -51,7 +51,7 @@ The leak is one nfet_01v8 of W 0.42 um, L 10 um, whose gate is on the bias's lea
 | sf, 1.8 V, 27 C | 0.727 V | 118.7 pA | 0.890 nA |
 | fs, 1.8 V, 27 C | 0.860 V | 118.1 pA | 0.891 nA |
 
-The lowest leak, 92.3 pA at ss, is above the 65 pA floor. The bias's own row holds its leak figure (a leak device with its drain at 0.2 V) at every corner after extraction. With mismatch at fs, 0 C, 1.71 V on the high sheet with the card's temperature coefficient, 5 of 80 samples fall under 65 pA (doc/beta_bias.md, Known weaknesses).
+The lowest leak, 92.3 pA at ss, is above the 65 pA floor. The bias's own row holds its leak figure (a leak device with its drain at 0.2 V) at every corner after extraction. With mismatch at fs, 0 C, 1.71 V on the high sheet with the card's temperature coefficient, 5 of 80 samples fall under 65 pA (design note Beta-multiplier bias, Known weaknesses).
 
 ## Timer
 
@@ -112,16 +112,16 @@ The simulation is 2% to 3% slower at every corner. About 2% is the capacitance o
 
 ## Spread by hand
 
-The rate is the net current over C (V_th + V_excess), so at tt each source of mismatch enters as its own relative sigma times its weight. The Pelgrom figures are the committed fits (doc/devices.md): for nfet_01v8 a pair of one-unit devices differs by A_VT (1 + a_L / L)(1 + a_W / W) / sqrt(WL) with A_VT = 4.606 mV um, a_L = 0.068 um and a_W = 0.305 um, and one pfet_01v8 instance has sigma(VT) = 5.856 mV um / sqrt(WL). Currents move by sigma(VT) / (n UT), with n UT = 37.5 mV for the nfets (n = 1.45 from the EKV fit) and 55.3 mV for the bias's pfet outputs, taken as the synapse's pfet figure at 1 nA (doc/mirror_synapse.md).
+The rate is the net current over C (V_th + V_excess), so at tt each source of mismatch enters as its own relative sigma times its weight. The Pelgrom figures are the committed fits (design note Device layer): for nfet_01v8 a pair of one-unit devices differs by A_VT (1 + a_L / L)(1 + a_W / W) / sqrt(WL) with A_VT = 4.606 mV um, a_L = 0.068 um and a_W = 0.305 um, and one pfet_01v8 instance has sigma(VT) = 5.856 mV um / sqrt(WL). Currents move by sigma(VT) / (n UT), with n UT = 37.5 mV for the nfets (n = 1.45 from the EKV fit) and 55.3 mV for the bias's pfet outputs, taken as the synapse's pfet figure at 1 nA (design note Mirror synapse).
 
 | source | sigma of the source | weight | sigma of the rate |
 | --- | --- | --- | --- |
-| synapse output at 1 nA | 2.74% (doc/mirror_synapse.md, hand figure) | 1.008 nA / 0.891 nA | 3.10% |
+| synapse output at 1 nA | 2.74% (design note Mirror synapse, hand figure) | 1.008 nA / 0.891 nA | 3.10% |
 | leak: device against its 22-unit diode | 2.82 mV, 7.53% | 118 pA / 891 pA | |
 | leak: bias's two output units against the eight-unit pfet diode | 4.63 mV, 8.37% | | 1.50% (both leak terms) |
 | threshold: the stack's two nfets (W 3, L 1) | 3.13 mV | 1 / 814 mV | |
 | threshold: its bias current | 8.37%, 6.28 mV on the two diodes | | 0.86% (both threshold terms) |
-| comparator offset | 2.645 mV (doc/spike_comparator.md, hand figure) | 1 / 814 mV | 0.32% |
+| comparator offset | 2.645 mV (design note Spike comparator, hand figure) | 1 / 814 mV | 0.32% |
 | delay, with the comparator's bias current | 8.37% of 21.2 mV | 1 / 814 mV | 0.22% |
 | refractory time, with the timer current | 8.37% of 20 us | 1 / 917 us | 0.18% |
 | sum in quadrature | | | 3.58% |
@@ -144,5 +144,5 @@ The CPU times are on one thread at tt, each bench's run.sp run alone under ngspi
 ## Known weaknesses
 
 - The schematic netlists give no drain areas or perimeters, so the latch's and timer's nodes have only gate capacitance here. The benches' options (above) are set for these femtofarad nodes, and the layout will add capacitance.
-- The leak and the comparator bias spread with mismatch as listed in doc/beta_bias.md (ellnoisesizer:neuron:leak_tracking, ellnoisesizer:neuron:comparator_bias_spread).
+- The leak and the comparator bias spread with mismatch as listed in the design note Beta-multiplier bias (ellnoisesizer:neuron:leak_tracking, ellnoisesizer:neuron:comparator_bias_spread).
 - Nothing here is judged after extraction yet: the neuron is not drawn, and its area, noise and supply rows are open (signoff/pending).
