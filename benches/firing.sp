@@ -4,9 +4,9 @@ xdut vdd 0 syn_in vmem spike lif_neuron
 vdd vdd 0 {vdd}
 iin syn_in 0 1n
 .ic v(vmem)=0
-* Trapezoidal steps of 1 us left the membrane at 0.5 V after a reset, without an error. With gear,
-* the default chgtol of 1e-14 C and trtol of 7 let a step flip the latch's femtofarad nodes as the
-* comparator fell, and a 5 us maximum step then gave spikes 0.1 us to 1.4 us wide.
+* Trapezoidal steps of 1 us left the membrane at 0.5 V after a reset, without an error. With gear at
+* the default chgtol of 1e-14 C and trtol of 7, a 5 us maximum step let the latch's femtofarad nodes
+* flip as the comparator fell and gave spikes 0.6 us to 1.4 us wide; chgtol alone left one 0.08 us wide.
 .option method=gear chgtol=1e-16 trtol=3
 
 .control

@@ -10,9 +10,7 @@ ifast fast_in 0 1n
 islow slow_in 0 1n
 icycle cycle_in 0 1n
 .ic v(fast_vmem)=0 v(slow_vmem)=0 v(cycle_vmem)=0
-* Trapezoidal steps of 1 us left the membrane at 0.5 V after a reset, without an error. With gear,
-* the default chgtol of 1e-14 C and trtol of 7 let a step flip the latch's femtofarad nodes as the
-* comparator fell, and a 5 us maximum step then gave spikes 0.1 us to 1.4 us wide.
+* integration options as in firing.sp, where the latch's step hazard is described
 .option method=gear chgtol=1e-16 trtol=3
 
 .control

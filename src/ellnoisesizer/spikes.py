@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+from collections.abc import Callable
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +34,7 @@ def read_waveforms(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     return {"time": table["time"], **{name: table[f"v({name})"] for name in names}}
 
 
-def crossings(time, spike, vdd: float) -> tuple[np.ndarray, np.ndarray, callable]:
+def crossings(time, spike, vdd: float) -> tuple[np.ndarray, np.ndarray, Callable]:
     """Indices before each rise and each fall of the spike port through 0.9 VDD, and the interpolated time
     of a crossing at such an index."""
     level = SPIKE_FRACTION * vdd
