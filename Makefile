@@ -58,7 +58,7 @@ sim: gds rebuilt-netlists
 
 # the neuron's benches on its schematic at every corner, as doc/lif_neuron.md quotes them
 neuron-sim: rebuilt-netlists
-	signoff sim $(CONFIG) firing startup recovery neuron_parts --schematic --out build/neuron-sim
+	signoff sim $(CONFIG) firing startup recovery noise power neuron_parts --schematic --out build/neuron-sim
 
 signoff: gds rebuilt-netlists
 	signoff run $(CONFIG)

@@ -4,7 +4,8 @@ import pytest
 from conftest import CASES, bench_deck
 from ellnoisesizer import spikes
 from ellnoisesizer.ngspice import Job, run
-from ellnoisesizer.spikes import RESET_LEVEL, SPIKE_FRACTION, SpikeError, main, rate, spike_times, supply_up
+from ellnoisesizer.spikes import (REST_VMEM_MAX, RESET_LEVEL, SPIKE_FRACTION, SPIKE_LOW_FRACTION, SpikeError, main, rate,
+                                 spike_times, supply_up)
 
 VDD = 1.8
 
@@ -163,3 +164,101 @@ def test_width_is_the_shortest_whole_pulse():
         found = spikes.widths(time, spike, VDD)
         assert found == pytest.approx([first, second], abs=2e-7)
         assert found.min() == pytest.approx(12e-6, abs=2e-7)
+
+
+# the supply bench's period and average
+
+def supply_train(peaks: list[float], level: float = 30e-9, charge: float = 5e-12, length: float = 30e-3):
+    """A spike train with a steady supply current and a pulse of charge 10 us wide at each spike, as
+    -i(vdd) would show it."""
+    time, vmem, spike = train(peaks, length=length)
+    supply = np.full_like(time, level)
+    for peak in peaks:
+        supply[(time >= peak) & (time < peak + 10e-6)] += charge / 10e-6
+    return time, vmem, spike, -supply
+
+
+def test_power_averages_over_the_first_whole_period(tmp_path):
+    # periods of 10 ms and 5 ms in both orders: the first one counts, and its one pulse of charge with it
+    for peaks, period in (([2e-3, 12e-3, 17e-3], 10e-3), ([2e-3, 7e-3, 17e-3], 5e-3)):
+        time, vmem, spike, current = supply_train(peaks)
+        write(tmp_path / "power.txt", {"time": time, "v(vmem)": vmem, "v(spike)": spike, "i(vdd)": current})
+        figures = dict(line.split(" = ") for line in spikes.power(tmp_path, VDD))
+        assert float(figures["rate_hz"]) == pytest.approx(1 / period, rel=1e-3)
+        assert float(figures["idd_avg_na"]) == pytest.approx(30 + 5e-12 / period * 1e9, rel=2e-3)
+
+
+def test_power_needs_two_spikes_and_its_current(tmp_path):
+    time, vmem, spike, current = supply_train([2e-3])
+    write(tmp_path / "power.txt", {"time": time, "v(vmem)": vmem, "v(spike)": spike, "i(vdd)": current})
+    with pytest.raises(SpikeError, match="fewer than the 2"):
+        spikes.power(tmp_path, VDD)
+    write(tmp_path / "power.txt", {"time": time, "v(vmem)": vmem, "v(spike)": spike})
+    with pytest.raises(Exception, match=r"no vector i\(vdd\)"):
+        spikes.power(tmp_path, VDD)
+
+
+def test_average_refuses_a_span_outside_the_run():
+    time = np.linspace(0, 1e-3, 11)
+    assert spikes.average(time, time * 0 + 2.0, 0.15e-3, 0.85e-3) == pytest.approx(2.0)
+    assert spikes.average(time, time, 0.25e-3, 0.75e-3) == pytest.approx(0.5e-3)
+    with pytest.raises(SpikeError, match="outside the run"):
+        spikes.average(time, time, 0.5e-3, 1.1e-3)
+
+
+# the noise bench's rest point
+
+def rest_files(folder, vmem: float, spike: float, total: float = 80e-6):
+    write(folder / "rest.txt", {"syn_in": np.array([1.15]), "v(vmem)": np.array([vmem]),
+                                "v(spike)": np.array([spike])})
+    write(folder / "noise.txt", {"onoise_total": np.array([total])})
+
+
+@pytest.mark.parametrize("vmem, spike, void", [
+    (REST_VMEM_MAX - 0.005, 0.0, False), (REST_VMEM_MAX + 0.005, 0.0, True),
+    (0.013, SPIKE_LOW_FRACTION * VDD - 0.01, False), (0.013, SPIKE_LOW_FRACTION * VDD + 0.01, True),
+])
+def test_noise_counts_only_at_rest(tmp_path, vmem, spike, void):
+    rest_files(tmp_path, vmem, spike)
+    if void:
+        with pytest.raises(SpikeError, match="so the run is void"):
+            spikes.noise(tmp_path, VDD)
+    else:
+        assert spikes.noise(tmp_path, VDD)[-1] == "vmem_rms_mv = 0.08"
+
+
+def test_noise_refuses_a_missing_garbled_or_empty_figure(tmp_path):
+    rest_files(tmp_path, 0.013, 0.0, total=0.0)
+    with pytest.raises(SpikeError, match="not a positive figure"):
+        spikes.noise(tmp_path, VDD)
+    (tmp_path / "noise.txt").write_text("onoise_total\n8e-05\n8e-05\n")
+    with pytest.raises(Exception, match="2 rows, 1 expected"):
+        spikes.noise(tmp_path, VDD)
+    (tmp_path / "noise.txt").unlink()
+    with pytest.raises(Exception, match="missing"):
+        spikes.noise(tmp_path, VDD)
+
+
+def test_noise_bench_gives_kt_over_c_of_an_rc_membrane(tmp_path):
+    # 1 GOhm and 1 pF: kT/C times the share of the pole's band from 1 Hz to 10 kHz
+    figures = dict(line.split(" = ") for line in spikes.noise(bench_on(tmp_path, "noise", "neuron_quiet.spice"), VDD))
+    pole = 2 * np.pi * 1e9 * 1e-12
+    share = 2 / np.pi * (np.arctan(pole * 10e3) - np.arctan(pole * 1.0))
+    expected = np.sqrt(1.380649e-23 * 300.15 / 1e-12 * share)
+    assert float(figures["vmem_rms_mv"]) == pytest.approx(expected * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("stand_in, message", [("neuron_rests_mid.spice", "membrane rests at 0.5"),
+                                               ("neuron_spike_high.spice", "spike port rests at 1.8")])
+def test_noise_bench_is_void_away_from_rest(tmp_path, stand_in, message):
+    with pytest.raises(SpikeError, match=message):
+        spikes.noise(bench_on(tmp_path, "noise", stand_in), VDD)
+
+
+def test_power_bench_sets_100_hz_and_meters_a_known_supply(tmp_path):
+    # 175 pA in less 100 pA of leak fills 1 pF from 0.05 V to 0.8 V in 10 ms; the supply is the 30 nA
+    # of the resistor and the input twice, once through each side of the mirror
+    folder = bench_on(tmp_path, "power", "neuron_metered.spice")
+    figures = dict(line.split(" = ") for line in spikes.power(folder, VDD))
+    assert float(figures["rate_hz"]) == pytest.approx(100, abs=2)
+    assert float(figures["idd_avg_na"]) == pytest.approx(30 + 2 * 0.175, rel=0.005)

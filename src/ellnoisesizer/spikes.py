@@ -1,4 +1,8 @@
-"""Spikes of the neuron benches: a rise of the spike port above 0.9 VDD after which vmem falls below 0.1 V."""
+"""Post scripts of the neuron's benches.
+
+A spike is a rise of the spike port above 0.9 VDD after which vmem falls below 0.1 V. The noise bench
+gives its figure only where the neuron rests: vmem under 0.2 V and the spike port under 0.1 VDD.
+"""
 
 import argparse
 import math
@@ -18,20 +22,25 @@ PERIODS = 3
 # the supply counts as up once it is within this fraction of its final value
 SUPPLY_UP = 0.999
 RECOVERY_WINDOW = 5e-3
+# the noise bench's rest point (design review, second round, case 3)
+REST_VMEM_MAX = 0.2
+SPIKE_LOW_FRACTION = 0.1
 
 
 class SpikeError(ToolError):
     pass
 
 
-def read_waveforms(path: Path, names: list[str]) -> dict[str, np.ndarray]:
-    """Vectors that a bench wrote with wrdata on one time scale, named as the bench saved them."""
-    table = read_table(path, ["time"] + [f"v({name})" for name in names])
+def read_waveforms(path: Path, names: list[str], currents: tuple[str, ...] = ()) -> dict[str, np.ndarray]:
+    """Voltages (under the node's name) and source currents (under i(NAME)) that a bench wrote with
+    wrdata on one time scale."""
+    table = read_table(path, ["time"] + [f"v({name})" for name in names] + [f"i({name})" for name in currents])
     if np.any(np.diff(table["time"]) <= 0):
         raise SpikeError(f"{path}: time does not rise")
     if len(table["time"]) < 2:
         raise SpikeError(f"{path}: fewer than two time points")
-    return {"time": table["time"], **{name: table[f"v({name})"] for name in names}}
+    return {"time": table["time"], **{name: table[f"v({name})"] for name in names},
+            **{f"i({name})": table[f"i({name})"] for name in currents}}
 
 
 def crossings(time, spike, vdd: float) -> tuple[np.ndarray, np.ndarray, Callable]:
@@ -127,7 +136,43 @@ def startup(folder: Path, vdd: float) -> list[str]:
                     f"rate_ratio = {rates['cycle'] / rates['fast']:.6g}"]
 
 
-BENCHES = {"firing": firing, "recovery": recovery, "startup": startup}
+def average(time, values, start: float, end: float) -> float:
+    """Mean of a sampled waveform from start to end, trapezoidal, with both ends interpolated."""
+    if not time[0] <= start < end <= time[-1]:
+        raise SpikeError(f"{start:.6g} s to {end:.6g} s lies outside the run's {time[0]:.6g} s to {time[-1]:.6g} s")
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    return float(np.trapezoid(np.interp(points, time, values), points) / (end - start))
+
+
+def power(folder: Path, vdd: float) -> list[str]:
+    """Rate and mean supply current over the first whole period, from the first spike to the second."""
+    wave = read_waveforms(folder / "power.txt", ["vmem", "spike"], ("vdd",))
+    times = spike_times(wave["time"], wave["vmem"], wave["spike"], vdd)
+    if len(times) < 2:
+        raise SpikeError(f"{len(times)} spikes, fewer than the 2 that one period needs")
+    first, second = times[0], times[1]
+    # the source's current flows into its positive node, so the supply delivers -i(vdd)
+    supply = -average(wave["time"], wave["i(vdd)"], first, second)
+    return [f"spikes = {len(times)}", f"rate_hz = {1 / (second - first):.6g}", f"idd_avg_na = {supply * 1e9:.6g}"]
+
+
+def noise(folder: Path, vdd: float) -> list[str]:
+    """The integrated membrane noise, only from a neuron that rests with vmem low and the spike port low."""
+    rest = read_table(folder / "rest.txt", ["v(vmem)", "v(spike)"], rows=1)
+    vmem, spike = float(rest["v(vmem)"][0]), float(rest["v(spike)"][0])
+    if not vmem < REST_VMEM_MAX:
+        raise SpikeError(f"the membrane rests at {vmem:.4g} V, not under {REST_VMEM_MAX} V, so the run is void")
+    if not spike < SPIKE_LOW_FRACTION * vdd:
+        raise SpikeError(f"the spike port rests at {spike:.4g} V, not under {SPIKE_LOW_FRACTION} VDD, "
+                         "so the run is void")
+    total = float(read_table(folder / "noise.txt", ["onoise_total"], rows=1)["onoise_total"][0])
+    if not total > 0:
+        raise SpikeError(f"the integrated noise is {total:.4g} V, not a positive figure")
+    return [f"rest_vmem_v = {vmem:.6g}", f"vmem_rms_mv = {total * 1e3:.6g}"]
+
+
+BENCHES = {"firing": firing, "noise": noise, "power": power, "recovery": recovery, "startup": startup}
 
 
 def main(argv=None) -> int:
