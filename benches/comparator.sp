@@ -4,7 +4,8 @@ vdd vdd 0 {vdd}
 bhalf half 0 v=v(vdd)/2
 vinn inn 0 0.8
 vinp inp 0 0.8
-iibias vdd ibias 2.5n
+.param ibias_set=2.5n
+iibias vdd ibias {ibias_set}
 
 .control
 set num_threads=1

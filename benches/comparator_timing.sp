@@ -3,7 +3,8 @@ xdut vdd 0 inp inn ibias out spike_comparator
 vdd vdd 0 {vdd}
 bhalf half 0 v=v(vdd)/2
 vbias bias 0 {vdd}
-iibias bias ibias 2.5n
+.param ibias_set=2.5n
+iibias bias ibias {ibias_set}
 vinn inn 0 0.8
 vinp inp 0 pwl(0 0 900u 0.9)
 

@@ -50,11 +50,11 @@ This table holds the findings of the design review of the architecture, the fix 
    * - R10: the supply sum left out off-state leakage, crowbar charge and the input's second path through the mirror
      - minor
      - All three go into the predictor, and every pfet of the pulse and output stages has L of at least 0.5 um.
-     - Not built yet (lif_neuron:spec:supply_current).
+     - benches/power.sp counts both sides of the mirror and the spike's crowbar charge, and the hand calculation in the design note Leaky integrate-and-fire neuron carries all three. The predictor is not built (ellnoisesizer:sizing:sizer).
    * - R11: the noise sum missed the flicker of the leak devices (about 13 uV), and at ss the leak came close to the 50 pA input
      - minor
      - The leak flicker is in the predictor, and the leak stays at 65 pA or more at every corner.
-     - Not built yet (lif_neuron:spec:membrane_noise).
+     - The membrane_noise row on the schematic at every corner, and the hand calculation with the leak devices' flicker in the design note Leaky integrate-and-fire neuron. The leak floor is the bias_leak_floor row. The predictor is not built (ellnoisesizer:sizing:sizer).
    * - R12: a relative agreement on a nominal offset near zero fails between two good figures
      - minor
      - The 25% agreement applies to offset sigma and noise. For the nominal offset, its two inputs (first-stage gain and trip-point difference) are compared instead.
@@ -86,7 +86,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - C3: with the leak below the 50 pA input, ``.op`` can settle with vmem at the threshold and the reset switch partly on, where the loop keeps vmem quiet and the 1 mV noise row passes. With 5.2 MOhm and the NMOS bulks at vss, I_ref = UT ln 4 / R is about 6.9 nA, not 10 nA, which puts the leak near 69 pA at tt and 51 pA at ss
      - serious
      - The noise bench fails unless its ``.op`` shows vmem below 0.2 V and spike low, and the sizer holds the 65 pA leak floor at every corner.
-     - Not built yet (ellnoisesizer:neuron:leak_floor).
+     - The noise bench's post script and tests/test_spikes.py, where stand-ins resting at 0.5 V and with the spike high void the run. The leak floor is held by the bias_leak_floor row after extraction. The sizer's predictor is not built (ellnoisesizer:sizing:sizer, ellnoisesizer:devices:resistor_tc).
    * - D1: the mirror synapse, drawn at WL = 30 um2 per side in one ABBA row with two rings, takes 371.0 um2 against the 200 um2 budgeted for it (381.5 um2 before slack in the ring and row clearances was found unnecessary by DRC)
      - minor
      - None yet. The mismatch rows need the gate area, so the neuron's floorplan has to absorb the difference (for example by sharing rings between blocks).
@@ -177,8 +177,8 @@ This table holds the findings of the design review of the architecture, the fix 
      - Not built yet (ellnoisesizer:neuron:comparator_unbiased, lif_neuron:spec:bias_startup).
    * - S7: stage2 falls at the sink current through the output inverter, which draws a peak of 3.4 uA at tt and 10.6 uA at ff, 3.3 pC a spike at tt and 14 to 15 pC at ff, 1.5 nA at 100 Hz at ff against the plan's 2 nA for all leakage and crowbar
      - minor
-     - None yet. The supply predictor carries the charge, or the inverter is starved or given positive feedback.
-     - Not built yet (ellnoisesizer:neuron:comparator_crowbar, lif_neuron:spec:supply_current).
+     - The charge is carried. benches/power.sp averages over a whole period with its spike, and the hand calculation carries each stage's charge a spike times the rate.
+     - The supply_current row on the schematic at every corner and the supply hand calculation in the design note Leaky integrate-and-fire neuron.
    * - S8: the comparator draws 8.3 nA from vdd with out low (tail and a sink at VDS = vdd carrying 3.35 nA), and the 2.5 nA of ibias is a bias branch, where the plan counts a 5 nA tail
      - minor
      - None needed for the limit: about 6 nA at tt and 8 nA at ff more than the plan's 32 nA and 55 nA, still under the 80 nA sizing target.
@@ -229,8 +229,8 @@ This table holds the findings of the design review of the architecture, the fix 
      - The bias_leak_floor row (nominal corners only). Listed (ellnoisesizer:neuron:leak_tracking).
    * - B8: with mismatch at ff, 13 of 40 seeds put the comparator bias over the 4.5 nA that the comparator was simulated to (highest 5.26 nA)
      - minor
-     - None yet. The comparator's offset is to be run up to 5.5 nA, or the reference's spread reduced.
-     - Listed (ellnoisesizer:neuron:comparator_bias_spread).
+     - None needed. On the extracted comparator both offset rows hold at 5.3 nA at every corner (sigma at most 2.33 mV, nominal at most 0.45 mV) and at 6.0 nA at ff, and each sample's trip point moves by at most 0.3 mV between 2.5 nA and 6.0 nA.
+     - ``signoff sim signoff/lif_neuron.toml comparator comparator_timing --corner C --at ibias_set=5.3n`` at the five corners (design note Spike comparator, Bias range).
    * - B9: after a power cycle the stack's inner node sits near -1 V and the core starts 1.4 ms after a 10 ms ramp ends (sf, 0 C, 1.71 V), where a clean ramp starts it at about 0.8 V
      - minor
      - None needed for the 3 ms wait of the start-up row. A power-cycle case in the neuron's start-up bench is to come.
@@ -277,8 +277,8 @@ This table holds the findings of the design review of the architecture, the fix 
      - The neuron's benches and hand calculations (design note Leaky integrate-and-fire neuron). The drawn capacitor and its own test of capm.10 on all six layers are not built yet: ellnoisesizer:layout:mim_over_resistor.
    * - N2: at a 1 us step the neuron's transients on the extracted netlist alone would take about 47 minutes of CPU
      - serious
-     - Each bench saves only vmem, spike and the supply current, and its maximum step (5 us, gear) was fixed by a run at a tenth of it. The power bench's calibration belongs to the next part of the neuron.
-     - The CPU table and the tenth-step comparison in the design note Leaky integrate-and-fire neuron. The power bench is held by lif_neuron:spec:supply_current.
+     - Each bench saves only vmem, spike and the supply current, and its maximum step (5 us, gear) was fixed by a run at a tenth of it. The power bench sets its input from operating points and two short calibrations and averages over one period (21.5 ms of simulated time in all).
+     - The CPU table, its estimate for the extracted neuron and the tenth-step comparison in the design note Leaky integrate-and-fire neuron.
    * - N3: SLSQP cannot see the generator's area, because its finite differences leave the bounding box unchanged
      - serious
      - A smooth area model fitted to the packed boxes, a discrete pass over unit counts and rows, and the generator's box as the final check.
@@ -303,3 +303,11 @@ This table holds the findings of the design review of the architecture, the fix 
      - serious
      - chgtol = 1e-16 C and trtol = 3 in the neuron's benches. The firing bench prints the narrowest spike of each run (width_min_us), so a short one shows.
      - ``signoff sim signoff/lif_neuron.toml firing recovery --schematic`` at the five corners, 30 samples each: the narrowest spike is listed in the design note Leaky integrate-and-fire neuron.
+   * - K3: a power bench that calibrated once, at 1 nA, with the membrane held at 0.4 V put the rate at 104.4 Hz at tt, because the comparator's delay carries more charge at the steeper ramp. With a second calibration at 0.5 nA the rate was 105.3 Hz at ff, because the leak and net currents at 0.4 V are not the ramp's mean there
+     - minor
+     - Two calibrations, at 1 nA and 0.5 nA, give the charge and the delay apart, and the leak and net currents are read at half the threshold.
+     - ``signoff sim signoff/lif_neuron.toml power --schematic`` at the five corners and three crossings, 101.1 Hz to 103.6 Hz, and the bench's stand-in test in tests/test_spikes.py.
+   * - K4: at the supply bench's 5 us step the comparator's output crowbar, about 0.85 us near the inverter's trip, falls between few time points, so one spike's charge reads 6.0 pC and the next 7.8 pC at tt against 2.9 pC at a 0.1 us step, and the bench's figure lies 0.1% to 1.3% above a run with its final transient at 0.1 us
+     - minor
+     - None. The error is upward and small against the 100 nA limit, and the final transient alone took about 260 s of CPU at a 0.1 us step against 18 s for the whole bench at 5 us.
+     - The split-supply runs and the 0.1 us runs in the design note Leaky integrate-and-fire neuron (Supply current by hand, Known weaknesses).

@@ -22,7 +22,7 @@ PERIODS = 3
 # the supply counts as up once it is within this fraction of its final value
 SUPPLY_UP = 0.999
 RECOVERY_WINDOW = 5e-3
-# the noise bench's rest point (design review, second round, case 3)
+# the noise bench's rest point (design review, C3)
 REST_VMEM_MAX = 0.2
 SPIKE_LOW_FRACTION = 0.1
 

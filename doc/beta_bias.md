@@ -72,7 +72,7 @@ The cell is 7934.6 um2 (256.45 um x 30.94 um) in `signoff run signoff/lif_neuron
 
 ## Sign-off
 
-The bias is in the sign-off configuration with five rows of our own, beside the specification's: the leak through the neuron-sized leak device (at least 65 pA), the comparator bias (1.5 nA to 4.5 nA, the range over which the comparator's offset was simulated), the start-up ratio (0.9 to 1.1), the bias after the fast ramp (at least 1 nA) and the resistor's top during start-up (under 500 mV). After extraction, `signoff run signoff/lif_neuron.toml` gave the figures below. DRC and LVS of the cell are clean in the same run.
+The bias is in the sign-off configuration with five rows of our own, beside the specification's: the leak through the neuron-sized leak device (at least 65 pA), the comparator bias (1.5 nA to 4.5 nA, the range for which the comparator was sized, inside the 1.5 nA to 6.0 nA over which its offset rows were run), the start-up ratio (0.9 to 1.1), the bias after the fast ramp (at least 1 nA) and the resistor's top during start-up (under 500 mV). After extraction, `signoff run signoff/lif_neuron.toml` gave the figures below. DRC and LVS of the cell are clean in the same run.
 
 | corner | ibias | leak | supply current | after 10 us ramp | after 10 ms ramp | ratio | resistor top |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -96,9 +96,9 @@ The bias and start-up benches were run once at each of three crossings on the ex
 
 ## Known weaknesses
 
-None of the cases below fails a row of ours at the five corners. Each is listed in signoff/pending for the neuron.
+None of the cases below fails a row of ours at the five corners. Those still open are listed in signoff/pending for the neuron.
 
 - The timer current is 2.55 nA at tt and 3.60 nA at ff (4.14 nA with the card's coefficient, up to 5.07 nA over 40 mismatch seeds), so a timer sized for 13 us at tt, as the plan says, would run 6.5 us to 9.2 us at ff, under the 10 us minimum.
 - The leak tracks the comparator bias over the corners, but not over mismatch. At fs, 0 C, 1.71 V, 80 samples (`signoff sim signoff/lif_neuron.toml bias --schematic --samples 80 --corner fs --at vdd=1.71 --at temp=0`) ran from 65.2 pA to 140.1 pA around a nominal 103.7 pA, so none fell under 65 pA, though the lowest by only 0.2 pA. On the high sheet with the card's coefficient the nominal leak there is 84.2 pA, and a scratch deck of benches/bias.sp on the sized netlist with the kit's mismatch, seeds 1 to 80, put 5 samples under 65 pA (lowest 59.2 pA). The same deck put 22 of 80 there with the earlier diode.
-- With mismatch at ff, 13 of 40 seeds put the comparator bias over 4.5 nA (highest 5.26 nA), the reference having a sigma of about 10.6%.
+- With mismatch at ff, 13 of 40 seeds put the comparator bias over 4.5 nA (highest 5.26 nA), the reference having a sigma of about 10.6%. The comparator meets both offset rows at 5.3 nA at every corner and at 6.0 nA at ff (design note Spike comparator, Bias range), so this no longer stands open.
 - After a power cycle (the supply at 0 V for 1 ms), the stack's inner node is left near -1 V and the core starts 1.4 ms after a 10 ms ramp ends at sf, 0 C, 1.71 V, still inside the 3 ms that the bench waits.

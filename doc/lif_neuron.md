@@ -82,6 +82,92 @@ The figures are from `signoff sim signoff/lif_neuron.toml firing startup recover
 
 The worst figures are 4.42% spread at ff, a ratio of 0.9986 at tt and 4 spikes at ss and fs. At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the ratios are 1.0002 after the slow ramp and 0.9973 after the power cycle (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`). The extracted items of these rows stay pending until the neuron is drawn.
 
+## Membrane noise
+
+benches/noise.sp draws 50 pA out of syn_in, finds the operating point and runs `.noise` of vmem from 1 Hz to 10 kHz at 20 points a decade, with the input source as the reference. ngspice gives a current source no noise, so the figure is the neuron's own. With 50 pA in against a leak that can sink about 118 pA, the membrane rests 10 mV to 17 mV above ground, where the leak device's drain is under 4 UT and the device is in its linear region. That device's conductance there sets the membrane's pole. The post script (`python -m ellnoisesizer.spikes noise`) prints vmem_rms_mv only where the operating point has vmem under 0.2 V and the spike port under 0.1 VDD, and otherwise exits with an error, which voids the run. A neuron that settles with its membrane at the threshold and the reset switch half on is quiet too, and would otherwise pass the row (design review, C3). tests/test_spikes.py runs the bench on a stand-in whose membrane rests at 0.5 V and on one whose spike port rests high, and both are voided. The same stand-in at 0.5 V, put in place of the neuron's netlist in a scratch copy of the project, gave "the post of bench noise exited with 1" and no value in `signoff sim ... noise --schematic`. The bench's integral was checked on a stand-in of 1 GOhm and 1 pF, which gave 63.90 uV against 63.92 uV for kT/C over the band, so onoise_total is an rms voltage.
+
+| corner | membrane at rest | membrane_noise, vmem_rms_mv |
+| --- | --- | --- |
+| tt | 13.2 mV | 0.0797 mV |
+| ss | 17.3 mV | 0.0852 mV |
+| ff | 9.7 mV | 0.0796 mV |
+| sf | 13.1 mV | 0.0795 mV |
+| fs | 13.2 mV | 0.0798 mV |
+
+The figures are from `signoff sim signoff/lif_neuron.toml noise power --schematic --samples 0`. The worst is 0.0852 mV at ss, a twelfth of the 1 mV limit.
+
+### Noise by hand
+
+The mean square is the integral from 1 Hz to 10 kHz of the current noise into vmem over |g + j 2 pi f C|^2. g is the leak device's conductance at rest, its reverse current over UT in weak inversion: with I_sat = I / (1 - exp(-VDS/UT)) = 127.1 pA at tt this is 2.95 nS, against 3.03 nS from the admittance of vmem in an AC run. C is the MIM's committed fit plus 30 fF of gates and drains on vmem (the AC run's capacitance less the MIM model's own), 1012 fF at tt, so the pole is at 477 Hz. Every noise density comes from the committed fits (design note Device layer), at the gate voltage where the EKV fit carries the simulated current. The thermal part is theta times 4kT mu Q_INV / L^2, and the flicker part is read from the flicker table. The fits are made at tt only, so ss and ff use the tt tables with their own currents and temperature.
+
+- The leak device is in weak inversion at VDS = 13.2 mV, where its two channel currents give 2q(I_f + I_r) = 2qI coth(VDS/2UT), four times 2qI. This is why the membrane is noisier than kT/C (64 uV), since the leak is not in equilibrium.
+- The synapse's output pair adds its own noise, and its diode pair's noise reaches the membrane as the input does. The mirror's pole at 1.77 kHz (1.24 nS over 112 fF) lies inside the band and lowers the diode's share by a fifth.
+- The bias's leak diode and the pfet output that feeds it act through gm of the leak device over the leak gate's conductance, a factor of 0.0194 at tt.
+
+At tt the leak device gives 80.1% of the hand mean square, the synapse's output pair 9.7%, its diode pair 7.7%, and the leak diode with its pfet 2.5%.
+
+| corner | g | C | flicker share | hand | simulated | simulated / hand |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.03 nS | 1012 fF | 4.2% | 77.2 uV | 79.7 uV | 1.032 |
+| ss | 2.01 nS | 1133 fF | 7.8% | 81.0 uV | 85.2 uV | 1.051 |
+| ff | 4.59 nS | 899 fF | 1.9% | 78.4 uV | 79.6 uV | 1.015 |
+| sf | 3.05 nS | 1012 fF | 4.1% | 77.0 uV | 79.5 uV | 1.032 |
+| fs | 3.03 nS | 1012 fF | 4.2% | 77.3 uV | 79.8 uV | 1.032 |
+
+ngspice's own per-device figures (the noise2 plot of a run with one summary point) agree term by term within 9% at tt. The simulation is 1.5% to 5% above the hand figure, because the committed thermal factors sit a little below the kit at these biases (0.879 against 0.924 for the leak), the bias's core is not carried (2.9% of the simulated mean square at tt and 6.1% at ss), and at ss and ff the tt flicker table is 0.75 and 1.32 of the kit's flicker for the leak (design review, E11). Taking 2q(I_f + I_r) in place of the fitted thermal form would put the hand figure 11% high at tt, and using the leak figure of 118 pA at 0.4 V as I_sat would put g 14% low. These figures come from scratch decks on the run.sp of each corner's noise run, with signoff's .spiceinit, and a short numpy integration on a log grid. Neither is committed, because the membrane noise predictor of the sizer will replace them.
+
+## Supply current at 100 Hz
+
+benches/power.sp sets its input for 100 Hz and then averages the supply current over one whole period. A neuron's period is the charge to its trip over its net charging current, plus the comparator's delay and the spike's width, so the bench finds these in three steps:
+
+1. Operating points with the membrane held through a 1 ohm resistor give the threshold, then the leak with no input at half the threshold, where a ramp is halfway, and the net charging current at each calibration input.
+2. Two calibrations, at 1 nA and 0.5 nA, each start from a membrane at 0.8 of the threshold and time two spikes and the first one's width. From the two ramps (from the end of a spike to the next spike) and their net currents, ramp = Q / net + delay gives the charge Q and the delay.
+3. The net current that makes the ramp fill 10 ms less the width and the delay sets the input, through the gain of the mirror and the leak read in step 1, with one correction from an operating point at that input.
+
+The final transient starts from a membrane at 0.8 of the threshold and runs past the second spike. The post script (`python -m ellnoisesizer.spikes power`) counts spikes as the firing bench does and averages -i(vdd) from the first spike to the second, so the figure holds exactly one spike, its crowbar charge and one ramp. The supply source feeds both sides of the mirror, so the input current is counted twice, once through the synapse's diode and once into the membrane. For the transients the holding resistor is set to 1e15 ohm, which puts under 1 fA into the membrane. tests/test_spikes.py runs the bench on a stand-in with a 1:1 mirror, a 100 pA leak, a reset from 0.8 V to 0.05 V and 30 nA drawn from vdd: it fires at 99.6 Hz and draws 30.349 nA, where the hand figure is 30 nA plus twice 175 pA.
+
+A first version calibrated once, at 1 nA, with the membrane held at 0.4 V, and put the rate at 104.4 Hz at tt, because the comparator's delay carries more charge at the calibration's steeper ramp. A second calibration at 0.5 nA took the delay out (101.8 Hz at tt), but left 105.3 Hz at ff, outside the 95 Hz to 105 Hz of the rate row. There the net current is a quarter of the input, and the leak and net currents read at 0.4 V are not the ramp's mean (design review, K3). Holding the membrane at half the threshold brought every corner inside.
+
+| corner | input for 100 Hz | supply_current_rate, rate_hz | supply_current, idd_avg_na | charge to the trip | delay |
+| --- | --- | --- | --- | --- | --- |
+| tt | 195.9 pA | 101.75 Hz | 35.65 nA | 792.0 fC | 25.9 us |
+| ss | 191.4 pA | 101.06 Hz | 27.72 nA | 995.8 fC | 24.4 us |
+| ff | 222.8 pA | 103.59 Hz | 52.11 nA | 550.1 fC | 29.7 us |
+| sf | 189.3 pA | 102.06 Hz | 35.69 nA | 725.4 fC | 25.5 us |
+| fs | 202.6 pA | 101.48 Hz | 36.09 nA | 858.7 fC | 26.1 us |
+
+The figures are from the same command as the noise table. The worst supply current is 52.1 nA at ff, against the 100 nA limit, and the rates lie between 101.1 Hz and 103.6 Hz. As a check of the calibration, the charge to the trip comes out near C times the threshold, 792 fC at tt against 802 fC for the MIM and the other 30 fF on vmem at 0.793 V, and the delay near the comparator's 23.3 us at the bias's 2.57 nA (Period by hand).
+
+### Supply current by hand
+
+The supply current is the sum of the blocks' steady draws during the ramp and the charge of each spike times the rate. The steady parts come from the cells' own design notes.
+
+- The bias draws both core branches and its four outputs, 30.7 nA at tt (design note Beta-multiplier bias, Reference). In the neuron the timer output stops once the timer capacitor has charged to the supply, so its branch (about the comparator's ibias, 2.57 nA at tt) is taken off. Recharging the timer after each spike takes 0.17 pC.
+- The comparator draws its gain-stage sink from vdd at every point of the ramp, 3.35 nA at 2.5 nA of bias, and its 5 nA tail only once the input pair's vmem side conducts (design note Spike comparator, Delay and supply current). Both scale with the bias's ibias at the corner. In a run with a supply for each block the tail was half on at vmem = 0.32 V at tt (0.37 V at ss, 0.23 V at ff), so the tail is counted over the share of the ramp above that point.
+- The input flows twice, once through the synapse's diode and once into the membrane.
+- A spike adds the crowbar charge of the comparator's output inverter, which sits near its trip for about 0.85 us because the reset ends the comparator's rise at 1.1 V, the timer inverter's charge as the timer ramps through its trip, and the latch's. These charges come from the same run with a supply for each block and a 0.1 us step: 2.92 pC, 1.35 pC and 0.08 pC at tt, 0.66 pC, 0.46 pC and 0.03 pC at ss, 10.5 pC, 3.0 pC and 0.21 pC at ff. The review's 3.3 pC at tt holds, but its 14 pC to 15 pC at ff matches the bench's 5 us step, not the resolved 10.5 pC. The charge is carried, not starved away, since it is 1.4 nA of 52 nA at ff.
+- The off devices of the latch, the spike inverter and the timer inverter leak 1.6 pA at tt and 8.2 pA at ff (single devices at VGS = 0 and their sum agree with the run to 0.1 pA). The pfets' off current is mostly GIDL, so the L 4 timer pfet leaks more than the L 0.5 ones, most at ss.
+
+| corner | bias less timer | comparator | input, twice | spike charges times rate | leakage | hand | simulated | simulated at 0.1 us | simulated / hand |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 28.13 nA | 6.50 nA | 0.39 nA | 0.46 nA | 0.002 nA | 35.48 nA | 35.65 nA | 35.62 nA | 1.005 |
+| ss | 22.08 nA | 5.06 nA | 0.38 nA | 0.13 nA | 0.002 nA | 27.66 nA | 27.72 nA | 27.61 nA | 1.002 |
+| ff | 39.69 nA | 9.42 nA | 0.45 nA | 1.44 nA | 0.008 nA | 51.00 nA | 52.11 nA | 51.64 nA | 1.022 |
+| sf | 28.14 nA | 6.58 nA | 0.38 nA | 0.44 nA | 0.002 nA | 35.54 nA | 35.69 nA | 35.64 nA | 1.004 |
+| fs | 28.22 nA | 6.52 nA | 0.41 nA | 0.48 nA | 0.001 nA | 35.63 nA | 36.09 nA | 35.63 nA | 1.013 |
+
+The plan's budget of about 32 nA at tt and 55 nA at ff counted the comparator as its 5 nA tail. Charging the comparator at its full 8.5 nA for the whole ramp would put the hand figure 2.0 nA high at tt, and leaving out the input's second path 0.2 nA low. The simulated column is the bench's own figure. The 0.1 us column is the bench's deck with its final transient at a 0.1 us step, where the split supplies sum to the bench's figure within 0.01%.
+
+The resistor's card coefficient gives a second figure (design review, F5). The bias and the comparator scale as one over the resistance, by 1.0049 at tt, 0.937 at ss and 1.149 at ff, and the crowbar charges as its inverse, since a smaller current makes a slower edge. The bias with the card's coefficient is 49.8 nA at ff less its 4.16 nA timer branch. The same bench on a copy of the netlists with every resistor segment's length scaled by the card's factor gave the simulated figures below.
+
+| corner | hand, card coefficient | simulated, card coefficient | at 0.1 us | simulated / hand | input for 100 Hz | rate_hz |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 35.65 nA | 36.17 nA | 35.80 nA | 1.015 | 196.5 pA | 101.74 Hz |
+| ss | 25.94 nA | 25.93 nA | 25.87 nA | 0.999 | 185.0 pA | 101.08 Hz |
+| ff | 58.22 nA | 59.94 nA | 59.08 nA | 1.030 | 248.7 pA | 103.28 Hz |
+
+The worse of the two figures is 59.9 nA at ff, with the card's coefficient, against the 100 nA limit.
+
 ## Corner crossings
 
 The firing, start-up, recovery and parts benches were run once at each of three crossings of process, supply and temperature on the schematic, with `signoff sim signoff/lif_neuron.toml firing startup recovery neuron_parts --schematic --corner C --at vdd=V --at temp=T --samples 0`. The passives stay at the process corner's own (signoff's --at sets only the deck's parameters), so transistors against passives are not crossed. Every row held.
@@ -91,6 +177,14 @@ The firing, start-up, recovery and parts benches were run once at each of three 
 | ff, 1.71 V, 85 C | 0.626 V | 167.6 pA | 1443.0 Hz | 14.8 us | 1.0003, 1.0014 | 7 |
 | ff, 1.89 V, 0 C | 0.835 V | 127.9 pA | 1134.9 Hz | 20.0 us | 1.0007, 0.9999 | 5 |
 | ss, 1.71 V, 85 C | 0.675 V | 123.7 pA | 1102.6 Hz | 24.5 us | 0.9996, 1.0002 | 5 |
+
+The noise and supply benches were run at the same crossings with `signoff sim signoff/lif_neuron.toml noise power --schematic --corner C --at vdd=V --at temp=T --samples 0`, and both rows held.
+
+| process, supply, temperature | membrane at rest | vmem_rms_mv | input for 100 Hz | rate_hz | idd_avg_na |
+| --- | --- | --- | --- | --- | --- |
+| ff, 1.71 V, 85 C | 9.9 mV | 0.0801 mV | 219.4 pA | 103.52 Hz | 49.64 nA |
+| ff, 1.89 V, 0 C | 11.2 mV | 0.0768 mV | 200.0 pA | 101.69 Hz | 39.24 nA |
+| ss, 1.71 V, 85 C | 14.2 mV | 0.0807 mV | 197.0 pA | 102.43 Hz | 36.85 nA |
 
 ## Period by hand
 
@@ -130,19 +224,34 @@ The simulated spread at tt is 3.49% over 30 samples, 0.975 of the hand figure. A
 
 ## Time steps and CPU time
 
-Every neuron bench runs with gear integration, chgtol = 1e-16 C and trtol = 3 at a 5 us maximum step. Trapezoidal steps of 1 us left the membrane at 0.5 V after a reset without an error, and with gear at ngspice's default chgtol and trtol a 5 us step let the latch's femtofarad nodes flip as the comparator fell, which gave spikes 0.6 us wide in samples at four corners (design review, K1 and K2). Each bench was run once at tt at a tenth of its step (0.5 us) with the same options, by `signoff sim ... --schematic --corner tt --samples 0` on a copy of the project whose benches had only their step changed.
+Every neuron bench runs with gear integration, chgtol = 1e-16 C and trtol = 3 at a 5 us maximum step. Trapezoidal steps of 1 us left the membrane at 0.5 V after a reset without an error, and with gear at ngspice's default chgtol and trtol a 5 us step let the latch's femtofarad nodes flip as the comparator fell, which gave spikes 0.6 us wide in samples at four corners (design review, K1 and K2). Each transient bench was run once at tt at a tenth of its step (0.5 us) with the same options, by `signoff sim ... --schematic --corner tt --samples 0` on a copy of the project whose benches had only their step changed.
 
 | bench | simulated time | figure at 5 us | figure at 0.5 us | difference | CPU at 5 us | CPU at 0.5 us |
 | --- | --- | --- | --- | --- | --- | --- |
 | firing | 6 ms (5 ms at 0.5 us) | 1065.0 Hz | 1062.1 Hz | 0.27% | 9.7 s | 23.6 s |
 | startup | 17 ms, three neurons | 0.9992, 0.9986 | 1.0000, 1.0000 | 0.14% | 220 s | 489 s |
 | recovery | 5 ms | 5 spikes | 5 spikes | 0 | 9.0 s | 24.5 s |
+| power | 21.5 ms (2.5 ms and 5 ms of calibration, 14 ms of the final run) | 101.75 Hz, 35.65 nA | 101.75 Hz, 35.63 nA | 0.00%, 0.06% | 18.4 s | 87.7 s |
+| noise | .op and 81 points of .noise | | | | 2.3 s | |
 | neuron_parts | two .op | | | | under 1 s | |
 
-The CPU times are on one thread at tt, each bench's run.sp run alone under ngspice with signoff's .spiceinit. A sign-off run holds 150 firing runs (30 samples at each of five corners), five start-up runs and five recovery runs: about 1440 s, 1000 s and 45 s of CPU, about 41 minutes in all, or about 21 minutes of wall time on two cores. The start-up bench's cost is set by trtol = 3 more than by the step: at trtol = 7 it took 106 s.
+The CPU times are on one thread at tt, each bench's run.sp run alone under ngspice with signoff's .spiceinit. The start-up bench's cost is set by trtol = 3 more than by the step: at trtol = 7 it took 106 s.
+
+A sign-off run holds the spread row's 30 firing samples at tt and one run of each other bench at each of the five corners. On the schematic that is about 1540 s of CPU (firing 291 s, start-up 1100 s, recovery 45 s, power 92 s, noise 12 s). `.ci/run` on a clean clone took 1907 s on two cores with these benches in it (SIGNOFF OPEN, the neuron's rows held on its schematic), against 1770 s before the power and noise benches.
+
+After extraction the same runs will cost more, by the ratio that the extracted cells show against their schematics. Each figure below is a run.sp under ngspice alone on one thread at tt.
+
+| bench | schematic | extracted, wiring as R and C | ratio | extracted, wiring as C only | ratio |
+| --- | --- | --- | --- | --- | --- |
+| comparator, 1000-point .dc | 4.1 s | 28.2 s | 6.8 | | |
+| comparator_timing, 900 us at 100 ns | 1.75 s | 16.5 s | 9.4 | | |
+| bias_startup, two bias cells, 13 ms at 10 us | 4.95 s | 43.8 s | 8.8 | 5.25 s | 1.06 |
+
+The configuration extracts every cell with resistance and capacitance (parasitics = "rc"), and most of the extracted bias's 9021 resistors lie on wiring that carries nanoamperes, where they drop nanovolts. With the comparator's transient ratio of 9.4, the neuron's benches would take about 14,500 s of CPU after extraction, two hours of wall time on two cores, and `.ci/run` would not fit 45 minutes. Extracted with capacitance only, the bias's start-up bench cost 1.06 times its schematic and gave the same bias within 0.3%. At that ratio the neuron's benches take about 1630 s of CPU, 14 minutes on two cores, and `.ci/run` would end near 33 minutes, or near 46 minutes if the schematic twins of the transients also run in CI. So the drawn neuron needs capacitance-only extraction, or the start-up bench made cheaper, before its benches can join CI. The bias figures are from `signoff sim signoff/lif_neuron.toml bias_startup --corner tt --samples 0` with and without --schematic, and on a scratch copy with parasitics = "c".
 
 ## Known weaknesses
 
 - The schematic netlists give no drain areas or perimeters, so the latch's and timer's nodes have only gate capacitance here. The benches' options (above) are set for these femtofarad nodes, and the layout will add capacitance.
-- The leak and the comparator bias spread with mismatch as listed in the design note Beta-multiplier bias (ellnoisesizer:neuron:leak_tracking, ellnoisesizer:neuron:comparator_bias_spread).
-- Nothing here is judged after extraction yet: the neuron is not drawn, and its area, noise and supply rows are open (signoff/pending).
+- The leak spreads with mismatch as listed in the design note Beta-multiplier bias (ellnoisesizer:neuron:leak_tracking). The comparator bias spreads too, up to 5.26 nA at ff, where the comparator still meets its offset rows (design note Spike comparator, Bias range).
+- The supply bench's 5 us step samples the comparator's output crowbar, about 0.85 us long, coarsely. The charge of one spike then moves from spike to spike (6.0 pC and 7.8 pC at tt against 2.9 pC at a 0.1 us step), and the bench's figure lies 0.1% (tt) to 1.3% (fs) above the same deck with its final transient at 0.1 us. The error is upward and far inside the row's margin, so the step stays (design review, K4).
+- Nothing here is judged after extraction yet. The neuron is not drawn, its area row is open, and its other rows are held on the schematic (signoff/pending).

@@ -125,6 +125,24 @@ The comparator and timing benches were run once at each of three crossings of pr
 
 No crossing misses a row, so none became a row of our configuration. The ss and ff crossings at 0 C gave the same 30 trip points to within 0.1 mV, sample by sample. Each sample draws the same threshold shifts at every corner, and in weak inversion its offset follows those shifts and the ratio of slope factors, which move with temperature far more than with the process corner.
 
+## Bias range
+
+The bias cell gives the comparator 2.01 nA at ss and 3.64 nA at ff, 4.16 nA at ff with the card's temperature coefficient, and up to 5.26 nA over 40 mismatch seeds at ff (design note Beta-multiplier bias). Both benches take their bias current as the deck parameter ibias_set, 2.5 nA by default, so `signoff sim signoff/lif_neuron.toml comparator comparator_timing --corner C --at ibias_set=I` runs them at another current, on the extracted netlist and with the sigma row's 30 samples at that corner and current.
+
+| corner | ibias | nominal offset | sigma, 30 samples | delay | vdd current, out low | vdd current, out high |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 5.3 nA | 0.35 mV | 2.21 mV | 22.4 us | 17.3 nA | 10.5 nA |
+| ss | 5.3 nA | 0.35 mV | 2.15 mV | 20.3 us | 17.0 nA | 10.2 nA |
+| ff | 5.3 nA | 0.45 mV | 2.33 mV | 25.3 us | 17.7 nA | 11.0 nA |
+| sf | 5.3 nA | 0.35 mV | 2.21 mV | 21.0 us | 17.6 nA | 10.8 nA |
+| fs | 5.3 nA | 0.45 mV | 2.22 mV | 23.6 us | 17.0 nA | 10.4 nA |
+| ff | 4.5 nA | 0.45 mV | 2.34 mV | 28.1 us | 15.1 nA | 9.4 nA |
+| ff | 6.0 nA | 0.45 mV | 2.32 mV | 23.3 us | 20.0 nA | 12.4 nA |
+| tt | 1.5 nA | 0.35 mV | 2.31 mV | 51.8 us | 5.0 nA | 3.1 nA |
+| ss | 1.5 nA | 0.35 mV | 2.24 mV | 47.1 us | 4.9 nA | 3.0 nA |
+
+The offset hardly follows the bias. Both pairs stay in weak inversion up to 6 nA, where the offset is set by the threshold shifts and the ratio of slope factors, and sample by sample the trip points at ff moved by at most 0.2 mV between 2.5 nA and 5.3 nA (0.3 mV at 6.0 nA). No sample at any of these currents lies outside 4.45 mV. The delay falls as the bias rises, more slowly than 1/ibias (0.61 times the 2.5 nA figure at 5.3 nA), so the membrane trips closer to its threshold. A scratch deck on the same extracted netlists showed the output resting low with inp at 0 V, swinging to the rail 50 mV above inn and falling again when inp returns to 0 V at every current. With inp stepped past inn, a full trip of the output inverter takes 8.3 pC at tt and 33.0 pC at ff at 2.5 nA, and 4.0 pC and 15.9 pC at 5.3 nA, since stage2 then passes the inverter's threshold faster. In the neuron the reset ends the comparator's rise at about 1.1 V, so the charge a spike is smaller there (design note Leaky integrate-and-fire neuron, Supply current by hand).
+
 ## The half-width fault
 
 tests/faults/comparator_half_width.patch halves the width of every unit of input device A in a copy of the project (a one-line change in the placement, so the netlist and the GDS agree and LVS passes). signoff remakes both views in the copy with `make rebuilt-netlists gds` and runs threshold_offset_nominal, which then reads 23.25, 25.15, 23.15, 18.55 and 27.95 mV at tt, ss, ff, sf and fs, every one outside the 5 mV limit and inside the +/- 50 mV sweep (`signoff run signoff/lif_neuron.toml`). About n UT ln 2 = 1.387 x 25.86 mV x 0.693 = 24.9 mV was expected at tt. The same patch is the [[fault]] comparator_half_width_layout, which `make check-layout` catches with its equal-unit rule on the four A units of the input pair (doc/layout.md shows its output). The centroids of that copy still agree, so this rule is the one that sees it in the layout.
