@@ -311,3 +311,7 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - None. The error is upward and small against the 100 nA limit, and the final transient alone took about 260 s of CPU at a 0.1 us step against 18 s for the whole bench at 5 us.
      - The split-supply runs and the 0.1 us runs in the design note Leaky integrate-and-fire neuron (Supply current by hand, Known weaknesses).
+   * - K5: with every cell's wiring extracted as resistance and capacitance, the extracted cells cost 6.8 to 9.4 times their schematics on one thread (8.8 for the bias's start-up transient), so the neuron's benches would take about 14,500 s of CPU after extraction, two hours on two cores against CI's 45 minutes
+     - serious
+     - None yet, since the neuron is not drawn. Extracted with capacitance only, the bias's start-up bench cost 1.06 times its schematic and gave the same bias within 0.3%, which would put ``.ci/run`` near 33 minutes with the neuron's extracted benches.
+     - The CPU table and its estimate in the design note Leaky integrate-and-fire neuron. The choice falls to the drawn neuron (lif_neuron:spec:cell_area and the neuron's other extracted items, pending).
