@@ -72,7 +72,7 @@ The cell is 7934.6 um2 (256.45 um x 30.94 um) in `signoff run signoff/lif_neuron
 
 ## Sign-off
 
-The bias is in the sign-off configuration with five rows of our own, beside the specification's: the leak through the neuron-sized leak device (at least 65 pA), the comparator bias (1.5 nA to 4.5 nA, the range for which the comparator was sized, inside the 1.5 nA to 6.0 nA over which its offset rows were run), the start-up ratio (0.9 to 1.1), the bias after the fast ramp (at least 1 nA) and the resistor's top during start-up (under 500 mV). After extraction, `signoff run signoff/lif_neuron.toml` gave the figures below. DRC and LVS of the cell are clean in the same run.
+The bias is in the sign-off configuration with five rows of our own, beside the specification's: the leak through the neuron-sized leak device (at least 65 pA), the comparator bias (1.5 nA to 4.5 nA, the range for which the comparator was sized; its offset rows were also run at 1.5 nA at tt and ss, at 5.3 nA at every corner and at 6.0 nA at ff), the start-up ratio (0.9 to 1.1), the bias after the fast ramp (at least 1 nA) and the resistor's top during start-up (under 500 mV). After extraction, `signoff run signoff/lif_neuron.toml` gave the figures below. DRC and LVS of the cell are clean in the same run.
 
 | corner | ibias | leak | supply current | after 10 us ramp | after 10 ms ramp | ratio | resistor top |
 | --- | --- | --- | --- | --- | --- | --- | --- |
