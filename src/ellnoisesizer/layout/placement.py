@@ -23,7 +23,10 @@ MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
 # gate pitches are rounded up to whole tracks, so a coarser grid only wastes area
 MAX_TRACK_PITCH = 2000
 TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "ground", "supply", "group",
-            "resistor"}
+            "resistor", "regions"}
+REGION_KEYS = {"width"}
+# a packing width below the widest group only wastes a try; above this it is a typing error
+MAX_REGION_WIDTH = 500.0
 GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "devices", "ring"}
 DEVICE_KEYS = {"gate", "drain", "count"}
 RING_KEYS = {"kind", "net"}
@@ -159,6 +162,8 @@ class Floorplan:
     resistors: list[Resistor] = field(default_factory=list)
     ground: str = "vss"
     supply: str = "vdd"
+    # None for a cell whose groups each keep their own rings
+    regions: dict | None = None
 
     def rail(self, kind: str) -> str:
         """The net of every ring of a kind: p+ taps on ground, n+ taps on supply."""
@@ -363,6 +368,13 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     if not groups and not resistors:
         raise FloorplanError(f"{where}: no device group")
 
+    regions = _regions(data, where)
+    if regions is not None:
+        tiered = [block.name for block in groups + resistors if block.tier != 1]
+        if tiered:
+            raise FloorplanError(f"{where}: '{tiered[0]}' is given tier 2, where a cell drawn in regions is packed "
+                                 "in rows by the generator")
+
     pin_layer = data.get("pin_layer", "met2")
     if pin_layer not in ("met2", "met3"):
         raise FloorplanError(f"{where}: pin_layer must be met2 or met3, got {pin_layer!r}")
@@ -410,7 +422,25 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     for port in ports:
         if port not in used:
             raise FloorplanError(f"{where}: port '{port}' is on no device or ring")
-    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply)
+    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply, regions)
+
+
+def _regions(data: dict, where: str) -> dict | None:
+    """The [regions] table: every pfet group in one n-well and n ring, the rest in one p ring around both."""
+    if "regions" not in data:
+        return None
+    table = data["regions"]
+    if not isinstance(table, dict):
+        raise FloorplanError(f"{where}: 'regions' must be a table")
+    _check_keys(table, REGION_KEYS, f"{where}: regions")
+    width = table.get("width")
+    if width is not None:
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width):
+            raise FloorplanError(f"{where}: regions: width = {width!r} is not a number")
+        if not 0 < width <= MAX_REGION_WIDTH:
+            raise FloorplanError(f"{where}: regions: width = {width} um is outside 0 to {MAX_REGION_WIDTH:g} um")
+        width = float(width)
+    return {"width": width}
 
 
 def _tables(data: dict, key: str, where: str) -> list:
