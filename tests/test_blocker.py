@@ -8,7 +8,7 @@ from ellnoisesizer.layout import cells
 from ellnoisesizer.layout import router
 from ellnoisesizer.layout import rules as R
 from ellnoisesizer.layout.canvas import LayoutError, centred
-from ellnoisesizer.layout.cells import Grid, block_nodes, footprint
+from ellnoisesizer.layout.wiring import Grid, block_nodes, footprint
 from ellnoisesizer.layout.router import Net, Pin, RouteError, goal_distance, route
 
 # node (2, 2) of this grid sits at (1020, 870), with a met1 footprint of 320 x 260 nm
@@ -26,7 +26,7 @@ def reference(grid, fixed):
         shapes = fixed.get(layer, [])
         for ix in range(grid.nx):
             for iy in range(grid.ny):
-                area = cells.footprint(layer, grid.x(ix), grid.y(iy))
+                area = footprint(layer, grid.x(ix), grid.y(iy))
                 halo = area.enlarged(space[layer], space[layer])
                 touching = {net for net, shape in shapes if shape.overlaps(area)}
                 near = {net for net, shape in shapes if shape.overlaps(halo)}

@@ -7,7 +7,9 @@ import klayout.db as kdb
 from ..kit import DEVICES as CATALOGUE
 from . import rules as R
 from .canvas import Canvas, LayoutError, Mirrored, box, centred
-from .vias import licon_column, via_stack
+from .router import Pin
+from .vias import LI_PAD_HEIGHT, MET1_PAD, licon_column, via_stack
+from .wiring import PAD_CLEARANCE, Drawing
 
 # the threshold flavour's marker layer; polarity and size limits come from the kit's catalogue
 MARKERS = {"nfet_01v8": None, "pfet_01v8": None, "nfet_01v8_lvt": "lvtn.drawing", "pfet_01v8_lvt": "lvtn.drawing"}
@@ -59,6 +61,12 @@ def strip_width(length: int, pitch: int) -> int:
         # a short gate takes its contact at its centre, which then has to fall on a track
         tracks += 1
     return tracks * pitch - length
+
+
+# free tracks beside a group's outer strips, inside its routing area
+TRACKS_SIDE = 1
+# track rows from the first row's strip pads down to the second row's
+SECOND_ROW_PADS = 2
 
 
 def mos_row(canvas: Canvas, device: str, widths: list[int], length: int, x0: int, y0: int,
@@ -139,3 +147,54 @@ def strip_drop(canvas: Canvas, strip: Strip, y_top: int, y_pad: int):
     """li1 from a strip's contacts down to a met1 pad at y_pad."""
     canvas.add("li1.drawing", box(strip.x - R.LI_WIDTH // 2, y_pad, strip.x + R.LI_WIDTH // 2, y_top))
     via_stack(canvas, strip.x, y_pad, "li1", "met1")
+
+
+def draw_group(canvas: Canvas, group, pitch: int, column: int, base_row: int = 0) -> Drawing:
+    """One matched group, its strips starting on track 'column'; rings are drawn around it apart.
+
+    The first row has its strip pads on track row 'base_row' and its gate contacts above. A second
+    row is the first drawn through a mirror, with its pads two track rows lower, because
+    the li1 pads of one track apart would break the li1 spacing. The free track between
+    the two pad rows is left to the router. The drawing's area is the box a ring may close
+    around, with one free track beside the outer strips.
+    """
+    length = group.length_nm
+    width = max(unit.width_nm for unit in group.units)
+    drawing = Drawing(parts=[])
+
+    pad_y = base_row * pitch
+    rows_up = -(-(LI_PAD_HEIGHT // 2 + R.POLY_ENDCAP + width + GATE_CONTACT_OFFSET) // pitch)
+    contact_row = base_row + rows_up
+    y0 = contact_row * pitch - width - GATE_CONTACT_OFFSET
+    x0 = column * pitch
+    for row_index, row in enumerate(group.sequence):
+        target = canvas if row_index == 0 else Mirrored(canvas, pad_y - SECOND_ROW_PADS * pitch // 2)
+        flip = (lambda y: y) if row_index == 0 else target.y
+        units = [unit for unit in group.units if unit.row == row_index]
+        gate_nets = [unit.gate for unit in units]
+        devices = mos_row(target, group.device, [unit.width_nm for unit in units], length, x0, y0,
+                          gate_nets, group.strips[row_index], row, pitch)
+        drawing.parts.append(devices)
+
+        # strips drop on li1 to a pad row beside the gates' far side
+        for strip in devices.strips:
+            strip_drop(target, strip, y0 + width // 2, pad_y)
+            drawing.fixed.append(("met1", strip.net, centred(strip.x, flip(pad_y), MET1_PAD, MET1_PAD)))
+            drawing.pin(strip.net, Pin("met1", strip.x // pitch, flip(pad_y) // pitch))
+
+        # one gate contact per gate, on the track nearest its centre
+        for gate in devices.gates:
+            x = round((gate.x0 + gate.x1) / 2 / pitch) * pitch
+            gate_contact(target, gate, x)
+            gate.contact_y = flip(gate.contact_y)
+            drawing.fixed.append(("met1", gate.net, centred(x, gate.contact_y, MET1_PAD, MET1_PAD)))
+            drawing.pin(gate.net, Pin("met1", x // pitch, gate.contact_y // pitch))
+
+    # the pads' li1 and the gate contacts need more room from a ring than a wire does
+    pad_margin = R.snap_up(max(PAD_CLEARANCE, LI_PAD_HEIGHT // 2 + R.LI_SPACE,
+                               R.LICON // 2 + R.POLY_LICON_PSDM_SPACE + R.IMPLANT_ENCLOSE_DIFF))
+    bottom = pad_y - pad_margin if len(group.sequence) == 1 else pad_y - (rows_up + SECOND_ROW_PADS) * pitch - pad_margin
+    drawing.area = box(x0 - TRACKS_SIDE * pitch - PAD_CLEARANCE, bottom,
+                       drawing.parts[0].strips[-1].x + TRACKS_SIDE * pitch + PAD_CLEARANCE,
+                       contact_row * pitch + pad_margin)
+    return drawing

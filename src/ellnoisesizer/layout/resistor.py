@@ -6,6 +6,8 @@ import klayout.db as kdb
 
 from . import rules as R
 from .canvas import Canvas, LayoutError, box, centred
+from .router import Pin
+from .wiring import PAD_CLEARANCE, Drawing
 
 # a head's licon is the 0.19 um x 2.0 um contact of a precision poly resistor
 HEAD_CONTACT = (190, 2000)
@@ -20,6 +22,8 @@ NPC_ENCLOSE_MARKER = 100
 LINK_HEIGHT = 350
 # poly.9, a poly resistor to other poly
 RESISTOR_SPACE = 480
+# free tracks beside the array, inside its routing area
+TRACKS_SIDE = 1
 
 
 @dataclass
@@ -87,3 +91,34 @@ def resistor_array(canvas: Canvas, width: int, length: int, count: int, x0: int,
     canvas.add("npc.drawing", marker.enlarged(NPC_ENCLOSE_MARKER, NPC_ENCLOSE_MARKER))
     array.outline = marker.enlarged(PSDM_ENCLOSE_MARKER, PSDM_ENCLOSE_MARKER)
     return array
+
+
+def segment_pitch(width: int) -> int:
+    """The least pitch of segments of one width: poly.9 between bodies, heads and joins included."""
+    return R.snap_up(width + RESISTOR_SPACE)
+
+
+def draw_resistor(canvas: Canvas, resistor, width: int, pitch: int, column: int, base_row: int = 0) -> Drawing:
+    """One resistor's segments in series at their least pitch, the first on track 'column'.
+
+    Only the two free heads are routed, so only the first segment stands on a track; the
+    last one's pin is the track nearest its head, which its met1 reaches.
+    """
+    length = resistor.length_nm
+    y0 = base_row * pitch + HEAD
+    array = resistor_array(canvas, width, length, resistor.segments, column * pitch, y0, segment_pitch(width))
+    nets = resistor.nets()
+    drawing = Drawing(parts=array)
+    for segment in array.segments:
+        bottom, top = head_centres(segment)
+        entering, leaving = (bottom, top) if segment.index % 2 == 0 else (top, bottom)
+        for y, net in ((entering, nets[segment.index]), (leaving, nets[segment.index + 1])):
+            drawing.fixed.append(("met1", net, centred(segment.x, y, *HEAD_MET1)))
+    for index, link in enumerate(array.links):
+        drawing.fixed.append(("met1", nets[index + 1], link))
+    for (x, y), net in zip(array.ends, resistor.ends):
+        drawing.pin(net, Pin("met1", round(x / pitch), round(y / pitch)))
+
+    margin = TRACKS_SIDE * pitch + PAD_CLEARANCE
+    drawing.area = array.outline.enlarged(margin, margin)
+    return drawing

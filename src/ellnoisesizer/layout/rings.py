@@ -9,6 +9,9 @@ from .canvas import Canvas, LayoutError, box, centred, cut_positions
 
 # one column of licons with their tap enclosure on both sides
 RING_WIDTH = R.LICON + 2 * R.TAP_ENCLOSE_LICON
+# chosen with room to spare over the 270 nm tap spacing to a neighbouring group's ring
+RING_GAP = 400
+NWELL_GAP = R.NWELL_ENCLOSE_NTAP + R.NWELL_PTAP_SPACE
 
 
 @dataclass
@@ -64,3 +67,27 @@ def guard_ring(canvas: Canvas, kind: str, net: str, inner: kdb.Box, width: int =
     for shape in ring.each():
         canvas.cell.shapes(canvas.index("met1.drawing")).insert(shape)
     return Ring(kind, net, outer, inner, ring, sides)
+
+
+def ring_gap(kind: str) -> int:
+    """Clearance outside a ring: an n ring's well and its spacing to p tap, or a plain gap."""
+    return NWELL_GAP if kind == "n" else RING_GAP
+
+
+def ring_thickness(specs: list[dict]) -> int:
+    """Distance from a routing area to the outside of its last ring, gap included."""
+    return sum(RING_WIDTH + ring_gap(spec["kind"]) for spec in specs)
+
+
+def draw_rings(canvas: Canvas, specs: list[dict], inner: kdb.Box) -> tuple[list[Ring], list, kdb.Box]:
+    """Rings around a box, inner first, with the n-well of each n ring; their met1 sides and the outer clearance."""
+    rings, fixed = [], []
+    current = inner
+    for spec in specs:
+        ring = guard_ring(canvas, spec["kind"], spec["net"], current, RING_WIDTH)
+        rings.append(ring)
+        fixed.extend(("met1", ring.net, side) for side in ring.sides)
+        if spec["kind"] == "n":
+            canvas.add("nwell.drawing", ring.outer.enlarged(R.NWELL_ENCLOSE_NTAP, R.NWELL_ENCLOSE_NTAP))
+        current = ring.outer.enlarged(ring_gap(spec["kind"]), ring_gap(spec["kind"]))
+    return rings, fixed, current

@@ -1,0 +1,215 @@
+"""Where each block of a cell stands: in tiers with rings of its own, or packed in rows inside two regions."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from ..kit import DEVICES
+from .canvas import LayoutError
+from .rings import ring_gap, ring_thickness
+
+# widths tried by the packer between its narrowest and widest choice
+WIDTH_TRIES = 64
+
+
+@dataclass
+class Item:
+    """A group or resistor with its routing area as drawn at track column 0 and track row 0."""
+
+    block: object
+    area: kdb.Box
+
+    @property
+    def name(self) -> str:
+        return self.block.name
+
+
+@dataclass
+class Spot:
+    item: Item
+    column: int
+    base_row: int
+    pitch: int
+
+    @property
+    def area(self) -> kdb.Box:
+        return self.item.area.moved(self.column * self.pitch, self.base_row * self.pitch)
+
+
+@dataclass
+class RingPlan:
+    specs: list[dict]
+    inner: kdb.Box
+
+
+@dataclass
+class Plan:
+    """Blocks at their tracks, rings to draw around boxes in order, and the track row of the signal pins.
+
+    top_row is None when the pins go on the row over the last ring's top side.
+    """
+
+    spots: list[Spot] = field(default_factory=list)
+    rings: list[RingPlan] = field(default_factory=list)
+    top_row: int | None = None
+    rows: list[list[Spot]] = field(default_factory=list)
+    width: int = 0
+
+
+def up(value: int, pitch: int) -> int:
+    return -(-value // pitch)
+
+
+def channel_nets(floorplan) -> int:
+    """Signal nets that join two or more blocks; ring nets join through the gaps between rings."""
+    blocks = floorplan.groups + floorplan.resistors
+    ring_nets = {ring["net"] for block in blocks for ring in block.rings}
+    groups_of = {}
+    for group in floorplan.groups:
+        for unit in group.units:
+            for net in (unit.gate, unit.drain, unit.source):
+                groups_of.setdefault(net, set()).add(group.name)
+    for resistor in floorplan.resistors:
+        for net in resistor.ends:
+            groups_of.setdefault(net, set()).add(resistor.name)
+    return sum(1 for net, groups in groups_of.items() if len(groups) > 1 and net not in ring_nets)
+
+
+def tiers(floorplan, items: list[Item], pitch: int) -> Plan:
+    """Blocks side by side in one or two tiers, each in its own rings, with one channel track a shared net."""
+    channel = channel_nets(floorplan)
+    plan = Plan()
+    outer = None
+    for tier in sorted({item.block.tier for item in items}):
+        members = [item for item in items if item.block.tier == tier]
+        base_row = 0
+        if outer is not None:
+            # the upper tier's lowest ring clears the channel above the lower tier
+            drop = min(item.area.bottom - ring_thickness(item.block.rings) for item in members)
+            base_row = up(outer.top + channel * pitch - drop, pitch)
+        right = 0
+        for item in members:
+            thickness = ring_thickness(item.block.rings)
+            column = up(right - item.area.left + thickness, pitch)
+            spot = Spot(item, column, base_row, pitch)
+            plan.spots.append(spot)
+            plan.rings.append(RingPlan(item.block.rings, spot.area))
+            extent = spot.area.enlarged(thickness, thickness)
+            right = extent.right
+            outer = extent if outer is None else outer + extent
+
+    if len(items) == 1:
+        plan.top_row = None
+    elif len({item.block.tier for item in items}) == 1:
+        plan.top_row = up(outer.top, pitch) + channel
+    else:
+        plan.top_row = up(outer.top, pitch)
+    return plan
+
+
+def polarity(block) -> str:
+    """'p' for a pfet group, which stands in the n-well region, and 'n' for the rest."""
+    return DEVICES[block.device].polarity if block.device in DEVICES else "n"
+
+
+def shelves(items: list[Item], width: int, pitch: int) -> list[list[Item]]:
+    """Items in rows by height, tallest first, each row filled first-fit up to the width.
+
+    An item wider than the width takes a row of its own.
+    """
+    order = sorted(items, key=lambda item: (-item.area.height(), -item.area.width(), item.name))
+    rows, used = [], []
+    for item in order:
+        for index, row in enumerate(rows):
+            if used[index] + item.area.width() + pitch <= width:
+                row.append(item)
+                used[index] += item.area.width() + pitch
+                break
+        else:
+            rows.append([item])
+            used.append(item.area.width())
+    return rows
+
+
+def stack(rows: list[list[Item]], pitch: int, x: int, y: int, channels: list[int]) -> tuple[list[list[Spot]], int]:
+    """Rows placed upward from y with the given channel tracks above each row; the top of the last row."""
+    placed, top = [], y
+    for index, row in enumerate(rows):
+        spots, right = [], x
+        for item in row:
+            column = up(right - item.area.left, pitch)
+            base_row = up(y - item.area.bottom, pitch)
+            spot = Spot(item, column, base_row, pitch)
+            spots.append(spot)
+            right = spot.area.right
+        placed.append(spots)
+        top = max(spot.area.top for spot in spots)
+        y = top + channels[index] * pitch
+    return placed, top
+
+
+def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] | None = None,
+            width: int | None = None) -> Plan:
+    """Nfet groups and resistors in rows at the bottom, then the pfet groups in rows inside one n ring,
+    all inside one p ring.
+
+    channels gives the free tracks above each row, counted over both regions from the bottom (the
+    entry for the last nfet row is the channel below the n ring); rows missing from it get one.
+    """
+    channels = channels or {}
+    lower = [item for item in items if polarity(item.block) != "p"]
+    upper = [item for item in items if polarity(item.block) == "p"]
+    if width is None:
+        width = choose_width(floorplan, items, pitch)
+    plan = Plan(width=width)
+    supply = [{"kind": "n", "net": floorplan.supply}]
+    ground = [{"kind": "p", "net": floorplan.ground}]
+
+    lower_rows, upper_rows = shelves(lower, width, pitch), shelves(upper, width, pitch)
+    counts = [channels.get(index, 1) for index in range(len(lower_rows) + len(upper_rows))]
+    placed, top = stack(lower_rows, pitch, 0, 0, counts[:len(lower_rows)])
+    plan.rows.extend(placed)
+    inner = None
+    if upper_rows:
+        # the n ring and its well clear the channel above the last nfet row
+        y = top + counts[len(lower_rows) - 1] * pitch + ring_thickness(supply) if lower_rows else 0
+        placed, _ = stack(upper_rows, pitch, 0, y, counts[len(lower_rows):])
+        plan.rows.extend(placed)
+        inner = union(spot.area for row in placed for spot in row)
+        plan.rings.append(RingPlan(supply, inner))
+    plan.spots = [spot for row in plan.rows for spot in row]
+    outer = union([spot.area for row in plan.rows[:len(lower_rows)] for spot in row] +
+                  ([inner.enlarged(ring_thickness(supply), ring_thickness(supply))] if inner else []))
+    plan.rings.append(RingPlan(ground, outer))
+    plan.top_row = None
+    return plan
+
+
+def union(boxes) -> kdb.Box:
+    total = kdb.Box()
+    for area in boxes:
+        total += area
+    if total.empty():
+        raise LayoutError("a region holds no block")
+    return total
+
+
+def outline(plan: Plan) -> kdb.Box:
+    last = plan.rings[-1]
+    return last.inner.enlarged(ring_thickness(last.specs) - ring_gap(last.specs[-1]["kind"]),
+                               ring_thickness(last.specs) - ring_gap(last.specs[-1]["kind"]))
+
+
+def choose_width(floorplan, items: list[Item], pitch: int) -> int:
+    """The packing width that gives the least outline, tried over even steps from the widest item to one row."""
+    least = max(item.area.width() for item in items)
+    most = sum(item.area.width() + pitch for item in items)
+    best = None
+    for step in range(WIDTH_TRIES + 1):
+        width = least + (most - least) * step // WIDTH_TRIES
+        drawn = outline(regions(floorplan, items, pitch, width=width))
+        score = (drawn.width() * drawn.height(), abs(drawn.width() - drawn.height()), width)
+        if best is None or score < best[0]:
+            best = (score, width)
+    return best[1]
+
