@@ -1,6 +1,6 @@
 # ellnoisesizer: sized netlists, layouts and sign-off of the neuron's cells
 
-CELLS := mirror_synapse spike_comparator beta_bias device_sampler resistor_sampler
+CELLS := mirror_synapse spike_comparator beta_bias device_sampler resistor_sampler mim_sampler
 # cells with a template and sizes but no floorplan yet, which have a netlist and no layout
 SCHEMATIC_CELLS := lif_neuron
 CONFIG := signoff/lif_neuron.toml
@@ -10,7 +10,7 @@ BIN := $(VENV)/bin
 # the working tree's own source, so that a patched copy of the project builds from its patch
 TOOL := PYTHONPATH=src $(BIN)/python -m ellnoisesizer
 
-.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout views extract sim neuron-sim signoff test bench-layout pending clean
+.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout capacitance views extract sim neuron-sim signoff test bench-layout pending clean
 
 all: signoff
 
@@ -45,6 +45,11 @@ gds: install
 check-layout: gds
 	status=0; for cell in $(CELLS); do $(TOOL) check $$cell || status=1; done; exit $$status
 
+# the MIM sampler's capacitance after extraction, against the committed fit at tt within 5%
+capacitance: gds
+	signoff extract $(CONFIG) mim_sampler --out build/extract-mim --to build/extracted-mim
+	$(TOOL).capacitance build/extracted-mim/mim_sampler.spice
+
 # pictures for the design notes
 views: gds
 	for cell in $(CELLS); do $(TOOL) view $$cell --out doc || exit 1; done
@@ -74,4 +79,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/netlists build/extract build/extracted build/sim build/neuron-sim build/signoff build/devices build/devices-check
+	rm -rf build/gds build/netlists build/extract build/extracted build/extract-mim build/extracted-mim build/capacitance build/sim build/neuron-sim build/signoff build/devices build/devices-check

@@ -315,3 +315,35 @@ This table holds the findings of the design review of the architecture, the fix 
      - serious
      - None yet, since the neuron is not drawn. Extracted with capacitance only, the bias's start-up bench cost 1.06 times its schematic and gave the same bias within 0.3%, which would put ``.ci/run`` near 33 minutes with the neuron's extracted benches.
      - The CPU table and its estimate in the design note Leaky integrate-and-fire neuron. The choice falls to the drawn neuron (lif_neuron:spec:cell_area and the neuron's other extracted items, pending).
+   * - L1: the bias's first drawing in regions, 45 um wide, left n-diffusion of the leak rows more than 15 um from any p tap, which Magic reports as LU.2 in 20 places
+     - serious
+     - A tap bar on the region's rail is drawn across any region wider than 28 um below each row whose top would lie more than 14 um above the last tap. The bias has three.
+     - ``signoff run signoff/lif_neuron.toml`` (drc of beta_bias), and tests/test_packing.py (test_bias_rows_lie_within_the_tap_reach, test_stack_adds_a_tap_bar_only_past_the_reach).
+   * - L2: the bar's psdm stopped 0.15 um short of the ring's psdm, under psdm.1's 0.38 um in the KLayout deck, at both ends of every bar
+     - minor
+     - The bar's implant runs on into the ring's implant, while its tap stops 0.4 um short of the ring so that the ring stays one closed loop.
+     - ``signoff run signoff/lif_neuron.toml`` (drc of beta_bias).
+   * - L3: in the bias drawn in regions the router found no path for the port threshold, because the stack groups' own wiring had taken the one met2 track under its pin
+     - serious
+     - Each signal port comes down on a met2 stub, drawn before routing, into a channel under the top side of the region's ring.
+     - ``make gds`` draws every cell; tests/test_packing.py builds the comparator and the bias.
+   * - L4: the six groups of the bias's leak diode share every net and size, so the layout check could not tell their rows apart and refused all eleven
+     - minor
+     - One-device groups on the same nets and sizes are checked as one pool of their units and rows; they have no centroid to prove.
+     - tests/test_layout_check_regions.py (test_leak_groups_checked_as_one_pool, test_pool_missing_a_unit_fails).
+   * - L5: Magic extracts about 34 fF between the MIM's plate nets for the top plate's overlap of the bottom plate, which the kit's model already holds, so the extracted sampler reads 846.92 fF against 812.03 fF by hand (ratio 1.043)
+     - minor
+     - None. It lies within the 5% of the sampler's own check, and it is a known addition of the extraction, not of the drawing.
+     - ``make capacitance`` in every CI run.
+   * - L6: with the comparator's input and load sequences swapped (D B B B A D over D A A A B D), the router finds no path for ibias in the floorplan's own order, even after twelve tries with wider channels
+     - minor
+     - None in the generator, whose router takes the nets one by one. The planted case routes ibias first.
+     - tests/test_layout_check_regions.py (test_wiring_of_two_units_swapped).
+   * - L7: with segments at 0.83 um only the first stands on a track, and the last one's pin fell off its head's metal at some pitches (the resistor sampler at 0.45, 0.54 and 0.55 um)
+     - minor
+     - A met1 tab joins the last head to the node of its pin.
+     - The pitch sweep of the pending row ellnoisesizer:layout:track_pitch_range.
+   * - L8: the layout check compares each group's rings with its floorplan but does not count the regions, so two n rings inside the outer p ring, each around some pfet groups, would pass
+     - minor
+     - None yet. The generator draws one n ring a cell.
+     - Not covered.

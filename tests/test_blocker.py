@@ -4,7 +4,7 @@ import random
 import klayout.db as kdb
 import pytest
 
-from ellnoisesizer.layout import cells
+from ellnoisesizer.layout import cells, wiring
 from ellnoisesizer.layout import router
 from ellnoisesizer.layout import rules as R
 from ellnoisesizer.layout.canvas import LayoutError, centred
@@ -26,7 +26,7 @@ def reference(grid, fixed):
         shapes = fixed.get(layer, [])
         for ix in range(grid.nx):
             for iy in range(grid.ny):
-                area = footprint(layer, grid.x(ix), grid.y(iy))
+                area = wiring.footprint(layer, grid.x(ix), grid.y(iy))
                 halo = area.enlarged(space[layer], space[layer])
                 touching = {net for net, shape in shapes if shape.overlaps(area)}
                 near = {net for net, shape in shapes if shape.overlaps(halo)}
@@ -117,7 +117,7 @@ def test_shapes_off_grid_edges():
 
 def test_odd_widths(monkeypatch):
     # a footprint of odd width and height sits 1 nm off centre, so its two sides differ
-    monkeypatch.setattr(cells, "footprint", lambda layer, x, y: centred(x, y, 321, 259))
+    monkeypatch.setattr(wiring, "footprint", lambda layer, x, y: centred(x, y, 321, 259))
     grid = Grid(7, -3, 460, 5, 4)
     x, y = grid.x(2), grid.y(1)
     area = centred(x, y, 321, 259)

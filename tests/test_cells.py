@@ -160,13 +160,25 @@ def test_unequal_widths_refused_when_the_count_differs():
 
 # two tiers
 
+def tiered_comparator():
+    """The comparator's groups as they stood before regions: each in its own rings, in two tiers."""
+    from ellnoisesizer.layout.placement import load_sizes, parse_floorplan
+    folder = CELLS / "spike_comparator"
+    text = (folder / "floorplan.toml").read_text().replace("[regions]\n", "")
+    for group in ("gain", "bias", "tail", "inverter_p"):
+        text = text.replace(f'name = "{group}"\n', f'name = "{group}"\ntier = 2\n')
+    return parse_floorplan(text, "tiered comparator", load_sizes(folder))
+
+
 def test_upper_tier_stands_above_the_lower():
-    floorplan = load_floorplan(CELLS / "spike_comparator" / "floorplan.toml")
+    floorplan = tiered_comparator()
     _, record = cells.build(floorplan)
     tiers = {group.name: group.tier for group in floorplan.groups}
     lower = [unit["y_um"] for unit in record["units"] if tiers[unit["group"]] == 1]
     upper = [unit["y_um"] for unit in record["units"] if tiers[unit["group"]] == 2]
     assert upper and lower and min(upper) > max(lower) + 4
+    # the area of the comparator's design note before regions
+    assert record["area_um2"] == pytest.approx(846.368, abs=0.01)
 
 
 def test_sampler_unchanged_by_tiers():

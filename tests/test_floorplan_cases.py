@@ -174,7 +174,13 @@ def test_name_refused_by_both_views(tmp_path, monkeypatch, capsys, edit, command
     assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss ellnoisesizer:layout:track_pitch_range")
 def test_mirror_draws_at_an_accepted_pitch(project, capsys):
+    # a listed miss before the build was split into steps; the mirror now draws at every pitch from 0.43 um to 0.75 um
     apply(project, {"name": "pitch", "file": "floorplan", "old": "track_pitch = 0.46", "new": "track_pitch = 0.69"})
+    assert main(["gds", "mirror_synapse", "--out", str(project / "out")]) == 0, capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss ellnoisesizer:layout:track_pitch_range")
+def test_mirror_draws_at_a_wide_pitch(project, capsys):
+    apply(project, {"name": "pitch", "file": "floorplan", "old": "track_pitch = 0.46", "new": "track_pitch = 0.76"})
     assert main(["gds", "mirror_synapse", "--out", str(project / "out")]) == 0, capsys.readouterr().err

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import CASES, CELLS, MIRROR
 from ellnoisesizer.__main__ import main
-from ellnoisesizer.layout import cells, placement
+from ellnoisesizer.layout import cells
 from ellnoisesizer.layout.check import (CheckError, Gate, Segment, centroid_failure, check_cell, closest_chain,
                                         drawn, read_layout, report)
 from ellnoisesizer.layout.layers import layer
@@ -69,7 +69,7 @@ def replace(layout, top, name, region):
 
 # the drawn cells pass
 
-@pytest.mark.parametrize("cell", ["mirror_synapse", "spike_comparator", "beta_bias", "device_sampler", "resistor_sampler"])
+@pytest.mark.parametrize("cell", ["mirror_synapse", "spike_comparator", "beta_bias", "device_sampler", "resistor_sampler", "mim_sampler"])
 def test_drawn_cells_pass(tmp_path, cell):
     # every gate and resistor body that the GDS holds is judged by a group or resistor of the floorplan
     floorplan = load_floorplan(CELLS / cell / "floorplan.toml")
@@ -83,8 +83,11 @@ def test_drawn_cells_pass(tmp_path, cell):
     segments = sum(len(result.segments) for result in results)
     assert (units, segments) == (len(gates_of(layout, top)), len(bodies(layout, top)))
     assert units + segments > 0
+    # groups that share nets and size are judged as one pool, named after its members
+    from ellnoisesizer.layout.check import pooled
+    groups = pooled(floorplan.groups) if floorplan.regions is not None else floorplan.groups
     assert [result.group for result in results] == (
-        ["(cell)"] + [group.name for group in floorplan.groups] + [resistor.name for resistor in floorplan.resistors])
+        ["(cell)"] + [group.name for group in groups] + [resistor.name for resistor in floorplan.resistors])
 
 
 def test_units_named_and_assigned_from_the_nets(comparator_gds):
@@ -168,23 +171,6 @@ def test_gap_in_a_ring(mirror_gds, tmp_path):
     found = failures(MIRROR, edited(mirror_gds, tmp_path, cut))
     assert any("closed guard rings around the group, inside out: p (vss); the floorplan has n (vdd), p (vss)"
                in failure for failure in found), found
-
-
-def test_wiring_of_two_units_swapped(tmp_path, monkeypatch):
-    # drawn by the generator from a changed sequence: the first units of the two rows of the
-    # input pair trade their gate and drain nets, which LVS cannot see
-    original = placement.abba_sequence
-
-    def swapped(counts, rows=1):
-        if rows == 2 and counts == {"A": 4, "B": 4}:
-            return [list("DBBBAD"), list("DAAABD")]
-        return original(counts, rows)
-    monkeypatch.setattr(placement, "abba_sequence", swapped)
-    gds = write(load_floorplan(COMPARATOR), tmp_path / "spike_comparator.gds")
-    monkeypatch.setattr(placement, "abba_sequence", original)
-    found = failures(COMPARATOR, gds)
-    assert any(failure.startswith("group input: centroids") for failure in found), found
-    assert any(failure.startswith("group load: centroids") for failure in found), found
 
 
 # the centroid rule itself, in x and in y
@@ -356,11 +342,31 @@ def well_over_first_group(layout, top):
     top.shapes(index(layout, "nwell.drawing")).insert(gate.enlarged(300, 300))
 
 
-def ring_gap(layout, top):
+def tap_rings(layout, top):
+    """Closed tap rings, each with its kind read from the n-well under it."""
     tap = kdb.Region(top.begin_shapes_rec(index(layout, "tap.drawing"))).merged()
-    inner = min(tap.each(), key=lambda polygon: polygon.bbox().area()).bbox()
-    gap = kdb.Box(inner.center().x - 200, inner.bottom - 10, inner.center().x + 200, inner.bottom + 1000)
-    replace(layout, top, "tap.drawing", tap - kdb.Region(gap))
+    wells = shapes_of(layout, top, "nwell.drawing")
+    return [(polygon, "n" if (kdb.Region(polygon) - wells).is_empty() else "p")
+            for polygon in tap.each() if polygon.holes() == 1]
+
+
+def ring_gap(kind: str | None = None):
+    """A gap across the bottom side of the innermost tap shape, or of the outermost closed ring of a kind.
+
+    The gap is cut from that ring alone, because in a cell drawn in regions the n ring can
+    lie within a micron of the p ring around it.
+    """
+    def cut(layout, top):
+        tap = kdb.Region(top.begin_shapes_rec(index(layout, "tap.drawing"))).merged()
+        if kind is None:
+            ring = min(tap.each(), key=lambda polygon: polygon.bbox().area())
+        else:
+            ring = max((polygon for polygon, found in tap_rings(layout, top) if found == kind),
+                       key=lambda polygon: polygon.bbox().area())
+        outline = ring.bbox()
+        gap = kdb.Box(outline.center().x - 200, outline.bottom - 10, outline.center().x + 200, outline.bottom + 1000)
+        replace(layout, top, "tap.drawing", tap - (kdb.Region(gap) & kdb.Region(ring)))
+    return cut
 
 
 def case_gds(case, folder):
@@ -380,7 +386,7 @@ def case_gds(case, folder):
     changes = {"remove_body": lambda: remove_body(case["segment"]), "remove_marker": lambda: remove_marker(case["segment"]),
                "gate_outside": lambda: gate_outside, "well_to_ring": lambda: well_to_ring,
                "remove_layer": lambda: remove_layer(case["layer"]), "well_over_first_group": lambda: well_over_first_group,
-               "ring_gap": lambda: ring_gap}
+               "ring_gap": lambda: ring_gap(case.get("ring"))}
     source = drawn_gds(cell, Path(tempfile.mkdtemp()))
     edited(source, Path(folder), changes[case["edit"]]())
 

@@ -52,12 +52,15 @@ def run(arguments) -> int:
         write_netlist(floorplan, target)
         print(f"wrote {target}")
     elif arguments.command == "check":
+        from .layout.capm import capm_report
         from .layout.check import check_cell, report
         from .layout.placement import load_floorplan
-        lines, passed = report(arguments.cell, check_cell(load_floorplan(floorplan),
-                                                          Path(arguments.gds) / f"{arguments.cell}.gds"))
-        print("\n".join(lines))
-        return 0 if passed else 1
+        gds = Path(arguments.gds) / f"{arguments.cell}.gds"
+        lines, passed = report(arguments.cell, check_cell(load_floorplan(floorplan), gds))
+        # capm.10, which the sign-off deck does not run, on every cell whether it holds a capm or not
+        capm_lines, capm_passed = capm_report(gds, arguments.cell)
+        print("\n".join(lines + capm_lines))
+        return 0 if passed and capm_passed else 1
     elif arguments.command == "view":
         from .layout.view import write_picture
         target = Path(arguments.out) / f"{arguments.cell}.png"

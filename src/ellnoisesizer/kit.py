@@ -111,3 +111,26 @@ class Resistor:
 
 # a body shorter than its 2 um contact heads would be mostly head
 RESISTORS = {"res_xhigh_po_0p35": Resistor("res_xhigh_po_0p35", 0.35, 2.0, 100.0)}
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """A MIM capacitor of the kit, whose w and l are the sides of its capm."""
+
+    name: str
+    side_min_um: float
+    side_max_um: float
+
+    @property
+    def model(self) -> str:
+        return f"sky130_fd_pr__{self.name}"
+
+    def check_size(self, width_um: float, length_um: float) -> None:
+        for label, value in (("W", width_um), ("L", length_um)):
+            if not self.side_min_um <= value <= self.side_max_um:
+                raise KitError(f"{self.name}: {label} = {value} um is outside {self.side_min_um} to "
+                               f"{self.side_max_um} um")
+
+
+# the kit's own generator draws sides of 2 um to 30 um
+CAPACITORS = {"cap_mim_m3_1": Capacitor("cap_mim_m3_1", 2.0, 30.0)}

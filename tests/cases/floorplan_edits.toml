@@ -205,3 +205,38 @@ file = "floorplan"
 old = "rows = 1"
 new = "rows = 1\ntier = \"2\""
 says = "tier must be 1 or 2, got '2'"
+
+[[edit]]
+name = "regions with a tier"
+file = "floorplan"
+old = "track_pitch = 0.46\n\n[[group]]\nname = \"mirror\""
+new = "track_pitch = 0.46\nregions = {}\n\n[[group]]\nname = \"mirror\"\ntier = 2"
+says = "'mirror' is given tier 2, where a cell drawn in regions is packed in rows by the generator"
+
+[[edit]]
+name = "regions with an unknown key"
+file = "floorplan"
+old = "track_pitch = 0.46"
+new = "track_pitch = 0.46\n[regions]\nheight = 20"
+says = "regions: unknown key 'height'"
+
+[[edit]]
+name = "regions width negative"
+file = "floorplan"
+old = "track_pitch = 0.46"
+new = "track_pitch = 0.46\n[regions]\nwidth = -5"
+says = "regions: width = -5 um is outside 0 to 500 um"
+
+[[edit]]
+name = "regions width as text"
+file = "floorplan"
+old = "track_pitch = 0.46"
+new = "track_pitch = 0.46\n[regions]\nwidth = \"20\""
+says = "regions: width = '20' is not a number"
+
+[[edit]]
+name = "regions as a value"
+file = "floorplan"
+old = "track_pitch = 0.46"
+new = "track_pitch = 0.46\nregions = 1"
+says = "'regions' must be a table"

@@ -88,3 +88,17 @@ name = "gap in a resistor's ring"
 cell = "resistor_sampler"
 edit = "ring_gap"
 says = "resistor r: closed guard rings around the resistor, inside out: none; the floorplan has p (vss)"
+
+[[case]]
+name = "gap in the shared n ring of a cell drawn in regions"
+cell = "spike_comparator"
+edit = "ring_gap"
+ring = "n"
+says = "group gain: closed guard rings around the group, inside out: p (vss); the floorplan has n (vdd), p (vss)"
+
+[[case]]
+name = "gap in the outer p ring of a cell drawn in regions"
+cell = "spike_comparator"
+edit = "ring_gap"
+ring = "p"
+says = "group tail: no closed guard ring lies around its units"

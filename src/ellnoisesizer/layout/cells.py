@@ -11,13 +11,14 @@ from . import packing
 from . import rules as R
 from .canvas import Canvas, LayoutError, box, centred
 from .connectivity import check_drawn
+from .mim import draw_capacitor
 from .mos import draw_group
 from .placement import Floorplan, Resistor, load_floorplan
 from .resistor import draw_resistor
-from .rings import RING_WIDTH, draw_rings, ring_gap
+from .rings import RING_WIDTH, draw_rings, ring_gap, tap_bar
 from .router import Net, Pin, RouteError, check_connected, route
 from .vias import MET3_PAD, via_stack
-from .wiring import VIA_REACH, WIRE, Drawing, Grid, block_nodes, draw_wires, footprint
+from .wiring import VIA_REACH, WIRE, Drawing, Grid, block_nodes, draw_wires, keep_off_edges
 
 # the pin of a ring net is a patch this wide on the ring's lower side
 RING_PIN_WIDTH = 1000
@@ -30,17 +31,31 @@ def um(value: float) -> int:
     return int(round(value * 1000))
 
 
-def draw_block(canvas: Canvas, block, pitch: int, column: int, base_row: int = 0) -> Drawing:
-    if isinstance(block, Resistor):
-        width = round(RESISTORS[block.device].width_um * 1000)
-        return draw_resistor(canvas, block, width, pitch, column, base_row)
-    return draw_group(canvas, block, pitch, column, base_row)
+def draw_block(canvas: Canvas, block, pitch: int, column: int, base_row: int = 0, capacitor=None) -> Drawing:
+    """A group, or a resistor with the capacitor that stands over it, at its tracks."""
+    if not isinstance(block, Resistor):
+        return draw_group(canvas, block, pitch, column, base_row)
+    width = round(RESISTORS[block.device].width_um * 1000)
+    drawing = draw_resistor(canvas, block, width, pitch, column, base_row)
+    if capacitor is not None:
+        plates = draw_capacitor(canvas, capacitor, drawing, pitch)
+        drawing.fixed += plates.fixed
+        for net, pins in plates.pins.items():
+            for pin in pins:
+                drawing.pin(net, pin)
+        drawing.area += plates.area
+        drawing.keep_out += plates.keep_out
+    return drawing
+
+
+def capacitor_of(floorplan: Floorplan, block):
+    return floorplan.capacitor_over(block.name) if isinstance(block, Resistor) else None
 
 
 def place(floorplan: Floorplan, pitch: int, channels: dict[int, int]) -> packing.Plan:
     """Each block's tracks, from the routing area it takes when drawn alone."""
     scratch = Canvas("scratch", floorplan.kit)
-    items = [packing.Item(block, draw_block(scratch, block, pitch, 0).area)
+    items = [packing.Item(block, draw_block(scratch, block, pitch, 0, 0, capacitor_of(floorplan, block)).area)
              for block in floorplan.groups + floorplan.resistors]
     if floorplan.regions is None:
         return packing.tiers(floorplan, items, pitch)
@@ -48,18 +63,24 @@ def place(floorplan: Floorplan, pitch: int, channels: dict[int, int]) -> packing
     return packing.regions(floorplan, items, pitch, channels, um(width) if width is not None else None)
 
 
-def draw(canvas: Canvas, plan: packing.Plan, pitch: int):
+def draw(canvas: Canvas, floorplan: Floorplan, plan: packing.Plan, pitch: int):
     """Blocks at their spots and the planned rings; the drawings in plan order and every ring."""
     drawings, rings, fixed = [], [], []
     for spot in plan.spots:
-        drawing = draw_block(canvas, spot.item.block, pitch, spot.column, spot.base_row)
+        block = spot.item.block
+        drawing = draw_block(canvas, block, pitch, spot.column, spot.base_row, capacitor_of(floorplan, block))
         drawings.append((spot, drawing))
         fixed.extend(drawing.fixed)
     for ring_plan in plan.rings:
         drawn, sides, _ = draw_rings(canvas, ring_plan.specs, ring_plan.inner)
         rings.extend(drawn)
         fixed.extend(sides)
-    return drawings, rings, fixed
+    # a bar is routed to its rail like a ring
+    bars = []
+    for bar in plan.bars:
+        bars.append(tap_bar(canvas, bar.kind, bar.net, bar.area))
+        fixed.append(("met1", bar.net, bar.area))
+    return drawings, rings, bars, fixed
 
 
 def grid_over(plan: packing.Plan, rings, drawings, pitch: int) -> Grid:
@@ -78,8 +99,34 @@ def grid_over(plan: packing.Plan, rings, drawings, pitch: int) -> Grid:
     return Grid(first_column * pitch, first_row * pitch, pitch, last_column - first_column + 1, top_row - first_row + 1)
 
 
-def nets_to_route(floorplan: Floorplan, grid: Grid, blocked: dict, drawings, rings, pitch: int):
-    """Every net of route_order with its pins on the grid, and the port pins on the top row."""
+def port_pins(floorplan: Floorplan, grid: Grid, rings) -> dict[str, Pin]:
+    """The signal ports on the grid's top row, four tracks apart about its middle."""
+    ring_nets = {ring.net for ring in rings}
+    signal_ports = [port for port in floorplan.ports if port not in ring_nets]
+    return {port: Pin("met2", grid.nx // 2 + (index - len(signal_ports) // 2) * 4, grid.ny - 1)
+            for index, port in enumerate(signal_ports)}
+
+
+def port_stubs(canvas: Canvas, grid: Grid, ports: dict[str, Pin], drawings) -> list:
+    """met2 from each port pin down to the track above the highest block, drawn before routing.
+
+    In a region cell the rings leave the pins a single way down, which an earlier net's met2 would
+    otherwise take.
+    """
+    top = max(spot.area.top for spot, _ in drawings)
+    low = -(-(top - grid.y0) // grid.pitch)
+    fixed = []
+    for port, pin in ports.items():
+        x = grid.x(pin.ix)
+        stub = box(x - WIRE // 2, grid.y(low) - VIA_REACH, x + WIRE // 2, grid.y(pin.iy) + VIA_REACH)
+        canvas.add("met2.drawing", stub)
+        fixed.append(("met2", port, stub))
+    return fixed
+
+
+def nets_to_route(floorplan: Floorplan, grid: Grid, blocked: dict, drawings, rings, port_pins: dict):
+    """Every net of route_order with its pins on the grid."""
+    pitch = grid.pitch
     first_column, first_row = grid.x0 // pitch, grid.y0 // pitch
     pins = {}
     for _, drawing in drawings:
@@ -93,16 +140,11 @@ def nets_to_route(floorplan: Floorplan, grid: Grid, blocked: dict, drawings, rin
             for iy in range(grid.ny):
                 if blocked.get(("met1", ix, iy)) != ring.net:
                     continue
-                area = footprint("met1", grid.x(ix), grid.y(iy))
-                if not (kdb.Region(area) & ring.metal).is_empty():
+                # the node's centre on the metal, where the drawn wiring is probed
+                centre = kdb.Box(grid.x(ix) - 1, grid.y(iy) - 1, grid.x(ix) + 1, grid.y(iy) + 1)
+                if not (kdb.Region(centre) & ring.metal).is_empty():
                     return Pin("met1", ix, iy)
         raise LayoutError(f"{ring.net}: no track lies on its ring")
-
-    signal_ports = [port for port in floorplan.ports if port not in ring_nets]
-    port_pins = {}
-    for index, port in enumerate(signal_ports):
-        ix = grid.nx // 2 + (index - len(signal_ports) // 2) * 4
-        port_pins[port] = Pin("met2", ix, grid.ny - 1)
 
     nets = []
     for net in floorplan.route_order:
@@ -120,16 +162,22 @@ def nets_to_route(floorplan: Floorplan, grid: Grid, blocked: dict, drawings, rin
             owner = blocked.get((pin.layer, pin.ix, pin.iy), "free")
             if owner not in ("free", net.name):
                 raise LayoutError(f"{net.name}: pin {pin} sits on a node held by {owner!r}")
-    return nets, port_pins, pins
+    return nets, pins
 
 
-def widen(plan: packing.Plan, channels: dict[int, int], net: str):
-    """One more track in the channels above and below every row that holds a pin of the net."""
+def widen(plan: packing.Plan, channels: dict[int, int], net: str, ports: dict):
+    """One more track in the channels above and below every row that holds a pin of the net.
+
+    A port's pin comes down into the channel above the last row.
+    """
     for index, row in enumerate(plan.rows):
         if any(net in drawing_nets(spot.item.block) for spot in row):
             for channel in (index - 1, index):
                 if channel >= 0:
                     channels[channel] = channels.get(channel, 1) + 1
+    if net in ports:
+        last = len(plan.rows) - 1
+        channels[last] = channels.get(last, 1) + 1
 
 
 def drawing_nets(block) -> set[str]:
@@ -218,17 +266,21 @@ def build(floorplan: Floorplan):
     for attempt in range(CHANNEL_TRIES):
         canvas = Canvas(floorplan.cell, floorplan.kit)
         plan = place(floorplan, pitch, channels)
-        drawings, rings, fixed = draw(canvas, plan, pitch)
+        drawings, rings, bars, fixed = draw(canvas, floorplan, plan, pitch)
         grid = grid_over(plan, rings, drawings, pitch)
+        ports = port_pins(floorplan, grid, rings)
+        if floorplan.regions is not None:
+            fixed += port_stubs(canvas, grid, ports, drawings)
         blocked = block_nodes(grid, {layer: [(net, shape) for kind, net, shape in fixed if kind == layer]
                                      for layer in ("met1", "met2")})
-        nets, port_pins, pins = nets_to_route(floorplan, grid, blocked, drawings, rings, pitch)
+        keep_off_edges(grid, blocked, [area for _, drawing in drawings for area in drawing.keep_out])
+        nets, pins = nets_to_route(floorplan, grid, blocked, drawings, rings + bars, ports)
         try:
             wires = route(grid.nx, grid.ny, nets, blocked, MAX_EXPANSIONS)
         except RouteError as error:
             if floorplan.regions is None or attempt == CHANNEL_TRIES - 1:
                 raise
-            widen(plan, channels, str(error).split(":")[0])
+            widen(plan, channels, str(error).split(":")[0], ports)
             continue
         break
 
@@ -240,7 +292,7 @@ def build(floorplan: Floorplan):
     check_drawn(canvas, {net.name: [(pin.layer, grid.x(pin.ix), grid.y(pin.iy)) for pin in net.pins]
                          for net in nets})
 
-    label(canvas, floorplan, grid, port_pins, pins, rings)
+    label(canvas, floorplan, grid, ports, pins, rings)
     extent = canvas.bounding_box()
     boundary = box(R.snap_down(extent.left), R.snap_down(extent.bottom), R.snap_up(extent.right), R.snap_up(extent.top))
     canvas.add("prBoundary.boundary", boundary)

@@ -5,6 +5,8 @@ the layout: each gate (poly over diffusion) is traced through the drawn layers w
 layout-to-netlist connectivity to the labelled nets of its gate and its two diffusions, and
 is called A, B or a dummy from those nets alone. Resistor segments (poly under poly.res) are
 traced the same way from head to head and followed in series from one end net to the other.
+In a cell drawn in regions one ring holds many groups, and each diffusion row goes to the
+group whose nets it fits.
 """
 
 from dataclasses import dataclass, field
@@ -45,6 +47,8 @@ class Gate:
     name: str = ""
     device: str = ""
     in_well: bool = False
+    # the connected diffusion the gate sits on, one row of one group
+    row: int = -1
 
     def where(self) -> str:
         return f"({self.x / 1000:g}, {self.y / 1000:g}) um"
@@ -95,6 +99,7 @@ class GroupResult:
     failures: list[str] = field(default_factory=list)
     segments: list[Segment] = field(default_factory=list)
     ends: tuple[str, str] = ("", "")
+    rows: list[list[Gate]] = field(default_factory=list)
 
 
 def read_layout(path: str | Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
@@ -174,6 +179,12 @@ def drawn(layout: kdb.Layout, top: kdb.Cell, kit: str = "sky130") -> Drawn:
         kinds = [kind for kind, implant in implants.items() if not (shape & implant).is_empty()]
         return kinds[0] if len(kinds) == 1 else "?"
 
+    rows = list(diffusion.each())
+
+    def row_of(x: int, y: int) -> int:
+        point = kdb.Point(x, y)
+        return next((number for number, row in enumerate(rows) if row.bbox().contains(point) and row.inside(point)), -1)
+
     gates = []
     for polygon in (diffusion & poly).merged().each():
         area = polygon.bbox()
@@ -192,7 +203,7 @@ def drawn(layout: kdb.Layout, top: kdb.Cell, kit: str = "sky130") -> Drawn:
         device = f"{kind}fet_01v8{'_lvt' if not (shape & lvt).is_empty() else ''}" if kind != "?" else "?"
         gates.append(Gate(x, y, area.bottom, area.top, width, length, vertical, net_name("poly", x, y),
                           frozenset(net_name("diffusion", *end) for end in ends), device=device,
-                          in_well=(shape - wells).is_empty()))
+                          in_well=(shape - wells).is_empty(), row=row_of(x, y)))
 
     # resistor bodies, each with the nets of the poly heads just beyond its two ends
     segments = []
@@ -255,15 +266,22 @@ def rows_of(units: list[Gate]) -> list[list[Gate]]:
     return [sorted(row, key=lambda unit: unit.x) for row in rows]
 
 
-def check_group(group: Group, units: list[Gate], rings: list[Ring]) -> GroupResult:
+def check_group(group: Group, units: list[Gate], rings: list[Ring],
+                rows: list[list[Gate]] | None = None) -> GroupResult:
+    """One group's units against the floorplan; rows, when given, are the group's diffusions."""
     result = GroupResult(group.name, units, rings)
     fail = result.failures.append
     for unit in units:
         unit.role = role(unit, group)
+    if rows is None:
+        rows = rows_of(units)
+    else:
+        rows = [sorted(row, key=lambda unit: unit.x) for row in sorted(rows, key=lambda row: min(unit.bottom for unit in row))]
+    result.rows = rows
 
     # names in the placement's order: rows from the first drawn (top) down, each from the left
     counters = {}
-    units = [unit for row in reversed(rows_of(units)) for unit in row]
+    units = [unit for row in reversed(rows) for unit in row]
     result.units = units
     for unit in units:
         letter = unit.role or "?"
@@ -294,7 +312,6 @@ def check_group(group: Group, units: list[Gate], rings: list[Ring]) -> GroupResu
             fail(f"group {group.name}: equal units: {unit.name} at {unit.where()} is drawn {unit.size()}, "
                  f"where the group's units are {sizes[common][0].size()}")
 
-    rows = rows_of(units)
     if len(rows) != len(group.sequence):
         fail(f"group {group.name}: drawn in {len(rows)} rows, the floorplan has {len(group.sequence)}")
     for row in rows:
@@ -383,6 +400,34 @@ def ring_failure(what: str, name: str, specs: list[dict], rings: list[Ring]) -> 
             f"the floorplan has {describe(wanted)}")
 
 
+def rings_at(rings: list[Ring], x: int, y: int) -> list[Ring]:
+    """The closed rings around a point, inside out."""
+    around = [ring for ring in rings if ring.hole.contains(kdb.Point(x, y))]
+    return sorted(around, key=lambda ring: ring.hole.area())
+
+
+def resistor_chain(resistor: Resistor, segments: list[Segment], used: set) -> list[Segment] | GroupResult:
+    """The resistor's segments in series, or its failed result when none join its two end nets."""
+    candidates = [chain for chain in chains(resistor.ends[0], segments)
+                  if chain_end(resistor.ends[0], chain) == resistor.ends[1]
+                  and not any(id(segment) in used for segment in chain)]
+    if candidates:
+        return closest_chain(candidates, resistor.segments)
+    reached = [f"{len(chain)} segment{'s' if len(chain) > 1 else ''} to {chain_end(resistor.ends[0], chain)}"
+               for chain in chains(resistor.ends[0], segments)]
+    return GroupResult(resistor.name, ends=resistor.ends, failures=[
+        f"resistor {resistor.name}: no segments in series join {resistor.ends[0]} to {resistor.ends[1]} "
+        f"in the GDS (from {resistor.ends[0]}: {'; '.join(reached) or 'no segment'})"])
+
+
+def stray_segments(cell: Drawn, used: set, whole: GroupResult):
+    stray = [segment for segment in cell.segments if id(segment) not in used]
+    if stray:
+        more = f" and {len(stray) - 1} more" if len(stray) > 1 else ""
+        whole.failures.append(f"resistor segment at {stray[0].where()}{more} in series with no resistor of the "
+                              "floorplan")
+
+
 def cell_failures(floorplan: Floorplan, cell: Drawn) -> list[str]:
     """Wells and rails: every pfet in an n-well, every nfet out of one, every ring on its rail."""
     failures = []
@@ -412,7 +457,8 @@ def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
     """Every group and resistor of the floorplan against what the GDS holds.
 
     The first result, named "(cell)", holds the failures that belong to no group: wells, ring
-    rails, and gates or segments in no ring or in a ring of no group.
+    rails, and gates or segments in no ring or in a ring of no group (in a cell drawn in
+    regions, rows that fit no group).
     """
     layout, top = read_layout(gds, floorplan.cell)
     cell = drawn(layout, top, floorplan.kit)
@@ -423,11 +469,12 @@ def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
         raise CheckError(f"{gds}: cell {floorplan.cell} holds no gate, where the floorplan has "
                          f"{len(floorplan.groups)} transistor groups")
     whole = GroupResult("(cell)", failures=cell_failures(floorplan, cell))
+    if floorplan.regions is not None:
+        return [whole] + check_regions(floorplan, cell, whole)
 
     # gates and segments by the innermost closed ring around them
     def enclosing(x: int, y: int) -> list[Ring]:
-        around = [ring for ring in cell.rings if ring.hole.contains(kdb.Point(x, y))]
-        return sorted(around, key=lambda ring: ring.hole.area())
+        return rings_at(cell.rings, x, y)
 
     def key(item) -> int | None:
         around = enclosing(item.x, item.y)
@@ -477,17 +524,10 @@ def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
 
     used_segments = set()
     for resistor in floorplan.resistors:
-        candidates = [chain for chain in chains(resistor.ends[0], cell.segments)
-                      if chain_end(resistor.ends[0], chain) == resistor.ends[1]
-                      and not any(id(segment) in used_segments for segment in chain)]
-        if not candidates:
-            reached = [f"{len(chain)} segment{'s' if len(chain) > 1 else ''} to {chain_end(resistor.ends[0], chain)}"
-                       for chain in chains(resistor.ends[0], cell.segments)]
-            results.append(GroupResult(resistor.name, ends=resistor.ends, failures=[
-                f"resistor {resistor.name}: no segments in series join {resistor.ends[0]} to {resistor.ends[1]} "
-                f"in the GDS (from {resistor.ends[0]}: {'; '.join(reached) or 'no segment'})"]))
+        chain = resistor_chain(resistor, cell.segments, used_segments)
+        if isinstance(chain, GroupResult):
+            results.append(chain)
             continue
-        chain = closest_chain(candidates, resistor.segments)
         used_segments |= {id(segment) for segment in chain}
         places = {key(segment) for segment in chain}
         if len(places) != 1:
@@ -512,16 +552,137 @@ def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
     for gate in clusters.get(None, []):
         if id(gate) not in used_gates:
             whole.failures.append(f"gate at {gate.where()} lies in no ring")
-    stray = [segment for segment in cell.segments if id(segment) not in used_segments]
-    if stray:
-        more = f" and {len(stray) - 1} more" if len(stray) > 1 else ""
-        whole.failures.append(f"resistor segment at {stray[0].where()}{more} in series with no resistor of the "
-                              "floorplan")
+    stray_segments(cell, used_segments, whole)
     for place, gates in clusters.items():
         if place is not None and place not in taken:
             whole.failures.append(f"units at {gates[0].where()} and {len(gates) - 1} more lie in a ring of no "
                                   "floorplan group")
     return [whole] + results
+
+
+def fit(gates: list[Gate], group: Group) -> tuple[int, int]:
+    """Gates of a row that fit the group's own devices, then those that fit its dummies."""
+    roles = [role(gate, group) for gate in gates]
+    return sum(1 for found in roles if found and found != DUMMY), sum(1 for found in roles if found == DUMMY)
+
+
+def signature(group: Group) -> tuple:
+    return (group.device, group.source, group.bulk, group.dummy, group.width_nm, group.length_nm,
+            tuple((spec["gate"], spec["drain"]) for spec in group.devices.values()),
+            tuple((ring["kind"], ring["net"]) for ring in group.rings))
+
+
+def pooled(groups: list[Group]) -> list[Group]:
+    """The groups, with every set of one-device groups on the same nets and sizes joined into one.
+
+    The pool is named after its members, holds the sum of their units and all their rows.
+    """
+    sets = {}
+    for group in groups:
+        key = signature(group) if len(group.devices) == 1 else id(group)
+        sets.setdefault(key, []).append(group)
+    result = []
+    for members in sets.values():
+        if len(members) == 1:
+            result.append(members[0])
+            continue
+        first = members[0]
+        letter, spec = next(iter(first.devices.items()))
+        total = sum(member.devices[next(iter(member.devices))]["count"] for member in members)
+        result.append(Group(
+            name=", ".join(member.name for member in members), device=first.device, width_nm=first.width_nm,
+            length_nm=first.length_nm, source=first.source, bulk=first.bulk, dummy=first.dummy,
+            devices={letter: dict(spec, count=total)},
+            sequence=[row for member in members for row in member.sequence], rings=first.rings))
+    return result
+
+
+def check_regions(floorplan: Floorplan, cell: Drawn, whole: GroupResult) -> list[GroupResult]:
+    """Groups and resistors of a cell drawn in regions, where one closed ring holds many groups.
+
+    Each diffusion row in a ring goes to the group whose devices fit most of its gates, and a
+    group's rings are every closed ring around all its units, so groups share rings freely.
+    """
+    def place(item) -> Ring | None:
+        around = rings_at(cell.rings, item.x, item.y)
+        return around[0] if around else None
+
+    def describe(ring: Ring | None) -> str:
+        return f"inside the {ring.kind} ring ({ring.net}) with its hole at {ring.where()}" if ring else "in no ring"
+
+    def held(items: list) -> list[Ring]:
+        return [ring for ring in rings_at(cell.rings, items[0].x, items[0].y)
+                if all(ring.hole.contains(kdb.Point(item.x, item.y)) for item in items)]
+
+    # gates split by their innermost ring, then by the diffusion they sit on
+    rows, innermost = {}, {}
+    for gate in cell.gates:
+        ring = place(gate)
+        rows.setdefault((id(ring), gate.row), []).append(gate)
+        innermost[(id(ring), gate.row)] = ring
+    for gates in rows.values():
+        gates.sort(key=lambda gate: (gate.x, gate.y))
+
+    # groups of one device on the same nets cannot be told apart in the GDS, and as they have no
+    # centroid to prove they are checked together, as one pool of their units and rows
+    groups = pooled(floorplan.groups)
+
+    # each row to the group that fits most of its gates; dummies, which many groups share, only break
+    # ties, and a row that two groups fit alike goes to neither rather than to the one listed first
+    owned = {group.name: [] for group in groups}
+    for where, gates in sorted(rows.items(), key=lambda item: (-item[1][0].y, item[1][0].x)):
+        ring = innermost[where]
+        scores = {group.name: fit(gates, group) for group in groups}
+        best = max(scores.values(), default=(0, 0))
+        if best == (0, 0):
+            if ring is None:
+                whole.failures.extend(f"gate at {gate.where()} lies in no ring" for gate in gates)
+            else:
+                whole.failures.append(f"row of {len(gates)} gates from {gates[0].where()} {describe(ring)} fits no "
+                                      "group of the floorplan")
+            continue
+        winners = [name for name, score in scores.items() if score == best]
+        if len(winners) > 1:
+            whole.failures.append(f"row of {len(gates)} gates from {gates[0].where()} fits groups "
+                                  f"{' and '.join(winners)} alike")
+            continue
+        owned[winners[0]].append((ring, gates))
+
+    results = []
+    for group in groups:
+        if not owned[group.name]:
+            results.append(GroupResult(group.name, failures=[
+                f"group {group.name}: the GDS holds no unit whose nets fit the group"]))
+            continue
+        group_rows = [gates for _, gates in owned[group.name]]
+        units = [gate for gates in group_rows for gate in gates]
+        places = []
+        for ring, _ in owned[group.name]:
+            if all(ring is not other for other in places):
+                places.append(ring)
+        result = check_group(group, units, held(units), group_rows)
+        if len(places) > 1:
+            result.failures.insert(0, f"group {group.name}: its rows lie in {len(places)} places, "
+                                      f"{' and '.join(describe(ring) for ring in places)}")
+        elif places[0] is None:
+            result.failures.insert(0, f"group {group.name}: no closed guard ring lies around its units")
+        results.append(result)
+
+    used_segments = set()
+    for resistor in floorplan.resistors:
+        chain = resistor_chain(resistor, cell.segments, used_segments)
+        if isinstance(chain, GroupResult):
+            results.append(chain)
+            continue
+        used_segments |= {id(segment) for segment in chain}
+        segment_places = {id(place(segment)) for segment in chain}
+        result = check_resistor(resistor, chain, held(chain))
+        if len(segment_places) != 1:
+            result.failures.insert(0, f"resistor {resistor.name}: its segments lie in {len(segment_places)} "
+                                      "different rings")
+        results.append(result)
+    stray_segments(cell, used_segments, whole)
+    return results
 
 
 def report(cell: str, results: list[GroupResult]) -> tuple[list[str], bool]:
@@ -535,7 +696,7 @@ def report(cell: str, results: list[GroupResult]) -> tuple[list[str], bool]:
             centres = "; ".join(
                 "{} at ({:.3f}, {:.3f}) um".format(letter, *(value / 1000 for value in centroid(
                     [unit for unit in result.units if unit.role == letter]))) for letter in letters)
-            rows = len(rows_of(result.units))
+            rows = len(result.rows or rows_of(result.units))
             lines.append(f"{state}  {cell} group {result.group}: {len(result.units)} units in "
                          f"{rows} row{'s' if rows > 1 else ''}, {centres}; rings {rings}")
         elif result.segments:

@@ -6,10 +6,14 @@ import klayout.db as kdb
 
 from ..kit import DEVICES
 from .canvas import LayoutError
-from .rings import ring_gap, ring_thickness
+from .rings import RING_GAP, RING_WIDTH, ring_gap, ring_thickness
 
-# widths tried by the packer between its narrowest and widest choice
-WIDTH_TRIES = 64
+# widths tried by the packer: a track at a time above the widest item, then even steps up to one row
+FINE_TRIES = 100
+COARSE_TRIES = 64
+# LU.2 and LU.3 want every diffusion within 15 um of a tap's licon, less a margin for Magic's
+# growth in 0.84 um steps
+TAP_REACH = 14_000
 
 
 @dataclass
@@ -43,6 +47,16 @@ class RingPlan:
 
 
 @dataclass
+class Bar:
+    """A tap strip across a region, for the latch-up reach of the rows above and below it."""
+
+    kind: str
+    net: str
+    bottom: int
+    area: kdb.Box | None = None
+
+
+@dataclass
 class Plan:
     """Blocks at their tracks, rings to draw around boxes in order, and the track row of the signal pins.
 
@@ -54,6 +68,7 @@ class Plan:
     top_row: int | None = None
     rows: list[list[Spot]] = field(default_factory=list)
     width: int = 0
+    bars: list[Bar] = field(default_factory=list)
 
 
 def up(value: int, pitch: int) -> int:
@@ -131,21 +146,35 @@ def shelves(items: list[Item], width: int, pitch: int) -> list[list[Item]]:
     return rows
 
 
-def stack(rows: list[list[Item]], pitch: int, x: int, y: int, channels: list[int]) -> tuple[list[list[Spot]], int]:
-    """Rows placed upward from y with the given channel tracks above each row; the top of the last row."""
-    placed, top = [], y
+def stack(rows: list[list[Item]], pitch: int, x: int, y: int, channels: list[int],
+          bar: tuple[str, str] | None = None) -> tuple[list[list[Spot]], int, list[Bar]]:
+    """Rows placed upward from y with the given channel tracks above each row; the top of the last row.
+
+    With a bar kind and net, a tap strip goes in below every row whose top would lie beyond the
+    latch-up reach of the last tap, the region's ring side counting as the first.
+    """
+    placed, top, bars = [], y, []
+    tap = y - RING_WIDTH // 2
     for index, row in enumerate(rows):
-        spots, right = [], x
-        for item in row:
-            column = up(right - item.area.left, pitch)
-            base_row = up(y - item.area.bottom, pitch)
-            spot = Spot(item, column, base_row, pitch)
-            spots.append(spot)
-            right = spot.area.right
+        for attempt in (0, 1):
+            spots, right = [], x
+            for item in row:
+                column = up(right - item.area.left, pitch)
+                base_row = up(y - item.area.bottom, pitch)
+                spot = Spot(item, column, base_row, pitch)
+                spots.append(spot)
+                right = spot.area.right
+            if bar is None or attempt or index == 0 or max(spot.area.top for spot in spots) - tap <= TAP_REACH:
+                break
+            # the bar's centre line on a track, so that a track lies wholly on its metal
+            centre = up(y + RING_GAP + RING_WIDTH // 2, pitch) * pitch
+            bars.append(Bar(*bar, centre - RING_WIDTH // 2))
+            tap = centre
+            y = centre + RING_WIDTH // 2 + RING_GAP
         placed.append(spots)
         top = max(spot.area.top for spot in spots)
         y = top + channels[index] * pitch
-    return placed, top
+    return placed, top, bars
 
 
 def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] | None = None,
@@ -167,21 +196,36 @@ def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] |
 
     lower_rows, upper_rows = shelves(lower, width, pitch), shelves(upper, width, pitch)
     counts = [channels.get(index, 1) for index in range(len(lower_rows) + len(upper_rows))]
-    placed, top = stack(lower_rows, pitch, 0, 0, counts[:len(lower_rows)])
+    # a region narrower than twice the reach is tapped enough by its ring's sides
+    wide = width > 2 * TAP_REACH
+    placed, top, bars = stack(lower_rows, pitch, 0, 0, counts[:len(lower_rows)],
+                              ("p", floorplan.ground) if wide else None)
     plan.rows.extend(placed)
+    upper_bars = []
     inner = None
     if upper_rows:
         # the n ring and its well clear the channel above the last nfet row
         y = top + counts[len(lower_rows) - 1] * pitch + ring_thickness(supply) if lower_rows else 0
-        placed, _ = stack(upper_rows, pitch, 0, y, counts[len(lower_rows):])
+        placed, top, upper_bars = stack(upper_rows, pitch, 0, y, counts[len(lower_rows):],
+                                        ("n", floorplan.supply) if wide else None)
         plan.rows.extend(placed)
         inner = union(spot.area for row in placed for spot in row)
+        # the last row's channel runs under the ring's top side, where the port pins come down
+        inner.top = top + counts[-1] * pitch
         plan.rings.append(RingPlan(supply, inner))
     plan.spots = [spot for row in plan.rows for spot in row]
     outer = union([spot.area for row in plan.rows[:len(lower_rows)] for spot in row] +
                   ([inner.enlarged(ring_thickness(supply), ring_thickness(supply))] if inner else []))
+    if not upper_rows:
+        outer.top = top + counts[-1] * pitch
     plan.rings.append(RingPlan(ground, outer))
     plan.top_row = None
+
+    # bars run across their region, a ring gap short of its ring at each end
+    for bars_of, span in ((bars, outer), (upper_bars, inner)):
+        for strip in bars_of:
+            strip.area = kdb.Box(span.left + RING_GAP, strip.bottom, span.right - RING_GAP, strip.bottom + RING_WIDTH)
+            plan.bars.append(strip)
     return plan
 
 
@@ -201,12 +245,13 @@ def outline(plan: Plan) -> kdb.Box:
 
 
 def choose_width(floorplan, items: list[Item], pitch: int) -> int:
-    """The packing width that gives the least outline, tried over even steps from the widest item to one row."""
+    """The packing width that gives the least outline, the squarer and then the narrower on a tie."""
     least = max(item.area.width() for item in items)
     most = sum(item.area.width() + pitch for item in items)
+    widths = {min(least + step * pitch, most) for step in range(FINE_TRIES)}
+    widths |= {least + (most - least) * step // COARSE_TRIES for step in range(COARSE_TRIES + 1)}
     best = None
-    for step in range(WIDTH_TRIES + 1):
-        width = least + (most - least) * step // WIDTH_TRIES
+    for width in sorted(widths):
         drawn = outline(regions(floorplan, items, pitch, width=width))
         score = (drawn.width() * drawn.height(), abs(drawn.width() - drawn.height()), width)
         if best is None or score < best[0]:

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import ToolError, read_text
-from ..kit import DEVICES, KITS, RESISTORS, KitError
+from ..kit import CAPACITORS, DEVICES, KITS, RESISTORS, KitError
 from ..kit import device as catalogue_device
 from . import rules as R
 from .vias import MET1_PAD
@@ -23,7 +23,7 @@ MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
 # gate pitches are rounded up to whole tracks, so a coarser grid only wastes area
 MAX_TRACK_PITCH = 2000
 TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "ground", "supply", "group",
-            "resistor", "regions"}
+            "resistor", "regions", "capacitor"}
 REGION_KEYS = {"width"}
 # a packing width below the widest group only wastes a try; above this it is a typing error
 MAX_REGION_WIDTH = 500.0
@@ -31,6 +31,7 @@ GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bu
 DEVICE_KEYS = {"gate", "drain", "count"}
 RING_KEYS = {"kind", "net"}
 RESISTOR_KEYS = {"name", "device", "length", "segments", "ends", "bulk", "tier", "ring"}
+CAPACITOR_KEYS = {"name", "device", "width", "length", "ends", "over"}
 # .param pairs, and the names inside the braces of other template lines
 PARAM_PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s=]+)(?!\S)")
 PARAM_LIST = re.compile(rf"(?:\s*{PARAM_PAIR.pattern})+\s*")
@@ -151,6 +152,22 @@ class Resistor:
 
 
 @dataclass
+class Capacitor:
+    """A MIM capacitor standing over a resistor array, its top plate on the first end net."""
+
+    name: str
+    device: str
+    width_nm: int
+    length_nm: int
+    ends: tuple[str, str]
+    over: str
+
+    @property
+    def instance(self) -> str:
+        return f"{self.name}_C1"
+
+
+@dataclass
 class Floorplan:
     cell: str
     kit: str
@@ -164,6 +181,10 @@ class Floorplan:
     supply: str = "vdd"
     # None for a cell whose groups each keep their own rings
     regions: dict | None = None
+    capacitors: list[Capacitor] = field(default_factory=list)
+
+    def capacitor_over(self, resistor: str) -> Capacitor | None:
+        return next((capacitor for capacitor in self.capacitors if capacitor.over == resistor), None)
 
     def rail(self, kind: str) -> str:
         """The net of every ring of a kind: p+ taps on ground, n+ taps on supply."""
@@ -368,6 +389,26 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     if not groups and not resistors:
         raise FloorplanError(f"{where}: no device group")
 
+    capacitors = []
+    for index, table in enumerate(_tables(data, "capacitor", where)):
+        place_name = f"{where}: capacitor {index + 1}"
+        name, device_name = _named_table(table, CAPACITOR_KEYS, CAPACITORS, names, place_name, "capacitor")
+        width, length = _size(table, "width", sizes, place_name), _size(table, "length", sizes, place_name)
+        try:
+            CAPACITORS[device_name].check_size(width / 1000, length / 1000)
+        except KitError as error:
+            raise FloorplanError(f"{place_name}: {error}") from None
+        ends = _require(table, "ends", list, place_name)
+        if len(ends) != 2 or ends[0] == ends[1]:
+            raise FloorplanError(f"{place_name}: 'ends' must name the top and the bottom plate's nets, got {ends!r}")
+        ends = tuple(_name(end, "end net", place_name) for end in ends)
+        over = _require(table, "over", str, place_name)
+        if over not in [resistor.name for resistor in resistors]:
+            raise FloorplanError(f"{place_name}: 'over' names '{over}', which is no resistor of the floorplan")
+        if over in [capacitor.over for capacitor in capacitors]:
+            raise FloorplanError(f"{place_name}: resistor '{over}' already has a capacitor over it")
+        capacitors.append(Capacitor(name, device_name, width, length, ends, over))
+
     regions = _regions(data, where)
     if regions is not None:
         tiered = [block.name for block in groups + resistors if block.tier != 1]
@@ -393,6 +434,8 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
                                      f"where every {ring['kind']} ring must be on {rail}")
 
     used = set()
+    for capacitor in capacitors:
+        used |= set(capacitor.ends)
     for resistor in resistors:
         used |= set(resistor.ends) | {resistor.bulk} | {ring["net"] for ring in resistor.rings}
     for group in groups:
@@ -414,6 +457,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
 
     instances = [unit.name for group in groups for unit in group.units]
     instances += [resistor.instance(index) for resistor in resistors for index in range(resistor.segments)]
+    instances += [capacitor.instance for capacitor in capacitors]
     _one_spelling(instances, "instances", where)
 
     for net in order:
@@ -422,7 +466,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     for port in ports:
         if port not in used:
             raise FloorplanError(f"{where}: port '{port}' is on no device or ring")
-    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply, regions)
+    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply, regions, capacitors)
 
 
 def _regions(data: dict, where: str) -> dict | None:

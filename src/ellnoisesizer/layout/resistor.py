@@ -7,7 +7,7 @@ import klayout.db as kdb
 from . import rules as R
 from .canvas import Canvas, LayoutError, box, centred
 from .router import Pin
-from .wiring import PAD_CLEARANCE, Drawing
+from .wiring import PAD_CLEARANCE, VIA_REACH, WIRE, Drawing
 
 # a head's licon is the 0.19 um x 2.0 um contact of a precision poly resistor
 HEAD_CONTACT = (190, 2000)
@@ -102,7 +102,7 @@ def draw_resistor(canvas: Canvas, resistor, width: int, pitch: int, column: int,
     """One resistor's segments in series at their least pitch, the first on track 'column'.
 
     Only the two free heads are routed, so only the first segment stands on a track; the
-    last one's pin is the track nearest its head, which its met1 reaches.
+    last one's pin is the node nearest its head, joined to it by a met1 tab.
     """
     length = resistor.length_nm
     y0 = base_row * pitch + HEAD
@@ -117,7 +117,13 @@ def draw_resistor(canvas: Canvas, resistor, width: int, pitch: int, column: int,
     for index, link in enumerate(array.links):
         drawing.fixed.append(("met1", nets[index + 1], link))
     for (x, y), net in zip(array.ends, resistor.ends):
-        drawing.pin(net, Pin("met1", round(x / pitch), round(y / pitch)))
+        pin = Pin("met1", round(x / pitch), round(y / pitch))
+        # a met1 tab from the head to the pin's track, so that the pin lies on drawn metal
+        tab = box(min(x, pin.ix * pitch) - VIA_REACH, pin.iy * pitch - WIRE // 2,
+                  max(x, pin.ix * pitch) + VIA_REACH, pin.iy * pitch + WIRE // 2)
+        canvas.add("met1.drawing", tab)
+        drawing.fixed.append(("met1", net, tab))
+        drawing.pin(net, pin)
 
     margin = TRACKS_SIDE * pitch + PAD_CLEARANCE
     drawing.area = array.outline.enlarged(margin, margin)

@@ -91,3 +91,21 @@ def draw_rings(canvas: Canvas, specs: list[dict], inner: kdb.Box) -> tuple[list[
             canvas.add("nwell.drawing", ring.outer.enlarged(R.NWELL_ENCLOSE_NTAP, R.NWELL_ENCLOSE_NTAP))
         current = ring.outer.enlarged(ring_gap(spec["kind"]), ring_gap(spec["kind"]))
     return rings, fixed, current
+
+
+def tap_bar(canvas: Canvas, kind: str, net: str, area: kdb.Box, reach: int = RING_GAP) -> Ring:
+    """A straight tap strip with its implant, licons, li1 and met1, as one side of a ring.
+
+    Its implant runs on by 'reach' at both ends, into the implant of the ring that the strip
+    stops short of, because the gap between the two would break the implant spacing.
+    """
+    implant = "nsdm.drawing" if kind == "n" else "psdm.drawing"
+    for name in ("tap.drawing", "li1.drawing", "met1.drawing"):
+        canvas.add(name, area)
+    canvas.add(implant, area.enlarged(reach, R.IMPLANT_ENCLOSE_DIFF))
+    y = area.center().y
+    for x in cut_positions(area.left, area.right, R.LICON, R.LICON_SPACE, R.TAP_ENCLOSE_LICON):
+        canvas.add("licon1.drawing", centred(x, y, R.LICON, R.LICON))
+    for x in cut_positions(area.left, area.right, R.MCON, R.MCON_SPACE, R.TAP_ENCLOSE_LICON):
+        canvas.add("mcon.drawing", centred(x, y, R.MCON, R.MCON))
+    return Ring(kind, net, area, area, kdb.Region(area), [area])

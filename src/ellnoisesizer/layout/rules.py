@@ -61,6 +61,23 @@ MET3_WIDTH = 300
 MET3_SPACE = 300
 MET3_AREA = 240000
 
+# capm, via3 and met4 of the MIM capacitor
+CAPM_WIDTH = 1000
+# the kit's PCell draws no side above 30 um (lmax and wmax in sky130A.tcl)
+CAPM_MAX = 30000
+MET3_ENCLOSE_CAPM = 140
+CAPM_ENCLOSE_VIA3 = 140
+CAPM_VIA3_SPACE = 140
+CAPM_VIA2_SPACE = 140
+# capm.11 as Magic checks it, which is capm.2b's 1.2 um beyond the 0.14 um bottom plate
+CAPM_MET3_SPACE = 1340
+VIA3 = 200
+VIA3_SPACE = 200
+MET4_ENCLOSE_VIA3 = 65
+MET4_WIDTH = 300
+MET4_SPACE = 300
+MET4_AREA = 240000
+
 # implants and well
 IMPLANT_WIDTH = 380
 IMPLANT_SPACE = 380

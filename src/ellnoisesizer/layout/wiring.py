@@ -24,6 +24,8 @@ class Drawing:
     pins: dict = field(default_factory=dict)
     area: kdb.Box | None = None
     parts: object = None
+    # boxes whose edge no met1 wire may cross
+    keep_out: list = field(default_factory=list)
 
     def pin(self, net: str, pin: Pin):
         self.pins.setdefault(net, []).append(pin)
@@ -78,6 +80,20 @@ def block_nodes(grid: Grid, fixed: dict[str, list[tuple[str, kdb.Box]]]) -> dict
             nets = touching.get((ix, iy), set())
             blocked[(layer, ix, iy)] = next(iter(nets)) if len(nets) == 1 and near[(ix, iy)] == nets else None
     return blocked
+
+
+def keep_off_edges(grid: Grid, blocked: dict, boxes: list[kdb.Box]):
+    """Close every free met1 node whose metal would cross the edge of one of the boxes."""
+    for area in boxes:
+        region = kdb.Region(area)
+        for ix in range(grid.nx):
+            for iy in range(grid.ny):
+                key = ("met1", ix, iy)
+                if key in blocked:
+                    continue
+                metal = kdb.Region(footprint("met1", grid.x(ix), grid.y(iy)).enlarged(R.MET1_SPACE, R.MET1_SPACE))
+                if not (metal & region).is_empty() and not (metal - region).is_empty():
+                    blocked[key] = None
 
 
 def node_span(low: int, high: int, origin: int, pitch: int, count: int, start: int, stop: int) -> range:

@@ -1,0 +1,9 @@
+* MIM sampler template: one cap_mim_m3_1 over four res_xhigh_po_0p35 segments in series
+.subckt mim_sampler vss a b top bottom
+.param l_segment=10 w_cap=20 l_cap=20
+XR1 a r_1 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR2 r_1 r_2 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR3 r_2 r_3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR4 r_3 b vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w={w_cap} l={l_cap}
+.ends mim_sampler

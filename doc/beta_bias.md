@@ -62,13 +62,13 @@ The comparator was sized for 2.5 nA into ibias. It gets 1.89 nA at ss and 4.16 n
 
 ## Layout
 
-Twelve transistor groups and the resistor are drawn by the layout generator in two tiers. The leak diode stands alone in the lower tier, as one row of its 22 units between two dummies, about 254 um long. Every other block is placed in the upper tier: the nfet diode, the multiplier in two rows, the pull-down and the injector, the pfet groups (the mirror ABBA over BAAB, the two output pairs ABBA, the four stack stages) and the resistor. Each group sits in its own rings. The resistor's segments stand two tracks apart in one urpm marker inside a p ring, joined in series in met1, with its ends on rs and vss. The sized netlist lists all 96 transistor units and dummies and the 48 segments.
+The bias is drawn by the layout generator in two regions. Inside one p ring on vss stand, from the bottom, the resistor, a row with the nfet diode, the multiplier (two rows), the pull-down and the injector, and then the leak diode in six rows of groups. Above them one n ring on vdd, in one n-well, holds the mirror (ABBA over BAAB) with the first output pair, and a row with the second output pair and the four stack stages. The resistor's 48 segments stand at 0.83 um in one urpm marker, joined in series in met1, with its ends on rs and vss.
 
-The leak diode must be one row. The generator draws a group in one or two rows, each with an even number of units, so 22 units do not fill two rows. Splitting them into two groups does not work either, because the layout check tells groups apart by their nets and refuses two groups that share them. A trial drawing with the leak row in the lower tier beside the other nfet groups came to 12305.2 um2, so the row was given the lower tier to itself.
+The leak diode's 22 units of L = 10 um are 10.6 um apiece along the row, so one row of them was 254 um long and set the width of the whole cell in the earlier two-tier drawing. They now stand in five groups of four units, each ABBA over BAAB in two rows, and one group of two, so that no row is wider than the resistor array (about 42 um). Each row keeps a dummy at both ends, so the cell holds 20 more dummies than before (164 devices against 144). The dummies' gates and outer strips are on vss and each shares its drain with a leak unit, so they load leak_gate only with their leakage at VGS = 0, which is far below the 114 pA a unit carries. The six groups share every net and size, so the layout check takes them as one pool of 22 units in 11 rows. The p region is 45 um wide, more than twice the 15 um latch-up reach, so three p+ tap bars run across it between the rows.
 
 ![beta_bias layout, written by make views](beta_bias.png)
 
-The cell is 7934.6 um2 (256.45 um x 30.94 um) in `signoff run signoff/lif_neuron.toml`, where the earlier diode of two W = 2.3 um, L = 2 um units gave 3833.0 um2. The plan budgets about 1050 um2 for the resistor array and the bias devices. The leak row sets the width, the resistor array (about 46 um x 21 um) sets the height of the upper tier, and every group's own rings add the rest. With the mirror synapse and the comparator, the drawn cells already exceed the neuron's 3000 um2, so the neuron's area row stays open (design review, B4).
+The cell is 3298.8 um2 (47.21 um x 69.875 um) in `signoff run signoff/lif_neuron.toml`, against 7934.6 um2 in two tiers, so the regions take 42% of the old area. The plan budgets about 1050 um2 for the resistor array and the bias devices. Across the width of the outline, the band of leak rows (with two of the tap bars) is 31.05 um high, about 1458 um2, and the resistor's row 19.4 um, about 911 um2 (measured on the packer's plan before routing). With the mirror synapse and the comparator, the drawn cells come to 4147 um2, still above the neuron's 3000 um2, so the neuron's area row stays open (design review, B4).
 
 ## Sign-off
 

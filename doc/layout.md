@@ -14,7 +14,7 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | group.device | nfet_01v8, pfet_01v8, nfet_01v8_lvt or pfet_01v8_lvt |
 | group.width, group.length | the symbols of sizes.toml that give the size of one unit in um |
 | group.rows | 1, or 2 for ABBA over BAAB |
-| group.tier | 1 (default) for the lower line of groups, 2 for the line above the routing channel |
+| group.tier | 1 (default) for the lower line of groups, 2 for the line above the routing channel; refused in a cell drawn in regions |
 | group.source, group.bulk, group.dummy | the shared source net, the body net, and the net that ties every dummy's gate and outer strip |
 | group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group, at most 64 units each) |
 | resistor.name, resistor.device | a resistor's name and its kind (res_xhigh_po_0p35) |
@@ -22,6 +22,10 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | resistor.ends, resistor.bulk, resistor.tier, resistor.ring | the nets at the two ends of the chain, the substrate net, the tier, and its one p ring on the bulk |
 | group.ring | rings from the inside out: an n ring (n+ tap in its own n-well) inside a p ring around pfets, a p ring (p+ tap in the substrate) alone around nfets; the innermost ring carries the group's bulk net |
 | ground, supply | the rails (vss and vdd unless given); every p ring, outer rings included, is on ground and every n ring on supply |
+| regions.width | present as `[regions]`, the cell is drawn in two regions (below); width is the packing width in um (0 to 500), chosen by the packer when left out |
+| capacitor.name, capacitor.device | a MIM capacitor's name and its kind (cap_mim_m3_1) |
+| capacitor.width, capacitor.length | the symbols of sizes.toml that give the capm's sides in um (2 um to 30 um, the kit generator's range) |
+| capacitor.ends, capacitor.over | the top plate's net and the bottom plate's net, and the resistor that the capacitor stands over |
 
 template.spice is read as SPICE reads it. A line that starts with `+` continues the line before, and symbols are compared without case. Every `.param` symbol is given once, every size in sizes.toml is a `.param` of the template, and every symbol that an instance uses inside braces (`w={w_b}` or `l={2*l_n}`) must be given by sizes.toml, so the template always simulates the sizes that are drawn. Every input file must be UTF-8. A layer that the kit's layer properties give twice with different numbers is refused with both pairs. A bare name such as boundary, to which the kit's own file gives four numbers, is refused only when a layer is looked up by it.
 
@@ -43,13 +47,33 @@ Guard rings are closed loops of tap with licons, li1 and met1 on all four sides.
 
 The via stack goes from li1 through mcon, met1, via and met2 to via2 and met3. Each landing pad is drawn large enough for the enclosure, width and area rules, with the longer enclosure along the wire.
 
-A resistor is drawn as straight vertical segments of res_xhigh_po_0p35, two tracks (0.92 um) apart, above the 0.83 um that poly.9 asks for. Each segment is poly 0.35 um wide with poly.res over its body. At each end a head of poly holds a licon of 0.19 um x 2.0 um under li1, five mcons and a met1 pad. The urpm marker, 1.27 um wide around a single segment, covers the whole array and its heads, with psdm and npc around it. Neighbouring segments are joined in series by met1 links at their tops and bottoms in turn, so the two free heads are the ends that the router reaches. The sized netlist lists every segment as its own instance (res_xhigh_po_0p35 with its l), with the inner nets named after the resistor.
+A resistor is drawn as straight vertical segments of res_xhigh_po_0p35 at 0.83 um, the body width plus the 0.48 um that poly.9 asks between a poly resistor and other poly. The heads (poly 0.35 um wide, li1 and met1 0.35 um wide) and the met1 joins fit at that pitch with 0.48 um between neighbours, so poly.9 sets the pitch. Only the first segment stands on a track. The last one is joined by a short met1 tab to the node nearest its free head, which is its pin. Each segment is poly 0.35 um wide with poly.res over its body. At each end a head of poly holds a licon of 0.19 um x 2.0 um under li1, five mcons and a met1 pad. The urpm marker, 1.27 um wide around a single segment, covers the whole array and its heads, with psdm and npc around it. Neighbouring segments are joined in series by met1 links at their tops and bottoms in turn, so the two free heads are the ends that the router reaches. The sized netlist lists every segment as its own instance (res_xhigh_po_0p35 with its l), with the inner nets named after the resistor.
+
+## Regions
+
+A cell with a `[regions]` table is drawn in two regions instead of giving each group its own rings. Every pfet group stands in one n-well with one n+ ring on the supply, and every nfet group and resistor stands below it inside one p+ ring on ground, which also closes around the n ring. The group tables keep their ring lists, which now name the shared rings around the group from the inside out: n (vdd) and p (vss) for a pfet group, p (vss) for the rest.
+
+Inside a region the blocks are packed in rows by height (src/ellnoisesizer/layout/packing.py). Each block is first drawn alone to find its routing area, the box a ring could close around. The blocks are then sorted tallest first and each goes into the first row that has room for it within the packing width, so a row holds blocks of about one height. A block wider than the width gets a row of its own. Rows stand one above the other with a routing channel between them, nfet rows from the bottom and then the pfet rows inside the n ring. Every group is drawn whole, so it keeps its ABBA order, its end dummies and its centroid. When no width is given, the packer tries widths a track at a time upward from the widest block and in 64 even steps up to one row, and keeps the one that gives the smallest outline (the squarer, then the narrower, on a tie).
+
+Every channel starts at one track. When the router cannot finish a net, the channels above and below each row that holds a pin of that net get one more track and the cell is drawn again, at most 12 times. The last channel runs under the top side of the outermost ring of the region, and each signal port comes down to it on a met2 stub drawn before routing, because a net routed earlier could otherwise take the one met2 track below the pin.
+
+Magic checks latch-up as LU.2 and LU.3: every diffusion must lie within 15 um of a tap contact. A region wider than 28 um is not tapped enough by its ring's sides, so a tap strip (a bar of tap with licons, li1 and met1, on the region's rail) is drawn across the region below any row whose top would lie more than 14 um above the last tap. The bar stops 0.4 um short of the ring at both ends, so the ring stays a closed loop with one hole, and its implant runs on into the ring's implant to avoid an implant gap narrower than 0.38 um. Each bar is routed to its rail like a ring. The bias needs three p+ bars and the comparator none.
 
 ## Routing
 
 The router is a maze router on one track grid over the whole cell, with met1 carrying horizontal runs and met2 vertical runs. Before routing, every drawn met1 shape (pads and ring sides) marks the grid: a node whose metal would overlap a shape belongs to that shape's net, and a node that would only come within spacing of a shape is closed to every net. The nets are routed one by one in route_order, each as a tree from its first pin, and the search stops with the net's name when it finds no path or when that net has used its expansion count limit (400,000 expansions a net). Signal ports are pinned on the grid's top row, over the outer ring of a lone group. The ring nets get their labels on the ring's met1.
 
-Groups stand side by side, each in its own rings, in one line or in two tiers. A routing channel with one track for each signal net shared between groups runs above a single line, or between the two tiers, and the signal pins sit on a row above everything. Ring nets join through the gaps between the rings and need no channel track. In spike_comparator the input pair, the load and the inverter's nfet form the lower tier and the gain stage, the bias, the tail and the inverter's pfet the upper one. In one line the cell was 1109.1 um2, and in two tiers it is 846.4 um2.
+In a cell without regions the groups stand side by side, each in its own rings, in one line or in two tiers. A routing channel with one track for each signal net shared between groups runs above a single line, or between the two tiers, and the signal pins sit on a row above everything. Ring nets join through the gaps between the rings and need no channel track. The comparator took 1109.1 um2 in one line and 846.4 um2 in two tiers before it was drawn in regions (477.3 um2).
+
+The build runs in four steps (src/ellnoisesizer/layout/cells.py): place (each block's track column and row, from packing.py), draw (groups in mos.py, resistors in resistor.py, capacitors in mim.py, rings and bars in rings.py), route (the track grid, its blocked nodes and the wires in wiring.py, the search in router.py), and label and record. The drawn GDS of the mirror synapse and the device sampler were compared with KLayout's LayoutDiff before and after the split and are the same.
+
+## MIM capacitor
+
+The capacitor cap_mim_m3_1 is drawn in src/ellnoisesizer/layout/mim.py from its capm box, whose sides are the device's w and l. The met3 bottom plate encloses the capm by 0.14 um (capm.3), a via3 array of 0.2 um cuts at 0.2 um spacing fills the capm to 0.14 um of its edge (capm.4, capm.5), and the met4 top plate covers the cuts by 0.065 um and stays inside the capm. The numbers come from the kit's KLayout decks (sky130A.lydrc and sky130A_mr.drc) and its Magic rules. A capacitor stands centred over a resistor array, and its capm must cover the array's urpm marker with a track to spare, so that no edge of the capm crosses the array's poly, li1 or met1. The bottom plate is reached through a met3 tab to the left with a via2 at its end at least 0.14 um from the capm (capm.8). The top plate is reached through a met4 tab to the right with a via3 and via2 whose met3 lies at least 1.34 um from the capm, the distance Magic checks for other met3 (capm.11). Each tab ends in a met2 pin for the router. The router never draws met3, and it keeps every met1 wire off the capm's edge by closing the nodes whose metal would cross it, so wires leave the capacitor on met2.
+
+capm.10 of the kit's sky130A.lydrc forbids a capm edge that straddles nwell, diff, tap, poly, li1 or met1. Sign-off runs sky130A_mr.drc, which does not carry that rule, so src/ellnoisesizer/layout/capm.py checks it on the GDS as part of `ellnoisesizer check` on every cell. Each merged shape of the six layers that the capm's edge crosses fails with its layer and place, and so does any met3 under a capm that is not its own bottom plate. A shape wholly inside, wholly outside, only touching the edge or covering the whole capm passes. tests/test_capm.py draws the capacitor over a real array and plants a met1 join across an edge laid in the gap between strips, poly strips across an edge, one straddle on each of the six layers and a met3 wire of another net under the capm, each of which must fail.
+
+The MIM sampler (cells/mim_sampler) holds one 20 um x 20 um capacitor over four segments of 10 um, in a p ring with its ports on met3. `make capacitance` extracts it with `signoff extract` and simulates the capacitance between its plates at tt and 1 kHz (src/ellnoisesizer/capacitance.py), with the top plate driven and the current read in the grounded bottom plate, so the plates' capacitance to the substrate is not counted. It must lie within 5% of the committed fit, area times 1.99953 fF/um2 plus perimeter times 0.15272 fF/um (models/devices/passives.toml), which gives 812.03 fF. The extracted sampler gives 846.92 fF (ratio 1.043) and its sized netlist 812.04 fF. Nearly all of the difference is about 34 fF that Magic reports between the top and bottom plate nets, which is the met4 over met3 overlap of the plates that the kit's model already holds. Magic ranks capm apart from the metal stack and so does not treat it as a shield between met4 and met3. We have not found a way to remove it in the layout, so the extracted figure reads about 4% high.
 
 ## Drawing time
 
@@ -60,6 +84,8 @@ The node blocker finds, for each drawn shape, the range of grid nodes whose foot
 ## Layout check
 
 Extraction and LVS cannot see where a unit sits, so `make check-layout` runs `ellnoisesizer check CELL` on every drawn cell before the sign-off. The check takes only the groups, their devices, unit counts, rows and rings, the resistors and the two rails from the floorplan. Everything else comes from the GDS. Each gate (poly over diffusion) is traced through diffusion, poly, tap, licon, li1 and the metals to the labelled nets of its gate and its two diffusions with KLayout's layout-to-netlist connectivity, and is called A, B or a dummy from those nets alone. Its device is read from the implant over it (psdm or nsdm) and the lvtn marker. Each resistor body (poly under poly.res) is traced the same way to the nets of its two heads, and the bodies are followed in series from the resistor's first end net through the unlabelled inner nets to its second. The generator labels every net with a text on one of its pads, a port with a pin as well, and leaves a resistor's inner nets unlabelled. Gates and bodies are grouped by the innermost closed tap ring around them, and the placement record is never read.
+
+In a cell drawn in regions one closed ring holds many groups, so a ring no longer belongs to one group. Within each ring the gates are split by the connected diffusion they sit on, which is one row of one group, and each row goes to the group whose devices fit most of its gates. Dummies count only when two groups fit a row with the same number of device gates, and a row that two groups still fit alike goes to neither, so the order of the floorplan never decides. One-device groups on the same nets and sizes cannot be told apart in the GDS at all (the bias's six leak groups), and as they have no centroid to prove they are checked as one pool, named after its members, with the sum of their units and all their rows. A group's rings are every closed ring around all its units, inside out, so in spike_comparator the load has n (vdd), p (vss) and the input pair p (vss), in the same outer p ring. The check also fails a group whose rows lie in two rings, naming both places, and a row in a ring that fits no group. It does not count the regions themselves, so two separate n rings inside the p ring would pass as long as every group's ring list holds.
 
 The check fails the whole cell when the GDS holds no gate and no resistor body, or no gate while the floorplan has transistor groups. It fails, naming the place, when
 
@@ -88,10 +114,12 @@ pass  resistor_sampler resistor r: 4 segments in series from a to b, W = 0.35 um
 and on a copy in which the half-width fault has drawn input device A of the comparator at W = 1 um, it prints, among others,
 
 ```
-FAIL  spike_comparator group input: equal units: A1 at (3.91, 0.935) um is drawn W = 1 um, L = 1 um, vertical gate, where the group's units are W = 2 um, L = 1 um, vertical gate
+FAIL  spike_comparator group input: equal units: A1 at (2.99, 5.075) um is drawn W = 1 um, L = 1 um, vertical gate, where the group's units are W = 2 um, L = 1 um, vertical gate
 ```
 
 The centroids of that copy still agree, because ABBA over BAAB keeps them together whatever the width, so the equal-unit rule is what catches it. tests/test_layout_check.py plants the other cases in copies of the drawn mirror with klayout.db: one unit's diffusion cut to half width, the last A unit moved by one track pitch (everything right of a line through its source strip shifted, so no net changes), the left end dummy removed, and a gap cut in the n ring. The centroid rule is also tried there with the unit moved by 10 nm (5 nm at the centroid, passes) and 12 nm (6 nm, fails). The case of two units whose gate and drain wiring are swapped is drawn by the generator itself from a sequence changed inside the test (D B B B A D over D A A A B D), because rewiring a drawn row with klayout.db would mean rerouting it. Both views of such a cell come from one placement, so LVS against its netlist passes, and the check fails it on the centroids in y.
+
+tests/test_layout_check_regions.py plants the same cases in the comparator as drawn in regions: one unit at half width, a unit moved by one track pitch, the left end dummy removed, a gap in the shared n ring, a gap in the outer p ring and the swapped wiring. The moved unit is drawn by the generator with the bias pair's source strip one track wider, because a stretch of the drawn cell would cross the gates of the groups stacked above and below it. The swapped cell is drawn with ibias routed first, because in the floorplan's own order the router finds no path for ibias on it. The bias's leak pool passes as drawn and fails with 21 units when the diffusion under one of its gates is cut away.
 
 tests/cases/layout_check_edits.toml lists the cases that the check must fail through its command line: an empty top cell, one resistor body removed (in the sampler and in the bias), one poly.res marker removed (three segments in series where the floorplan lists four), a unit copied outside every ring, the mirror's n-well cut down to its ring, an n-well drawn over one nfet, the lvtn marker removed from the device sampler, a gap cut in the resistor sampler's ring, and rings drawn on the wrong net. The last are drawn by the generator from a floorplan changed in memory after parsing, because the generator itself refuses a ring off its rail.
 
@@ -100,14 +128,18 @@ tests/cases/layout_check_edits.toml lists the cases that the check must fail thr
 | cell | contents | area | run |
 | --- | --- | --- | --- |
 | mirror_synapse | PMOS 1:1 mirror, D A B B A D, W = 1.5 um, L = 10 um per unit, n ring to vdd and p ring to vss | 371.0 um2 | `signoff run signoff/lif_neuron.toml` |
-| spike_comparator | NMOS input pair (W = 2 um, L = 1 um) and PMOS load (W = 2 um, L = 2 um), four units a device in ABBA over BAAB, with a pfet gain stage, nfet bias and tail, and an inverter, seven groups in two tiers | 846.4 um2 | the same run |
-| resistor_sampler | four res_xhigh_po_0p35 segments of 10 um in series inside a p ring, ports on met3 | 118.4 um2 | the same run |
+| spike_comparator | NMOS input pair (W = 2 um, L = 1 um) and PMOS load (W = 2 um, L = 2 um), four units a device in ABBA over BAAB, with a pfet gain stage, nfet bias and tail, and an inverter, seven groups in two regions | 477.3 um2 (846.4 um2 in two tiers) | the same run |
+| beta_bias | ten nfet groups and the resistor in eight rows below seven pfet groups in two rows, in two regions with three p+ bars | 3298.8 um2 (7934.6 um2 in two tiers) | the same run |
+| resistor_sampler | four res_xhigh_po_0p35 segments of 10 um in series inside a p ring, ports on met3 | 113.7 um2 | the same run |
+| mim_sampler | one cap_mim_m3_1 of 20 um x 20 um over four segments of 10 um, inside a p ring, ports on met3 | 619.0 um2 | the same run |
 | device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.0 um2 | the same run |
 
-The device sampler and the resistor sampler have no bench. They are in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3 and the resistor's heads and links, on each run. tests/test_resistor.py simulates the resistor sampler's sized netlist at tt and holds its resistance within 1% of the card's own equations worked by hand (4 x 73.5 kOhm).
+The device, resistor and MIM samplers have no bench. They are in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3, the resistor's heads and links and the capacitor's plates and tabs, on each run. tests/test_resistor.py simulates the resistor sampler's sized netlist at tt and holds its resistance within 1% of the card's own equations worked by hand (4 x 73.5 kOhm).
 
 ![spike_comparator layout, written by make views](spike_comparator.png)
 
 ![device_sampler layout, written by make views](device_sampler.png)
 
 ![resistor_sampler layout, written by make views](resistor_sampler.png)
+
+![mim_sampler layout, written by make views](mim_sampler.png)

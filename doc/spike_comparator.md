@@ -76,11 +76,11 @@ The simulated columns come from benches/comparator_stages.sp on the sized netlis
 
 ## Layout
 
-The input pair and the load are each placed ABBA over BAAB with a dummy at both ends of both rows, so the centroids of A and B coincide in x and in y, each group in its own guard ring. `make check-layout` confirms this from the GDS on every CI run. The seven groups stand in two tiers around one routing channel: the input pair, the load and the inverter's nfet below, and the gain stage, the bias, the tail and the inverter's pfet above. doc/layout.md describes the two-row drawing and the tiers.
+The input pair and the load are each placed ABBA over BAAB with a dummy at both ends of both rows, so the centroids of A and B coincide in x and in y. `make check-layout` confirms this from the GDS on every CI run. The cell is drawn in two regions: the four nfet groups stand in three packed rows (the input pair with the inverter's nfet, then the bias pair, then the tail) inside one p ring on vss, and the three pfet groups in two rows (the load, then the gain stage with the inverter's pfet) inside one n ring on vdd in one n-well above them. doc/layout.md describes the regions, the packing and the two-row drawing.
 
 ![spike_comparator layout, written by make views](spike_comparator.png)
 
-The cell is 846.4 um2 (43.99 um x 19.24 um), against the plan's budget of 420 um2. In one line the same groups took 1109.1 um2. The gates of all 50 units, dummies included, cover 86.5 um2. The rest goes to the seven rings (two for each pfet group) with their gaps and well spacing, the pad and gate-contact rows of every device row, and the channel of six tracks. Sharing one n-well ring among the pfet groups and one p+ ring among the nfet groups, as the plan proposes for the neuron, is the larger saving, and it is not done here. The neuron's area row stays open in signoff/pending with this figure.
+The cell is 477.3 um2 (17.77 um x 26.86 um) in `signoff run signoff/lif_neuron.toml`, against the plan's budget of 420 um2. Drawn in two tiers with each group in its own rings it took 846.4 um2, and in one line 1109.1 um2, so the regions save 44% of the tiered cell. The gates of all 50 units, dummies included, cover 86.5 um2. Of the rest, the packer leaves room beside the bias pair and the tail, which are 9.7 um wide in a region 15.7 um wide, and the channels and the two rings take most of the remainder.
 
 ## Sign-off figures
 
