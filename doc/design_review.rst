@@ -331,7 +331,7 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - One-device groups on the same nets and sizes are checked as one pool of their units and rows; they have no centroid to prove.
      - tests/test_layout_check_regions.py (test_leak_groups_checked_as_one_pool, test_pool_missing_a_unit_fails).
-   * - L5: Magic extracts about 34 fF between the MIM's plate nets for the top plate's overlap of the bottom plate, which the kit's model already holds, so the extracted sampler reads 846.92 fF against 812.03 fF by hand (ratio 1.043)
+   * - L5: Magic extracts about 34 fF between the MIM's plate nets for the top plate's overlap of the bottom plate, which the kit's model already holds, so the extracted sampler reads 847.04 fF against 812.03 fF by hand (ratio 1.043)
      - minor
      - None. It lies within the 5% of the sampler's own check, and it is a known addition of the extraction, not of the drawing.
      - ``make capacitance`` in every CI run.

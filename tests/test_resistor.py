@@ -146,3 +146,39 @@ def test_body_has_no_temperature_coefficient_in_ngspice(tmp_path):
         assert ratio == pytest.approx(1.0, abs=0.002)
         assert abs(card_ratio - 1.0) > 0.05
         assert card_ratio == pytest.approx(by_hand[temperature], abs=1e-3)
+
+
+# a resistor split into parts
+
+@pytest.mark.parametrize("split, says", [
+    ("[2, 2]", None),
+    ("[2, 3]", "add up to segments = 4, got [2, 3]"),
+    ("[4, 0]", "of at least 1"),
+    ("[2.0, 2]", "whole segment counts"),
+    ("4", "must list whole segment counts"),
+], ids=["even", "short-sum", "empty-part", "not-whole", "not-a-list"])
+def test_split_refused(split, says):
+    text = SAMPLER.read_text().replace("segments = 4", f"segments = 4\nsplit = {split}") + "\n[regions]\n"
+    if says is None:
+        assert parse_floorplan(text, "sampler", load_sizes(SAMPLER.parent)).resistors[0].split == [2, 2]
+        return
+    with pytest.raises(FloorplanError, match=re.escape(says)):
+        parse_floorplan(text, "sampler", load_sizes(SAMPLER.parent))
+
+
+def test_split_needs_regions():
+    with pytest.raises(FloorplanError, match="only a cell drawn in regions allows"):
+        sampler_edit("segments = 4", "segments = 4\nsplit = [2, 2]")
+
+
+def test_split_parts_are_one_chain(tmp_path):
+    # the MIM sampler's eight segments in two parts of four, joined on an unlabelled net
+    floorplan = load_floorplan(CELLS / "mim_sampler" / "floorplan.toml")
+    layout, top, record = drawn_cell(floorplan, tmp_path / "mim_sampler.gds")
+    parts = floorplan.resistors[0].sub_arrays()
+    assert [part.nets()[0] for part in parts] == ["a", "r_4"] and parts[1].nets()[-1] == "b"
+    assert [segment["name"] for segment in record["segments"]] == [f"r_R{index}" for index in range(1, 9)]
+    assert {segment["resistor"] for segment in record["segments"]} == {"r"}
+    bodies = drawn(layout, top).segments
+    chain = [chain for chain in chains("a", bodies) if chain_end("a", chain) == "b"]
+    assert len(chain) == 1 and len(chain[0]) == 8

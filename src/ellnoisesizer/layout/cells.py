@@ -49,14 +49,25 @@ def draw_block(canvas: Canvas, block, pitch: int, column: int, base_row: int = 0
 
 
 def capacitor_of(floorplan: Floorplan, block):
-    return floorplan.capacitor_over(block.name) if isinstance(block, Resistor) else None
+    """The capacitor over a resistor, which stands over its first part when it is split."""
+    if not isinstance(block, Resistor) or getattr(block, "start", 0):
+        return None
+    return floorplan.capacitor_over(whole(block).name)
+
+
+def whole(block):
+    return getattr(block, "whole", None) or block
+
+
+def blocks(floorplan: Floorplan) -> list:
+    return floorplan.groups + [part for resistor in floorplan.resistors for part in resistor.sub_arrays()]
 
 
 def place(floorplan: Floorplan, pitch: int, channels: dict[int, int]) -> packing.Plan:
     """Each block's tracks, from the routing area it takes when drawn alone."""
     scratch = Canvas("scratch", floorplan.kit)
     items = [packing.Item(block, draw_block(scratch, block, pitch, 0, 0, capacitor_of(floorplan, block)).area)
-             for block in floorplan.groups + floorplan.resistors]
+             for block in blocks(floorplan)]
     if floorplan.regions is None:
         return packing.tiers(floorplan, items, pitch)
     width = floorplan.regions["width"]
@@ -146,7 +157,9 @@ def nets_to_route(floorplan: Floorplan, grid: Grid, blocked: dict, drawings, rin
                     return Pin("met1", ix, iy)
         raise LayoutError(f"{ring.net}: no track lies on its ring")
 
-    nets = []
+    # the parts of a split resistor are joined first, on nets that no floorplan may name
+    joins = [net for resistor in floorplan.resistors for net in resistor.inner_nets() if net in pins]
+    nets = [Net(net, pins[net]) for net in joins]
     for net in floorplan.route_order:
         net_pins = [ring_pin(ring) for ring in rings if ring.net == net]
         net_pins += pins.get(net, [])
@@ -155,7 +168,7 @@ def nets_to_route(floorplan: Floorplan, grid: Grid, blocked: dict, drawings, rin
         nets.append(Net(net, net_pins))
     for net in sorted(set(pins) | ring_nets):
         count = len(pins.get(net, [])) + sum(1 for ring in rings if ring.net == net) + (net in port_pins)
-        if net not in floorplan.route_order and count > 1:
+        if net not in floorplan.route_order and net not in joins and count > 1:
             raise LayoutError(f"{net}: the net has several pins but is not in route_order")
     for net in nets:
         for pin in net.pins:
@@ -199,9 +212,11 @@ def label(canvas: Canvas, floorplan: Floorplan, grid: Grid, port_pins: dict, pin
             canvas.label("met3", port, centred(x, y, MET3_PAD, MET3_PAD))
         else:
             canvas.label("met2", port, pad)
-    # inner nets are named by a text alone, which makes no port
+    # inner nets are named by a text alone, which makes no port; a resistor's inner nets stay
+    # unnamed, so that the layout check follows its segments through them
+    inner = {net for resistor in floorplan.resistors for net in resistor.inner_nets()}
     for net, net_pins in sorted(pins.items()):
-        if net not in port_pins and net not in ring_nets:
+        if net not in port_pins and net not in ring_nets and net not in inner:
             pin = net_pins[0]
             canvas.cell.shapes(canvas.index(f"{pin.layer}.label")).insert(
                 kdb.Text(net, grid.x(pin.ix), grid.y(pin.iy)))
@@ -220,7 +235,7 @@ def placement_record(floorplan: Floorplan, drawings, boundary: kdb.Box, grid: Gr
         block = spot.item.block
         if isinstance(block, Resistor):
             nets = block.nets()
-            segments.extend({"name": block.instance(segment.index), "resistor": block.name,
+            segments.extend({"name": block.instance(segment.index), "resistor": whole(block).name,
                              "device": block.device, "x_um": segment.x / 1000,
                              "bottom_um": segment.bottom / 1000, "top_um": segment.top / 1000,
                              "nets": nets[segment.index:segment.index + 2]} for segment in drawing.parts.segments)

@@ -30,7 +30,7 @@ MAX_REGION_WIDTH = 500.0
 GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "devices", "ring"}
 DEVICE_KEYS = {"gate", "drain", "count"}
 RING_KEYS = {"kind", "net"}
-RESISTOR_KEYS = {"name", "device", "length", "segments", "ends", "bulk", "tier", "ring"}
+RESISTOR_KEYS = {"name", "device", "length", "segments", "ends", "bulk", "tier", "ring", "split"}
 CAPACITOR_KEYS = {"name", "device", "width", "length", "ends", "over"}
 # .param pairs, and the names inside the braces of other template lines
 PARAM_PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s=]+)(?!\S)")
@@ -141,6 +141,8 @@ class Resistor:
     bulk: str
     rings: list[dict]
     tier: int = 1
+    # segments of each drawn part, in series from the first end, when the resistor is split
+    split: list[int] = field(default_factory=list)
 
     def nets(self) -> list[str]:
         """The net at each end of each segment, in series from the first end to the second."""
@@ -149,6 +151,35 @@ class Resistor:
 
     def instance(self, index: int) -> str:
         return f"{self.name}_R{index + 1}"
+
+    def sub_arrays(self) -> list["Resistor"]:
+        """The resistor as drawn: one array, or one a part of its split, each in series with the next."""
+        if not self.split or len(self.split) == 1:
+            return [self]
+        parts, start = [], 0
+        for index, count in enumerate(self.split):
+            parts.append(SubArray(f"{self.name}.{index + 1}", self.device, self.length_nm, count,
+                                  (self.nets()[start], self.nets()[start + count]), self.bulk, self.rings, self.tier,
+                                  whole=self, start=start))
+            start += count
+        return parts
+
+    def inner_nets(self) -> list[str]:
+        return self.nets()[1:-1]
+
+
+@dataclass
+class SubArray(Resistor):
+    """One part of a split resistor, with the whole resistor's net and instance names."""
+
+    whole: Resistor | None = None
+    start: int = 0
+
+    def nets(self) -> list[str]:
+        return self.whole.nets()[self.start:self.start + self.segments + 1]
+
+    def instance(self, index: int) -> str:
+        return self.whole.instance(self.start + index)
 
 
 @dataclass
@@ -383,9 +414,15 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         ends = tuple(_name(end, "end net", place_name) for end in ends)
         bulk = _name(_require(table, "bulk", str, place_name), "bulk", place_name)
         tier = _tier(table, place_name)
+        split = table.get("split", [segments])
+        if (not isinstance(split, list) or not split
+                or any(not isinstance(count, int) or isinstance(count, bool) or count < 1 for count in split)
+                or sum(split) != segments):
+            raise FloorplanError(f"{place_name}: 'split' must list whole segment counts of at least 1 that add up "
+                                 f"to segments = {segments}, got {split!r}")
         # the body lies on field oxide over the substrate, so its one ring is a p ring on the bulk
         resistors.append(Resistor(name, device_name, length, segments, ends, bulk,
-                                  _rings(table.get("ring", []), "", bulk, place_name), tier))
+                                  _rings(table.get("ring", []), "", bulk, place_name), tier, split))
     if not groups and not resistors:
         raise FloorplanError(f"{where}: no device group")
 
@@ -410,6 +447,10 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         capacitors.append(Capacitor(name, device_name, width, length, ends, over))
 
     regions = _regions(data, where)
+    split = [resistor.name for resistor in resistors if len(resistor.split) > 1]
+    if split and regions is None:
+        raise FloorplanError(f"{where}: resistor '{split[0]}' is split, which only a cell drawn in regions allows, "
+                             "because the parts share one ring")
     if regions is not None:
         tiered = [block.name for block in groups + resistors if block.tier != 1]
         if tiered:

@@ -2,7 +2,7 @@
 
 ellnoisesizer sizes subthreshold neuron and synapse cells on SKY130 from noise and mismatch targets, draws them in common-centroid form with klayout.db, and proves them after extraction. The proving block is a leaky integrate-and-fire neuron with one current-mirror synapse at 1.8 V, specified in signoff/lif_neuron.limits.toml.
 
-The device layer fits the kit's four transistors (nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt) and the two passives against ngspice: noise forms with their residuals, flicker and gm/ID tables, EKV DC models and passive values at every corner of the specification, Pelgrom coefficients from fixed-seed Monte Carlo, and two claims of the noise reference measured on SKY130 (design note Device layer). The fits are committed in models/devices/. The tool also draws and signs off its first central cell, the PMOS current-mirror synapse (design note Mirror synapse), together with a device sampler that holds one two-finger row of each transistor primitive (nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt) with its ports brought up to met3, a resistor sampler of four res_xhigh_po_0p35 segments in series, and a MIM sampler with one cap_mim_m3_1 over such an array. The second drawn and signed-off cell is the spike comparator (design note Spike comparator), whose input pair and load are each placed ABBA over BAAB in two rows, with every pfet group in one n-well region and the rest in one p+ ring. The third is the beta-multiplier bias with its start-up (design note Beta-multiplier bias), signed off against rows of our own configuration. The neuron itself (design note Leaky integrate-and-fire neuron) exists as a schematic on those three cells, with its leak, threshold, set-dominant latch, timer and reset, and its membrane noise, supply current at 100 Hz, firing, start-up and recovery rows are held on that schematic until it is drawn. The sizer is not built yet. signoff/pending lists every row, cell and fault of the specification that is still open, with its reason.
+The device layer fits the kit's four transistors (nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt) and the two passives against ngspice: noise forms with their residuals, flicker and gm/ID tables, EKV DC models and passive values at every corner of the specification, Pelgrom coefficients from fixed-seed Monte Carlo, and two claims of the noise reference measured on SKY130 (design note Device layer). The fits are committed in models/devices/. The tool also draws and signs off its first central cell, the PMOS current-mirror synapse (design note Mirror synapse), together with a device sampler that holds one two-finger row of each transistor primitive (nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt) with its ports brought up to met3, a resistor sampler of four res_xhigh_po_0p35 segments in series, and a MIM sampler with one cap_mim_m3_1 over the first half of a split array of eight. The second drawn and signed-off cell is the spike comparator (design note Spike comparator), whose input pair and load are each placed ABBA over BAAB in two rows, with every pfet group in one n-well region and the rest in one p+ ring. The third is the beta-multiplier bias with its start-up (design note Beta-multiplier bias), signed off against rows of our own configuration. The neuron itself (design note Leaky integrate-and-fire neuron) exists as a schematic on those three cells, with its leak, threshold, set-dominant latch, timer and reset, and its membrane noise, supply current at 100 Hz, firing, start-up and recovery rows are held on that schematic until it is drawn. The sizer is not built yet. signoff/pending lists every row, cell and fault of the specification that is still open, with its reason.
 
 ## Commands
 

@@ -20,6 +20,7 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | resistor.name, resistor.device | a resistor's name and its kind (res_xhigh_po_0p35) |
 | resistor.length, resistor.segments | the symbol of sizes.toml that gives one segment's body length in um (2 um to 100 um), and the number of segments in series (1 to 64, the same bound as the units of one device) |
 | resistor.ends, resistor.bulk, resistor.tier, resistor.ring | the nets at the two ends of the chain, the substrate net, the tier, and its one p ring on the bulk |
+| resistor.split | segment counts of the parts the resistor is drawn in, in series from its first end (for example `[4, 4]`); only in a cell drawn in regions |
 | group.ring | rings from the inside out: an n ring (n+ tap in its own n-well) inside a p ring around pfets, a p ring (p+ tap in the substrate) alone around nfets; the innermost ring carries the group's bulk net |
 | ground, supply | the rails (vss and vdd unless given); every p ring, outer rings included, is on ground and every n ring on supply |
 | regions.width | present as `[regions]`, the cell is drawn in two regions (below); width is the packing width in um (0 to 500), chosen by the packer when left out |
@@ -47,7 +48,7 @@ Guard rings are closed loops of tap with licons, li1 and met1 on all four sides.
 
 The via stack goes from li1 through mcon, met1, via and met2 to via2 and met3. Each landing pad is drawn large enough for the enclosure, width and area rules, with the longer enclosure along the wire.
 
-A resistor is drawn as straight vertical segments of res_xhigh_po_0p35 at 0.83 um, the body width plus the 0.48 um that poly.9 asks between a poly resistor and other poly. The heads (poly 0.35 um wide, li1 and met1 0.35 um wide) and the met1 joins fit at that pitch with 0.48 um between neighbours, so poly.9 sets the pitch. Only the first segment stands on a track. The last one is joined by a short met1 tab to the node nearest its free head, which is its pin. Each segment is poly 0.35 um wide with poly.res over its body. At each end a head of poly holds a licon of 0.19 um x 2.0 um under li1, five mcons and a met1 pad. The urpm marker, 1.27 um wide around a single segment, covers the whole array and its heads, with psdm and npc around it. Neighbouring segments are joined in series by met1 links at their tops and bottoms in turn, so the two free heads are the ends that the router reaches. The sized netlist lists every segment as its own instance (res_xhigh_po_0p35 with its l), with the inner nets named after the resistor.
+A resistor is drawn as straight vertical segments of res_xhigh_po_0p35 at 0.83 um, the body width plus the 0.48 um that poly.9 asks between a poly resistor and other poly. The heads (poly 0.35 um wide, li1 and met1 0.35 um wide) and the met1 joins fit at that pitch with 0.48 um between neighbours, so poly.9 sets the pitch. Only the first segment stands on a track. The last one is joined by a short met1 tab to the node nearest its free head, which is its pin. A split resistor is drawn as one array a part, each packed as a block of its own, and the router joins the parts first, on the resistor's inner nets (r_4 between parts of four), which carry no label so that the layout check follows the chain through them. The netlist is the same as for one array. Each segment is poly 0.35 um wide with poly.res over its body. At each end a head of poly holds a licon of 0.19 um x 2.0 um under li1, five mcons and a met1 pad. The urpm marker, 1.27 um wide around a single segment, covers the whole array and its heads, with psdm and npc around it. Neighbouring segments are joined in series by met1 links at their tops and bottoms in turn, so the two free heads are the ends that the router reaches. The sized netlist lists every segment as its own instance (res_xhigh_po_0p35 with its l), with the inner nets named after the resistor.
 
 ## Regions
 
@@ -69,11 +70,11 @@ The build runs in four steps (src/ellnoisesizer/layout/cells.py): place (each bl
 
 ## MIM capacitor
 
-The capacitor cap_mim_m3_1 is drawn in src/ellnoisesizer/layout/mim.py from its capm box, whose sides are the device's w and l. The met3 bottom plate encloses the capm by 0.14 um (capm.3), a via3 array of 0.2 um cuts at 0.2 um spacing fills the capm to 0.14 um of its edge (capm.4, capm.5), and the met4 top plate covers the cuts by 0.065 um and stays inside the capm. The numbers come from the kit's KLayout decks (sky130A.lydrc and sky130A_mr.drc) and its Magic rules. A capacitor stands centred over a resistor array, and its capm must cover the array's urpm marker with a track to spare, so that no edge of the capm crosses the array's poly, li1 or met1. The bottom plate is reached through a met3 tab to the left with a via2 at its end at least 0.14 um from the capm (capm.8). The top plate is reached through a met4 tab to the right with a via3 and via2 whose met3 lies at least 1.34 um from the capm, the distance Magic checks for other met3 (capm.11). Each tab ends in a met2 pin for the router. The router never draws met3, and it keeps every met1 wire off the capm's edge by closing the nodes whose metal would cross it, so wires leave the capacitor on met2.
+The capacitor cap_mim_m3_1 is drawn in src/ellnoisesizer/layout/mim.py from its capm box, whose sides are the device's w and l. The met3 bottom plate encloses the capm by 0.14 um (capm.3), a via3 array of 0.2 um cuts at 0.2 um spacing fills the capm to 0.14 um of its edge (capm.4, capm.5), and the met4 top plate covers the cuts by 0.065 um and stays inside the capm. The numbers come from the kit's KLayout decks (sky130A.lydrc and sky130A_mr.drc) and its Magic rules. A capacitor stands centred over a resistor array (the first part of a split resistor), and its capm must cover the array's urpm marker with a track to spare, so that no edge of the capm crosses the array's poly, li1 or met1. The bottom plate is reached through a met3 tab to the left with a via2 at its end at least 0.14 um from the capm (capm.8). The top plate is reached through a met4 tab to the right with a via3 and via2 whose met3 lies at least 1.34 um from the capm, the distance Magic checks for other met3 (capm.11). Each tab ends in a met2 pin for the router. The router never draws met3, and it keeps every met1 wire off the capm's edge by closing the nodes whose metal would cross it, so wires leave the capacitor on met2.
 
 capm.10 of the kit's sky130A.lydrc forbids a capm edge that straddles nwell, diff, tap, poly, li1 or met1. Sign-off runs sky130A_mr.drc, which does not carry that rule, so src/ellnoisesizer/layout/capm.py checks it on the GDS as part of `ellnoisesizer check` on every cell. Each merged shape of the six layers that the capm's edge crosses fails with its layer and place, and so does any met3 under a capm that is not its own bottom plate. A shape wholly inside, wholly outside, only touching the edge or covering the whole capm passes. tests/test_capm.py draws the capacitor over a real array and plants a met1 join across an edge laid in the gap between strips, poly strips across an edge, one straddle on each of the six layers and a met3 wire of another net under the capm, each of which must fail.
 
-The MIM sampler (cells/mim_sampler) holds one 20 um x 20 um capacitor over four segments of 10 um, in a p ring with its ports on met3. `make capacitance` extracts it with `signoff extract` and simulates the capacitance between its plates at tt and 1 kHz (src/ellnoisesizer/capacitance.py), with the top plate driven and the current read in the grounded bottom plate, so the plates' capacitance to the substrate is not counted. It must lie within 5% of the committed fit, area times 1.99953 fF/um2 plus perimeter times 0.15272 fF/um (models/devices/passives.toml), which gives 812.03 fF. The extracted sampler gives 846.92 fF (ratio 1.043) and its sized netlist 812.04 fF. Nearly all of the difference is about 34 fF that Magic reports between the top and bottom plate nets, which is the met4 over met3 overlap of the plates that the kit's model already holds. Magic ranks capm apart from the metal stack and so does not treat it as a shield between met4 and met3. We have not found a way to remove it in the layout, so the extracted figure reads about 4% high.
+The MIM sampler (cells/mim_sampler) holds one 20 um x 20 um capacitor over the first four of eight segments of 10 um, with the other four beside it and joined to them on met2, in one p ring with its ports on met3. `make capacitance` extracts it with `signoff extract` and simulates the capacitance between its plates at tt and 1 kHz (src/ellnoisesizer/capacitance.py), with the top plate driven and the current read in the grounded bottom plate, so the plates' capacitance to the substrate is not counted. It must lie within 5% of the committed fit, area times 1.99953 fF/um2 plus perimeter times 0.15272 fF/um (models/devices/passives.toml), which gives 812.03 fF. The extracted sampler gives 847.04 fF (ratio 1.043) and its sized netlist 812.04 fF. Nearly all of the difference is about 34 fF that Magic reports between the top and bottom plate nets, which is the met4 over met3 overlap of the plates that the kit's model already holds. Magic ranks capm apart from the metal stack and so does not treat it as a shield between met4 and met3. We have not found a way to remove it in the layout, so the extracted figure reads about 4% high.
 
 ## Drawing time
 
@@ -131,7 +132,7 @@ tests/cases/layout_check_edits.toml lists the cases that the check must fail thr
 | spike_comparator | NMOS input pair (W = 2 um, L = 1 um) and PMOS load (W = 2 um, L = 2 um), four units a device in ABBA over BAAB, with a pfet gain stage, nfet bias and tail, and an inverter, seven groups in two regions | 477.3 um2 (846.4 um2 in two tiers) | the same run |
 | beta_bias | ten nfet groups and the resistor in eight rows below seven pfet groups in two rows, in two regions with three p+ bars | 3298.8 um2 (7934.6 um2 in two tiers) | the same run |
 | resistor_sampler | four res_xhigh_po_0p35 segments of 10 um in series inside a p ring, ports on met3 | 113.7 um2 | the same run |
-| mim_sampler | one cap_mim_m3_1 of 20 um x 20 um over four segments of 10 um, inside a p ring, ports on met3 | 619.0 um2 | the same run |
+| mim_sampler | one cap_mim_m3_1 of 20 um x 20 um over the first four of eight segments of 10 um in series, the other four beside it, inside a p ring, ports on met3 | 777.9 um2 | the same run |
 | device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.0 um2 | the same run |
 
 The device, resistor and MIM samplers have no bench. They are in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3, the resistor's heads and links and the capacitor's plates and tabs, on each run. tests/test_resistor.py simulates the resistor sampler's sized netlist at tt and holds its resistance within 1% of the card's own equations worked by hand (4 x 73.5 kOhm).
