@@ -343,7 +343,7 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - A met1 tab joins the last head to the node of its pin.
      - The pitch sweep of the pending row ellnoisesizer:layout:track_pitch_range.
-   * - L8: the layout check compares each group's rings with its floorplan but does not count the regions, so two n rings inside the outer p ring, each around some pfet groups, would pass
+   * - L8: the layout check compared each group's rings with its floorplan but did not count the regions, so two n rings inside the outer p ring, each around some pfet groups, would have passed
      - minor
-     - None yet. The generator draws one n ring a cell.
-     - Not covered.
+     - A cell drawn in regions must hold one closed n ring when it has pfet groups, none otherwise, and one outer p ring.
+     - tests/test_layout_check_regions.py (test_regions_counted, test_gap_in_the_shared_n_ring).

@@ -177,7 +177,9 @@ def test_gap_in_the_shared_n_ring(region_gds, tmp_path):
     for name in pfets:
         assert (f"group {name}: closed guard rings around the group, inside out: p (vss); the floorplan has "
                 "n (vdd), p (vss)") in found, found
-    assert all(failure.split(":")[0].split()[-1] in pfets for failure in found), found
+    count = "the cell holds 0 closed n rings, where a cell drawn in regions has one around all its pfet groups"
+    assert count in found
+    assert all(failure == count or failure.split(":")[0].split()[-1] in pfets for failure in found), found
 
 
 def test_gap_in_the_shared_p_ring(region_gds, tmp_path):
@@ -281,3 +283,22 @@ def test_row_that_fits_two_groups_alike_goes_to_neither():
     assert [result.failures for result in results] == [
         ["group load: the GDS holds no unit whose nets fit the group"],
         ["group twin: the GDS holds no unit whose nets fit the group"]]
+
+
+def test_regions_counted():
+    # one n ring for the pfet groups and one outer p ring; a second of either fails the cell
+    gates = row(LOAD_TOP, 0, 1500, 0) + row(LOAD_BOTTOM, 0, -2500, 1)
+    one = [ring("n", "vdd", -1000, -4000, 7000, 3000), ring("p", "vss", -2000, -5000, 8000, 4000)]
+    cases = {
+        "one of each": (one, []),
+        "two n rings": (one + [ring("n", "vdd", 9000, -4000, 12000, 3000)],
+                        ["the cell holds 2 closed n rings, where a cell drawn in regions has one around all its "
+                         "pfet groups"]),
+        "two outer p rings": (one + [ring("p", "vss", 9000, -5000, 12000, 4000)],
+                              ["the cell holds 2 outer p rings, where a cell drawn in regions has one around "
+                               "everything"]),
+    }
+    for name, (rings, expected) in cases.items():
+        whole = GroupResult("(cell)")
+        check_regions(load_only(), Drawn(gates, rings), whole)
+        assert whole.failures == expected, name

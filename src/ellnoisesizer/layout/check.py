@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..errors import ToolError
-from ..kit import RESISTORS
+from ..kit import DEVICES, RESISTORS
 from . import rules as R
 from .layers import layer
 from .placement import DUMMY, Floorplan, Group, Resistor
@@ -622,6 +622,18 @@ def check_regions(floorplan: Floorplan, cell: Drawn, whole: GroupResult) -> list
         innermost[(id(ring), gate.row)] = ring
     for gates in rows.values():
         gates.sort(key=lambda gate: (gate.x, gate.y))
+
+    # one n ring for all the pfet groups, and one outer p ring around everything
+    pfets = any(DEVICES[group.device].polarity == "p" for group in floorplan.groups)
+    n_rings = [ring for ring in cell.rings if ring.kind == "n"]
+    if len(n_rings) != (1 if pfets else 0):
+        whole.failures.append(f"the cell holds {len(n_rings)} closed n rings, where a cell drawn in regions has "
+                              f"{'one around all its pfet groups' if pfets else 'none, having no pfet group'}")
+    outer = [ring for ring in cell.rings if ring.kind == "p" and not any(
+        other is not ring and other.hole.contains(ring.hole.p1) for other in cell.rings)]
+    if len(outer) != 1:
+        whole.failures.append(f"the cell holds {len(outer)} outer p rings, where a cell drawn in regions has one "
+                              "around everything")
 
     # groups of one device on the same nets cannot be told apart in the GDS, and as they have no
     # centroid to prove they are checked together, as one pool of their units and rows

@@ -86,7 +86,7 @@ The node blocker finds, for each drawn shape, the range of grid nodes whose foot
 
 Extraction and LVS cannot see where a unit sits, so `make check-layout` runs `ellnoisesizer check CELL` on every drawn cell before the sign-off. The check takes only the groups, their devices, unit counts, rows and rings, the resistors and the two rails from the floorplan. Everything else comes from the GDS. Each gate (poly over diffusion) is traced through diffusion, poly, tap, licon, li1 and the metals to the labelled nets of its gate and its two diffusions with KLayout's layout-to-netlist connectivity, and is called A, B or a dummy from those nets alone. Its device is read from the implant over it (psdm or nsdm) and the lvtn marker. Each resistor body (poly under poly.res) is traced the same way to the nets of its two heads, and the bodies are followed in series from the resistor's first end net through the unlabelled inner nets to its second. The generator labels every net with a text on one of its pads, a port with a pin as well, and leaves a resistor's inner nets unlabelled. Gates and bodies are grouped by the innermost closed tap ring around them, and the placement record is never read.
 
-In a cell drawn in regions one closed ring holds many groups, so a ring no longer belongs to one group. Within each ring the gates are split by the connected diffusion they sit on, which is one row of one group, and each row goes to the group whose devices fit most of its gates. Dummies count only when two groups fit a row with the same number of device gates, and a row that two groups still fit alike goes to neither, so the order of the floorplan never decides. One-device groups on the same nets and sizes cannot be told apart in the GDS at all (the bias's six leak groups), and as they have no centroid to prove they are checked as one pool, named after its members, with the sum of their units and all their rows. A group's rings are every closed ring around all its units, inside out, so in spike_comparator the load has n (vdd), p (vss) and the input pair p (vss), in the same outer p ring. The check also fails a group whose rows lie in two rings, naming both places, and a row in a ring that fits no group. It does not count the regions themselves, so two separate n rings inside the p ring would pass as long as every group's ring list holds.
+In a cell drawn in regions one closed ring holds many groups, so a ring no longer belongs to one group. Within each ring the gates are split by the connected diffusion they sit on, which is one row of one group, and each row goes to the group whose devices fit most of its gates. Dummies count only when two groups fit a row with the same number of device gates, and a row that two groups still fit alike goes to neither, so the order of the floorplan never decides. One-device groups on the same nets and sizes cannot be told apart in the GDS at all (the bias's six leak groups), and as they have no centroid to prove they are checked as one pool, named after its members, with the sum of their units and all their rows. A group's rings are every closed ring around all its units, inside out, so in spike_comparator the load has n (vdd), p (vss) and the input pair p (vss), in the same outer p ring. The check also fails a group whose rows lie in two rings, naming both places, and a row in a ring that fits no group. It also counts the regions: a cell drawn in regions must hold exactly one closed n ring when it has pfet groups (none otherwise) and exactly one p ring that no other ring encloses.
 
 The check fails the whole cell when the GDS holds no gate and no resistor body, or no gate while the floorplan has transistor groups. It fails, naming the place, when
 
