@@ -196,8 +196,9 @@ def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] |
 
     lower_rows, upper_rows = shelves(lower, width, pitch), shelves(upper, width, pitch)
     counts = [channels.get(index, 1) for index in range(len(lower_rows) + len(upper_rows))]
-    # a region narrower than twice the reach is tapped enough by its ring's sides
-    wide = width > 2 * TAP_REACH
+    # a region narrower than twice the reach is tapped enough by its ring's sides; a block wider
+    # than the packing width widens its region
+    wide = max([width] + [item.area.width() for item in items]) > 2 * TAP_REACH
     placed, top, bars = stack(lower_rows, pitch, 0, 0, counts[:len(lower_rows)],
                               ("p", floorplan.ground) if wide else None)
     plan.rows.extend(placed)
