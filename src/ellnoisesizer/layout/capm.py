@@ -4,14 +4,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..errors import ToolError
+from .check import CheckError, read_layout
 from .layers import layer
 
 STRADDLED = ("nwell", "diff", "tap", "poly", "li1", "met1")
-
-
-class CapmError(ToolError):
-    pass
 
 
 def place(point: kdb.Point) -> str:
@@ -20,28 +16,6 @@ def place(point: kdb.Point) -> str:
 
 def extent(area: kdb.Box) -> str:
     return f"{place(area.p1)} to {place(area.p2)}"
-
-
-def read(gds: str | Path, cell: str | None) -> tuple[kdb.Layout, kdb.Cell]:
-    path = Path(gds)
-    if not path.is_file():
-        raise CapmError(f"layout not found: {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CapmError(f"{path}: not a layout KLayout can read ({str(error).splitlines()[0]})") from None
-    if cell is None:
-        tops = layout.top_cells()
-        if not tops:
-            raise CapmError(f"{path}: holds no cell")
-        if len(tops) > 1:
-            raise CapmError(f"{path}: holds {len(tops)} top cells, so the cell to check must be named")
-        return layout, tops[0]
-    top = layout.cell(cell)
-    if top is None:
-        raise CapmError(f"{path}: holds no cell named {cell}")
-    return layout, top
 
 
 def crossing(capm: kdb.Polygon, shape: kdb.Polygon) -> kdb.Edge | None:
@@ -64,8 +38,8 @@ def crossing(capm: kdb.Polygon, shape: kdb.Polygon) -> kdb.Edge | None:
 def examine(gds: str | Path, cell: str | None = None, kit: str = "sky130") -> tuple[list[kdb.Box], list[str]]:
     """The capm boxes of a cell and every failure under them."""
     try:
-        layout, top = read(gds, cell)
-    except CapmError as error:
+        layout, top = read_layout(gds, cell)
+    except CheckError as error:
         return [], [str(error)]
 
     def shapes(name: str):

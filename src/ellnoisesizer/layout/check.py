@@ -102,7 +102,8 @@ class GroupResult:
     rows: list[list[Gate]] = field(default_factory=list)
 
 
-def read_layout(path: str | Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+def read_layout(path: str | Path, cell: str | None) -> tuple[kdb.Layout, kdb.Cell]:
+    """A GDS and its cell of that name, or its only top cell when no name is given."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"layout not found: {path}")
@@ -111,6 +112,11 @@ def read_layout(path: str | Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
         layout.read(str(path))
     except RuntimeError as error:
         raise CheckError(f"{path}: not a layout KLayout can read ({str(error).splitlines()[0]})") from None
+    if cell is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise CheckError(f"{path}: holds {len(tops)} top cells, so the cell to check must be named")
+        return layout, tops[0]
     top = layout.cell(cell)
     if top is None:
         raise CheckError(f"{path}: holds no cell named {cell}")
@@ -420,6 +426,17 @@ def resistor_chain(resistor: Resistor, segments: list[Segment], used: set) -> li
         f"in the GDS (from {resistor.ends[0]}: {'; '.join(reached) or 'no segment'})"])
 
 
+def found_chains(floorplan: Floorplan, cell: Drawn, used: set, results: list[GroupResult]):
+    """Each resistor with its chain of segments, which are then used; a resistor with none fails into results."""
+    for resistor in floorplan.resistors:
+        chain = resistor_chain(resistor, cell.segments, used)
+        if isinstance(chain, GroupResult):
+            results.append(chain)
+            continue
+        used |= {id(segment) for segment in chain}
+        yield resistor, chain
+
+
 def stray_segments(cell: Drawn, used: set, whole: GroupResult):
     stray = [segment for segment in cell.segments if id(segment) not in used]
     if stray:
@@ -523,12 +540,7 @@ def check_cell(floorplan: Floorplan, gds: str | Path) -> list[GroupResult]:
         results.append(check_group(group, units, rings_around(units, others)))
 
     used_segments = set()
-    for resistor in floorplan.resistors:
-        chain = resistor_chain(resistor, cell.segments, used_segments)
-        if isinstance(chain, GroupResult):
-            results.append(chain)
-            continue
-        used_segments |= {id(segment) for segment in chain}
+    for resistor, chain in found_chains(floorplan, cell, used_segments, results):
         places = {key(segment) for segment in chain}
         if len(places) != 1:
             result = check_resistor(resistor, chain, [])
@@ -681,12 +693,7 @@ def check_regions(floorplan: Floorplan, cell: Drawn, whole: GroupResult) -> list
         results.append(result)
 
     used_segments = set()
-    for resistor in floorplan.resistors:
-        chain = resistor_chain(resistor, cell.segments, used_segments)
-        if isinstance(chain, GroupResult):
-            results.append(chain)
-            continue
-        used_segments |= {id(segment) for segment in chain}
+    for resistor, chain in found_chains(floorplan, cell, used_segments, results):
         segment_places = {id(place(segment)) for segment in chain}
         result = check_resistor(resistor, chain, held(chain))
         if len(segment_places) != 1:

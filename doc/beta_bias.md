@@ -40,7 +40,7 @@ The core has a second stable state with no current. Four diode-connected pfet st
 
 These are read from the devices on the schematic (benches/bias_internals.sp), which extraction renumbers, with gmin at 1e-15 S as in the sign-off configuration. At ngspice's default of 1e-12 S the stack reads 6 pA to 12 pA, nearly all of it gmin. Each stage is two units in parallel, so the stack carries twice the 33 pA of the plan's single devices at ff. The pull-down can sink several nA, so the mirrored branch wins at every corner, and the static draw of the start-up is under 0.1 nA.
 
-benches/bias_startup.sp ramps two copies of the cell from 0 V, one in 10 us and one in 10 ms, and reads the comparator bias 3 ms after each ramp. Without the injector the core stays off after both ramps at tt and at ss, and the ratio of two dead currents still read 0.93 at ss in a schematic run. The ratio alone therefore cannot catch a missing start-up, so the bench also prints the bias after the fast ramp, which must be at least 1 nA (tests/test_bias.py plants this case). The fast ramp has a time point every 2 us. With 10 us steps a review run on the template at fs, 0 C, 1.71 V settled on a solution with the resistor's top far outside the rails, because the card's voltage term lets R collapse, and ngspice printed no error. The bench therefore also prints the highest voltage on the resistor's top over both ramps, which must stay under 500 mV (43 mV to 74 mV after extraction when the core runs).
+benches/bias_startup.sp ramps two copies of the cell from 0 V, one in 10 us and one in 10 ms, and reads the comparator bias 3 ms after each ramp. Without the injector the core stays off after both ramps at tt and at ss, and the ratio of two dead currents still read 0.93 at ss in a schematic run. The ratio alone therefore cannot catch a missing start-up, so the bench also prints the bias after the fast ramp, which must be at least 1 nA (tests/test_bias.py plants this case). The fast ramp has a time point every 2 us. With 10 us steps a review run on the template at fs, 0 C, 1.71 V settled on a solution with the resistor's top far outside the rails, because the card's voltage term lets R collapse, and ngspice printed no error. The bench therefore also prints the highest voltage on the resistor's top over both ramps, which must stay under 500 mV (64.6 mV to 88.1 mV after extraction when the core runs, table below).
 
 ## Reference
 
@@ -76,11 +76,13 @@ The bias is in the sign-off configuration with five rows of our own, beside the 
 
 | corner | ibias | leak | supply current | after 10 us ramp | after 10 ms ramp | ratio | resistor top |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.570 nA | 116.0 pA | 30.7 nA | 2.613 nA | 2.613 nA | 0.9999 | 54.4 mV |
-| ss | 2.011 nA | 90.3 pA | 24.0 nA | 2.064 nA | 2.064 nA | 1.0003 | 43.2 mV |
-| ff | 3.639 nA | 165.0 pA | 43.6 nA | 3.670 nA | 3.671 nA | 1.0000 | 74.0 mV |
-| sf | 2.561 nA | 116.2 pA | 30.7 nA | 2.604 nA | 2.604 nA | 0.9999 | 62.0 mV |
-| fs | 2.580 nA | 115.9 pA | 30.8 nA | 2.624 nA | 2.623 nA | 0.9995 | 48.1 mV |
+| tt | 2.570 nA | 116.0 pA | 30.7 nA | 2.618 nA | 2.613 nA | 0.9979 | 87.9 mV |
+| ss | 2.011 nA | 90.3 pA | 24.0 nA | 2.068 nA | 2.065 nA | 0.9983 | 64.6 mV |
+| ff | 3.639 nA | 164.3 pA | 43.6 nA | 3.671 nA | 3.671 nA | 1.0000 | 83.7 mV |
+| sf | 2.561 nA | 116.1 pA | 30.7 nA | 2.605 nA | 2.604 nA | 0.9998 | 69.7 mV |
+| fs | 2.580 nA | 115.9 pA | 30.8 nA | 2.621 nA | 2.623 nA | 1.0005 | 88.1 mV |
+
+These are the figures of the cell drawn in regions. Drawn in two tiers, the cell gave the same bias within 1 pA, the same leak within 0.7 pA, and ratios of 0.9995 to 1.0003, and its resistor top peaked at 43.2 mV to 74.0 mV. In regions the peak comes 9 us into the fast ramp, while the supply is still rising, and the core then settles to 46.5 mV at tt (a rerun of the sign-off deck at tt with the resistor top read at 3 ms and 13 ms), so the wiring of the new drawing couples more of the ramp into the resistor's top. The row's limit of 500 mV is far above either.
 
 The extracted figures lie within 1% of the schematic ones. Sign-off simulates without the card's temperature coefficient, so the leak row after extraction is the simulated figure. The card's figure, 84.9 pA at ss on the schematic, is held by tests/test_bias.py, and it is the lower of the two.
 

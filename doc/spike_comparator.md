@@ -99,19 +99,19 @@ The hand calculation gives 2.645 mV, within 1% of both 300-sample figures. Over 
 
 ## Delay and supply current
 
-benches/comparator_timing.sp ramps inp at 1 mV/us (the membrane at 1 nA on 1 pF) from 0 V, as after a reset, through inn = 0.8 V, and reads the delay from inp crossing inn to out rising through vdd/2. It also reads the current into vdd with inp 50 mV below and above inn. The bias current comes from a separate source and is not in these figures. No row uses this bench, so `signoff run` does not run it. The figures below are from `signoff sim signoff/lif_neuron.toml comparator_timing` on the extracted netlist.
+benches/comparator_timing.sp ramps inp at 1 mV/us (the membrane at 1 nA on 1 pF) from 0 V, as after a reset, through inn = 0.8 V, and reads the delay from inp crossing inn to out rising through vdd/2. It also reads the current into vdd with inp 50 mV below and above inn. The bias current comes from a separate source and is not in these figures. No row uses this bench, so `signoff run` does not run it. The figures below are from `signoff sim signoff/lif_neuron.toml comparator_timing` on the extracted netlist of the cell drawn in regions.
 
 | corner | delay | vdd current, out low | vdd current, out high |
 | --- | --- | --- | --- |
-| tt | 36.7 us | 8.27 nA | 5.05 nA |
-| ss | 33.3 us | 8.12 nA | 4.89 nA |
-| ff | 41.3 us | 8.48 nA | 5.29 nA |
-| sf | 34.7 us | 8.41 nA | 5.15 nA |
-| fs | 38.5 us | 8.13 nA | 4.95 nA |
+| tt | 34.7 us | 8.27 nA | 5.05 nA |
+| ss | 31.5 us | 8.12 nA | 4.89 nA |
+| ff | 39.2 us | 8.48 nA | 5.29 nA |
+| sf | 32.7 us | 8.41 nA | 5.15 nA |
+| fs | 36.6 us | 8.13 nA | 4.95 nA |
 
 With out low, the gain stage is on and holds stage2 at vdd, so the sink sits at VDS = vdd and carries about 3.35 nA beside the 5 nA tail. With out high, the sink has pulled stage2 to ground and the cell draws the tail and the leakage. The neuron's comparator is low for nearly all of a period, so it draws 8.3 nA at tt and 8.5 nA at ff from vdd, and the 2.5 nA into ibias is a branch of the bias cell. The plan's supply budget counts the comparator as its 5 nA tail, so the sink and the ibias branch add about 5.9 nA at tt to it.
 
-The schematic gives 24.0 us at tt. The extracted netlist adds 12.6 fF of wiring on stage1, 12.8 fF on stage2 and 15.5 fF on mirror (summed from its coupling capacitors), and the drain junctions, which the sized netlist leaves out because it gives no ad, as, pd or ps. A review run found that 5 fF on stage1 adds 2.1 us and 20 fF adds 7.5 us on the schematic, and stage2 behaves alike, so the wiring accounts for most of the 12.7 us. An earlier version of the bench started the ramp at 0.7 V, and its delays at the five corners differ from these by under 0.05 us. The input pair is off until inp passes about 0.3 V, and by 0.8 V the first stage has long settled.
+The schematic gives 24.0 us at tt. The extracted netlist of the cell drawn in regions adds 12.4 fF of wiring on stage1, 8.9 fF on stage2 and 16.2 fF on mirror (summed from its capacitors), and the drain junctions, which the sized netlist leaves out because it gives no ad, as, pd or ps. A review run found that 5 fF on stage1 adds 2.1 us and 20 fF adds 7.5 us on the schematic, and stage2 behaves alike, so the wiring accounts for most of the 10.7 us. Drawn in two tiers, with 12.6 fF, 12.8 fF and 15.5 fF on those nets, the cell took 36.7 us at tt, 33.3 us at ss and 41.3 us at ff. An earlier version of the bench started the ramp at 0.7 V, and on the tiered cell its delays at the five corners differed by under 0.05 us from a ramp from 0 V. The input pair is off until inp passes about 0.3 V, and by 0.8 V the first stage has long settled.
 
 ## Corner crossings
 
