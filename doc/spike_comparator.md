@@ -86,7 +86,7 @@ The cell is 477.3 um2 (17.77 um x 26.86 um) in `signoff run signoff/lif_neuron.t
 
 | row | limit | sizing target | schematic, 30 samples | extracted, 30 samples (sign-off) | schematic, 300 samples | extracted, 300 samples |
 | --- | --- | --- | --- | --- | --- | --- |
-| threshold_offset_sigma | 5 mV | 3.5 mV | 2.348 mV | 2.279 mV | 2.657 mV | 2.625 mV |
+| threshold_offset_sigma | 5 mV | 3.5 mV | 2.348 mV | 2.737 mV | 2.657 mV | 2.422 mV |
 
 | row | limit | sizing target | tt (mV) | ss (mV) | ff (mV) | sf (mV) | fs (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -95,7 +95,7 @@ The cell is 477.3 um2 (17.77 um x 26.86 um) in `signoff run signoff/lif_neuron.t
 
 The bench is benches/comparator.sp: inn at 0.8 V, inp swept from 0.75 V to 0.85 V in 0.1 mV steps, and vos_mv is the point where out rises through vdd/2, less 0.8 V. With 0.1 mV steps the figure is read to about 0.05 mV. A trip point outside the sweep, or an output that falls instead of rising, leaves the measure undefined and voids the run (tests/test_comparator.py, with a behavioural comparator at +/- 49.9 mV and +/- 50.1 mV).
 
-The hand calculation gives 2.645 mV, within 1% of both 300-sample figures. Over 30 samples the sigma is itself uncertain by about 13%, and extraction renumbers the devices, so each instance takes another draw than on the schematic. On the one-line layout of 1109.1 um2 the same 30 seeds gave 2.688 mV after extraction. The schematic figures are from `signoff sim signoff/lif_neuron.toml comparator --schematic` with `--samples 300` for the last column. The extracted ones are from `signoff run signoff/lif_neuron.toml` (30 samples and the corners) and `signoff sim signoff/lif_neuron.toml comparator --samples 300`.
+The extracted figures are those of the cell drawn in regions. The hand calculation gives 2.645 mV, within 1% of the schematic's 300-sample figure and 9% above the extracted one. Over 30 samples the sigma is itself uncertain by about 13%, and extraction renumbers the devices, so each instance takes another draw than on the schematic, and a new drawing draws again. The same 30 seeds gave 2.279 mV after extraction in two tiers and 2.688 mV in one line, and the 300 seeds gave 2.625 mV in two tiers. The schematic figures are from `signoff sim signoff/lif_neuron.toml comparator --schematic` with `--samples 300` for the last column. The extracted ones are from `signoff run signoff/lif_neuron.toml` (30 samples and the corners) and `signoff sim signoff/lif_neuron.toml comparator --samples 300`.
 
 ## Delay and supply current
 
@@ -127,7 +127,7 @@ No crossing misses a row, so none became a row of our configuration. The ss and 
 
 ## Bias range
 
-The bias cell gives the comparator 2.01 nA at ss and 3.64 nA at ff, 4.16 nA at ff with the card's temperature coefficient, and up to 5.26 nA over 40 mismatch seeds at ff (design note Beta-multiplier bias). Both benches take their bias current as the deck parameter ibias_set, 2.5 nA by default, so `signoff sim signoff/lif_neuron.toml comparator comparator_timing --corner C --at ibias_set=I` runs them at another current, on the extracted netlist and with the sigma row's 30 samples at that corner and current.
+The bias cell gives the comparator 2.01 nA at ss and 3.64 nA at ff, 4.16 nA at ff with the card's temperature coefficient, and up to 5.26 nA over 40 mismatch seeds at ff (design note Beta-multiplier bias). Both benches take their bias current as the deck parameter ibias_set, 2.5 nA by default, so `signoff sim signoff/lif_neuron.toml comparator comparator_timing --corner C --at ibias_set=I` runs them at another current, on the extracted netlist and with the sigma row's 30 samples at that corner and current. The table below was run on the cell as drawn in two tiers, before the regions.
 
 | corner | ibias | nominal offset | sigma, 30 samples | delay | vdd current, out low | vdd current, out high |
 | --- | --- | --- | --- | --- | --- | --- |
