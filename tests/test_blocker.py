@@ -4,7 +4,7 @@ import random
 import klayout.db as kdb
 import pytest
 
-from ellnoisesizer.layout import cells, wiring
+from ellnoisesizer.layout import wiring
 from ellnoisesizer.layout import router
 from ellnoisesizer.layout import rules as R
 from ellnoisesizer.layout.canvas import LayoutError, centred

@@ -1,7 +1,6 @@
 import shutil
 import tomllib
 
-import klayout.db as kdb
 import pytest
 
 from conftest import CASES, CELLS, MIRROR, drawn_cell, spice_instances

@@ -9,8 +9,7 @@ import pytest
 from conftest import CASES, CELLS, MIRROR
 from ellnoisesizer.__main__ import main
 from ellnoisesizer.layout import cells
-from ellnoisesizer.layout.check import (CheckError, Gate, Segment, centroid_failure, check_cell, closest_chain,
-                                        drawn, read_layout, report)
+from ellnoisesizer.layout.check import CheckError, Gate, Segment, centroid_failure, check_cell, closest_chain
 from ellnoisesizer.layout.layers import layer
 from ellnoisesizer.layout.placement import load_floorplan, parse_floorplan, load_sizes
 

@@ -6,7 +6,7 @@ import pytest
 from conftest import CELLS
 from ellnoisesizer.layout import cells, mos, placement, rules
 from ellnoisesizer.layout.check import Drawn, Gate, GroupResult, Ring, check_cell, check_regions, read_layout
-from ellnoisesizer.layout.placement import load_floorplan, load_sizes, parse_floorplan
+from ellnoisesizer.layout.placement import load_floorplan
 from test_layout_check import edited, gates_of, index, replace, ring_gap, tap_rings, write
 
 COMPARATOR = CELLS / "spike_comparator" / "floorplan.toml"
