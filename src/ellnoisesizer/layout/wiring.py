@@ -83,17 +83,21 @@ def block_nodes(grid: Grid, fixed: dict[str, list[tuple[str, kdb.Box]]]) -> dict
 
 
 def keep_off_edges(grid: Grid, blocked: dict, boxes: list[kdb.Box]):
-    """Close every free met1 node whose metal would cross the edge of one of the boxes."""
+    """Close every free met1 node whose metal, with its spacing, would cross the edge of one of the boxes.
+
+    Those are the nodes whose halo overlaps a box without lying wholly inside it.
+    """
+    halo = footprint("met1", 0, 0).enlarged(R.MET1_SPACE, R.MET1_SPACE)
     for area in boxes:
-        region = kdb.Region(area)
-        for ix in range(grid.nx):
-            for iy in range(grid.ny):
-                key = ("met1", ix, iy)
-                if key in blocked:
-                    continue
-                metal = kdb.Region(footprint("met1", grid.x(ix), grid.y(iy)).enlarged(R.MET1_SPACE, R.MET1_SPACE))
-                if not (metal & region).is_empty() and not (metal - region).is_empty():
-                    blocked[key] = None
+        columns = node_span(area.left, area.right, grid.x0, grid.pitch, grid.nx, halo.left, halo.right)
+        rows = node_span(area.bottom, area.top, grid.y0, grid.pitch, grid.ny, halo.bottom, halo.top)
+        for ix in columns:
+            for iy in rows:
+                x, y = grid.x(ix), grid.y(iy)
+                inside = (x + halo.left >= area.left and x + halo.right <= area.right
+                          and y + halo.bottom >= area.bottom and y + halo.top <= area.top)
+                if not inside:
+                    blocked.setdefault(("met1", ix, iy), None)
 
 
 def node_span(low: int, high: int, origin: int, pitch: int, count: int, start: int, stop: int) -> range:
