@@ -38,29 +38,13 @@ XE5 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE6 leak_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE7 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
 XE8 timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w={w_p} l={l_p}
-* leak gate: 22 units of the neuron's leak device as a diode, so the leak is 1/22 of an output
+* leak gate: six units of the neuron's leak device as a diode, for a stack of four in the neuron
 XJ1 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 XJ2 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 XJ3 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 XJ4 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 XJ5 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 XJ6 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ7 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ8 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ9 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ10 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ11 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ12 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ13 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ14 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ15 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ16 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ17 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ18 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ19 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ20 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ21 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-XJ22 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 * resistor, 48 segments in series
 XR1 rs r_1 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR2 r_1 r_2 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}

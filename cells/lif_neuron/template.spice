@@ -9,8 +9,11 @@ xcmp vdd vss vmem threshold ibias out spike_comparator
 xbias vdd vss ibias threshold leak_gate timer beta_bias
 * membrane: cap_mim_m3_1 with vmem on the top plate, the bottom plate on vss
 XCM vmem vss sky130_fd_pr__cap_mim_m3_1 w={c_mem} l={c_mem}
-* leak: weak inversion from vmem to vss, its gate on the bias's leak diode
-XL vmem leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak_n} l={l_leak_n}
+* leak: a stack of four units in weak inversion from vmem to vss, gates on the bias's leak diode
+XL1 vmem leak_gate leak_1 vss sky130_fd_pr__nfet_01v8 w={w_leak_n} l={l_leak_n}
+XL2 leak_1 leak_gate leak_2 vss sky130_fd_pr__nfet_01v8 w={w_leak_n} l={l_leak_n}
+XL3 leak_2 leak_gate leak_3 vss sky130_fd_pr__nfet_01v8 w={w_leak_n} l={l_leak_n}
+XL4 leak_3 leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak_n} l={l_leak_n}
 * threshold: two diode-connected nfets in series at the bias's threshold output
 XT1 threshold threshold th_mid vss sky130_fd_pr__nfet_01v8 w={w_th} l={l_th}
 XT2 th_mid th_mid vss vss sky130_fd_pr__nfet_01v8 w={w_th} l={l_th}
