@@ -1,26 +1,21 @@
 import pytest
 
-from conftest import CELLS, bench_deck, figures
-from ellnoisesizer.devices.passives import body_temperature_card
+from conftest import CELLS, ROOT, bench_deck, figures
+from ellnoisesizer.leak import card_factor, leak_stack, neuron_stack, sheet_resistance
 from ellnoisesizer.ngspice import Job, run
+from ellnoisesizer.spec import corner, load_corners
 
 TEMPLATE = CELLS / "beta_bias" / "template.spice"
+BENCH = ROOT / "benches" / "bias.sp"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-# continuous/parameters_res_{nom,high,low}.spice: the body's sheet resistance at each corner
-SHEET = {"tt": 2000.0, "ss": 2300.0, "ff": 1700.0, "sf": 2000.0, "fs": 2000.0}
-TEMPERATURE = {"tt": 27.0, "ss": 0.0, "ff": 85.0, "sf": 27.0, "fs": 27.0}
 SEGMENT = 13.0
 SEGMENTS = 48
 LEAK_FLOOR_PA = 65.0
 
 
-def card_factor(corner: str) -> float:
-    """R of the body with the card's tc1 and tc2 over R as ngspice simulates it, which has none (F5)."""
-    card = body_temperature_card()
-    tc1 = -1.47e-3 - 5e-7 * SHEET[corner]
-    assert "sw_sky130_fd_pr__res_xhigh_po_rs" in card["tc1"] and float(card["tc2"]) == 2.7e-6
-    step = TEMPERATURE[corner] - float(card["tnom"])
-    return 1.0 + tc1 * step + 2.7e-6 * step ** 2
+def corner_card_factor(name: str) -> float:
+    chosen = corner(load_corners(ROOT / "signoff" / "lif_neuron.limits.toml"), name)
+    return card_factor(sheet_resistance(chosen.res), chosen.temp)
 
 
 def bias(tmp_path, corner: str, factor: float = 1.0, bench: str = "bias.sp") -> dict:
@@ -30,10 +25,23 @@ def bias(tmp_path, corner: str, factor: float = 1.0, bench: str = "bias.sp") -> 
     return figures(run(Job("bias", bench_deck(bench, [text], corner), tmp_path / "run")))
 
 
+def bench_with_stack(units: int) -> str:
+    """benches/bias.sp with its leak stack redrawn at another count of units."""
+    lines = BENCH.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("xleak")]
+    at = lines.index(next(line for line in lines if line.startswith("xleak")))
+    stack = []
+    for index in range(units):
+        top = "vmem" if index == 0 else f"xleak_{index}"
+        bottom = "0" if index == units - 1 else f"xleak_{index + 1}"
+        stack.append(f"xleak{index + 1} {top} leak_gate {bottom} 0 sky130_fd_pr__nfet_01v8 w=0.42 l=10")
+    return "\n".join(kept[:at] + stack + kept[at:]) + "\n"
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_leak_floor_as_simulated_and_with_the_card(tmp_path, corner):
     simulated = bias(tmp_path, corner)
-    card = bias(tmp_path, corner, card_factor(corner))
+    card = bias(tmp_path, corner, corner_card_factor(corner))
     assert min(simulated["leak_pa"], card["leak_pa"]) >= LEAK_FLOOR_PA
     # the start-up stack must lose to its pull-down, so the injector stays off once running
     inside = bias(tmp_path, corner, bench="bias_internals.sp")
@@ -42,8 +50,29 @@ def test_leak_floor_as_simulated_and_with_the_card(tmp_path, corner):
 
 def test_card_factor_by_hand():
     # 85 C on the low sheet: 1 - 2.32e-3 x 60 + 2.7e-6 x 3600 = 0.8705
-    assert card_factor("ff") == pytest.approx(0.8705, abs=1e-4)
-    assert card_factor("ss") == pytest.approx(1.0672, abs=1e-4)
+    assert corner_card_factor("ff") == pytest.approx(0.8705, abs=1e-4)
+    assert corner_card_factor("ss") == pytest.approx(1.0672, abs=1e-4)
+
+
+def test_bias_bench_holds_the_neurons_stack():
+    bench = leak_stack(BENCH.read_text(), top="vmem", ground="0")
+    neuron = neuron_stack(ROOT)
+    assert len(bench) == len(neuron) == 4
+    assert {(unit.model, unit.width, unit.length) for unit in bench} == \
+        {(unit.model, unit.width, unit.length) for unit in neuron}
+
+
+def test_a_stack_of_five_reads_a_fifth_lower(tmp_path):
+    # a stack carries about the harmonic sum of its units, so five units take 4/5 of four
+    text = TEMPLATE.read_text()
+    four = figures(run(Job("four", bench_deck("bias.sp", [text]), tmp_path / "four")))
+    deck = bench_deck("bias.sp", [text]).replace(BENCH.read_text().split("\n", 1)[1], bench_with_stack(5).split("\n", 1)[1])
+    five = figures(run(Job("five", deck, tmp_path / "five")))
+    assert 0.76 < five["leak_pa"] / four["leak_pa"] < 0.84
+    # one unit on the six-unit diode, as the bench read it before the stack, is over three times the stack
+    one = bench_deck("bias.sp", [text]).replace(BENCH.read_text().split("\n", 1)[1], bench_with_stack(1).split("\n", 1)[1])
+    single = figures(run(Job("one", one, tmp_path / "one")))
+    assert single["leak_pa"] > 3 * four["leak_pa"]
 
 
 def test_reference_at_tt_against_the_resistor(tmp_path):
