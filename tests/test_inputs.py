@@ -127,7 +127,7 @@ def test_ambiguous_bare_name_refused_when_looked_up():
 
 def test_strip_refusal_names_the_floorplan(monkeypatch):
     # abba_sequence never puts two devices about one drain strip, so the sequence is planted
-    monkeypatch.setattr(placement, "abba_sequence", lambda counts, rows=1: [list("DABABD")])
+    monkeypatch.setattr(placement, "abba_sequence", lambda counts, rows=1, dummies=True: [list("DABABD")])
     with pytest.raises(FloorplanError, match=f"^{re.escape(str(MIRROR))}: group 1: units beside strip 3 of "
                                              "group mirror do not share a drain$"):
         load_floorplan(MIRROR)

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES, CELLS, MIRROR
+from conftest import CASES, CELLS, MIRROR, SAMPLER
 from ellnoisesizer.__main__ import main
 from ellnoisesizer.layout import cells
 from ellnoisesizer.layout.check import CheckError, Gate, Segment, centroid_failure, check_cell, closest_chain
@@ -159,6 +159,44 @@ def test_end_dummy_removed(mirror_gds, tmp_path):
             kdb.Box(diffusion.bbox().left, diffusion.bbox().bottom, dummy.right, diffusion.bbox().top)))
     found = failures(MIRROR, edited(mirror_gds, tmp_path, remove))
     assert any("has no dummy at its left end (A1" in failure for failure in found), found
+
+
+# a group drawn without dummies, in the device sampler
+
+def plain_sampler():
+    """The sampler with its nfet group n drawn as a plain row M M, without dummies."""
+    old = 'dummy = "vss"\ndevices.M = { gate = "n_g", drain = "n_d", count = 2 }'
+    text = SAMPLER.read_text()
+    assert old in text
+    return parse_floorplan(text.replace(old, old.replace('dummy = "vss"', "dummies = false"), 1), str(SAMPLER),
+                           load_sizes(SAMPLER.parent))
+
+
+@pytest.fixture(scope="module")
+def plain_gds(tmp_path_factory):
+    return write(plain_sampler(), tmp_path_factory.mktemp("plain") / "device_sampler.gds")
+
+
+def test_plain_row_passes(plain_gds):
+    results = {result.group: result for result in check_cell(plain_sampler(), plain_gds)}
+    assert [failure for result in results.values() for failure in result.failures] == []
+    assert [unit.role for unit in results["n"].units] == ["M", "M"]
+    assert [unit.role for unit in results["p"].units] == ["D", "M", "M", "D"]
+
+
+def test_plain_row_fails_where_dummies_are_declared(plain_gds):
+    found = failures(SAMPLER, plain_gds)
+    assert len(found) == 2, found
+    assert "has no dummy at its left end (M1" in found[0] and "has no dummy at its right end (M2" in found[1], found
+    assert all(failure.startswith("group n: the row at") for failure in found), found
+
+
+def test_dummies_drawn_where_none_are_declared(tmp_path):
+    gds = write(load_floorplan(SAMPLER), tmp_path / "device_sampler.gds")
+    found = [failure for result in check_cell(plain_sampler(), gds) for failure in result.failures]
+    assert len(found) == 2, found
+    assert all(failure.startswith("group n: unit at") and failure.endswith(
+        "(gate vss, diffusions n_d and vss) fit no device (the group has no dummies)") for failure in found), found
 
 
 def test_gap_in_a_ring(mirror_gds, tmp_path):

@@ -198,10 +198,10 @@ def test_wiring_of_two_units_swapped(tmp_path, monkeypatch):
     # the first units of the two rows of each four-by-four pair trade their gate and drain nets
     original = placement.abba_sequence
 
-    def swapped(counts, rows=1):
+    def swapped(counts, rows=1, dummies=True):
         if rows == 2 and counts == {"A": 4, "B": 4}:
             return [list("DBBBAD"), list("DAAABD")]
-        return original(counts, rows)
+        return original(counts, rows, dummies)
     monkeypatch.setattr(placement, "abba_sequence", swapped)
     floorplan = region_floorplan()
     monkeypatch.setattr(placement, "abba_sequence", original)

@@ -1,7 +1,8 @@
 import pytest
 
-from conftest import MIRROR
-from ellnoisesizer.layout.placement import DUMMY, FloorplanError, abba_sequence, centroid, load_floorplan, strip_nets
+from conftest import MIRROR, SAMPLER
+from ellnoisesizer.layout.placement import (DUMMY, FloorplanError, abba_sequence, centroid, load_floorplan, load_sizes,
+                                            parse_floorplan, strip_nets)
 
 
 # ABBA sequences
@@ -62,6 +63,62 @@ def test_mirror_strips_and_terminals():
             assert unit.drain == "syn_in"
         else:
             assert unit.drain == "syn_out"
+
+
+# groups of one device without dummies
+
+N_GROUP = 'dummy = "vss"\ndevices.M = { gate = "n_g", drain = "n_d", count = 2 }'
+
+
+def sampler_edit(old: str, new: str):
+    """The device sampler's floorplan with one text replaced, parsed with its own sizes."""
+    text = SAMPLER.read_text()
+    assert old in text, old
+    return parse_floorplan(text.replace(old, new, 1), "sampler", load_sizes(SAMPLER.parent))
+
+
+def test_sequence_without_dummies():
+    assert abba_sequence({"M": 4}, dummies=False) == [["M", "M", "M", "M"]]
+    assert abba_sequence({"M": 4}, rows=2, dummies=False) == [["M", "M"], ["M", "M"]]
+
+
+def test_pair_keeps_its_dummies():
+    with pytest.raises(FloorplanError, match="devices A and B are a matched pair, which keeps its end dummies"):
+        abba_sequence({"A": 2, "B": 2}, dummies=False)
+
+
+def test_plain_row_strips_and_terminals():
+    # the outer strips carry the source, and the other groups keep their dummies
+    floorplan = sampler_edit(N_GROUP, N_GROUP.replace('dummy = "vss"', "dummies = false"))
+    group = floorplan.groups[0]
+
+    assert not group.dummies and group.sequence == [["M", "M"]]
+    assert strip_nets(group, group.sequence[0]) == group.strips[0] == ["vss", "n_d", "vss"]
+    assert [(unit.name, unit.gate, unit.drain, unit.source) for unit in group.units] == [
+        ("n_M1", "n_g", "n_d", "vss"), ("n_M2", "n_g", "n_d", "vss")]
+    assert all(other.dummies and other.sequence == [["D", "M", "M", "D"]] for other in floorplan.groups[1:])
+
+
+def test_dummies_true_is_the_default():
+    default = sampler_edit(N_GROUP, N_GROUP).groups[0]
+    given = sampler_edit(N_GROUP, N_GROUP.replace('dummy = "vss"', 'dummy = "vss"\ndummies = true')).groups[0]
+    assert given.dummies and (given.sequence, given.strips) == (default.sequence, default.strips)
+
+
+@pytest.mark.parametrize("new, message", [
+    ('dummies = "no"', "dummies must be true or false, got 'no'"),
+    ('dummies = "false"', "dummies must be true or false, got 'false'"),
+    ("dummies = 0", "dummies must be true or false, got 0"),
+    ('dummy = "vss"\ndummies = false', "'dummy' names the net of the end dummies, and the group is drawn without them"),
+], ids=["word", "quoted", "number", "dummy-net-kept"])
+def test_dummies_refused(new, message):
+    with pytest.raises(FloorplanError, match=f"^sampler: group 1: {message}"):
+        sampler_edit(N_GROUP, N_GROUP.replace('dummy = "vss"', new))
+
+
+def test_pair_without_dummies_refused(mirror_edit):
+    with pytest.raises(FloorplanError, match="^mirror: group 1: devices A and B are a matched pair"):
+        mirror_edit("rows = 1", "rows = 1\ndummies = false")
 
 
 # garbled floorplans

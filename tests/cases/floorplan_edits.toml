@@ -240,3 +240,17 @@ file = "floorplan"
 old = "track_pitch = 0.46"
 new = "track_pitch = 0.46\nregions = 1"
 says = "'regions' must be a table"
+
+[[edit]]
+name = "dummies as text"
+file = "floorplan"
+old = "rows = 1"
+new = "rows = 1\ndummies = \"no\""
+says = "group 1: dummies must be true or false, got 'no'"
+
+[[edit]]
+name = "matched pair without dummies"
+file = "floorplan"
+old = "rows = 1"
+new = "rows = 1\ndummies = false"
+says = "group 1: devices A and B are a matched pair, which keeps its end dummies"

@@ -242,7 +242,8 @@ def role(gate: Gate, group: Group) -> str:
     for letter, spec in group.devices.items():
         if gate.gate == spec["gate"] and gate.diffusions == frozenset((spec["drain"], group.source)):
             return letter
-    if gate.gate == group.dummy and group.dummy in gate.diffusions and gate.diffusions <= drains | {group.dummy}:
+    if group.dummies and gate.gate == group.dummy and group.dummy in gate.diffusions and \
+            gate.diffusions <= drains | {group.dummy}:
         return DUMMY
     return ""
 
@@ -296,8 +297,9 @@ def check_group(group: Group, units: list[Gate], rings: list[Ring],
 
     for unit in units:
         if not unit.role:
+            expected = "neither a device nor a dummy" if group.dummies else "no device (the group has no dummies)"
             fail(f"group {group.name}: unit at {unit.where()}: nets (gate {unit.gate}, diffusions "
-                 f"{' and '.join(sorted(unit.diffusions))}) fit neither a device nor a dummy")
+                 f"{' and '.join(sorted(unit.diffusions))}) fit {expected}")
         if unit.device and unit.device != group.device:
             fail(f"group {group.name}: {unit.name} at {unit.where()} is drawn as {unit.device}, "
                  f"where the group is {group.device}")
@@ -320,11 +322,13 @@ def check_group(group: Group, units: list[Gate], rings: list[Ring],
 
     if len(rows) != len(group.sequence):
         fail(f"group {group.name}: drawn in {len(rows)} rows, the floorplan has {len(group.sequence)}")
-    for row in rows:
-        for side, unit in (("left", row[0]), ("right", row[-1])):
-            if unit.role != DUMMY:
-                fail(f"group {group.name}: the row at y = {row[0].bottom / 1000:g} um has no dummy at its {side} end "
-                     f"({unit.name} at {unit.where()})")
+    # a group drawn without dummies ends in its own units, whose nets were judged above
+    if group.dummies:
+        for row in rows:
+            for side, unit in (("left", row[0]), ("right", row[-1])):
+                if unit.role != DUMMY:
+                    fail(f"group {group.name}: the row at y = {row[0].bottom / 1000:g} um has no dummy at its {side} "
+                         f"end ({unit.name} at {unit.where()})")
 
     letters = list(group.devices)
     if len(letters) == 2:
@@ -579,7 +583,7 @@ def fit(gates: list[Gate], group: Group) -> tuple[int, int]:
 
 
 def signature(group: Group) -> tuple:
-    return (group.device, group.source, group.bulk, group.dummy, group.width_nm, group.length_nm,
+    return (group.device, group.source, group.bulk, group.dummies, group.dummy, group.width_nm, group.length_nm,
             tuple((spec["gate"], spec["drain"]) for spec in group.devices.values()),
             tuple((ring["kind"], ring["net"]) for ring in group.rings))
 
@@ -605,7 +609,8 @@ def pooled(groups: list[Group]) -> list[Group]:
             name=", ".join(member.name for member in members), device=first.device, width_nm=first.width_nm,
             length_nm=first.length_nm, source=first.source, bulk=first.bulk, dummy=first.dummy,
             devices={letter: dict(spec, count=total)},
-            sequence=[row for member in members for row in member.sequence], rings=first.rings))
+            sequence=[row for member in members for row in member.sequence], rings=first.rings,
+            dummies=first.dummies))
     return result
 
 

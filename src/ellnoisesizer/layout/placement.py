@@ -27,7 +27,8 @@ TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "
 REGION_KEYS = {"width"}
 # a packing width below the widest group only wastes a try; above this it is a typing error
 MAX_REGION_WIDTH = 500.0
-GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "devices", "ring"}
+GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "dummies", "devices",
+              "ring"}
 DEVICE_KEYS = {"gate", "drain", "count"}
 RING_KEYS = {"kind", "net"}
 RESISTOR_KEYS = {"name", "device", "length", "segments", "ends", "bulk", "tier", "ring", "split"}
@@ -45,11 +46,12 @@ class FloorplanError(ToolError):
     pass
 
 
-def abba_sequence(counts: dict[str, int], rows: int = 1) -> list[list[str]]:
+def abba_sequence(counts: dict[str, int], rows: int = 1, dummies: bool = True) -> list[list[str]]:
     """Unit order of a matched pair, ABBA repeated, with a dummy at each end of every row.
 
     With two rows the second row is the mirror image (BAAB), which puts the centroids
-    together in both axes. A group of one device is a plain row of fingers between dummies.
+    together in both axes. A group of one device is a plain row of fingers between dummies,
+    or without them when it matches nothing.
     """
     if not counts:
         raise FloorplanError("a group needs at least one device")
@@ -64,6 +66,9 @@ def abba_sequence(counts: dict[str, int], rows: int = 1) -> list[list[str]]:
             raise FloorplanError(f"device {name} has an odd unit count ({count}); ABBA needs an even count")
     if rows not in (1, 2):
         raise FloorplanError(f"rows must be 1 or 2, got {rows}")
+    if not dummies and len(counts) == 2:
+        raise FloorplanError(f"devices {' and '.join(counts)} are a matched pair, which keeps its end dummies; "
+                             "only a group of one device is drawn without them")
     names = list(counts)
     first = names[0]
     if any(counts[name] % (2 * rows) for name in names):
@@ -78,6 +83,8 @@ def abba_sequence(counts: dict[str, int], rows: int = 1) -> list[list[str]]:
         pattern = [first, second, second, first] * (counts[first] // rows // 2)
         mirrored = [second if unit == first else first for unit in pattern]
         sequence = [pattern, mirrored][:rows]
+    if not dummies:
+        return sequence
     return [[DUMMY] + row + [DUMMY] for row in sequence]
 
 
@@ -119,6 +126,8 @@ class Group:
     tier: int = 1
     units: list[Unit] = field(default_factory=list)
     strips: list[list[str]] = field(default_factory=list)
+    # false for a group of one device drawn without end dummies, whose outer strips carry its source
+    dummies: bool = True
 
     @property
     def width_um(self) -> float:
@@ -236,8 +245,9 @@ def _require(table: dict, key: str, kind, where: str):
 def strip_nets(group: Group, row: list[str]) -> list[str]:
     """Net of each source or drain strip along a row.
 
-    Even strips are sources (the outer two belong to the dummies), odd strips are the drains
-    that the two units beside them share, which ABBA order always pairs.
+    Even strips are sources (the outer two belong to the dummies, or carry the source in a row
+    without them), odd strips are the drains that the two units beside them share, which ABBA
+    order always pairs.
     """
     nets = []
     for index in range(len(row) + 1):
@@ -245,7 +255,7 @@ def strip_nets(group: Group, row: list[str]) -> list[str]:
         right = row[index] if index < len(row) else None
         if index % 2 == 0:
             real = [unit for unit in (left, right) if unit and unit != DUMMY]
-            nets.append(group.source if len(real) == 2 else group.dummy)
+            nets.append(group.source if len(real) == 2 or not group.dummies else group.dummy)
         else:
             drains = {group.devices[unit]["drain"] for unit in (left, right) if unit and unit != DUMMY}
             if len(drains) != 1:
@@ -380,18 +390,25 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
                 raise FloorplanError(f"{place_name}, device {unit}: count = {counts[unit]} is above {MAX_UNITS}")
         rows = _require(table, "rows", int, place_name)
         tier = _tier(table, place_name)
+        dummies = table.get("dummies", True)
+        if not isinstance(dummies, bool):
+            raise FloorplanError(f"{place_name}: dummies must be true or false, got {dummies!r}")
         terminals = {key: _name(_require(table, key, str, place_name), key, place_name)
-                     for key in ("source", "bulk", "dummy")}
+                     for key in ("source", "bulk") + (("dummy",) if dummies else ())}
         polarity = DEVICES[device_name].polarity
         try:
-            sequence = abba_sequence(counts, rows)
+            sequence = abba_sequence(counts, rows, dummies)
         except FloorplanError as error:
             raise FloorplanError(f"{place_name}: {error}") from None
+        if not dummies and "dummy" in table:
+            raise FloorplanError(f"{place_name}: 'dummy' names the net of the end dummies, and the group is drawn "
+                                 "without them (dummies = false)")
         group = Group(
             name=name, device=device_name, width_nm=width, length_nm=length,
-            source=terminals["source"], bulk=terminals["bulk"], dummy=terminals["dummy"],
+            source=terminals["source"], bulk=terminals["bulk"], dummy=terminals.get("dummy", ""),
             devices=devices, sequence=sequence,
-            rings=_rings(table.get("ring", []), polarity, terminals["bulk"], place_name), tier=tier)
+            rings=_rings(table.get("ring", []), polarity, terminals["bulk"], place_name), tier=tier,
+            dummies=dummies)
         try:
             groups.append(place(group))
         except FloorplanError as error:

@@ -16,6 +16,7 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | group.rows | 1, or 2 for ABBA over BAAB |
 | group.tier | 1 (default) for the lower line of groups, 2 for the line above the routing channel; refused in a cell drawn in regions |
 | group.source, group.bulk, group.dummy | the shared source net, the body net, and the net that ties every dummy's gate and outer strip |
+| group.dummies | true (default) for end dummies on every row, false for a group of one device drawn without them, which then takes no dummy net; refused on a group of two devices, and when it is not true or false |
 | group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group, at most 64 units each) |
 | resistor.name, resistor.device | a resistor's name and its kind (res_xhigh_po_0p35) |
 | resistor.length, resistor.segments | the symbol of sizes.toml that gives one segment's body length in um (2 um to 100 um), and the number of segments in series (1 to 64, the same bound as the units of one device) |
@@ -35,6 +36,8 @@ Any other key is refused by name. SPICE reads names without case, so two nets, t
 ## Placement
 
 A group of two devices is placed ABBA with a dummy at each end, so a 2 + 2 group becomes D A B B A D. Unit counts must be even and equal. A group of one device is a plain row of fingers between dummies (D M M D). The strips between gates alternate between source and drain: the even strips carry the shared source (the two outer ones belong to the dummies and carry the dummy net), and each odd strip is the drain that the two units beside it share. The ABBA order always puts two units of one device on either side of an odd strip. An end dummy therefore shares its drain with a signal unit, so it is a real device in LVS and is listed in the netlist.
+
+A group of one device that matches nothing in the cell can leave its dummies out with `dummies = false`. Its row is then M M M M, and its outer strips carry the group's source like the other even strips. A matched pair always keeps its dummies.
 
 With two rows the second row is the mirror image of the first (D A B B A D over D B A A B D), so the centroids of A and B coincide in x and in y. Each device then needs a multiple of four units. Every unit carries its own drawn W and L in the placement, and both the netlist and the drawing take them from there.
 
@@ -100,7 +103,7 @@ A group fails, with the group and the unit named, when
 - a device has more or fewer units than the floorplan lists,
 - any unit, dummies included, differs from the rest of its group in drawn W, L or gate orientation (each gate is one finger, so a unit drawn in two fingers counts as two units),
 - the centroids of A and B differ by more than one grid step (5 nm) in x or in y,
-- the group has another number of rows than the floorplan, or a row has no dummy at either end,
+- the group has another number of rows than the floorplan, or a row of a group with dummies has no dummy at either end,
 - the closed rings around the group, inside out, are not the floorplan's (a gap turns a ring into a strip that encloses nothing).
 
 A resistor fails when no bodies in series join its two end nets, when the chain has another number of segments than the floorplan, when a body differs from the catalogue's width or the floorplan's length, or when its rings are not the floorplan's.
@@ -119,6 +122,8 @@ FAIL  spike_comparator group input: equal units: A1 at (2.99, 5.075) um is drawn
 ```
 
 The centroids of that copy still agree, because ABBA over BAAB keeps them together whatever the width, so the equal-unit rule is what catches it. tests/test_layout_check.py plants the other cases in copies of the drawn mirror with klayout.db: one unit's diffusion cut to half width, the last A unit moved by one track pitch (everything right of a line through its source strip shifted, so no net changes), the left end dummy removed, and a gap cut in the n ring. The centroid rule is also tried there with the unit moved by 10 nm (5 nm at the centroid, passes) and 12 nm (6 nm, fails). The case of two units whose gate and drain wiring are swapped is drawn by the generator itself from a sequence changed inside the test (D B B B A D over D A A A B D), because rewiring a drawn row with klayout.db would mean rerouting it. Both views of such a cell come from one placement, so LVS against its netlist passes, and the check fails it on the centroids in y.
+
+The same file draws the device sampler with its nfet group as a plain row (`dummies = false`). That drawing passes against its own floorplan and fails at both ends of the row against the sampler's floorplan, which declares dummies. The sampler as normally drawn fails against the plain floorplan on its two dummies, whose nets fit no device of a group without dummies.
 
 tests/test_layout_check_regions.py plants the same cases in the comparator as drawn in regions: one unit at half width, a unit moved by one track pitch, the left end dummy removed, a gap in the shared n ring, a gap in the outer p ring and the swapped wiring. The moved unit is drawn by the generator with the bias pair's source strip one track wider, because a stretch of the drawn cell would cross the gates of the groups stacked above and below it. The swapped cell is drawn with ibias routed first, because in the floorplan's own order the router finds no path for ibias on it. The bias's leak pool passes as drawn and fails with 21 units when the diffusion under one of its gates is cut away.
 
