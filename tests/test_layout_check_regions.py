@@ -76,12 +76,12 @@ def test_resistor_shares_the_outer_p_ring(bias_gds):
 
 
 def test_leak_groups_checked_as_one_pool(bias_gds):
-    # six one-device groups on the same nets cannot be told apart, so their 22 units are counted together
+    # two one-device groups on the same nets cannot be told apart, so their six units are counted together
     floorplan = load_floorplan(CELLS / "beta_bias" / "floorplan.toml")
     results = {result.group: result for result in check_cell(floorplan, bias_gds)}
-    pool = results["leak_1, leak_2, leak_3, leak_4, leak_5, leak_6"]
+    pool = results["leak_1, leak_2"]
     assert not pool.failures
-    assert sum(1 for unit in pool.units if unit.role == "M") == 22 and len(pool.rows) == 11
+    assert [unit.role for unit in pool.units] == ["M"] * 6 and len(pool.rows) == 3
 
 
 def test_pool_missing_a_unit_fails(bias_gds, tmp_path):
@@ -97,7 +97,7 @@ def test_pool_missing_a_unit_fails(bias_gds, tmp_path):
 
     changed = edited(bias_gds, tmp_path, cut)
     found = [failure for result in check_cell(floorplan, changed) for failure in result.failures]
-    assert any("device M has 21 units drawn, the floorplan lists 22" in failure for failure in found), found
+    assert any("device M has 5 units drawn, the floorplan lists 6" in failure for failure in found), found
 
 
 # planted cases, each a copy of the drawn region cell changed with klayout.db

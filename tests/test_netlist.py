@@ -61,6 +61,16 @@ def test_device_sampler_has_four_kinds():
     }
 
 
+def test_group_without_dummies_lists_its_units_alone():
+    # the bias's leak diode: six units with their outer strips on vss, while the diode beside it keeps its dummies
+    lines = instances(netlist_text(floorplan("beta_bias"), "test"))
+    leak = [fields[:5] for fields in lines if fields[0].startswith("Xleak_")]
+    assert leak == [[f"Xleak_{group}_M{index}", "leak_gate", "leak_gate", "vss", "vss"]
+                    for group, count in (("1", 4), ("2", 2)) for index in range(1, count + 1)]
+    assert [fields[0] for fields in lines if fields[0].startswith("Xdiode_")] == [
+        "Xdiode_D1", "Xdiode_M1", "Xdiode_M2", "Xdiode_D2"]
+
+
 # the template simulates as it stands
 
 @pytest.mark.parametrize("cell", ["mirror_synapse"])

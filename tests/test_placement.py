@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import MIRROR, SAMPLER
+from conftest import CELLS, MIRROR, SAMPLER
 from ellnoisesizer.layout.placement import (DUMMY, FloorplanError, abba_sequence, centroid, load_floorplan, load_sizes,
                                             parse_floorplan, strip_nets)
 
@@ -97,6 +97,13 @@ def test_plain_row_strips_and_terminals():
     assert [(unit.name, unit.gate, unit.drain, unit.source) for unit in group.units] == [
         ("n_M1", "n_g", "n_d", "vss"), ("n_M2", "n_g", "n_d", "vss")]
     assert all(other.dummies and other.sequence == [["D", "M", "M", "D"]] for other in floorplan.groups[1:])
+
+
+def test_plain_rows_of_the_bias_leak():
+    groups = {group.name: group for group in load_floorplan(CELLS / "beta_bias" / "floorplan.toml").groups}
+    assert groups["leak_1"].strips == [["vss", "leak_gate", "vss"]] * 2
+    assert groups["leak_2"].strips == [["vss", "leak_gate", "vss"]]
+    assert all(unit.kind == "M" for name in ("leak_1", "leak_2") for unit in groups[name].units)
 
 
 def test_dummies_true_is_the_default():

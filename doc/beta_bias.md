@@ -62,13 +62,26 @@ The comparator was sized for 2.5 nA into ibias. It gets 1.89 nA at ss and 4.16 n
 
 ## Layout
 
-The bias is drawn by the layout generator in two regions. Inside one p ring on vss stand, from the bottom, the resistor, a row with the nfet diode, the multiplier (two rows), the pull-down and the injector, and then the leak diode in six rows of groups. Above them one n ring on vdd, in one n-well, holds the mirror (ABBA over BAAB) with the first output pair, and a row with the second output pair and the four stack stages. The resistor's 48 segments stand at 0.83 um in one urpm marker, joined in series in met1, with its ends on rs and vss.
+The bias is drawn by the layout generator in two regions. Inside one p ring on vss stand, from the bottom, the resistor, a row with the multiplier (two rows), four units of the leak diode and the injector, and a row with the nfet diode, the pull-down and the other two leak units. Above them one n ring on vdd, in one n-well, holds the mirror (ABBA over BAAB) with the first output pair, and a row with the second output pair and the four stack stages. The resistor's 48 segments stand at 0.83 um in one urpm marker, joined in series in met1, with its ends on rs and vss. The p region is 46 um wide, more than twice the 15 um latch-up reach, so one p+ tap bar runs across it above the resistor.
 
-The leak diode's 22 units of L = 10 um are 10.6 um apiece along the row, so one row of them was 254 um long and set the width of the whole cell in the earlier two-tier drawing. They now stand in five groups of four units, each ABBA over BAAB in two rows, and one group of two, so that no row is wider than the resistor array (about 42 um). Each row keeps a dummy at both ends, so the cell holds 20 more dummies than before (164 devices against 144). The dummies' gates and outer strips are on vss and each shares its drain with a leak unit, so they load leak_gate only with their leakage at VGS = 0, which is far below the 114 pA a unit carries. The six groups share every net and size, so the layout check takes them as one pool of 22 units in 11 rows. The p region is 45 um wide, more than twice the 15 um latch-up reach, so three p+ tap bars run across it between the rows.
+The leak diode's six units match nothing else in the cell, so they are drawn without dummies (`dummies = false`), with vss on the outer strips of each row. A unit of L = 10 um takes 10.6 um along the row, and six in one row would be 65 um long, half as wide again as the resistor array (about 42 um). The units therefore stand in two groups, leak_1 with four units in two rows of two and leak_2 with two units in one row, each 22.6 um wide, so that they fit beside the multiplier and beside the diode in rows the cell already had. The two groups share every net and size, so the layout check takes them as one pool of six units in three rows.
 
 ![beta_bias layout, written by make views](beta_bias.png)
 
-The cell is 3298.8 um2 (47.21 um x 69.875 um) in `signoff run signoff/lif_neuron.toml`, against 7934.6 um2 in two tiers, so the regions take 42% of the old area. The plan budgets about 1050 um2 for the resistor array and the bias devices. Across the width of the outline, the band of leak rows (with two of the tap bars) is 31.05 um high, about 1458 um2, and the resistor's row 19.4 um, about 911 um2 (measured on the packer's plan before routing). With the mirror synapse and the comparator, the drawn cells come to 4147 um2, still above the neuron's 3000 um2, so the neuron's area row stays open (design review, B4).
+The cell is 1960.6 um2 (47.41 um x 41.355 um) in `signoff run signoff/lif_neuron.toml --only drc,lvs,pex`, where DRC, LVS and extraction of the cell pass. With the earlier diode of 22 units in rows of its own it was 3298.8 um2 (47.21 um x 69.875 um). The resistor's row takes 19.4 um of the height, about 920 um2 across the width. The other arrangements below were drawn by the generator from edited copies of the floorplan, with the same units, sizes and nets, and the table gives the area of each drawing.
+
+| arrangement | outline | area |
+| --- | --- | --- |
+| six leak units in one row | 66.73 um x 38.36 um | 2559.8 um2 |
+| leak in a row of four and a row of two, each row alone | 47.21 um x 43.655 um | 2061.0 um2 |
+| leak in three groups of two | 47.41 um x 43.655 um | 2069.7 um2 |
+| as drawn, leak_1 in two rows of two and leak_2 in one | 47.41 um x 41.355 um | 1960.6 um2 |
+| multiplier in one row of eight, leak in a row of four and a row of two | 47.21 um x 41.355 um | 1952.4 um2 |
+| as drawn, track pitch 0.45 um | 49.13 um x 45.465 um | 2233.7 um2 |
+
+The packer's own width (46.1 um) gave the least area. Widths given by hand from 45 um to 71 um gave 1960.6 um2 at best, and below 45 um the generator refuses the drawing, because the label patch of the outer ring falls off the 5 nm grid. The multiplier in one row saves only 8 um2, so it keeps its two rows and its wiring. At track pitches of 0.43 um and 0.44 um the router finds no path for vdd. The pfet rows cannot be packed more tightly, because the mirror's sixteen units need two rows to fit the width, each output pair has too few units for two rows, and the four stack stages have different sources.
+
+With the mirror synapse and the comparator, the drawn cells come to 2808.9 um2, under the neuron's 3000 um2. The neuron's area row stays open until the neuron itself is drawn.
 
 ## Sign-off
 

@@ -61,7 +61,7 @@ Inside a region the blocks are packed in rows by height (src/ellnoisesizer/layou
 
 Every channel starts at one track. When the router cannot finish a net, the channels above and below each row that holds a pin of that net get one more track and the cell is drawn again, at most 12 times. The last channel runs under the top side of the outermost ring of the region, and each signal port comes down to it on a met2 stub drawn before routing, because a net routed earlier could otherwise take the one met2 track below the pin.
 
-Magic checks latch-up as LU.2 and LU.3: every diffusion must lie within 15 um of a tap contact. A region wider than 28 um is not tapped enough by its ring's sides, so a tap strip (a bar of tap with licons, li1 and met1, on the region's rail) is drawn across the region below any row whose top would lie more than 14 um above the last tap. The bar stops 0.4 um short of the ring at both ends, so the ring stays a closed loop with one hole, and its implant runs on into the ring's implant to avoid an implant gap narrower than 0.38 um. Each bar is routed to its rail like a ring. The bias needs three p+ bars and the comparator none.
+Magic checks latch-up as LU.2 and LU.3: every diffusion must lie within 15 um of a tap contact. A region wider than 28 um is not tapped enough by its ring's sides, so a tap strip (a bar of tap with licons, li1 and met1, on the region's rail) is drawn across the region below any row whose top would lie more than 14 um above the last tap. The bar stops 0.4 um short of the ring at both ends, so the ring stays a closed loop with one hole, and its implant runs on into the ring's implant to avoid an implant gap narrower than 0.38 um. Each bar is routed to its rail like a ring. The bias needs one p+ bar and the comparator none.
 
 ## Routing
 
@@ -89,7 +89,7 @@ The node blocker finds, for each drawn shape, the range of grid nodes whose foot
 
 Extraction and LVS cannot see where a unit sits, so `make check-layout` runs `ellnoisesizer check CELL` on every drawn cell before the sign-off. The check takes only the groups, their devices, unit counts, rows and rings, the resistors and the two rails from the floorplan. Everything else comes from the GDS. Each gate (poly over diffusion) is traced through diffusion, poly, tap, licon, li1 and the metals to the labelled nets of its gate and its two diffusions with KLayout's layout-to-netlist connectivity, and is called A, B or a dummy from those nets alone. Its device is read from the implant over it (psdm or nsdm) and the lvtn marker. Each resistor body (poly under poly.res) is traced the same way to the nets of its two heads, and the bodies are followed in series from the resistor's first end net through the unlabelled inner nets to its second. The generator labels every net with a text on one of its pads, a port with a pin as well, and leaves a resistor's inner nets unlabelled. Gates and bodies are grouped by the innermost closed tap ring around them, and the placement record is never read.
 
-In a cell drawn in regions one closed ring holds many groups, so a ring no longer belongs to one group. Within each ring the gates are split by the connected diffusion they sit on, which is one row of one group, and each row goes to the group whose devices fit most of its gates. Dummies count only when two groups fit a row with the same number of device gates, and a row that two groups still fit alike goes to neither, so the order of the floorplan never decides. One-device groups on the same nets and sizes cannot be told apart in the GDS at all (the bias's six leak groups), and as they have no centroid to prove they are checked as one pool, named after its members, with the sum of their units and all their rows. A group's rings are every closed ring around all its units, inside out, so in spike_comparator the load has n (vdd), p (vss) and the input pair p (vss), in the same outer p ring. The check also fails a group whose rows lie in two rings, naming both places, and a row in a ring that fits no group. It also counts the regions: a cell drawn in regions must hold exactly one closed n ring when it has pfet groups (none otherwise) and exactly one p ring that no other ring encloses.
+In a cell drawn in regions one closed ring holds many groups, so a ring no longer belongs to one group. Within each ring the gates are split by the connected diffusion they sit on, which is one row of one group, and each row goes to the group whose devices fit most of its gates. Dummies count only when two groups fit a row with the same number of device gates, and a row that two groups still fit alike goes to neither, so the order of the floorplan never decides. One-device groups on the same nets and sizes cannot be told apart in the GDS at all (the bias's two leak groups), and as they have no centroid to prove they are checked as one pool, named after its members, with the sum of their units and all their rows. A group's rings are every closed ring around all its units, inside out, so in spike_comparator the load has n (vdd), p (vss) and the input pair p (vss), in the same outer p ring. The check also fails a group whose rows lie in two rings, naming both places, and a row in a ring that fits no group. It also counts the regions: a cell drawn in regions must hold exactly one closed n ring when it has pfet groups (none otherwise) and exactly one p ring that no other ring encloses.
 
 The check fails the whole cell when the GDS holds no gate and no resistor body, or no gate while the floorplan has transistor groups. It fails, naming the place, when
 
@@ -125,7 +125,7 @@ The centroids of that copy still agree, because ABBA over BAAB keeps them togeth
 
 The same file draws the device sampler with its nfet group as a plain row (`dummies = false`). That drawing passes against its own floorplan and fails at both ends of the row against the sampler's floorplan, which declares dummies. The sampler as normally drawn fails against the plain floorplan on its two dummies, whose nets fit no device of a group without dummies.
 
-tests/test_layout_check_regions.py plants the same cases in the comparator as drawn in regions: one unit at half width, a unit moved by one track pitch, the left end dummy removed, a gap in the shared n ring, a gap in the outer p ring and the swapped wiring. The moved unit is drawn by the generator with the bias pair's source strip one track wider, because a stretch of the drawn cell would cross the gates of the groups stacked above and below it. The swapped cell is drawn with ibias routed first, because in the floorplan's own order the router finds no path for ibias on it. The bias's leak pool passes as drawn and fails with 21 units when the diffusion under one of its gates is cut away.
+tests/test_layout_check_regions.py plants the same cases in the comparator as drawn in regions: one unit at half width, a unit moved by one track pitch, the left end dummy removed, a gap in the shared n ring, a gap in the outer p ring and the swapped wiring. The moved unit is drawn by the generator with the bias pair's source strip one track wider, because a stretch of the drawn cell would cross the gates of the groups stacked above and below it. The swapped cell is drawn with ibias routed first, because in the floorplan's own order the router finds no path for ibias on it. The bias's leak pool passes as drawn and fails with 5 units when the diffusion under one of its gates is cut away.
 
 tests/cases/layout_check_edits.toml lists the cases that the check must fail through its command line: an empty top cell, one resistor body removed (in the sampler and in the bias), one poly.res marker removed (three segments in series where the floorplan lists four), a unit copied outside every ring, the mirror's n-well cut down to its ring, an n-well drawn over one nfet, the lvtn marker removed from the device sampler, a gap cut in the resistor sampler's ring, and rings drawn on the wrong net. The last are drawn by the generator from a floorplan changed in memory after parsing, because the generator itself refuses a ring off its rail.
 
@@ -135,7 +135,7 @@ tests/cases/layout_check_edits.toml lists the cases that the check must fail thr
 | --- | --- | --- | --- |
 | mirror_synapse | PMOS 1:1 mirror, D A B B A D, W = 1.5 um, L = 10 um per unit, n ring to vdd and p ring to vss | 371.0 um2 | `signoff run signoff/lif_neuron.toml` |
 | spike_comparator | NMOS input pair (W = 2 um, L = 1 um) and PMOS load (W = 2 um, L = 2 um), four units a device in ABBA over BAAB, with a pfet gain stage, nfet bias and tail, and an inverter, seven groups in two regions | 477.3 um2 (846.4 um2 in two tiers) | the same run |
-| beta_bias | ten nfet groups and the resistor in eight rows below seven pfet groups in two rows, in two regions with three p+ bars | 3298.8 um2 (7934.6 um2 in two tiers) | the same run |
+| beta_bias | six nfet groups and the resistor in three rows below seven pfet groups in two rows, in two regions with one p+ bar | 1960.6 um2 (3298.8 um2 with the earlier 22-unit leak diode, 7934.6 um2 in two tiers) | `signoff run signoff/lif_neuron.toml --only drc,lvs,pex` |
 | resistor_sampler | four res_xhigh_po_0p35 segments of 10 um in series inside a p ring, ports on met3 | 113.7 um2 | the same run |
 | mim_sampler | one cap_mim_m3_1 of 20 um x 20 um over the first four of eight segments of 10 um in series, the other four beside it, inside a p ring, ports on met3 | 777.9 um2 | the same run |
 | device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.0 um2 | the same run |
