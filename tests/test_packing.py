@@ -5,7 +5,7 @@ import pytest
 
 from conftest import CELLS
 from ellnoisesizer.layout import cells, packing
-from ellnoisesizer.layout.placement import load_floorplan
+from ellnoisesizer.layout.placement import load_floorplan, load_sizes, parse_floorplan
 from ellnoisesizer.layout.rings import RING_WIDTH
 
 PITCH = 460
@@ -109,3 +109,12 @@ def test_bias_rows_lie_within_the_tap_reach():
         if devices.get(spot.item.name, "").startswith("n"):
             below = max(tap for tap in taps if tap < spot.area.bottom)
             assert spot.area.top - below <= packing.TAP_REACH, spot.item.name
+
+
+def test_bias_draws_at_a_width_that_puts_its_ring_centre_off_the_grid():
+    # at 44 um the outer ring is an odd number of nm wide, and its label once fell between grid points
+    text = BIAS.read_text().replace("[regions]\n", "[regions]\nwidth = 44.0\n", 1)
+    floorplan = parse_floorplan(text, "bias", load_sizes(BIAS.parent))
+    canvas, _ = cells.build(floorplan)
+    labels = [shape for shape in canvas.cell.shapes(canvas.index("met1.pin")).each()]
+    assert labels and all(shape.box.left % 5 == 0 for shape in labels)

@@ -223,7 +223,8 @@ def label(canvas: Canvas, floorplan: Floorplan, grid: Grid, port_pins: dict, pin
     labelled = set()
     for ring in rings:
         if ring.net not in labelled:
-            x = ring.outer.center().x
+            # the centre of an odd-width ring falls between grid points
+            x = R.snap_down(ring.outer.center().x)
             canvas.label("met1", ring.net, box(x - RING_PIN_WIDTH // 2, ring.outer.bottom, x + RING_PIN_WIDTH // 2,
                                                ring.inner.bottom))
             labelled.add(ring.net)
