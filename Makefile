@@ -10,7 +10,7 @@ BIN := $(VENV)/bin
 # the working tree's own source, so that a patched copy of the project builds from its patch
 TOOL := PYTHONPATH=src $(BIN)/python -m ellnoisesizer
 
-.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout capacitance views extract sim neuron-sim signoff test bench-layout pending clean
+.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout capacitance views extract sim neuron-sim leak signoff test bench-layout pending clean
 
 all: signoff
 
@@ -65,6 +65,11 @@ sim: gds rebuilt-netlists
 neuron-sim: rebuilt-netlists
 	signoff sim $(CONFIG) firing startup recovery noise power neuron_parts --schematic --out build/neuron-sim
 
+# the neuron's leak stack on the bias's diode: tracking over the corners and 80 mismatch samples
+leak: install
+	$(TOOL).leak tracking --out build/leak
+	$(TOOL).leak mismatch --out build/leak
+
 signoff: gds rebuilt-netlists
 	signoff run $(CONFIG)
 
@@ -79,4 +84,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/netlists build/extract build/extracted build/extract-mim build/extracted-mim build/capacitance build/sim build/neuron-sim build/signoff build/devices build/devices-check
+	rm -rf build/gds build/netlists build/extract build/extracted build/extract-mim build/extracted-mim build/capacitance build/sim build/neuron-sim build/leak build/signoff build/devices build/devices-check

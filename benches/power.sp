@@ -23,6 +23,7 @@ alterparam iin_set=0
 reset
 op
 echo "threshold_v = $&v(xdut.threshold)"
+set threshold = "$&v(xdut.threshold)"
 let level = 0.9 * v(vdd)
 set level = "$&level"
 let start = 0.8 * v(xdut.threshold)
@@ -41,9 +42,18 @@ echo "leak_pa = $&leak_pa"
 set ihigh = 1n
 alterparam iin_set=$ihigh
 alterparam rhold=1
-reset
-op
-set net_high = "$&i(vhold)"
+set inverse = 0
+foreach fraction 0.1 0.3 0.5 0.7 0.9
+  let held = $fraction * $threshold
+  set held = "$&held"
+  alterparam vheld=$held
+  reset
+  op
+  let inverse = $inverse + 0.2 / i(vhold)
+  set inverse = "$&inverse"
+end
+let net = 1 / $inverse
+set net_high = "$&net"
 alterparam rhold=1e15
 alterparam vstart=$start
 reset
@@ -59,9 +69,18 @@ set ramp_high = "$&ramp"
 set ilow = 0.5n
 alterparam iin_set=$ilow
 alterparam rhold=1
-reset
-op
-set net_low = "$&i(vhold)"
+set inverse = 0
+foreach fraction 0.1 0.3 0.5 0.7 0.9
+  let held = $fraction * $threshold
+  set held = "$&held"
+  alterparam vheld=$held
+  reset
+  op
+  let inverse = $inverse + 0.2 / i(vhold)
+  set inverse = "$&inverse"
+end
+let net = 1 / $inverse
+set net_low = "$&net"
 alterparam rhold=1e15
 reset
 save v(vmem) v(spike)
@@ -91,9 +110,19 @@ set lead = "$&lead"
 * one correction from the held membrane at that input, for the mirror's and the leak's curvature
 alterparam iin_set=$iin_100
 alterparam rhold=1
-reset
-op
-let iin_100 = $iin_100 + ($net_target - i(vhold)) / $gain
+set inverse = 0
+foreach fraction 0.1 0.3 0.5 0.7 0.9
+  let held = $fraction * $threshold
+  set held = "$&held"
+  alterparam vheld=$held
+  reset
+  op
+  let inverse = $inverse + 0.2 / i(vhold)
+  set inverse = "$&inverse"
+end
+let net = 1 / $inverse
+set net_100 = "$&net"
+let iin_100 = $iin_100 + ($net_target - $net_100) / $gain
 set iin_100 = "$&iin_100"
 let iin_pa = iin_100 * 1e12
 echo "iin_100_pa = $&iin_pa"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (design note Device layer), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (design note Spike comparator). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and the design note Beta-multiplier bias and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and the design note Spike comparator, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and the design note Device layer, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. Rows N1 to N6 are the plan's fourth round, on the neuron drawn whole, and rows K1 and K2 were found when the neuron's schematic was built (design note Leaky integrate-and-fire neuron). A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (design note Device layer), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (design note Spike comparator). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and the design note Beta-multiplier bias and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and the design note Spike comparator, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and the design note Device layer, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. Rows N1 to N6 are the plan's fourth round, on the neuron drawn whole, and rows K1 and K2 were found when the neuron's schematic was built (design note Leaky integrate-and-fire neuron). Rows V1 to V6 are the plan's fifth round, on the neuron's area and CI after its schematic and regions, and row L9 was found when the bias was drawn again for the leak stack. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -225,8 +225,8 @@ This table holds the findings of the design review of the architecture, the fix 
      - Not built yet (ellnoisesizer:neuron:timer_bias).
    * - B7: the leak diode (W 2.3 um, L 2 um) does not track the leak device (W 0.42 um, L 10 um) across the skewed corners, so the leak is 70.1 pA at fs, 0 C, 1.71 V with the card's coefficient, and 21 of 80 mismatch samples there fall under 65 pA
      - minor
-     - The leak diode is 22 units of the leak device's own geometry in one row, and the leak stays at 44.7e-3 to 45.4e-3 of the comparator bias at every corner. The row doubles the cell's area. With mismatch on the high sheet with the card's coefficient, 5 of 80 samples still fall under 65 pA.
-     - The bias_leak_floor row (nominal corners only). Listed (ellnoisesizer:neuron:leak_tracking).
+     - The leak diode is made of units of the leak device's own geometry, now six in parallel under a leak stack of four (row V1), and the leak stays at 49.1e-3 to 51.7e-3 of the comparator bias at every corner and crossing. With mismatch on the high sheet with the card's coefficient, none of 80 samples falls under 65 pA (lowest 70.8 pA).
+     - The bias_leak_floor row (nominal corners only), and ``make leak`` (the tracking table and the 80 samples, design note Beta-multiplier bias, Leak gate).
    * - B8: with mismatch at ff, 13 of 40 seeds put the comparator bias over the 4.5 nA that the comparator was simulated to (highest 5.26 nA)
      - minor
      - None needed. On the extracted comparator both offset rows hold at 5.3 nA at every corner (sigma at most 2.33 mV, nominal at most 0.45 mV) and at 6.0 nA at ff, and each sample's trip point moves by at most 0.3 mV between 2.5 nA and 6.0 nA.
@@ -347,3 +347,31 @@ This table holds the findings of the design review of the architecture, the fix 
      - minor
      - A cell drawn in regions must hold one closed n ring when it has pfet groups, none otherwise, and one outer p ring.
      - tests/test_layout_check_regions.py (test_regions_counted, test_gap_in_the_shared_n_ring).
+   * - L9: the bias could not be drawn at packing widths under 45 um, because the pin label at the centre of the outer ring fell between grid points when the ring was an odd number of nanometres wide
+     - minor
+     - The label's centre is snapped down to the 5 nm grid.
+     - tests/test_packing.py (test_bias_draws_at_a_width_that_puts_its_ring_centre_off_the_grid).
+   * - V1: the bias's leak diode of 22 parallel units in ABBA groups with end dummies took a band of about 1458 um2 of the bias's 3298.8 um2 for 92 um2 of gate, and the drawn parts came to 4147.1 um2 against the neuron's 3000 um2
+     - serious
+     - The leak ratio is taken in two directions. The neuron's leak is a stack of four units in series and the diode six units in parallel, drawn without dummies (``dummies = false``) in two groups beside the multiplier and the nfet diode. The bias is 1960.6 um2, and the three drawn cells come to 2808.9 um2.
+     - ``signoff run signoff/lif_neuron.toml`` (DRC, LVS and the bias rows after extraction), ``make check-layout``, and tests/test_layout_check.py and tests/test_placement.py for the plain rows. The neuron's own area is held by lif_neuron:spec:cell_area (pending).
+   * - V2: resistive extraction multiplies a transient's cost by 6.8 to 9.4 on the drawn parts, so the drawn neuron's benches would take about 14,500 s of CPU, more than two cores give in 45 minutes
+     - serious
+     - The neuron's sign-off benches run on a capacitance-only extraction, under the conditions of V4 to V6.
+     - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron), whose CPU table and 2-core CI time cover it.
+   * - V3: a stack of four is not one device of four times the length (it carries 1.19 to 1.23 times a unit's current over four), and the leak-floor bench measured one unit, which on a six-unit diode carries about 423 pA and would pass a stack under 65 pA
+     - minor
+     - Six diode units set the leak near 128.7 pA at tt. benches/bias.sp, the bias_leak_floor row and tests/test_bias.py measure the neuron's stack itself. The sizer's leak predictor must fit the stack and never take it as one long device.
+     - tests/test_bias.py (test_bias_bench_holds_the_neurons_stack, test_a_stack_of_five_reads_a_fifth_lower: 0.81 of the stack of four, and one unit 3.29 times), and the bias_leak_floor row in every CI run. The predictor is not built yet (ellnoisesizer:sizing:sizer).
+   * - V4: the report's schematic twins of the neuron's transients in every landing would break CI's budget
+     - serious
+     - In CI the report runs each twin once at tt without samples, and every corner and the samples run in ``make report`` outside CI. The capacitance-only cost is measured on the neuron's own benches before the budget is set, and the start-up bench's trtol is loosened only after a tenth-step run on the extracted neuron.
+     - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron) and the report (ellnoisesizer:report:datasheet).
+   * - V5: with capacitance-only extraction the neuron's Magic-extracted RC netlist would not exist, and no figure after extraction would name its netlist
+     - serious
+     - CI writes the neuron's RC netlist with ``signoff extract`` into its own folder, and the report names the netlist behind every figure after extraction.
+     - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron).
+   * - V6: a 1% comparison of the two extractions cannot tell wire resistance from the placement of time steps, which moves the supply figure by up to 1.3%
+     - minor
+     - The comparison runs at each bench's tenth-step setting, with a tolerance of twice the spread that the capacitance-only run shows between its two step settings, and again whenever the neuron's floorplan or the generator changes.
+     - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron) and ``make report`` (ellnoisesizer:report:datasheet).

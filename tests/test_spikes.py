@@ -262,3 +262,11 @@ def test_power_bench_sets_100_hz_and_meters_a_known_supply(tmp_path):
     figures = dict(line.split(" = ") for line in spikes.power(folder, VDD))
     assert float(figures["rate_hz"]) == pytest.approx(100, abs=2)
     assert float(figures["idd_avg_na"]) == pytest.approx(30 + 2 * 0.175, rel=0.005)
+
+
+def test_power_bench_sets_100_hz_when_the_leak_rises_along_the_ramp(tmp_path):
+    # 60 pA plus 100 pA a volt: the net current falls from 115 pA to 35 pA along the ramp at 175 pA in,
+    # so a net current read at half the threshold alone misjudges the period
+    folder = bench_on(tmp_path, "power", "neuron_metered_sloped.spice")
+    figures = dict(line.split(" = ") for line in spikes.power(folder, VDD))
+    assert float(figures["rate_hz"]) == pytest.approx(100, abs=2)

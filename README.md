@@ -12,7 +12,7 @@ The device layer fits the kit's four transistors (nfet_01v8, pfet_01v8, nfet_01v
 | `make test` | installs the pinned packages and runs the tests |
 | `make devices-check` | sweeps a fixed subset of the devices again and compares it with the committed fits; CI runs it |
 
-Both need Python 3.11 and the process kit under `$PDK_ROOT` (sky130A). Other targets: `make devices` (every device sweep, fit and Monte Carlo run, about 2.5 minutes on two cores; it rewrites models/devices/ and doc/devices/ and is never run by CI), `make gds`, `make check-layout` (the common-centroid and capm.10 check of every drawn cell, read from its GDS; CI runs it), `make capacitance` (the MIM sampler's extracted capacitance against its fit; CI runs it), `make netlists` (rewrites the committed netlists/), `make extract` and `make sim` (each with its own output folder under build/), `make neuron-sim` (the neuron's benches on its schematic at every corner), `make pending`.
+Both need Python 3.11 and the process kit under `$PDK_ROOT` (sky130A). Other targets: `make devices` (every device sweep, fit and Monte Carlo run, about 2.5 minutes on two cores; it rewrites models/devices/ and doc/devices/ and is never run by CI), `make gds`, `make check-layout` (the common-centroid and capm.10 check of every drawn cell, read from its GDS; CI runs it), `make capacitance` (the MIM sampler's extracted capacitance against its fit; CI runs it), `make netlists` (rewrites the committed netlists/), `make extract` and `make sim` (each with its own output folder under build/), `make neuron-sim` (the neuron's benches on its schematic at every corner), `make leak` (the neuron's leak stack on the bias's diode over the corners and 80 mismatch samples), `make pending`.
 
 The command line is `ellnoisesizer netlist CELL` (into build/netlists unless --out says otherwise), `ellnoisesizer gds CELL`, `ellnoisesizer check CELL` and `ellnoisesizer devices [--check]`, run from the repository's root. A cell is described by cells/CELL/floorplan.toml (matched groups, unit counts, rings and routing order), cells/CELL/template.spice (the subcircuit with its sizes as .param symbols) and cells/CELL/sizes.toml (their values); see the design note Layout generator. A cell with no floorplan yet (lif_neuron) gets its netlist from the template with the sizes put in, and its instances of other cells are resolved from their own netlists. `make views` writes the PNG pictures of the cells into doc/.
 

@@ -13,7 +13,7 @@ The neuron (cell lif_neuron) integrates the synapse's output current on a 1 pF M
 | instance | device | W, L (um) | nets (drain, gate, source) | function |
 | --- | --- | --- | --- | --- |
 | XCM | cap_mim_m3_1 | 22, 22 | vmem (top plate), vss | membrane, 981 fF at tt |
-| XL | nfet_01v8 | 0.42, 10 | vmem, leak_gate, vss | leak |
+| XL1 to XL4 | nfet_01v8 | 0.42, 10 | vmem, leak_gate, leak_1; leak_1, leak_gate, leak_2; leak_2, leak_gate, leak_3; leak_3, leak_gate, vss | leak stack |
 | XT1, XT2 | nfet_01v8 | 3, 1 | threshold, threshold, th_mid; th_mid, th_mid, vss | threshold stack |
 | XR | nfet_01v8 | 0.42, 0.5 | vmem, q, vss | reset switch |
 | XAP1 to XAP3, XAN1 to XAN3 | pfet_01v8, nfet_01v8 | 0.42, 0.5 | qb | AOI21 of the latch |
@@ -27,7 +27,7 @@ Every pfet has L of at least 0.5 um, and the subcircuit has no ideal element.
 
 ## Operation
 
-At rest the latch is cleared (q low), so the reset switch is off, and the synapse's output charges the membrane. The leak device takes a fixed current of about 118 pA at tt out of it, set by the bias's leak gate, so with 1 nA in the membrane rises at about 0.9 mV/us. The comparator's inp is the membrane and its inn is the threshold, so out rises once the membrane has passed the threshold by the comparator's delay times the membrane's slope. out sets the latch (q high), which turns the reset switch on and pulls the membrane to ground within a fraction of a microsecond. The comparator then falls again.
+At rest the latch is cleared (q low), so the reset switch is off, and the synapse's output charges the membrane. The leak stack takes a fixed current of about 129 pA at tt out of it, set by the bias's leak gate, so with 1 nA in the membrane rises at about 0.9 mV/us. The comparator's inp is the membrane and its inn is the threshold, so out rises once the membrane has passed the threshold by the comparator's delay times the membrane's slope. out sets the latch (q high), which turns the reset switch on and pulls the membrane to ground within a fraction of a microsecond. The comparator then falls again.
 
 The latch is a set-dominant AOI21 with an inverter: qb = not((q and tmb) or out), q = not(qb). While out is high the latch is held set whatever the timer does. Once out is low, q holds itself through tmb until the timer has run out. The timer capacitor is discharged by XD while out is high and charged by the bias's timer output (2.57 nA at tt) while out is low. Its long-channel inverter holds tmb high until the timer node reaches the inverter's trip, about 0.68 V at tt (the timer node as the spike falls, read from a tt run), and then the latch clears. The refractory time therefore starts only after the comparator has fallen, and the clear cannot race the discharge (design review, G1). The trip lies far below 1.5 V, up to which the bias's outputs hold their current within 1%. The spike port is a separate inverter on qb, so its load stays off the latch.
 
@@ -41,17 +41,17 @@ We chose 1 pF, one cap_mim_m3_1 of 22 um x 22 um. The committed fit gives 981.2 
 
 ## Leak and threshold
 
-The leak is one nfet_01v8 of W 0.42 um, L 10 um, whose gate is on the bias's leak diode of 22 units of the same device (design note Beta-multiplier bias, Leak gate). The threshold is two diode-connected nfets of W 3 um, L 1 um in series, fed by the bias's threshold output. The figures below come from benches/neuron_parts.sp, which holds vmem at 0.4 V and reads the threshold, the net charging current with 1 nA in, and the leak with no input, by `signoff sim signoff/lif_neuron.toml neuron_parts --schematic`.
+The leak is a stack of four nfet_01v8 units of W 0.42 um, L 10 um in series, whose gates are on the bias's leak diode of six units of the same device (design note Beta-multiplier bias, Leak gate). Until this change the leak was one such unit on a diode of 22. The stack carries about the leak output over 20, and it takes far less area in the bias, whose diode shrinks from 22 units to six. The threshold is two diode-connected nfets of W 3 um, L 1 um in series, fed by the bias's threshold output. The figures below come from benches/neuron_parts.sp, which holds vmem at 0.4 V and reads the threshold, the net charging current with 1 nA in, and the leak with no input, by `signoff sim signoff/lif_neuron.toml neuron_parts --schematic --corner C`. The earlier figures are the same run on the design before the stack (its netlists at the commit that precedes it), made on the same day.
 
-| corner | threshold | leak | net charging current, 1 nA in |
-| --- | --- | --- | --- |
-| tt, 1.8 V, 27 C | 0.793 V | 118.3 pA | 0.891 nA |
-| ss, 1.71 V, 0 C | 0.887 V | 92.3 pA | 0.915 nA |
-| ff, 1.89 V, 85 C | 0.628 V | 171.3 pA | 0.839 nA |
-| sf, 1.8 V, 27 C | 0.727 V | 118.7 pA | 0.890 nA |
-| fs, 1.8 V, 27 C | 0.860 V | 118.1 pA | 0.891 nA |
+| corner | threshold | leak, stack | leak, one unit before | net charging current, 1 nA in | before |
+| --- | --- | --- | --- | --- | --- |
+| tt, 1.8 V, 27 C | 0.793 V | 129.5 pA | 118.3 pA | 0.879 nA | 0.891 nA |
+| ss, 1.71 V, 0 C | 0.887 V | 100.3 pA | 92.3 pA | 0.907 nA | 0.915 nA |
+| ff, 1.89 V, 85 C | 0.628 V | 190.4 pA | 170.7 pA | 0.820 nA | 0.839 nA |
+| sf, 1.8 V, 27 C | 0.727 V | 129.9 pA | 118.7 pA | 0.878 nA | 0.890 nA |
+| fs, 1.8 V, 27 C | 0.860 V | 129.3 pA | 118.1 pA | 0.880 nA | 0.891 nA |
 
-The lowest leak, 92.3 pA at ss, is above the 65 pA floor. The bias's own row holds its leak figure (a leak device with its drain at 0.2 V) at every corner after extraction. With mismatch at fs, 0 C, 1.71 V on the high sheet with the card's temperature coefficient, 5 of 80 samples fall under 65 pA (design note Beta-multiplier bias, Known weaknesses).
+The lowest leak, 100.3 pA at ss, is above the 65 pA floor. At 0.4 V the stack carries 9% to 12% more than the single unit did, because six diode units over a stack of four give the output over about 20 where 22 units gave it over 22. The bias's own row measures the same stack with its drain at 0.2 V, at every corner after extraction. With mismatch at fs, 0 C, 1.71 V on the high sheet with the card's temperature coefficient, the lowest of 80 samples is 70.8 pA (design note Beta-multiplier bias, Leak gate).
 
 ## Timer
 
@@ -59,44 +59,52 @@ The timer capacitor is a 6 um x 6 um MIM, 75.7 fF at tt, 87.0 fF at ss and 65.3 
 
 | corner | spike width, nominal | narrowest over 30 samples | C V_trip / I_timer |
 | --- | --- | --- | --- |
-| tt | 22.5 us | 17.3 us | 20.0 us |
-| ss | 30.7 us | 25.8 us | 29.4 us |
-| ff | 16.5 us | 12.6 us | 12.2 us |
-| sf | 21.8 us | 16.1 us | 20.1 us |
-| fs | 24.2 us | 21.4 us | 19.9 us |
+| tt | 22.6 us | 18.1 us | 20.0 us |
+| ss | 33.7 us | 25.9 us | 29.4 us |
+| ff | 16.5 us | 13.1 us | 12.2 us |
+| sf | 20.8 us | 17.1 us | 20.1 us |
+| fs | 24.1 us | 20.9 us | 19.9 us |
 
-The bias review found the timer current rising to 4.14 nA at ff with the card's temperature coefficient on the resistor, which ngspice does not apply, and to 5.07 nA at the worst of 40 mismatch seeds (design review, B6). The ff samples above already carry their own mismatch, and the card's coefficient would shorten them by 3.64/4.14, which puts the narrowest ff sample at about 11.1 us. Scaled to 5.07 nA, the nominal ff width becomes 11.8 us. Both are above the 10 us that the plan asks, and both scalings are pessimistic, because the comparator's fall does not scale with the timer current. The widths at a 5 us maximum step are read to within a few microseconds, because the step sets where the timer's ramp is sampled. At a 0.5 us step the nominal tt width is 26.2 us.
+The widths are from the runs of the table under Rows on the schematic, with the leak stack. The single unit gave the same widths within 1 us.
+
+The bias review found the timer current rising to 4.14 nA at ff with the card's temperature coefficient on the resistor, which ngspice does not apply, and to 5.07 nA at the worst of 40 mismatch seeds (design review, B6). The ff samples above already carry their own mismatch, and the card's coefficient would shorten them by 3.64/4.14, which puts the narrowest ff sample at about 11.5 us. Scaled to 5.07 nA, the nominal ff width becomes 11.9 us. Both are above the 10 us that the plan asks, and both scalings are pessimistic, because the comparator's fall does not scale with the timer current. The widths at a 5 us maximum step are read to within a few microseconds, because the step sets where the timer's ramp is sampled. At a 0.5 us step the nominal tt width was 26.2 us with the single leak unit (not run again with the stack).
 
 ## Rows on the schematic
 
 The benches are benches/firing.sp, benches/startup.sp and benches/recovery.sp. Each writes vmem and spike (and the start-up bench each supply) with wrdata into its run folder, and the spike counter (`python -m ellnoisesizer.spikes`, the bench's post script) prints the figures. A spike counts only where the spike port rises above 0.9 VDD and vmem then falls below 0.1 V before the next rise, so a neuron that hangs near its threshold prints no rate and one that rests high prints no spikes. The firing bench prints the rate over the first three whole periods from rest (rate_hz), the start-up bench the rate after a 10 us ramp, after a 10 ms ramp and after a power cycle (on for 1 ms, at 0 V for 1 ms, then a 10 ms ramp), each over the first three whole periods after its own supply is up, and rate_ratio twice (slow over fast, cycle over fast). signoff judges both printed ratios. Every transient but recovery starts from `.ic v(vmem)=0` without uic, where the .op has the latch cleared, and recovery starts from `.ic v(vmem)={vdd}`.
 
-The figures are from `signoff sim signoff/lif_neuron.toml firing startup recovery neuron_parts --schematic --corner C`, once for each corner (`make neuron-sim` runs the same). signoff draws the 30 mismatch samples of the spread row at every corner. The rates are from the same command with `--samples 0`.
+The figures are from `signoff sim signoff/lif_neuron.toml firing startup recovery neuron_parts noise power --schematic --corner C`, once for each corner (`make neuron-sim` runs the same). signoff draws the 30 mismatch samples of the spread row at every corner. The nominal rates are from `signoff sim signoff/lif_neuron.toml firing --schematic --samples 0 --corner C`. Each row has the figure with the leak stack and, below it, the same runs on the design before the stack (one leak unit on a 22-unit diode, its netlists at the commit that precedes the change), made on the same day with the same signoff. The samples' draws differ between the two, because the bias lost 38 devices, the neuron gained three and each instance takes its own draw.
 
-| row | limit | tt | ss | ff | sf | fs |
-| --- | --- | --- | --- | --- | --- | --- |
-| firing_rate_spread, sigma/mean of 30 samples | at most 0.10 | 0.0349 | 0.0310 | 0.0442 | 0.0354 | 0.0344 |
-| rate at 1 nA, nominal | | 1065.0 Hz | 871.4 Hz | 1427.8 Hz | 1159.0 Hz | 985.1 Hz |
-| bias_startup, rate_ratio (slow, cycle) | 0.9 to 1.1 | 0.9992, 0.9986 | 1.0002, 1.0017 | 1.0003, 1.0000 | 0.9997, 1.0003 | 1.0006, 1.0000 |
-| reset_recovery, spikes in 5 ms | at least 2 | 5 | 4 | 7 | 5 | 4 |
+| row | limit | design | tt | ss | ff | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| firing_rate_spread, sigma/mean of 30 samples | at most 0.10 | stack | 0.0273 | 0.0250 | 0.0348 | 0.0279 | 0.0273 |
+| | | one unit | 0.0277 | 0.0253 | 0.0336 | 0.0282 | 0.0272 |
+| rate at 1 nA, nominal | | stack | 1051.1 Hz | 863.1 Hz | 1395.9 Hz | 1145.9 Hz | 973.7 Hz |
+| | | one unit | 1063.5 Hz | 871.0 Hz | 1428.0 Hz | 1160.4 Hz | 985.8 Hz |
+| bias_startup, rate_ratio (both ratios) | 0.9 to 1.1 | stack | 0.9992 to 1.0002 | 0.9999 to 1.0029 | 0.9998 to 1.0001 | 1.0000 to 1.0003 | 1.0001 to 1.0007 |
+| | | one unit | 1.0003 to 1.0004 | 0.9996 to 0.9999 | 0.9997 to 1.0007 | 0.9993 to 0.9999 | 0.9996 to 0.9999 |
+| reset_recovery, spikes in 5 ms | at least 2 | stack | 5 | 4 | 6 | 5 | 4 |
+| | | one unit | 5 | 4 | 7 | 5 | 4 |
 
-The worst figures are 4.42% spread at ff, a ratio of 0.9986 at tt and 4 spikes at ss and fs. At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the ratios are 1.0002 after the slow ramp and 0.9973 after the power cycle (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`). The extracted items of these rows stay pending until the neuron is drawn.
+Every row holds at every corner. The worst figures with the stack are 3.48% spread at ff, a ratio of 0.9992 at tt and 4 spikes at ss and fs. The stack's extra 9% to 12% of leak lowers the rate at 1 nA by 1% to 2%. The earlier version of this note gave 3.10% to 4.42% for the spread from an earlier sign-off run, whose draws the runs above do not repeat. At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the single unit gave ratios of 1.0002 after the slow ramp and 0.9973 after the power cycle (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`, not run again with the stack). The extracted items of these rows stay pending until the neuron is drawn.
 
 ## Membrane noise
 
-benches/noise.sp draws 50 pA out of syn_in, finds the operating point and runs `.noise` of vmem from 1 Hz to 10 kHz at 20 points a decade, with the input source as the reference. ngspice gives a current source no noise, so the figure is the neuron's own. With 50 pA in against a leak that can sink about 118 pA, the membrane rests 10 mV to 17 mV above ground, where the leak device's drain is under 4 UT and the device is in its linear region. That device's conductance there sets the membrane's pole. The post script (`python -m ellnoisesizer.spikes noise`) prints vmem_rms_mv only where the operating point has vmem under 0.2 V and the spike port under 0.1 VDD, and otherwise exits with an error, which voids the run. A neuron that settles with its membrane at the threshold and the reset switch half on is quiet too, and would otherwise pass the row (design review, C3). tests/test_spikes.py runs the bench on a stand-in whose membrane rests at 0.5 V and on one whose spike port rests high, and both are voided. The same stand-in at 0.5 V, put in place of the neuron's netlist in a scratch copy of the project, gave "the post of bench noise exited with 1" and no value in `signoff sim ... noise --schematic`. The bench's integral was checked on a stand-in of 1 GOhm and 1 pF, which gave 63.90 uV against 63.92 uV for kT/C over the band, so onoise_total is an rms voltage.
+benches/noise.sp draws 50 pA out of syn_in, finds the operating point and runs `.noise` of vmem from 1 Hz to 10 kHz at 20 points a decade, with the input source as the reference. ngspice gives a current source no noise, so the figure is the neuron's own. With 50 pA in against a leak that can sink about 129 pA, the membrane rests 11 mV to 19 mV above ground, where the leak stack's drain is under 4 UT and the stack is in its linear region. The stack's conductance there sets the membrane's pole. The post script (`python -m ellnoisesizer.spikes noise`) prints vmem_rms_mv only where the operating point has vmem under 0.2 V and the spike port under 0.1 VDD, and otherwise exits with an error, which voids the run. A neuron that settles with its membrane at the threshold and the reset switch half on is quiet too, and would otherwise pass the row (design review, C3). tests/test_spikes.py runs the bench on a stand-in whose membrane rests at 0.5 V and on one whose spike port rests high, and both are voided. The same stand-in at 0.5 V, put in place of the neuron's netlist in a scratch copy of the project, gave "the post of bench noise exited with 1" and no value in `signoff sim ... noise --schematic`. The bench's integral was checked on a stand-in of 1 GOhm and 1 pF, which gave 63.90 uV against 63.92 uV for kT/C over the band, so onoise_total is an rms voltage.
 
-| corner | membrane at rest | membrane_noise, vmem_rms_mv |
-| --- | --- | --- |
-| tt | 13.2 mV | 0.0797 mV |
-| ss | 17.3 mV | 0.0852 mV |
-| ff | 9.7 mV | 0.0796 mV |
-| sf | 13.1 mV | 0.0795 mV |
-| fs | 13.2 mV | 0.0798 mV |
+| corner | membrane at rest | membrane_noise, vmem_rms_mv | at rest, one unit | vmem_rms_mv, one unit |
+| --- | --- | --- | --- | --- |
+| tt | 14.9 mV | 0.0755 mV | 13.2 mV | 0.0797 mV |
+| ss | 19.3 mV | 0.0790 mV | 17.3 mV | 0.0852 mV |
+| ff | 11.0 mV | 0.0763 mV | 9.7 mV | 0.0797 mV |
+| sf | 14.9 mV | 0.0753 mV | 13.1 mV | 0.0795 mV |
+| fs | 15.0 mV | 0.0756 mV | 13.2 mV | 0.0798 mV |
 
-The figures are from `signoff sim signoff/lif_neuron.toml noise power --schematic --samples 0`. The worst is 0.0852 mV at ss, a twelfth of the 1 mV limit.
+The figures are from the runs of the table under Rows on the schematic. The worst is 0.0790 mV at ss, under a twelfth of the 1 mV limit. With the stack the membrane rests 1.3 mV to 2.0 mV higher and its noise is 4% to 7% lower. The hand calculation below was made for the single unit and has not been redone for the stack, so the change is not broken down here.
 
 ### Noise by hand
+
+This calculation was made for the single leak unit on its 22-unit diode, against that design's simulated figures, and has not been redone for the stack.
 
 The mean square is the integral from 1 Hz to 10 kHz of the current noise into vmem over |g + j 2 pi f C|^2. g is the leak device's conductance at rest, its reverse current over UT in weak inversion: with I_sat = I / (1 - exp(-VDS/UT)) = 127.1 pA at tt this is 2.95 nS, against 3.03 nS from the admittance of vmem in an AC run. C is the MIM's committed fit plus 30 fF of gates and drains on vmem (the AC run's capacitance less the MIM model's own), 1012 fF at tt, so the pole is at 477 Hz. Every noise density comes from the committed fits (design note Device layer), at the gate voltage where the EKV fit carries the simulated current. The thermal part is theta times 4kT mu Q_INV / L^2, and the flicker part is read from the flicker table. The fits are made at tt only, so ss and ff use the tt tables with their own currents and temperature.
 
@@ -120,25 +128,27 @@ ngspice's own per-device figures (the noise2 plot of a run with one summary poin
 
 benches/power.sp sets its input for 100 Hz and then averages the supply current over one whole period. A neuron's period is the charge to its trip over its net charging current, plus the comparator's delay and the spike's width, so the bench finds these in three steps:
 
-1. Operating points with the membrane held through a 1 ohm resistor give the threshold, then the leak with no input at half the threshold, where a ramp is halfway, and the net charging current at each calibration input.
+1. Operating points with the membrane held through a 1 ohm resistor give the threshold, then the leak with no input at half the threshold, where a ramp is halfway, and the net charging current at each calibration input. The net current is read at 0.1, 0.3, 0.5, 0.7 and 0.9 of the threshold, and their harmonic mean is taken, because the ramp's duration is the charge times the mean of one over the net current along it.
 2. Two calibrations, at 1 nA and 0.5 nA, each start from a membrane at 0.8 of the threshold and time two spikes and the first one's width. From the two ramps (from the end of a spike to the next spike) and their net currents, ramp = Q / net + delay gives the charge Q and the delay.
-3. The net current that makes the ramp fill 10 ms less the width and the delay sets the input, through the gain of the mirror and the leak read in step 1, with one correction from an operating point at that input.
+3. The net current that makes the ramp fill 10 ms less the width and the delay sets the input, through the gain of the mirror and the leak read in step 1, with one correction from the same five operating points at that input.
 
-The final transient starts from a membrane at 0.8 of the threshold and runs past the second spike. The post script (`python -m ellnoisesizer.spikes power`) counts spikes as the firing bench does and averages -i(vdd) from the first spike to the second, so the figure holds exactly one spike, its crowbar charge and one ramp. The supply source feeds both sides of the mirror, so the input current is counted twice, once through the synapse's diode and once into the membrane. For the transients the holding resistor is set to 1e15 ohm, which puts under 1 fA into the membrane. tests/test_spikes.py runs the bench on a stand-in with a 1:1 mirror, a 100 pA leak, a reset from 0.8 V to 0.05 V and 30 nA drawn from vdd: it fires at 99.6 Hz and draws 30.349 nA, where the hand figure is 30 nA plus twice 175 pA.
+The final transient starts from a membrane at 0.8 of the threshold and runs past the second spike. The post script (`python -m ellnoisesizer.spikes power`) counts spikes as the firing bench does and averages -i(vdd) from the first spike to the second, so the figure holds exactly one spike, its crowbar charge and one ramp. The supply source feeds both sides of the mirror, so the input current is counted twice, once through the synapse's diode and once into the membrane. For the transients the holding resistor is set to 1e15 ohm, which puts under 1 fA into the membrane. tests/test_spikes.py runs the bench on a stand-in with a 1:1 mirror, a 100 pA leak, a reset from 0.8 V to 0.05 V and 30 nA drawn from vdd: it fires at 99.0 Hz and draws 30.348 nA, where the hand figure is 30 nA plus twice 175 pA. A second stand-in has a leak of 60 pA plus 100 pA a volt, so that the net current falls from 115 pA to 35 pA along the ramp, and the bench sets it to 98.2 Hz. Read at half the threshold alone, as the bench did before, that stand-in ran so much slower than its calibration that the final transient held only one spike and the bench failed.
 
-A first version calibrated once, at 1 nA, with the membrane held at 0.4 V, and put the rate at 104.4 Hz at tt, because the comparator's delay carries more charge at the calibration's steeper ramp. A second calibration at 0.5 nA took the delay out (101.8 Hz at tt), but left 105.3 Hz at ff, outside the 95 Hz to 105 Hz of the rate row. There the net current is a quarter of the input, and the leak and net currents read at 0.4 V are not the ramp's mean (design review, K3). Holding the membrane at half the threshold brought every corner inside.
+A first version calibrated once, at 1 nA, with the membrane held at 0.4 V, and put the rate at 104.4 Hz at tt, because the comparator's delay carries more charge at the calibration's steeper ramp. A second calibration at 0.5 nA took the delay out (101.8 Hz at tt), but left 105.3 Hz at ff, outside the 95 Hz to 105 Hz of the rate row. There the net current is a quarter of the input, and the leak and net currents read at 0.4 V are not the ramp's mean (design review, K3). Holding the membrane at half the threshold brought every corner inside. With the leak stack the same bench gave 104.8 Hz at ff, 0.2 Hz inside the row, because the stack's leak at the bottom of the ramp, where it is not yet saturated, is further from its value at half the threshold. The harmonic mean over five points along the ramp put every corner between 100.5 Hz and 101.5 Hz and moved the supply current by under 0.4%.
 
-| corner | input for 100 Hz | supply_current_rate, rate_hz | supply_current, idd_avg_na | charge to the trip | delay |
-| --- | --- | --- | --- | --- | --- |
-| tt | 195.9 pA | 101.75 Hz | 35.65 nA | 792.0 fC | 25.9 us |
-| ss | 191.4 pA | 101.06 Hz | 27.72 nA | 995.8 fC | 24.4 us |
-| ff | 222.8 pA | 103.59 Hz | 52.11 nA | 550.1 fC | 29.7 us |
-| sf | 189.3 pA | 102.06 Hz | 35.69 nA | 725.4 fC | 25.5 us |
-| fs | 202.6 pA | 101.48 Hz | 36.09 nA | 858.7 fC | 26.1 us |
+| corner | input for 100 Hz | supply_current_rate, rate_hz | supply_current, idd_avg_na | charge to the trip | delay | rate_hz, one unit | idd_avg_na, one unit |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 206.1 pA | 101.44 Hz | 36.00 nA | 793.0 fC | 26.4 us | 101.70 Hz | 35.65 nA |
+| ss | 198.6 pA | 101.12 Hz | 27.70 nA | 996.2 fC | 24.9 us | 101.06 Hz | 27.69 nA |
+| ff | 239.6 pA | 100.53 Hz | 51.81 nA | 556.8 fC | 25.1 us | 103.60 Hz | 52.61 nA |
+| sf | 199.6 pA | 101.53 Hz | 35.82 nA | 727.5 fC | 25.0 us | 102.08 Hz | 35.81 nA |
+| fs | 212.8 pA | 101.38 Hz | 35.71 nA | 858.9 fC | 27.1 us | 101.46 Hz | 35.65 nA |
 
-The figures are from the same command as the noise table. The worst supply current is 52.1 nA at ff, against the 100 nA limit, and the rates lie between 101.1 Hz and 103.6 Hz. As a check of the calibration, the charge to the trip comes out near C times the threshold, 792 fC at tt against 802 fC for the MIM and the other 30 fF on vmem at 0.793 V, and the delay near the comparator's 23.3 us at the bias's 2.57 nA (Period by hand).
+The figures are from `signoff sim signoff/lif_neuron.toml power --schematic --corner C` with the leak stack and the bench as described above. The last two columns are the single unit on the earlier bench, from the runs of the table under Rows on the schematic. The worst supply current is 51.8 nA at ff, against the 100 nA limit, and the rates lie between 100.5 Hz and 101.5 Hz. The stack needs 7 pA to 17 pA more input for 100 Hz, which flows twice, so the supply current moves by under 0.4 nA at four corners. At ff it is 0.8 nA lower than the single unit's on the earlier bench (52.61 nA at 103.6 Hz), of which the earlier bench's rate on the stack accounts for little (51.75 nA at 104.8 Hz), and the rest has not been broken down. As a check of the calibration, the charge to the trip comes out near C times the threshold, 793 fC at tt against 802 fC for the MIM and the other 30 fF on vmem at 0.793 V, and the delay near the comparator's 23.3 us at the bias's 2.57 nA (Period by hand).
 
 ### Supply current by hand
+
+This calculation was made for the single leak unit and the earlier bench, against that design's simulated figures, and has not been redone for the stack.
 
 The supply current is the sum of the blocks' steady draws during the ramp and the charge of each spike times the rate. The steady parts come from the cells' own design notes.
 
@@ -158,33 +168,31 @@ The supply current is the sum of the blocks' steady draws during the ramp and th
 
 The plan's budget of about 32 nA at tt and 55 nA at ff counted the comparator as its 5 nA tail. Charging the comparator at its full 8.5 nA for the whole ramp would put the hand figure 2.0 nA high at tt, and leaving out the input's second path 0.2 nA low. The simulated column is the bench's own figure. The 0.1 us column is the bench's deck with its final transient at a 0.1 us step, where the split supplies sum to the bench's figure within 0.01%.
 
-The resistor's card coefficient gives a second figure (design review, F5). The bias and the comparator scale as one over the resistance, by 1.0049 at tt, 0.937 at ss and 1.149 at ff, and the crowbar charges as its inverse, since a smaller current makes a slower edge. The bias with the card's coefficient is 49.8 nA at ff less its 4.16 nA timer branch. The same bench on a copy of the netlists with every resistor segment's length scaled by the card's factor gave the simulated figures below.
+The resistor's card coefficient gives a second figure (design review, F5). The bias and the comparator scale as one over the resistance, by 1.0049 at tt, 0.937 at ss and 1.149 at ff, and the crowbar charges as its inverse, since a smaller current makes a slower edge. The bias with the card's coefficient is 49.8 nA at ff less its 4.16 nA timer branch. The same bench on a copy of the netlists with every resistor segment's length scaled by the card's factor gave the simulated figures below. The stack's figures are from the bench as described above, and the single unit's from the earlier bench, with the hand figures made for the single unit.
 
-| corner | hand, card coefficient | simulated, card coefficient | at 0.1 us | simulated / hand | input for 100 Hz | rate_hz |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 35.65 nA | 36.17 nA | 35.80 nA | 1.015 | 196.5 pA | 101.74 Hz |
-| ss | 25.94 nA | 25.93 nA | 25.87 nA | 0.999 | 185.0 pA | 101.08 Hz |
-| ff | 58.22 nA | 59.94 nA | 59.08 nA | 1.030 | 248.7 pA | 103.28 Hz |
+| corner | simulated, card coefficient | input for 100 Hz | rate_hz | single unit, simulated | single unit, at 0.1 us | single unit, hand | simulated / hand, single unit |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 35.86 nA | 206.8 pA | 101.46 Hz | 36.17 nA | 35.80 nA | 35.65 nA | 1.015 |
+| ss | 25.95 nA | 191.9 pA | 101.23 Hz | 25.93 nA | 25.87 nA | 25.94 nA | 0.999 |
+| ff | 59.56 nA | 268.3 pA | 100.20 Hz | 59.94 nA | 59.08 nA | 58.22 nA | 1.030 |
 
-The worse of the two figures is 59.9 nA at ff, with the card's coefficient, against the 100 nA limit.
+The worse of the two figures is 59.6 nA at ff, with the card's coefficient, against the 100 nA limit.
 
 ## Corner crossings
 
-The firing, start-up, recovery and parts benches were run once at each of three crossings of process, supply and temperature on the schematic, with `signoff sim signoff/lif_neuron.toml firing startup recovery neuron_parts --schematic --corner C --at vdd=V --at temp=T --samples 0`. The passives stay at the process corner's own (signoff's --at sets only the deck's parameters), so transistors against passives are not crossed. Every row held.
+Every bench of the neuron was run once at each of three crossings of process, supply and temperature on the schematic with the leak stack, with `signoff sim signoff/lif_neuron.toml firing startup recovery neuron_parts noise power --schematic --corner C --at vdd=V --at temp=T --samples 0`. The passives stay at the process corner's own (signoff's --at sets only the deck's parameters), so transistors against passives are not crossed. Every row held. The single unit gave leaks of 167.6 pA, 127.9 pA and 123.7 pA at the three crossings, and held every row too.
 
 | process, supply, temperature | threshold | leak | rate | spike width | rate_ratio (slow, cycle) | spikes in 5 ms from the supply |
 | --- | --- | --- | --- | --- | --- | --- |
-| ff, 1.71 V, 85 C | 0.626 V | 167.6 pA | 1443.0 Hz | 14.8 us | 1.0003, 1.0014 | 7 |
-| ff, 1.89 V, 0 C | 0.835 V | 127.9 pA | 1134.9 Hz | 20.0 us | 1.0007, 0.9999 | 5 |
-| ss, 1.71 V, 85 C | 0.675 V | 123.7 pA | 1102.6 Hz | 24.5 us | 0.9996, 1.0002 | 5 |
-
-The noise and supply benches were run at the same crossings with `signoff sim signoff/lif_neuron.toml noise power --schematic --corner C --at vdd=V --at temp=T --samples 0`, and both rows held.
+| ff, 1.71 V, 85 C | 0.626 V | 186.3 pA | 1412.5 Hz | 14.2 us | 0.9995, 0.9996 | 7 |
+| ff, 1.89 V, 0 C | 0.835 V | 138.2 pA | 1121.2 Hz | 19.8 us | 1.0016, 1.0009 | 5 |
+| ss, 1.71 V, 85 C | 0.675 V | 138.8 pA | 1085.2 Hz | 23.3 us | 0.9995, 0.9997 | 5 |
 
 | process, supply, temperature | membrane at rest | vmem_rms_mv | input for 100 Hz | rate_hz | idd_avg_na |
 | --- | --- | --- | --- | --- | --- |
-| ff, 1.71 V, 85 C | 9.9 mV | 0.0801 mV | 219.4 pA | 103.52 Hz | 49.64 nA |
-| ff, 1.89 V, 0 C | 11.2 mV | 0.0768 mV | 200.0 pA | 101.69 Hz | 39.24 nA |
-| ss, 1.71 V, 85 C | 14.2 mV | 0.0807 mV | 197.0 pA | 102.43 Hz | 36.85 nA |
+| ff, 1.71 V, 85 C | 11.2 mV | 0.0767 mV | 235.9 pA | 100.47 Hz | 49.72 nA |
+| ff, 1.89 V, 0 C | 12.7 mV | 0.0728 mV | 209.4 pA | 101.62 Hz | 39.28 nA |
+| ss, 1.71 V, 85 C | 16.1 mV | 0.0767 mV | 210.2 pA | 101.03 Hz | 36.95 nA |
 
 ## Period by hand
 
@@ -202,7 +210,7 @@ with V_rest = 0 (the reset leaves the membrane within 2 mV of ground), I_in - I_
 | sf | 981.2 fF | 0.907 mV/us | 21.8 us | 19.7 mV | 823.3 us | 20.1 us | 843.4 us | 1185.7 Hz | 1159.0 Hz | 0.978 |
 | fs | 981.2 fF | 0.908 mV/us | 24.8 us | 22.5 mV | 971.1 us | 19.9 us | 991.0 us | 1009.1 Hz | 985.1 Hz | 0.976 |
 
-The simulation is 2% to 3% slower at every corner. About 2% is the capacitance on vmem besides the MIM, which the hand figure leaves out, and the rest is the timer's inverter gate. The trip excess alone moves the rate by 2.3% to 2.8%, so a swapped sense of the delay would show as well.
+The simulation is 2% to 3% slower at every corner. About 2% is the capacitance on vmem besides the MIM, which the hand figure leaves out, and the rest is the timer's inverter gate. The trip excess alone moves the rate by 2.3% to 2.8%, so a swapped sense of the delay would show as well. The table was made for the single leak unit, with that design's net currents and simulated rates. With the stack the net current falls by 0.9% to 2.3% and the simulated rate by the same amounts (0.9% to 2.2%, Rows on the schematic), as the period's form expects.
 
 ## Spread by hand
 
@@ -210,9 +218,9 @@ The rate is the net current over C (V_th + V_excess), so at tt each source of mi
 
 | source | sigma of the source | weight | sigma of the rate |
 | --- | --- | --- | --- |
-| synapse output at 1 nA | 2.74% (design note Mirror synapse, hand figure) | 1.008 nA / 0.891 nA | 3.10% |
-| leak: device against its 22-unit diode | 2.82 mV, 7.53% | 118 pA / 891 pA | |
-| leak: bias's two output units against the eight-unit pfet diode | 4.63 mV, 8.37% | | 1.50% (both leak terms) |
+| synapse output at 1 nA | 2.74% (design note Mirror synapse, hand figure) | 1.008 nA / 0.879 nA | 3.14% |
+| leak: stack of four against its six-unit diode, 2.764 mV a unit times sqrt(1/4 + 1/6) | 1.78 mV, 4.76% | 129.5 pA / 879 pA | |
+| leak: bias's two output units against the eight-unit pfet diode | 4.63 mV, 8.37% | | 1.42% (both leak terms) |
 | threshold: the stack's two nfets (W 3, L 1) | 3.13 mV | 1 / 814 mV | |
 | threshold: its bias current | 8.37%, 6.28 mV on the two diodes | | 0.86% (both threshold terms) |
 | comparator offset | 2.645 mV (design note Spike comparator, hand figure) | 1 / 814 mV | 0.32% |
@@ -220,7 +228,7 @@ The rate is the net current over C (V_th + V_excess), so at tt each source of mi
 | refractory time, with the timer current | 8.37% of 20 us | 1 / 917 us | 0.18% |
 | sum in quadrature | | | 3.58% |
 
-The simulated spread at tt is 3.49% over 30 samples, 0.975 of the hand figure. A sigma over 30 samples is uncertain by about 13%. The hand figure treats the bias's outputs as independent, although they share the pfet diode's error, so the leak and threshold terms are in fact partly correlated.
+With the single leak unit on its 22-unit diode the leak term was 2.82 mV (7.53%) and both leak terms 1.50% of the rate, and the sum was also 3.58%. The stack's smaller nfet term is offset by its larger share of the net current. The simulated spread at tt is 2.73% over 30 samples with the stack and 2.77% with the single unit, 0.76 and 0.77 of the hand figure. A sigma over 30 samples is uncertain by about 13%, and the synapse dominates the sum. Its own bench gives 1.77% over the same 30 samples on the schematic (`signoff sim signoff/lif_neuron.toml synapse --schematic --corner tt`) against 2.74% by hand, and with that figure in place of the hand one the sum is 2.66%. The hand figure treats the bias's outputs as independent, although they share the pfet diode's error, so the leak and threshold terms are in fact partly correlated.
 
 ## Time steps and CPU time
 
@@ -235,7 +243,7 @@ Every neuron bench runs with gear integration, chgtol = 1e-16 C and trtol = 3 at
 | noise | .op and 81 points of .noise | | | | 2.3 s | |
 | neuron_parts | two .op | | | | under 1 s | |
 
-The CPU times are on one thread at tt, each bench's run.sp run alone under ngspice with signoff's .spiceinit. The start-up bench's cost is set by trtol = 3 more than by the step: at trtol = 7 it took 106 s.
+The CPU times are on one thread at tt, each bench's run.sp run alone under ngspice with signoff's .spiceinit, with the single leak unit and the earlier form of the power bench. The start-up bench's cost is set by trtol = 3 more than by the step: at trtol = 7 it took 106 s. The power bench's harmonic mean over five points of the ramp adds twelve operating points, and on the netlist with the leak stack the bench now takes 29.8 s of CPU at tt against 21.6 s in its earlier form, about 40 s more a sign-off run over the five corners.
 
 A sign-off run holds the spread row's 30 firing samples at tt and one run of each other bench at each of the five corners. On the schematic that is about 1540 s of CPU (firing 291 s, start-up 1100 s, recovery 45 s, power 92 s, noise 12 s). `.ci/run` on a clean clone took 1907 s on two cores with these benches in it (SIGNOFF OPEN, the neuron's rows held on its schematic), against 1770 s before the power and noise benches.
 
@@ -252,6 +260,6 @@ The configuration extracts every cell with resistance and capacitance (parasitic
 ## Known weaknesses
 
 - The schematic netlists give no drain areas or perimeters, so the latch's and timer's nodes have only gate capacitance here. The benches' options (above) are set for these femtofarad nodes, and the layout will add capacitance.
-- The leak spreads with mismatch as listed in the design note Beta-multiplier bias (ellnoisesizer:neuron:leak_tracking). The comparator bias spreads too, up to 5.26 nA at ff, where the comparator still meets its offset rows (design note Spike comparator, Bias range).
+- The leak spreads with mismatch, mostly with the bias's reference, and the lowest of 80 samples on the high sheet with the card's coefficient at fs, 0 C, 1.71 V is 70.8 pA (design note Beta-multiplier bias, Leak gate). The comparator bias spreads too, up to 5.26 nA at ff, where the comparator still meets its offset rows (design note Spike comparator, Bias range).
 - The supply bench's 5 us step samples the comparator's output crowbar, about 0.85 us long, coarsely. The charge of one spike then moves from spike to spike (6.0 pC and 7.8 pC at tt against 2.9 pC at a 0.1 us step), and the bench's figure lies 0.1% (tt) to 1.3% (fs) above the same deck with its final transient at 0.1 us. The error is upward and far inside the row's margin, so the step stays (design review, K4).
 - Nothing here is judged after extraction yet. The neuron is not drawn, its area row is open, and its other rows are held on the schematic (signoff/pending).
