@@ -39,6 +39,9 @@ let leak_pa = leak * 1e12
 echo "leak_pa = $&leak_pa"
 * two calibrations, each the net current into the held membrane and then two spikes from a membrane
 * started at 0.8 of the threshold; the ramp from a spike's end to the next spike is Q / net + delay
+* The net current is the harmonic mean of five points along the ramp, since the ramp's time is the
+* charge times the mean of 1/net. The leak stack is not saturated at the ramp's foot, and one point
+* at half the threshold put the rate at 104.8 Hz at ff.
 set ihigh = 1n
 alterparam iin_set=$ihigh
 alterparam rhold=1
@@ -107,7 +110,7 @@ set net_target = "$&net_target"
 set gain = "$&gain"
 set iin_100 = "$&iin_100"
 set lead = "$&lead"
-* one correction from the held membrane at that input, for the mirror's and the leak's curvature
+* one correction from the same five points at that input, for the mirror's and the leak's curvature
 alterparam iin_set=$iin_100
 alterparam rhold=1
 set inverse = 0
