@@ -222,6 +222,18 @@ def test_picture_of_mirror(tmp_path):
     assert drawn > 0.05 * (picture.width() // 8) * (picture.height() // 8)
 
 
+def test_picture_follows_the_cells_shape():
+    from ellnoisesizer.layout.view import picture_size
+
+    # the mirror is 67.45 um x 5.5 um, the bias 47.41 um x 41.355 um and the comparator 17.77 um x 26.86 um
+    assert picture_size(67450, 5500) == (1600, 400)
+    assert picture_size(47410, 41355) == (1600, 1600)
+    assert picture_size(17770, 26860) == (1217, 1600)
+    assert picture_size(26860, 17770) == (1600, 1217)
+    with pytest.raises(LayoutError):
+        picture_size(0, 5500)
+
+
 # the drawn metal against the routed nets
 
 @pytest.mark.parametrize("pitch", ["0.2", "0.3"])

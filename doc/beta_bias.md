@@ -15,7 +15,7 @@ The bias cell (cell beta_bias) makes every bias current of the neuron from one r
 
 The neuron's leak is a stack of four nfet_01v8 units of W = 0.42 um, L = 10 um in series from the membrane to vss, all gated by leak_gate. The diode is six units of the same device in parallel, each with its gate and drain on leak_gate and its source and bulk on vss. The leak ratio is thus taken in two directions, six units up and four units down, and both ends use one unit geometry, so the stack tracks the diode over process, supply and temperature. A diode of wider, shorter units would not track, because a narrow, long nfet moves differently at the skewed corners (design review, B7).
 
-A stack in weak inversion is close to one device of four times the length, but not equal to it. In the kit the stack carries 1.19 to 1.23 times a unit's current over four at the same gate and drain voltage, because the lower units work at a few millivolts of drain voltage where DIBL and the body effect help them. With six diode units the leak is therefore about the leak output over 20 (128.7 pA at tt) and not over 24. The bias bench (benches/bias.sp) holds the same stack with its drain at 0.2 V, the membrane at rest, and its current is the leak figure of the bias_leak_floor row. tests/test_bias.py checks that the bench's stack is the neuron's (count, device and size), and that a copy of the bench with five units reads 0.81 times the leak of four, while a single unit on the same diode reads more than three times the stack's current. A bench that still measured one unit (about 423 pA at tt) would pass a stack that had fallen under 65 pA.
+A stack in weak inversion is close to one device of four times the length, but not equal to it. In the kit the stack carries 1.19 to 1.23 times a unit's current over four at the same gate and drain voltage, because the lower units work at a few millivolts of drain voltage where DIBL and the body effect help them. With six diode units the leak is therefore about the leak output over 20 (128.7 pA at tt) and not over 24. The count was settled by the tracking study below, run from a scratch script on copies of the sized netlist with five, six and seven diode units under the stack of four. Five units give 154.4 pA at tt and seven 110.3 pA, and at fs, 0 C, 1.71 V on the high sheet with the card's coefficient, the lowest condition, five give 110.7 pA, six 92.2 pA and seven 79.0 pA. Six keeps the leak near the earlier 116 pA at tt, so the net charging current and the rate move by 1% to 2%, and leaves about 40% above the 65 pA floor at the lowest condition before mismatch. The bias bench (benches/bias.sp) holds the same stack with its drain at 0.2 V, the membrane at rest, and its current is the leak figure of the bias_leak_floor row. tests/test_bias.py checks that the bench's stack is the neuron's (count, device and size), and that a copy of the bench with five units reads 0.81 times the leak of four, while a single unit on the same diode reads more than three times the stack's current. A bench that still measured one unit (about 423 pA at tt) would pass a stack that had fallen under 65 pA.
 
 The table is from `make leak` (`python -m ellnoisesizer.leak tracking`), which simulates the sized bias netlist with the neuron's stack read from its template, at the five corners and three crossings, with the stack's drain at 0.2 V and at 0.8 V. The card columns scale every resistor segment's length by the card's temperature coefficient, which ngspice does not apply to the body (design review, F5). The stack's diffusions carry no junction here, as in the schematic netlists.
 
