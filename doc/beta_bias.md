@@ -30,7 +30,7 @@ The table is from `make leak` (`python -m ellnoisesizer.leak tracking`), which s
 | fs, 1.71 V, 0 C, high sheet | 2.009 nA | 98.6 pA | 100.1 pA | 49.1e-3 | 49.8e-3 | 1.880 nA | 92.2 pA |
 | ff, 1.71 V, 85 C | 3.538 nA | 180.7 pA | 182.9 pA | 51.1e-3 | 51.7e-3 | 4.075 nA | 208.1 pA |
 
-The leak stays between 49.1e-3 and 51.7e-3 of the comparator bias, a spread of 5% over every condition and both drain voltages, against 44.7e-3 to 45.4e-3 for the earlier single unit on a 22-unit diode. The lowest leak is 92.2 pA, at fs, 0 C, 1.71 V on the high sheet with the card's coefficient. Between 0.2 V and 0.8 V on the drain the leak rises by 1.2% to 1.8%, so the stack is saturated over the membrane's working range. signoff's own run of the bias bench (`signoff sim signoff/lif_neuron.toml bias --schematic`) gives the same leak within 0.6% at every corner (128.7 pA at tt, 99.6 pA at ss, 185.9 pA at ff), the small difference coming from its own corner header.
+The leak stays between 49.1e-3 and 51.7e-3 of the comparator bias, a spread of 5% over every condition and both drain voltages, against 44.7e-3 to 45.4e-3 for the earlier single unit on a 22-unit diode. The lowest leak is 92.2 pA, at fs, 0 C, 1.71 V on the high sheet with the card's coefficient. Between 0.2 V and 0.8 V on the drain the leak rises by 1.2% to 1.8%, so the stack is saturated over the membrane's working range. signoff's own run of the bias bench (`signoff sim signoff/lif_neuron.toml bias --schematic`) gives the same leak within 0.7% at every corner (128.7 pA at tt, 99.6 pA at ss, 185.9 pA at ff), the small difference coming from its own corner header.
 
 In the drawn neuron the stack's inner nodes are shared diffusion strips, whose junctions leak to the substrate. The study gives each strip the diffusion that Magic extracts from the bias's diode rows (0.2436 um2 and 2 um of perimeter a strip). At ff, 85 C the three inner strips then sink 0.57 pA into the substrate, 0.3% of the 184.7 pA leak. The leak seen at the membrane rises by 0.29 pA and the current out of the stack's source falls by 0.24 pA, because the inner nodes sit 10 mV to 45 mV above vss, where the lower units carry a little less. The top strip's own junction adds 0.48 pA at the membrane. As a check, single units with the same diffusion held at the inner nodes' voltages (45.4 mV, 23.9 mV and 10.2 mV) sink 0.56 pA together. At tt and at the cold corners the junctions take under 0.02 pA.
 
