@@ -86,7 +86,7 @@ The figures are from `signoff sim signoff/lif_neuron.toml firing startup recover
 | reset_recovery, spikes in 5 ms | at least 2 | stack | 5 | 4 | 6 | 5 | 4 |
 | | | one unit | 5 | 4 | 7 | 5 | 4 |
 
-Every row holds at every corner. The worst figures with the stack are 3.48% spread at ff, a ratio of 0.9992 at tt and 4 spikes at ss and fs. The stack's extra 9% to 12% of leak lowers the rate at 1 nA by 1% to 2%. The earlier version of this note gave 3.10% to 4.42% for the spread and start-up ratios of 0.9986 to 1.0017, from earlier runs that the runs above on the design before the stack do not reproduce (2.53% to 3.36%, and 0.9993 to 1.0007). At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the single unit gave ratios of 1.0002 after the slow ramp and 0.9973 after the power cycle (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`, not run again with the stack). The extracted items of these rows stay pending until the neuron is drawn.
+Every row holds at every corner. The worst figures with the stack are 3.48% spread at ff, a ratio of 0.9992 at tt and 4 spikes at ss and fs. The stack's extra 9% to 12% of leak lowers the rate at 1 nA by 1% to 2%. The earlier version of this note gave 3.10% to 4.42% for the spread and start-up ratios of 0.9986 to 1.0017, from earlier runs that the runs above on the design before the stack do not reproduce (2.53% to 3.36%, and 0.9993 to 1.0007). At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the stack gives ratios of 0.9997 after the slow ramp and 0.9979 after the power cycle, and the single unit gave 1.0002 and 0.9973 (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`). The extracted items of these rows stay pending until the neuron is drawn.
 
 ## Membrane noise
 
