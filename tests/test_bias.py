@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CELLS, ROOT, bench_deck, figures
-from ellnoisesizer.leak import card_factor, leak_stack, neuron_stack, sheet_resistance
+from ellnoisesizer.leak import card_factor, leak_stack, neuron_stack, sheet_resistance, stack_lines
 from ellnoisesizer.ngspice import Job, run
 from ellnoisesizer.spec import corner, load_corners
 
@@ -25,17 +25,15 @@ def bias(tmp_path, corner: str, factor: float = 1.0, bench: str = "bias.sp") -> 
     return figures(run(Job("bias", bench_deck(bench, [text], corner), tmp_path / "run")))
 
 
-def bench_with_stack(units: int) -> str:
-    """benches/bias.sp with its leak stack redrawn at another count of units."""
+def deck_with_stack(units: int) -> str:
+    """The bias bench at tt on the template, with its leak stack at another count of the neuron's unit."""
     lines = BENCH.read_text().splitlines()
     kept = [line for line in lines if not line.startswith("xleak")]
     at = lines.index(next(line for line in lines if line.startswith("xleak")))
-    stack = []
-    for index in range(units):
-        top = "vmem" if index == 0 else f"xleak_{index}"
-        bottom = "0" if index == units - 1 else f"xleak_{index + 1}"
-        stack.append(f"xleak{index + 1} {top} leak_gate {bottom} 0 sky130_fd_pr__nfet_01v8 w=0.42 l=10")
-    return "\n".join(kept[:at] + stack + kept[at:]) + "\n"
+    stack = stack_lines(neuron_stack(ROOT)[:1] * units, "vmem", "0", "0")
+    bench = "\n".join(kept[:at] + stack + kept[at:]) + "\n"
+    deck = bench_deck("bias.sp", [TEMPLATE.read_text()])
+    return deck.replace(BENCH.read_text().split("\n", 1)[1], bench.split("\n", 1)[1])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -64,14 +62,12 @@ def test_bias_bench_holds_the_neurons_stack():
 
 def test_a_stack_of_five_reads_a_fifth_lower(tmp_path):
     # a stack carries about the harmonic sum of its units, so five units take 4/5 of four
-    text = TEMPLATE.read_text()
-    four = figures(run(Job("four", bench_deck("bias.sp", [text]), tmp_path / "four")))
-    deck = bench_deck("bias.sp", [text]).replace(BENCH.read_text().split("\n", 1)[1], bench_with_stack(5).split("\n", 1)[1])
-    five = figures(run(Job("five", deck, tmp_path / "five")))
+    assert deck_with_stack(4) == bench_deck("bias.sp", [TEMPLATE.read_text()])
+    four = figures(run(Job("four", deck_with_stack(4), tmp_path / "four")))
+    five = figures(run(Job("five", deck_with_stack(5), tmp_path / "five")))
     assert 0.76 < five["leak_pa"] / four["leak_pa"] < 0.84
     # one unit on the six-unit diode, as the bench read it before the stack, is over three times the stack
-    one = bench_deck("bias.sp", [text]).replace(BENCH.read_text().split("\n", 1)[1], bench_with_stack(1).split("\n", 1)[1])
-    single = figures(run(Job("one", one, tmp_path / "one")))
+    single = figures(run(Job("one", deck_with_stack(1), tmp_path / "one")))
     assert single["leak_pa"] > 3 * four["leak_pa"]
 
 

@@ -172,21 +172,14 @@ def sensed_bias(text: str) -> str:
 def deck(bias: str, units: list[Unit], condition: Corner, drain_v: float, factor: float = 1.0,
          seed: int | None = None, junctions: str = "none", gate_v: float | None = None) -> str:
     """The bias cell driving the stack at drain_v, with the stack's source and bulk read apart."""
-    body = [
-        "xdut vdd 0 ibias threshold leak_gate timer beta_bias",
-        *stack_lines(units, "top", "bottom", "well", junctions=junctions),
-        f"vtop top 0 {drain_v}",
-        "vbottom bottom 0 0",
-        "vwell well 0 0",
-        f"vdd vdd 0 {condition.vdd}",
-        "vcomparator ibias 0 0.6",
-        "vthreshold threshold 0 0.8",
-        "vtimer timer 0 0.9",
-    ]
-    if gate_v is not None:
+    stack = [*stack_lines(units, "top", "bottom", "well", junctions=junctions), f"vtop top 0 {drain_v}",
+             "vbottom bottom 0 0", "vwell well 0 0"]
+    if gate_v is None:
+        body = ["xdut vdd 0 ibias threshold leak_gate timer beta_bias", *stack, f"vdd vdd 0 {condition.vdd}",
+                "vcomparator ibias 0 0.6", "vthreshold threshold 0 0.8", "vtimer timer 0 0.9"]
+    else:
         # the stack alone on a fixed gate, for its gm/ID
-        body = [*stack_lines(units, "top", "bottom", "well", junctions=junctions), f"vtop top 0 {drain_v}",
-                "vbottom bottom 0 0", "vwell well 0 0", f"vgate {GATE} 0 {gate_v}"]
+        body = [*stack, f"vgate {GATE} 0 {gate_v}"]
     control = [".control", "set num_threads=1", "op",
                "let leak = -i(vtop) * 1e12", "let out = i(vbottom) * 1e12", "let junction = i(vwell) * 1e12",
                'echo "leak_pa = $&leak"', 'echo "source_pa = $&out"', 'echo "junction_pa = $&junction"']
@@ -246,11 +239,10 @@ def hand_sigma(sigma_pair_v: float, diode: int, stack: int, gm_over_id: float) -
     return gm_over_id * unit * math.sqrt(1.0 / diode + 1.0 / stack)
 
 
-# the conditions of the tracking table: the specification's five corners and two crossings
-CROSSINGS = [Corner("fs_cold_low_supply", "fs", 1.71, 0.0), Corner("fs_cold_high_sheet", "fs", 1.71, 0.0, "high", "high"),
-             Corner("ff_hot_low_supply", "ff", 1.71, 85.0, "low", "low")]
-DRAINS = (0.2, 0.8)
+# the conditions of the tracking table: the specification's five corners and three crossings
 MISMATCH = Corner("fs_cold_high_sheet", "fs", 1.71, 0.0, "high", "high")
+CROSSINGS = [Corner("fs_cold_low_supply", "fs", 1.71, 0.0), MISMATCH, Corner("ff_hot_low_supply", "ff", 1.71, 85.0, "low", "low")]
+DRAINS = (0.2, 0.8)
 SEEDS = range(1, 81)
 
 
