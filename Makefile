@@ -1,8 +1,8 @@
 # ellnoisesizer: sized netlists, layouts and sign-off of the neuron's cells
 
-CELLS := mirror_synapse spike_comparator beta_bias device_sampler resistor_sampler mim_sampler
+CELLS := mirror_synapse spike_comparator beta_bias device_sampler resistor_sampler mim_sampler lif_neuron
 # cells with a template and sizes but no floorplan yet, which have a netlist and no layout
-SCHEMATIC_CELLS := lif_neuron
+SCHEMATIC_CELLS :=
 CONFIG := signoff/lif_neuron.toml
 PYTHON ?= python3
 VENV := build/venv

@@ -8,8 +8,8 @@ from ellnoisesizer.spec import corner, load_corners
 TEMPLATE = CELLS / "beta_bias" / "template.spice"
 BENCH = ROOT / "benches" / "bias.sp"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-SEGMENT = 13.0
-SEGMENTS = 48
+SEGMENT = 15.99
+SEGMENTS = 39
 LEAK_FLOOR_PA = 65.0
 
 
@@ -72,7 +72,7 @@ def test_a_stack_of_five_reads_a_fifth_lower(tmp_path):
 
 
 def test_reference_at_tt_against_the_resistor(tmp_path):
-    # I_ref = UT ln(K) / R with K = 4 and R = 48 x 95.7 kOhm is 7.8 nA; the simulation reads about 1.3
+    # I_ref = UT ln(K) / R with K = 4 and R = 39 x 117.7 kOhm is 7.8 nA; the simulation reads about 1.3
     # times that (doc/beta_bias.md), inside a factor of 2 either way
     simulated = bias(tmp_path, "tt", bench="bias_internals.sp")
     resistor = SEGMENTS * (2000.0 * (SEGMENT - 0.0592) / (0.35 - 0.056 - 0.0672 * 0.34) + 2 * 188.2 / 1.6812)

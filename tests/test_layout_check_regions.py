@@ -137,12 +137,12 @@ def test_unit_moved_by_a_pitch(tmp_path, monkeypatch):
         return mos.MosRow(device, left.width, length, left.strips + right.strips[1:], left.gates + right.gates,
                           left.diffusion + right.diffusion, left.outline + right.outline)
 
-    def draw_block(canvas, block, pitch, column, base_row=0, capacitor=None):
+    def draw_block(canvas, block, pitch, column, base_row=0, capacitor=None, alone=False):
         if block.name != "bias":
-            return original_block(canvas, block, pitch, column, base_row, capacitor)
+            return original_block(canvas, block, pitch, column, base_row, capacitor, alone)
         monkeypatch.setattr(mos, "mos_row", widened)
         try:
-            return original_block(canvas, block, pitch, column, base_row, capacitor)
+            return original_block(canvas, block, pitch, column, base_row, capacitor, alone)
         finally:
             monkeypatch.setattr(mos, "mos_row", original_row)
     monkeypatch.setattr(cells, "draw_block", draw_block)

@@ -110,7 +110,7 @@ def test_bias_netlist_edits():
     assert diode_units(bias) == 6
     sensed = sensed_bias(bias)
     assert "vdiode leak_sense leak_gate 0" in sensed and diode_units(sensed) == 6
-    assert "l=13.8735" in scaled_bias(bias, 1.06719)
+    assert "l=17.0644" in scaled_bias(bias, 1.06719)
     with pytest.raises(LeakError):
         sensed_bias("\n".join(line for line in bias.splitlines() if "pfet" not in line))
     with pytest.raises(LeakError):

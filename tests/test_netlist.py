@@ -86,7 +86,7 @@ def test_template_runs_the_bench(tmp_path, cell):
     assert float(figures["iout_200p_na"]) == pytest.approx(0.2019, abs=0.001)
 
 
-# cells with a template and sizes but no floorplan
+# cells with a template and sizes but no floorplan, tried on a copy of the neuron's template without its floorplan
 
 def template_cell(tmp_path, edit=None):
     folder = tmp_path / "lif_neuron"
@@ -101,7 +101,8 @@ def template_cell(tmp_path, edit=None):
 
 
 def test_template_cell_keeps_every_statement_with_its_sizes(tmp_path):
-    write_netlist(CELLS / "lif_neuron" / "floorplan.toml", tmp_path / "lif_neuron.spice")
+    folder = template_cell(tmp_path)
+    write_netlist(folder / "floorplan.toml", tmp_path / "lif_neuron.spice")
     lines = (tmp_path / "lif_neuron.spice").read_text().splitlines()
     template = [line for line in (CELLS / "lif_neuron" / "template.spice").read_text().splitlines()
                 if line and not line.startswith(("*", "+", ".param"))]

@@ -1,6 +1,6 @@
 * beta-multiplier bias: K = 4 on res_xhigh_po_0p35, four diode pfets for start-up, 2.5 nA outputs and the leak gate
 .subckt beta_bias vdd vss ibias threshold leak_gate timer
-.param w_n=1 w_leak=0.42 l_leak=10 l_n=2 w_p=0.5 l_p=2 l_segment=13 w_start=0.42 l_start=1
+.param w_n=1 w_leak=0.42 l_leak=10 l_n=2 w_p=0.5 l_p=2 l_segment=15.99 w_start=0.42 l_start=1
 * nfet pair, M2 four times M1 with the resistor in its source
 XA1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
 XA2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w={w_n} l={l_n}
@@ -45,7 +45,7 @@ XJ3 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 XJ4 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 XJ5 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
 XJ6 leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w={w_leak} l={l_leak}
-* resistor, 48 segments in series
+* resistor, 39 segments in series
 XR1 rs r_1 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR2 r_1 r_2 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR3 r_2 r_3 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
@@ -84,16 +84,7 @@ XR35 r_34 r_35 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR36 r_35 r_36 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR37 r_36 r_37 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 XR38 r_37 r_38 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR39 r_38 r_39 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR40 r_39 r_40 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR41 r_40 r_41 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR42 r_41 r_42 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR43 r_42 r_43 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR44 r_43 r_44 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR45 r_44 r_45 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR46 r_45 r_46 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR47 r_46 r_47 vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
-XR48 r_47 vss vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
+XR39 r_38 vss vss sky130_fd_pr__res_xhigh_po_0p35 l={l_segment}
 * start-up: four diode pfets pull start up, the injector draws from pbias, a mirrored nfet pulls start down
 XF1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}
 XF2 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w={w_start} l={l_start}

@@ -11,9 +11,9 @@ from . import packing
 from . import rules as R
 from .canvas import Canvas, LayoutError, box, centred
 from .connectivity import check_drawn
-from .mim import draw_capacitor
+from .mim import draw_capacitor, draw_lone_capacitor
 from .mos import draw_group
-from .placement import Floorplan, Resistor, load_floorplan
+from .placement import Capacitor, Floorplan, Resistor, load_floorplan
 from .resistor import draw_resistor
 from .rings import RING_WIDTH, draw_rings, ring_gap, tap_bar
 from .router import Net, Pin, RouteError, check_connected, route
@@ -31,14 +31,20 @@ def um(value: float) -> int:
     return int(round(value * 1000))
 
 
-def draw_block(canvas: Canvas, block, pitch: int, column: int, base_row: int = 0, capacitor=None) -> Drawing:
-    """A group, or a resistor with the capacitor that stands over it, at its tracks."""
+def draw_block(canvas: Canvas, block, pitch: int, column: int, base_row: int = 0, capacitor=None,
+               alone: bool = False) -> Drawing:
+    """A group, a capacitor on its own, or a resistor with the capacitor that stands over it, at its tracks.
+
+    alone marks a capacitor whose met3 is the only met3 of its region (capacitor_alone).
+    """
+    if isinstance(block, Capacitor):
+        return draw_lone_capacitor(canvas, block, pitch, column, base_row, alone)
     if not isinstance(block, Resistor):
         return draw_group(canvas, block, pitch, column, base_row)
     width = round(RESISTORS[block.device].width_um * 1000)
     drawing = draw_resistor(canvas, block, width, pitch, column, base_row)
     if capacitor is not None:
-        plates = draw_capacitor(canvas, capacitor, drawing, pitch)
+        plates = draw_capacitor(canvas, capacitor, drawing, pitch, alone)
         drawing.fixed += plates.fixed
         for net, pins in plates.pins.items():
             for pin in pins:
@@ -55,18 +61,33 @@ def capacitor_of(floorplan: Floorplan, block):
     return floorplan.capacitor_over(whole(block).name)
 
 
+def capacitor_alone(floorplan: Floorplan, block) -> bool:
+    """Whether a block's capacitor is the only met3 of its region, in a cell whose pins are on met2.
+
+    Only a packed cell's regions are apart, so a capacitor in a cell of rows or tiers is never alone.
+    """
+    capacitor = block if isinstance(block, Capacitor) else capacitor_of(floorplan, block)
+    if capacitor is None or floorplan.pin_layer != "met2" or floorplan.regions is None \
+            or floorplan.regions.get("packer") != "grid":
+        return False
+    others = [other for other in floorplan.capacitors if other is not capacitor]
+    return all(packing.polarity(other) != packing.polarity(capacitor) for other in others)
+
+
 def whole(block):
     return getattr(block, "whole", None) or block
 
 
 def blocks(floorplan: Floorplan) -> list:
-    return floorplan.groups + [part for resistor in floorplan.resistors for part in resistor.sub_arrays()]
+    lone = [capacitor for capacitor in floorplan.capacitors if not capacitor.over]
+    return floorplan.groups + [part for resistor in floorplan.resistors for part in resistor.sub_arrays()] + lone
 
 
 def place(floorplan: Floorplan, pitch: int, channels: dict[int, int]) -> packing.Plan:
     """Each block's tracks, from the routing area it takes when drawn alone."""
     scratch = Canvas("scratch", floorplan.kit)
-    items = [packing.Item(block, draw_block(scratch, block, pitch, 0, 0, capacitor_of(floorplan, block)).area)
+    items = [packing.Item(block, draw_block(scratch, block, pitch, 0, 0, capacitor_of(floorplan, block),
+                                            capacitor_alone(floorplan, block)).area)
              for block in blocks(floorplan)]
     if floorplan.regions is None:
         return packing.tiers(floorplan, items, pitch)
@@ -79,7 +100,8 @@ def draw(canvas: Canvas, floorplan: Floorplan, plan: packing.Plan, pitch: int):
     drawings, rings, fixed = [], [], []
     for spot in plan.spots:
         block = spot.item.block
-        drawing = draw_block(canvas, block, pitch, spot.column, spot.base_row, capacitor_of(floorplan, block))
+        drawing = draw_block(canvas, block, pitch, spot.column, spot.base_row, capacitor_of(floorplan, block),
+                             capacitor_alone(floorplan, block))
         drawings.append((spot, drawing))
         fixed.extend(drawing.fixed)
     for ring_plan in plan.rings:
@@ -188,13 +210,16 @@ def widen(plan: packing.Plan, channels: dict[int, int], net: str, ports: dict):
             for channel in (index - 1, index):
                 if channel >= 0:
                     channels[channel] = channels.get(channel, 1) + 1
+    # blocks packed on the grid stand a number of tracks apart, which grows for every net that fails
+    if plan.packer == "grid":
+        channels["grid"] = channels.get("grid", packing.GRID_GAP) + 1
     if net in ports:
         last = len(plan.rows) - 1
         channels[last] = channels.get(last, 1) + 1
 
 
 def drawing_nets(block) -> set[str]:
-    if isinstance(block, Resistor):
+    if isinstance(block, (Resistor, Capacitor)):
         return set(block.ends)
     return {net for unit in block.units for net in (unit.gate, unit.drain, unit.source)}
 
@@ -234,6 +259,8 @@ def placement_record(floorplan: Floorplan, drawings, boundary: kdb.Box, grid: Gr
     units, segments, groups = [], [], []
     for spot, drawing in drawings:
         block = spot.item.block
+        if isinstance(block, Capacitor):
+            continue
         if isinstance(block, Resistor):
             nets = block.nets()
             segments.extend({"name": block.instance(segment.index), "resistor": whole(block).name,

@@ -48,7 +48,7 @@ def mim_capacitor(canvas: Canvas, capm: kdb.Box) -> Mim:
     return Mim(capm, bottom, top)
 
 
-def draw_capacitor(canvas: Canvas, capacitor, over, pitch: int) -> Drawing:
+def draw_capacitor(canvas: Canvas, capacitor, over, pitch: int, alone: bool = False) -> Drawing:
     """A capacitor centred over a resistor's drawn array, with a met2 pin for each plate.
 
     The capm covers the whole array, heads and joins included, by at least a track, so its edge
@@ -64,6 +64,24 @@ def draw_capacitor(canvas: Canvas, capacitor, over, pitch: int) -> Drawing:
         raise LayoutError(f"capacitor {capacitor.name} of {capacitor.width_nm / 1000:g} um x "
                           f"{capacitor.length_nm / 1000:g} um does not cover its resistor's array of "
                           f"{marker.width() / 1000:g} um x {marker.height() / 1000:g} um with a track to spare")
+    return plates(canvas, capacitor, capm, pitch, alone)
+
+
+def draw_lone_capacitor(canvas: Canvas, capacitor, pitch: int, column: int, base_row: int,
+                        alone: bool = False) -> Drawing:
+    """A capacitor over nothing but the substrate or the well, its capm's lower left corner at the given tracks."""
+    x, y = column * pitch, base_row * pitch
+    capm = box(x, y, x + capacitor.width_nm, y + capacitor.length_nm)
+    return plates(canvas, capacitor, capm, pitch, alone)
+
+
+def plates(canvas: Canvas, capacitor, capm: kdb.Box, pitch: int, alone: bool = False) -> Drawing:
+    """The plates and their tabs, in a routing area that keeps capm.11's distance to other met3.
+
+    A capacitor alone with its met3 in its region, in a cell whose pins are on met2, needs no such
+    distance, and its neighbours may come up to its bottom plate.
+    """
+    centre = capm.center()
     mim = mim_capacitor(canvas, capm)
     drawing = Drawing(parts=mim, keep_out=[capm])
     top_net, bottom_net = capacitor.ends
@@ -89,7 +107,7 @@ def draw_capacitor(canvas: Canvas, capacitor, over, pitch: int) -> Drawing:
     drawing.pin(top_net, Pin("met2", right, iy))
 
     # other met3, such as a port pin, keeps capm.11's distance
-    reach = R.CAPM_MET3_SPACE + pitch
+    reach = (R.MET3_ENCLOSE_CAPM if alone else R.CAPM_MET3_SPACE) + pitch
     drawing.area = capm.enlarged(reach, reach) + box(left * pitch - MET3_PAD // 2 - PAD_CLEARANCE, y,
                                                     x + MET3_PAD // 2 + PAD_CLEARANCE, y)
     return drawing

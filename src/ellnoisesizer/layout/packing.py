@@ -14,6 +14,8 @@ COARSE_TRIES = 64
 # LU.2 and LU.3 want every diffusion within 15 um of a tap's licon, less a margin for Magic's
 # growth in 0.84 um steps
 TAP_REACH = 14_000
+# free tracks around every block of a region packed on the track grid, before any net has failed
+GRID_GAP = 0
 
 
 @dataclass
@@ -54,6 +56,8 @@ class Bar:
     net: str
     bottom: int
     area: kdb.Box | None = None
+    # the bar under the n ring that taps the top of the nfet region
+    roof: bool = False
 
 
 @dataclass
@@ -69,6 +73,7 @@ class Plan:
     rows: list[list[Spot]] = field(default_factory=list)
     width: int = 0
     bars: list[Bar] = field(default_factory=list)
+    packer: str = "rows"
 
 
 def up(value: int, pitch: int) -> int:
@@ -123,7 +128,9 @@ def tiers(floorplan, items: list[Item], pitch: int) -> Plan:
 
 
 def polarity(block) -> str:
-    """'p' for a pfet group, which stands in the n-well region, and 'n' for the rest."""
+    """'p' for a pfet group or a capacitor over the well, which stand in the n-well region, and 'n' for the rest."""
+    if getattr(block, "well", False):
+        return "p"
     return DEVICES[block.device].polarity if block.device in DEVICES else "n"
 
 
@@ -190,6 +197,8 @@ def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] |
     upper = [item for item in items if polarity(item.block) == "p"]
     if width is None:
         width = choose_width(floorplan, items, pitch)
+    if floorplan.regions.get("packer") == "grid":
+        return grid_regions(floorplan, lower, upper, pitch, channels, width)
     plan = Plan(width=width)
     supply = [{"kind": "n", "net": floorplan.supply}]
     ground = [{"kind": "p", "net": floorplan.ground}]
@@ -207,8 +216,12 @@ def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] |
     if upper_rows:
         # the n ring and its well clear the channel above the last nfet row
         y = top + counts[len(lower_rows) - 1] * pitch + ring_thickness(supply) if lower_rows else 0
-        placed, top, upper_bars = stack(upper_rows, pitch, 0, y, counts[len(lower_rows):],
-                                        ("n", floorplan.supply) if wide else None)
+        placed, top, upper_bars = stack(upper_rows, pitch, 0, y, counts[len(lower_rows):])
+        # the n ring's bottom and top sides both tap the well, so a bar is needed only where the two
+        # lie more than twice the reach apart
+        if wide and top + counts[-1] * pitch - y + RING_WIDTH > 2 * TAP_REACH:
+            placed, top, upper_bars = stack(upper_rows, pitch, 0, y, counts[len(lower_rows):],
+                                            ("n", floorplan.supply))
         plan.rows.extend(placed)
         inner = union(spot.area for row in placed for spot in row)
         # the last row's channel runs under the ring's top side, where the port pins come down
@@ -228,6 +241,162 @@ def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] |
             strip.area = kdb.Box(span.left + RING_GAP, strip.bottom, span.right - RING_GAP, strip.bottom + RING_WIDTH)
             plan.bars.append(strip)
     return plan
+
+
+def grid_regions(floorplan, lower: list[Item], upper: list[Item], pitch: int, channels: dict,
+                 width: int) -> Plan:
+    """Both regions packed block by block on the track grid, each block at its lowest and then leftmost place.
+
+    The nfet region is one row of the plan and the pfet region another, so channels 0 and 1 are the
+    tracks under the n ring and under the top side of the outer ring. Every block keeps
+    channels["grid"] free tracks (GRID_GAP at first) to its neighbours. A p bar under the n ring taps
+    the top of the nfet region, so that region needs bars across it only when it is taller than
+    twice the latch-up reach, and the pfet region, tapped by both sides of its ring, likewise.
+    """
+    gap = channels.get("grid", GRID_GAP)
+    plan = Plan(width=width, packer="grid")
+    supply = [{"kind": "n", "net": floorplan.supply}]
+    ground = [{"kind": "p", "net": floorplan.ground}]
+
+    well = floorplan.regions.get("well_width")
+    if well is not None and lower and upper:
+        return beside_well(floorplan, lower, upper, pitch, channels, width, round(well * 1000), plan)
+    spots, top, bars = [], 0, []
+    if lower:
+        spots, top, bars = grid_fill(lower, width, pitch, gap, 0, ("p", floorplan.ground), channels.get(0, 1))
+        plan.rows.append(spots)
+    inner, upper_bars = None, []
+    if upper:
+        y = 0
+        if lower and upper:
+            # the roof bar, then the n ring and its well
+            centre = up(top + channels.get(0, 1) * pitch + RING_GAP + RING_WIDTH // 2, pitch) * pitch
+            bars.append(Bar("p", floorplan.ground, centre - RING_WIDTH // 2, roof=True))
+            y = centre + RING_WIDTH // 2 + ring_thickness(supply)
+        upper_spots, upper_top, upper_bars = grid_fill(upper, width, pitch, gap, y, ("n", floorplan.supply),
+                                                       channels.get(1, 1))
+        plan.rows.append(upper_spots)
+        inner = union(spot.area for spot in upper_spots)
+        inner.top = upper_top + channels.get(1, 1) * pitch
+        plan.rings.append(RingPlan(supply, inner))
+    plan.spots = [spot for row in plan.rows for spot in row]
+    outer = union([spot.area for spot in spots] +
+                  ([inner.enlarged(ring_thickness(supply), ring_thickness(supply))] if inner else []))
+    if not upper:
+        outer.top = top + channels.get(0, 1) * pitch
+    plan.rings.append(RingPlan(ground, outer))
+    plan.top_row = None
+    for bars_of, span in ((bars, outer), (upper_bars, inner)):
+        for strip in bars_of:
+            strip.area = kdb.Box(span.left + RING_GAP, strip.bottom, span.right - RING_GAP, strip.bottom + RING_WIDTH)
+            plan.bars.append(strip)
+    return plan
+
+
+def beside_well(floorplan, lower: list[Item], upper: list[Item], pitch: int, channels: dict, width: int,
+                well: int, plan: Plan) -> Plan:
+    """The nfet blocks in one band across the cell, a p bar over it, and over the bar the n-well region
+    at the left, well wide, with the nfet blocks that did not fit the band beside it.
+
+    The band's blocks are tapped by the outer ring under them and the bar over them, and the blocks
+    beside the well by the bar under them and the outer ring's top side.
+    """
+    gap = channels.get("grid", GRID_GAP)
+    supply = [{"kind": "n", "net": floorplan.supply}]
+    ground = [{"kind": "p", "net": floorplan.ground}]
+    below, above = channels.get(0, 1), channels.get(1, 1)
+    order = sorted(lower, key=lambda item: (-item.area.height(), -item.area.width(), item.name))
+    reach = (-RING_WIDTH // 2 + 2 * TAP_REACH - RING_WIDTH // 2 - RING_GAP - below * pitch) // pitch
+    spots, overflow = grid_band(order, width, pitch, gap, 0, reach)
+    if not spots:
+        raise LayoutError(f"{overflow[0].name}: no place within the latch-up reach of a tap")
+    top = max(spot.area.top for spot in spots)
+    centre = up(top + below * pitch + RING_GAP + RING_WIDTH // 2, pitch) * pitch
+    roof = Bar("p", floorplan.ground, centre - RING_WIDTH // 2, roof=True)
+
+    y = centre + RING_WIDTH // 2 + ring_thickness(supply)
+    upper_spots, upper_top, upper_bars = grid_fill(upper, well, pitch, gap, y, ("n", floorplan.supply), above)
+    inner = union(spot.area for spot in upper_spots)
+    inner.top = upper_top + above * pitch
+    ceiling = inner.top + ring_thickness(supply)
+    side = []
+    if overflow:
+        first = up(inner.right + ring_thickness(supply), pitch)
+        lowest = up(centre + RING_WIDTH // 2 + RING_GAP, pitch)
+        highest = min(ceiling, centre + 2 * TAP_REACH - RING_WIDTH // 2 - RING_GAP - above * pitch) // pitch
+        side, left = grid_band(overflow, width - first * pitch, pitch, gap, lowest, highest, first)
+        if left:
+            raise LayoutError(f"{left[0].name}: no room in the band or beside the well at a width of "
+                              f"{width / 1000:g} um")
+    plan.rows = [spots + side, upper_spots]
+    plan.spots = spots + side + upper_spots
+    plan.rings.append(RingPlan(supply, inner))
+    outer = union([spot.area for spot in spots + side] + [inner.enlarged(ring_thickness(supply),
+                                                                           ring_thickness(supply))])
+    outer.top = max(outer.top, max([spot.area.top + above * pitch for spot in side], default=outer.top))
+    plan.rings.append(RingPlan(ground, outer))
+    plan.top_row = None
+    for bars_of, span in (([roof], outer), (upper_bars, inner)):
+        for strip in bars_of:
+            strip.area = kdb.Box(span.left + RING_GAP, strip.bottom, span.right - RING_GAP, strip.bottom + RING_WIDTH)
+            plan.bars.append(strip)
+    return plan
+
+
+def grid_fill(items: list[Item], width: int, pitch: int, gap: int, y: int, rail: tuple[str, str],
+              channel: int) -> tuple[list[Spot], int, list[Bar]]:
+    """One region's blocks in bands from y upward; the spots, the top and the bars between the bands.
+
+    A band runs from one tap to the next, the first tap being the ring under the region and the
+    last the tap over it (a bar or the ring's top side). A block with diffusion must lie within
+    twice the reach of its band's lower tap, less the clearance to the tap above, so that every
+    point of it is within the reach of one of the two. Blocks that no longer fit start a new band
+    over a bar.
+    """
+    tap = y - RING_WIDTH // 2
+    remaining = sorted(items, key=lambda item: (-item.area.height(), -item.area.width(), item.name))
+    spots, bars = [], []
+    while remaining:
+        lowest = up(y, pitch)
+        highest = (tap + 2 * TAP_REACH - RING_WIDTH // 2 - RING_GAP - channel * pitch) // pitch
+        placed, remaining = grid_band(remaining, width, pitch, gap, lowest, highest)
+        if not placed:
+            raise LayoutError(f"{remaining[0].name}: no place within the latch-up reach of a tap")
+        spots.extend(placed)
+        if remaining:
+            top = max(spot.area.top for spot in placed)
+            centre = up(top + channel * pitch + RING_GAP + RING_WIDTH // 2, pitch) * pitch
+            bars.append(Bar(*rail, centre - RING_WIDTH // 2))
+            tap = centre
+            y = centre + RING_WIDTH // 2 + RING_GAP
+    return spots, max(spot.area.top for spot in spots), bars
+
+
+def grid_band(items: list[Item], width: int, pitch: int, gap: int, lowest: int,
+              highest: int, first: int = 0) -> tuple[list[Spot], list[Item]]:
+    """Blocks in the given order, each at the lowest and then leftmost free place of the grid of tracks
+    from track row lowest and track column first, keeping gap tracks to every other block; a block
+    with diffusion must end by track row highest. Returns the spots and the blocks that did not fit."""
+    columns = max([width // pitch] + [up(item.area.width(), pitch) + 1 for item in items])
+    rows = sum(up(item.area.height(), pitch) + 1 + gap for item in items) + 1
+    taken = [[False] * columns for _ in range(rows)]
+    spots, left = [], []
+    for item in items:
+        # the routing area stands off the tracks by the remainder of its corner
+        wide = up(item.area.left % pitch + item.area.width(), pitch)
+        tall = up(item.area.bottom % pitch + item.area.height(), pitch)
+        limit = highest - lowest - tall if hasattr(item.block, "units") else rows - tall
+        place = next(((x, row) for row in range(0, limit + 1) for x in range(columns - wide + 1)
+                      if not any(any(taken[index][max(0, x - gap):x + wide + gap])
+                                 for index in range(max(0, row - gap), min(rows, row + tall + gap)))), None)
+        if place is None:
+            left.append(item)
+            continue
+        x, row = place
+        for index in range(row, row + tall):
+            taken[index][x:x + wide] = [True] * wide
+        spots.append(Spot(item, first + x - item.area.left // pitch, lowest + row - item.area.bottom // pitch, pitch))
+    return spots, left
 
 
 def union(boxes) -> kdb.Box:

@@ -23,8 +23,8 @@ MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
 # gate pitches are rounded up to whole tracks, so a coarser grid only wastes area
 MAX_TRACK_PITCH = 2000
 TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "ground", "supply", "group",
-            "resistor", "regions", "capacitor"}
-REGION_KEYS = {"width"}
+            "resistor", "regions", "capacitor", "parts", "split"}
+REGION_KEYS = {"width", "packer", "well_width"}
 # a packing width below the widest group only wastes a try; above this it is a typing error
 MAX_REGION_WIDTH = 500.0
 GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "dummies", "devices",
@@ -32,7 +32,7 @@ GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bu
 DEVICE_KEYS = {"gate", "drain", "count"}
 RING_KEYS = {"kind", "net"}
 RESISTOR_KEYS = {"name", "device", "length", "segments", "ends", "bulk", "tier", "ring", "split"}
-CAPACITOR_KEYS = {"name", "device", "width", "length", "ends", "over"}
+CAPACITOR_KEYS = {"name", "device", "width", "length", "ends", "over", "well"}
 # .param pairs, and the names inside the braces of other template lines
 PARAM_PAIR = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s=]+)(?!\S)")
 PARAM_LIST = re.compile(rf"(?:\s*{PARAM_PAIR.pattern})+\s*")
@@ -62,7 +62,7 @@ def abba_sequence(counts: dict[str, int], rows: int = 1, dummies: bool = True) -
             raise FloorplanError(f"'{DUMMY}' is reserved for dummies")
         if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
             raise FloorplanError(f"device {name} has no units (count {count!r})")
-        if count % 2:
+        if count % 2 and (dummies or len(counts) == 2):
             raise FloorplanError(f"device {name} has an odd unit count ({count}); ABBA needs an even count")
     if rows not in (1, 2):
         raise FloorplanError(f"rows must be 1 or 2, got {rows}")
@@ -71,7 +71,7 @@ def abba_sequence(counts: dict[str, int], rows: int = 1, dummies: bool = True) -
                              "only a group of one device is drawn without them")
     names = list(counts)
     first = names[0]
-    if any(counts[name] % (2 * rows) for name in names):
+    if any(counts[name] % (2 * rows) for name in names) and (dummies or rows == 2):
         raise FloorplanError(f"unit counts {counts} do not fill {rows} rows of ABBA")
     if len(names) == 1:
         sequence = [[first] * (counts[first] // rows) for _ in range(rows)]
@@ -128,6 +128,8 @@ class Group:
     strips: list[list[str]] = field(default_factory=list)
     # false for a group of one device drawn without end dummies, whose outer strips carry its source
     dummies: bool = True
+    # the instance of another cell that the group was taken from, or "" for the cell's own
+    part: str = ""
 
     @property
     def width_um(self) -> float:
@@ -152,6 +154,7 @@ class Resistor:
     tier: int = 1
     # segments of each drawn part, in series from the first end, when the resistor is split
     split: list[int] = field(default_factory=list)
+    part: str = ""
 
     def nets(self) -> list[str]:
         """The net at each end of each segment, in series from the first end to the second."""
@@ -193,7 +196,7 @@ class SubArray(Resistor):
 
 @dataclass
 class Capacitor:
-    """A MIM capacitor standing over a resistor array, its top plate on the first end net."""
+    """A MIM capacitor, its top plate on the first end net, over a resistor array or on its own when over is ""."""
 
     name: str
     device: str
@@ -201,10 +204,26 @@ class Capacitor:
     length_nm: int
     ends: tuple[str, str]
     over: str
+    part: str = ""
+    rings: list[dict] = field(default_factory=list)
+    tier: int = 1
+    # a capacitor on its own may stand over the n-well, among the pfet groups
+    well: bool = False
 
     @property
     def instance(self) -> str:
         return f"{self.name}_C1"
+
+
+@dataclass
+class Part:
+    """Another cell's groups, resistors and capacitors drawn flat in this one, as its template instantiates it."""
+
+    instance: str
+    cell: str
+    nets: list[str]
+    # the template's instance line, which the sized netlist keeps
+    line: str
 
 
 @dataclass
@@ -222,6 +241,7 @@ class Floorplan:
     # None for a cell whose groups each keep their own rings
     regions: dict | None = None
     capacitors: list[Capacitor] = field(default_factory=list)
+    parts: list["Part"] = field(default_factory=list)
 
     def capacitor_over(self, resistor: str) -> Capacitor | None:
         return next((capacitor for capacitor in self.capacitors if capacitor.over == resistor), None)
@@ -333,13 +353,23 @@ def _size(table: dict, key: str, sizes: dict[str, float] | None, where: str) -> 
     return nm
 
 
-def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float] | None = None) -> Floorplan:
-    """A floorplan's topology, with its sizes taken by symbol from `sizes`."""
+def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float] | None = None,
+                    folder: Path | None = None) -> Floorplan:
+    """A floorplan's topology, with its sizes taken by symbol from `sizes`.
+
+    A floorplan with parts takes their groups from the floorplans of the cells that the template in
+    `folder` instantiates.
+    """
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise FloorplanError(f"{where}: not valid TOML ({error})") from None
     _check_keys(data, TOP_KEYS, where)
+    parts, owners = [], {}
+    if "parts" in data:
+        data, sizes, parts, owners = expand_parts(data, sizes, folder, where)
+    elif "split" in data:
+        raise FloorplanError(f"{where}: 'split' splits the resistors of parts, and the floorplan has no parts")
 
     kit = _require(data, "kit", str, where)
     if kit not in KITS:
@@ -408,7 +438,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
             source=terminals["source"], bulk=terminals["bulk"], dummy=terminals.get("dummy", ""),
             devices=devices, sequence=sequence,
             rings=_rings(table.get("ring", []), polarity, terminals["bulk"], place_name), tier=tier,
-            dummies=dummies)
+            dummies=dummies, part=owners.get(id(table), ""))
         try:
             groups.append(place(group))
         except FloorplanError as error:
@@ -439,7 +469,8 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
                                  f"to segments = {segments}, got {split!r}")
         # the body lies on field oxide over the substrate, so its one ring is a p ring on the bulk
         resistors.append(Resistor(name, device_name, length, segments, ends, bulk,
-                                  _rings(table.get("ring", []), "", bulk, place_name), tier, split))
+                                  _rings(table.get("ring", []), "", bulk, place_name), tier, split,
+                                  owners.get(id(table), "")))
     if not groups and not resistors:
         raise FloorplanError(f"{where}: no device group")
 
@@ -456,12 +487,24 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         if len(ends) != 2 or ends[0] == ends[1]:
             raise FloorplanError(f"{place_name}: 'ends' must name the top and the bottom plate's nets, got {ends!r}")
         ends = tuple(_name(end, "end net", place_name) for end in ends)
-        over = _require(table, "over", str, place_name)
-        if over not in [resistor.name for resistor in resistors]:
+        over = table.get("over", "")
+        if not isinstance(over, str):
+            raise FloorplanError(f"{place_name}: 'over' must name a resistor, got {over!r}")
+        if over and over not in [resistor.name for resistor in resistors]:
             raise FloorplanError(f"{place_name}: 'over' names '{over}', which is no resistor of the floorplan")
-        if over in [capacitor.over for capacitor in capacitors]:
+        if over and over in [capacitor.over for capacitor in capacitors]:
             raise FloorplanError(f"{place_name}: resistor '{over}' already has a capacitor over it")
-        capacitors.append(Capacitor(name, device_name, width, length, ends, over))
+        if not over and "regions" not in data:
+            raise FloorplanError(f"{place_name}: a capacitor over no resistor is packed as a block of its own, "
+                                 "which only a cell drawn in regions allows")
+        well = table.get("well", False)
+        if not isinstance(well, bool):
+            raise FloorplanError(f"{place_name}: well must be true or false, got {well!r}")
+        if well and over:
+            raise FloorplanError(f"{place_name}: a capacitor over resistor '{over}' stands in the p region, "
+                                 "not over the n-well")
+        capacitors.append(Capacitor(name, device_name, width, length, ends, over, owners.get(id(table), ""),
+                                    [{"kind": "p", "net": data.get("ground", "vss")}], well=well))
 
     regions = _regions(data, where)
     split = [resistor.name for resistor in resistors if len(resistor.split) > 1]
@@ -524,7 +567,125 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     for port in ports:
         if port not in used:
             raise FloorplanError(f"{where}: port '{port}' is on no device or ring")
-    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply, regions, capacitors)
+    for part in parts:
+        if part.cell.casefold() == cell.casefold():
+            raise FloorplanError(f"{where}: part {part.instance} is the cell itself")
+    return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply, regions, capacitors,
+                     parts)
+
+
+# a part's floorplan gives only its topology and sizes; the cell that draws it sets the rest
+PART_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "ground", "supply", "group",
+             "resistor", "regions", "capacitor"}
+
+
+def expand_parts(data: dict, sizes: dict[str, float] | None, folder: Path | None,
+                 where: str) -> tuple[dict, dict[str, float], list[Part], dict[int, str]]:
+    """The floorplan's tables with every part's groups, resistors and capacitors added under the part's names.
+
+    A part is an instance line of the cell's template. Its blocks are named INSTANCE_NAME, its ports
+    take the nets of the instance line, and its other nets become INSTANCE_NET, as a flattened netlist
+    names them. Its sizes come from its own sizes.toml under INSTANCE:SYMBOL.
+    """
+    names = data["parts"]
+    if not isinstance(names, list) or not names:
+        raise FloorplanError(f"{where}: 'parts' must list instances of the template, got {names!r}")
+    if folder is None:
+        raise FloorplanError(f"{where}: 'parts' needs the cell's template, and no folder was given")
+    template = folder / "template.spice"
+    if not template.is_file():
+        raise FloorplanError(f"{where}: 'parts' needs {template}, which is missing")
+    statements = spice_statements(read_text(template, FloorplanError), str(template))
+    merged = dict(data)
+    merged_sizes = dict(sizes or {})
+    for key in ("group", "resistor", "capacitor"):
+        merged[key] = list(_tables(data, key, where))
+    parts, seen, owners = [], set(), {}
+    for name in names:
+        _name(name, "part", where)
+        if name.casefold() in seen:
+            raise FloorplanError(f"{where}: 'parts' lists '{name}' twice")
+        seen.add(name.casefold())
+        line = next((statement for _, statement in statements if statement.split()[0].casefold() == name.casefold()),
+                    None)
+        if line is None or not name.lower().startswith("x"):
+            raise FloorplanError(f"{where}: part '{name}' is no subcircuit instance of {template}")
+        tokens = line.split()
+        if any("=" in token for token in tokens):
+            raise FloorplanError(f"{where}: part '{name}' has parameters on its line in {template}; a part takes "
+                                 "its sizes from its own sizes.toml")
+        cell, nets = tokens[-1], tokens[1:-1]
+        path = folder.parent / cell / "floorplan.toml"
+        if not path.is_file():
+            raise FloorplanError(f"{where}: part '{name}' is a {cell}, which has no floorplan ({path})")
+        try:
+            part = tomllib.loads(read_text(path, FloorplanError))
+        except tomllib.TOMLDecodeError as error:
+            raise FloorplanError(f"{path}: not valid TOML ({error})") from None
+        _check_keys(part, PART_KEYS, f"{path}, as part {name}")
+        ports = _require(part, "ports", list, str(path))
+        if len(ports) != len(nets):
+            raise FloorplanError(f"{where}: part '{name}' joins {len(nets)} nets, where {cell} has {len(ports)} "
+                                 f"ports ({' '.join(map(str, ports))})")
+        joined = dict(zip(ports, nets))
+
+        def net_of(net, joined=joined, name=name, path=path):
+            if not isinstance(net, str):
+                raise FloorplanError(f"{path}: net {net!r} is not a plain name")
+            return joined.get(net, f"{name}_{net}")
+
+        for rail in ("ground", "supply"):
+            default = "vss" if rail == "ground" else "vdd"
+            if net_of(part.get(rail, default)) != data.get(rail, default):
+                raise FloorplanError(f"{where}: part '{name}' has its {rail} on '{net_of(part.get(rail, default))}', "
+                                     f"where the cell's is '{data.get(rail, default)}'")
+        for symbol, value in load_sizes(path.parent).items():
+            merged_sizes[f"{name}:{symbol}"] = value
+
+        def renamed(table: dict, keys: tuple, name=name, net_of=net_of, path=path) -> dict:
+            if not isinstance(table, dict):
+                raise FloorplanError(f"{path}: a group, resistor or capacitor must be a table")
+            copy = dict(table)
+            owners[id(copy)] = name
+            copy["name"] = f"{name}_{table.get('name')}"
+            for key in keys:
+                if key in table:
+                    copy[key] = [net_of(net) for net in table[key]] if isinstance(table[key], list) \
+                        else net_of(table[key])
+            for key in ("width", "length"):
+                if isinstance(table.get(key), str):
+                    copy[key] = f"{name}:{table[key]}"
+            if isinstance(table.get("ring"), list):
+                copy["ring"] = [dict(ring, net=net_of(ring["net"])) if isinstance(ring, dict) and "net" in ring
+                                else ring for ring in table["ring"]]
+            return copy
+
+        for table in _tables(part, "group", str(path)):
+            copy = renamed(table, ("source", "bulk", "dummy"))
+            if isinstance(table.get("devices"), dict):
+                copy["devices"] = {letter: {key: net_of(value) if key in ("gate", "drain") else value
+                                            for key, value in spec.items()} if isinstance(spec, dict) else spec
+                                   for letter, spec in table["devices"].items()}
+            merged["group"].append(copy)
+        for table in _tables(part, "resistor", str(path)):
+            merged["resistor"].append(renamed(table, ("ends", "bulk")))
+        for table in _tables(part, "capacitor", str(path)):
+            copy = renamed(table, ("ends",))
+            if isinstance(table.get("over"), str):
+                copy["over"] = f"{name}_{table['over']}"
+            merged["capacitor"].append(copy)
+        parts.append(Part(name, cell, nets, line))
+
+    split = data.get("split", {})
+    if not isinstance(split, dict):
+        raise FloorplanError(f"{where}: 'split' must be a table of resistor names and segment counts")
+    resistors = {table.get("name"): table for table in merged["resistor"] if id(table) in owners}
+    for resistor, counts in split.items():
+        if resistor not in resistors:
+            raise FloorplanError(f"{where}: 'split' names '{resistor}', which is no resistor of a part")
+        resistors[resistor]["split"] = counts
+    merged.pop("split", None)
+    return merged, merged_sizes, parts, owners
 
 
 def _regions(data: dict, where: str) -> dict | None:
@@ -542,7 +703,18 @@ def _regions(data: dict, where: str) -> dict | None:
         if not 0 < width <= MAX_REGION_WIDTH:
             raise FloorplanError(f"{where}: regions: width = {width} um is outside 0 to {MAX_REGION_WIDTH:g} um")
         width = float(width)
-    return {"width": width}
+    packer = table.get("packer", "rows")
+    if packer not in ("rows", "grid"):
+        raise FloorplanError(f"{where}: regions: packer must be \"rows\" or \"grid\", got {packer!r}")
+    well = table.get("well_width")
+    if well is not None:
+        if packer != "grid" or width is None:
+            raise FloorplanError(f"{where}: regions: well_width needs packer = \"grid\" and a width")
+        if isinstance(well, bool) or not isinstance(well, (int, float)) or not 0 < well <= width:
+            raise FloorplanError(f"{where}: regions: well_width = {well!r} is not a width in um up to "
+                                 f"width = {width:g} um")
+        well = float(well)
+    return {"width": width, "packer": packer, "well_width": well}
 
 
 def _tables(data: dict, key: str, where: str) -> list:
@@ -677,4 +849,4 @@ def load_floorplan(path: str | Path) -> Floorplan:
     path = Path(path)
     if not path.is_file():
         raise FloorplanError(f"floorplan not found: {path}")
-    return parse_floorplan(read_text(path, FloorplanError), str(path), load_sizes(path.parent))
+    return parse_floorplan(read_text(path, FloorplanError), str(path), load_sizes(path.parent), path.parent)
