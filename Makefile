@@ -10,7 +10,7 @@ BIN := $(VENV)/bin
 # the working tree's own source, so that a patched copy of the project builds from its patch
 TOOL := PYTHONPATH=src $(BIN)/python -m ellnoisesizer
 
-.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout capacitance views extract sim neuron-sim leak signoff test bench-layout pending clean
+.PHONY: all install devices devices-check netlists rebuilt-netlists gds check-layout capacitance views extract neuron-rc sim neuron-sim leak signoff test bench-layout pending clean
 
 all: signoff
 
@@ -58,6 +58,10 @@ views: gds
 extract: gds
 	signoff extract $(CONFIG) --out build/extract --to build/extracted
 
+# the neuron's Magic-extracted netlist with wiring resistance, which sign-off does not simulate
+neuron-rc: gds
+	signoff extract $(CONFIG) lif_neuron -D neuron_parasitics=rc --out build/extract-neuron-rc --to build/extracted-neuron-rc
+
 sim: gds rebuilt-netlists
 	signoff sim $(CONFIG) synapse comparator comparator_timing --out build/sim
 
@@ -84,4 +88,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/netlists build/extract build/extracted build/extract-mim build/extracted-mim build/capacitance build/sim build/neuron-sim build/leak build/signoff build/devices build/devices-check
+	rm -rf build/gds build/netlists build/extract build/extracted build/extract-mim build/extracted-mim build/extract-neuron-rc build/extracted-neuron-rc build/capacitance build/sim build/neuron-sim build/leak build/signoff build/devices build/devices-check

@@ -258,9 +258,6 @@ def grid_regions(floorplan, lower: list[Item], upper: list[Item], pitch: int, ch
     supply = [{"kind": "n", "net": floorplan.supply}]
     ground = [{"kind": "p", "net": floorplan.ground}]
 
-    well = floorplan.regions.get("well_width")
-    if well is not None and lower and upper:
-        return beside_well(floorplan, lower, upper, pitch, channels, width, round(well * 1000), plan)
     spots, top, bars = [], 0, []
     if lower:
         spots, top, bars = grid_fill(lower, width, pitch, gap, 0, ("p", floorplan.ground), channels.get(0, 1))
@@ -290,57 +287,28 @@ def grid_regions(floorplan, lower: list[Item], upper: list[Item], pitch: int, ch
         for strip in bars_of:
             strip.area = kdb.Box(span.left + RING_GAP, strip.bottom, span.right - RING_GAP, strip.bottom + RING_WIDTH)
             plan.bars.append(strip)
+
+    # a block taller than a band can push the tap over it out of reach of the others
+    centres = [strip.bottom + RING_WIDTH // 2 for strip in bars]
+    lower_taps = [outer.bottom - RING_WIDTH // 2] + centres + ([] if upper else [outer.top + RING_WIDTH // 2])
+    checks = [(spots, lower_taps)]
+    if inner is not None:
+        checks.append((plan.rows[-1], [inner.bottom - RING_WIDTH // 2, inner.top + RING_WIDTH // 2] +
+                       [strip.bottom + RING_WIDTH // 2 for strip in upper_bars]))
+    for region, taps in checks:
+        for spot in region:
+            if not reached(spot, taps):
+                raise LayoutError(f"{spot.item.name}: its diffusion lies beyond the latch-up reach of every tap")
     return plan
 
 
-def beside_well(floorplan, lower: list[Item], upper: list[Item], pitch: int, channels: dict, width: int,
-                well: int, plan: Plan) -> Plan:
-    """The nfet blocks in one band across the cell, a p bar over it, and over the bar the n-well region
-    at the left, well wide, with the nfet blocks that did not fit the band beside it.
-
-    The band's blocks are tapped by the outer ring under them and the bar over them, and the blocks
-    beside the well by the bar under them and the outer ring's top side.
-    """
-    gap = channels.get("grid", GRID_GAP)
-    supply = [{"kind": "n", "net": floorplan.supply}]
-    ground = [{"kind": "p", "net": floorplan.ground}]
-    below, above = channels.get(0, 1), channels.get(1, 1)
-    order = sorted(lower, key=lambda item: (-item.area.height(), -item.area.width(), item.name))
-    reach = (-RING_WIDTH // 2 + 2 * TAP_REACH - RING_WIDTH // 2 - RING_GAP - below * pitch) // pitch
-    spots, overflow = grid_band(order, width, pitch, gap, 0, reach)
-    if not spots:
-        raise LayoutError(f"{overflow[0].name}: no place within the latch-up reach of a tap")
-    top = max(spot.area.top for spot in spots)
-    centre = up(top + below * pitch + RING_GAP + RING_WIDTH // 2, pitch) * pitch
-    roof = Bar("p", floorplan.ground, centre - RING_WIDTH // 2, roof=True)
-
-    y = centre + RING_WIDTH // 2 + ring_thickness(supply)
-    upper_spots, upper_top, upper_bars = grid_fill(upper, well, pitch, gap, y, ("n", floorplan.supply), above)
-    inner = union(spot.area for spot in upper_spots)
-    inner.top = upper_top + above * pitch
-    ceiling = inner.top + ring_thickness(supply)
-    side = []
-    if overflow:
-        first = up(inner.right + ring_thickness(supply), pitch)
-        lowest = up(centre + RING_WIDTH // 2 + RING_GAP, pitch)
-        highest = min(ceiling, centre + 2 * TAP_REACH - RING_WIDTH // 2 - RING_GAP - above * pitch) // pitch
-        side, left = grid_band(overflow, width - first * pitch, pitch, gap, lowest, highest, first)
-        if left:
-            raise LayoutError(f"{left[0].name}: no room in the band or beside the well at a width of "
-                              f"{width / 1000:g} um")
-    plan.rows = [spots + side, upper_spots]
-    plan.spots = spots + side + upper_spots
-    plan.rings.append(RingPlan(supply, inner))
-    outer = union([spot.area for spot in spots + side] + [inner.enlarged(ring_thickness(supply),
-                                                                           ring_thickness(supply))])
-    outer.top = max(outer.top, max([spot.area.top + above * pitch for spot in side], default=outer.top))
-    plan.rings.append(RingPlan(ground, outer))
-    plan.top_row = None
-    for bars_of, span in (([roof], outer), (upper_bars, inner)):
-        for strip in bars_of:
-            strip.area = kdb.Box(span.left + RING_GAP, strip.bottom, span.right - RING_GAP, strip.bottom + RING_WIDTH)
-            plan.bars.append(strip)
-    return plan
+def reached(spot: Spot, taps: list[int]) -> bool:
+    """Whether every point of a block with diffusion lies within the reach of a tap above or below it."""
+    if not hasattr(spot.item.block, "units"):
+        return True
+    area = spot.area
+    heights = list(range(area.bottom, area.top, max(1, area.height() // 16))) + [area.top]
+    return all(any(abs(y - tap) <= TAP_REACH for tap in taps) for y in heights)
 
 
 def grid_fill(items: list[Item], width: int, pitch: int, gap: int, y: int, rail: tuple[str, str],
@@ -373,10 +341,10 @@ def grid_fill(items: list[Item], width: int, pitch: int, gap: int, y: int, rail:
 
 
 def grid_band(items: list[Item], width: int, pitch: int, gap: int, lowest: int,
-              highest: int, first: int = 0) -> tuple[list[Spot], list[Item]]:
+              highest: int) -> tuple[list[Spot], list[Item]]:
     """Blocks in the given order, each at the lowest and then leftmost free place of the grid of tracks
-    from track row lowest and track column first, keeping gap tracks to every other block; a block
-    with diffusion must end by track row highest. Returns the spots and the blocks that did not fit."""
+    from track row lowest, keeping gap tracks to every other block; a block with diffusion must end
+    by track row highest. Returns the spots and the blocks that did not fit."""
     columns = max([width // pitch] + [up(item.area.width(), pitch) + 1 for item in items])
     rows = sum(up(item.area.height(), pitch) + 1 + gap for item in items) + 1
     taken = [[False] * columns for _ in range(rows)]
@@ -395,7 +363,7 @@ def grid_band(items: list[Item], width: int, pitch: int, gap: int, lowest: int,
         x, row = place
         for index in range(row, row + tall):
             taken[index][x:x + wide] = [True] * wide
-        spots.append(Spot(item, first + x - item.area.left // pitch, lowest + row - item.area.bottom // pitch, pitch))
+        spots.append(Spot(item, x - item.area.left // pitch, lowest + row - item.area.bottom // pitch, pitch))
     return spots, left
 
 

@@ -24,7 +24,7 @@ MIN_TRACK_PITCH = MET1_PAD + R.MET1_SPACE
 MAX_TRACK_PITCH = 2000
 TOP_KEYS = {"cell", "kit", "ports", "route_order", "track_pitch", "pin_layer", "ground", "supply", "group",
             "resistor", "regions", "capacitor", "parts", "split"}
-REGION_KEYS = {"width", "packer", "well_width"}
+REGION_KEYS = {"width", "packer"}
 # a packing width below the widest group only wastes a try; above this it is a typing error
 MAX_REGION_WIDTH = 500.0
 GROUP_KEYS = {"name", "device", "width", "length", "rows", "tier", "source", "bulk", "dummy", "dummies", "devices",
@@ -706,15 +706,7 @@ def _regions(data: dict, where: str) -> dict | None:
     packer = table.get("packer", "rows")
     if packer not in ("rows", "grid"):
         raise FloorplanError(f"{where}: regions: packer must be \"rows\" or \"grid\", got {packer!r}")
-    well = table.get("well_width")
-    if well is not None:
-        if packer != "grid" or width is None:
-            raise FloorplanError(f"{where}: regions: well_width needs packer = \"grid\" and a width")
-        if isinstance(well, bool) or not isinstance(well, (int, float)) or not 0 < well <= width:
-            raise FloorplanError(f"{where}: regions: well_width = {well!r} is not a width in um up to "
-                                 f"width = {width:g} um")
-        well = float(well)
-    return {"width": width, "packer": packer, "well_width": well}
+    return {"width": width, "packer": packer}
 
 
 def _tables(data: dict, key: str, where: str) -> list:
