@@ -326,7 +326,8 @@ def grid_fill(items: list[Item], width: int, pitch: int, gap: int, y: int, rail:
     spots, bars = [], []
     while remaining:
         lowest = up(y, pitch)
-        highest = (tap + 2 * TAP_REACH - RING_WIDTH // 2 - RING_GAP - channel * pitch) // pitch
+        # the tap over the band lands on the next track up, so one track is kept in hand
+        highest = (tap + 2 * TAP_REACH - RING_WIDTH // 2 - RING_GAP - (channel + 1) * pitch) // pitch
         placed, remaining = grid_band(remaining, width, pitch, gap, lowest, highest)
         if not placed:
             raise LayoutError(f"{remaining[0].name}: no place within the latch-up reach of a tap")

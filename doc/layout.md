@@ -16,7 +16,7 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | group.rows | 1, or 2 for ABBA over BAAB |
 | group.tier | 1 (default) for the lower line of groups, 2 for the line above the routing channel; refused in a cell drawn in regions |
 | group.source, group.bulk, group.dummy | the shared source net, the body net, and the net that ties every dummy's gate and outer strip |
-| group.dummies | true (default) for end dummies on every row, false for a group of one device drawn without them, which then takes no dummy net; refused on a group of two devices, and when it is not true or false |
+| group.dummies | true (default) for end dummies on every row, false for a group of one device drawn without them, which then takes no dummy net and may have an odd unit count, one included; refused on a group of two devices, and when it is not true or false |
 | group.devices.NAME | gate and drain nets and the unit count of each device (one or two devices per group, at most 64 units each) |
 | resistor.name, resistor.device | a resistor's name and its kind (res_xhigh_po_0p35) |
 | resistor.length, resistor.segments | the symbol of sizes.toml that gives one segment's body length in um (2 um to 100 um), and the number of segments in series (1 to 64, the same bound as the units of one device) |
@@ -25,9 +25,13 @@ Every cell is drawn by our own klayout.db code from three files in cells/CELL/. 
 | group.ring | rings from the inside out: an n ring (n+ tap in its own n-well) inside a p ring around pfets, a p ring (p+ tap in the substrate) alone around nfets; the innermost ring carries the group's bulk net |
 | ground, supply | the rails (vss and vdd unless given); every p ring, outer rings included, is on ground and every n ring on supply |
 | regions.width | present as `[regions]`, the cell is drawn in two regions (below); width is the packing width in um (0 to 500), chosen by the packer when left out |
+| regions.packer | "rows" (default) packs each region in rows by height, "grid" packs block by block on the track grid (below) |
+| parts | instances of the cell's template, such as `["xsyn", "xcmp", "xbias"]`, whose cells' groups, resistors and capacitors are drawn in this cell (Parts, below) |
+| split | a table that splits a part's resistor for this cell, for example `xbias_r = [24, 15]`; only with parts |
 | capacitor.name, capacitor.device | a MIM capacitor's name and its kind (cap_mim_m3_1) |
 | capacitor.width, capacitor.length | the symbols of sizes.toml that give the capm's sides in um (2 um to 30 um, the kit generator's range) |
-| capacitor.ends, capacitor.over | the top plate's net and the bottom plate's net, and the resistor that the capacitor stands over |
+| capacitor.ends, capacitor.over | the top plate's net and the bottom plate's net, and the resistor that the capacitor stands over; without over, the capacitor is a block of its own, only in a cell drawn in regions |
+| capacitor.well | true for a capacitor of its own that stands in the n-well region among the pfet groups (default false) |
 
 template.spice is read as SPICE reads it. A line that starts with `+` continues the line before, and symbols are compared without case. Every `.param` symbol is given once, every size in sizes.toml is a `.param` of the template, and every symbol that an instance uses inside braces (`w={w_b}` or `l={2*l_n}`) must be given by sizes.toml, so the template always simulates the sizes that are drawn. Every input file must be UTF-8. A layer that the kit's layer properties give twice with different numbers is refused with both pairs. A bare name such as boundary, to which the kit's own file gives four numbers, is refused only when a layer is looked up by it.
 
@@ -37,7 +41,7 @@ Any other key is refused by name. SPICE reads names without case, so two nets, t
 
 A group of two devices is placed ABBA with a dummy at each end, so a 2 + 2 group becomes D A B B A D. Unit counts must be even and equal. A group of one device is a plain row of fingers between dummies (D M M D). The strips between gates alternate between source and drain: the even strips carry the shared source (the two outer ones belong to the dummies and carry the dummy net), and each odd strip is the drain that the two units beside it share. The ABBA order always puts two units of one device on either side of an odd strip. An end dummy therefore shares its drain with a signal unit, so it is a real device in LVS and is listed in the netlist.
 
-A group of one device that matches nothing in the cell can leave its dummies out with `dummies = false`. Its row is then M M M M, and its outer strips carry the group's source like the other even strips. A matched pair always keeps its dummies.
+A group of one device that matches nothing in the cell can leave its dummies out with `dummies = false`. Its row is then M M M M, and its outer strips carry the group's source like the other even strips. Such a row may hold an odd number of units, so a single transistor is a group of one unit (strips S and D). A matched pair always keeps its dummies.
 
 With two rows the second row is the mirror image of the first (D A B B A D over D B A A B D), so the centroids of A and B coincide in x and in y. Each device then needs a multiple of four units. Every unit carries its own drawn W and L in the placement, and both the netlist and the drawing take them from there.
 
@@ -61,7 +65,21 @@ Inside a region the blocks are packed in rows by height (src/ellnoisesizer/layou
 
 Every channel starts at one track. When the router cannot finish a net, the channels above and below each row that holds a pin of that net get one more track and the cell is drawn again, at most 12 times. The last channel runs under the top side of the outermost ring of the region, and each signal port comes down to it on a met2 stub drawn before routing, because a net routed earlier could otherwise take the one met2 track below the pin.
 
-Magic checks latch-up as LU.2 and LU.3: every diffusion must lie within 15 um of a tap contact. A region wider than 28 um is not tapped enough by its ring's sides, so a tap strip (a bar of tap with licons, li1 and met1, on the region's rail) is drawn across the region below any row whose top would lie more than 14 um above the last tap. The bar stops 0.4 um short of the ring at both ends, so the ring stays a closed loop with one hole, and its implant runs on into the ring's implant to avoid an implant gap narrower than 0.38 um. Each bar is routed to its rail like a ring. The bias needs one p+ bar and the comparator none.
+Magic checks latch-up as LU.2 and LU.3: every diffusion must lie within 15 um of a tap contact. A region wider than 28 um is not tapped enough by its ring's sides, so a tap strip (a bar of tap with licons, li1 and met1, on the region's rail) is drawn across the region below any row whose top would lie more than 14 um above the last tap. The bar stops 0.4 um short of the ring at both ends, so the ring stays a closed loop with one hole, and its implant runs on into the ring's implant to avoid an implant gap narrower than 0.38 um. Each bar is routed to its rail like a ring. The bias needs one p+ bar and the comparator none. The n region is tapped by both the bottom and the top side of its ring, so it gets bars only when those two lie more than 28 um apart.
+
+### Packing on the grid
+
+Rows by height leave much of a row empty when one block is far taller than the rest, as the neuron's membrane capacitor is (about 23 um against 2 um to 7 um for most groups). With `packer = "grid"` each region is packed block by block instead. The blocks are taken tallest first, and each goes to the lowest, then leftmost, place on the track grid where its routing area, rounded out to whole tracks, keeps a number of free tracks to every block already placed, holes under other blocks included. That number starts at zero, and every net that the router cannot finish adds one track to it before the cell is drawn again. The nfet region is one row of the plan and the n region another, so the two channels are the tracks under the n ring and under the outer ring's top side.
+
+The nfet region then holds one band from the outer ring's bottom side to a p+ bar under the n ring (the roof), and both tap it. A block with diffusion must end within twice the latch-up reach of the lower tap, less the clearance to the roof, so that each of its points lies within 14 um of one of them. Resistors and capacitors have no diffusion and are not limited. Blocks that do not fit start a new band over a bar. After packing, every block with diffusion is checked against the taps above and below it, because a block without diffusion taller than a band could push the roof out of reach, and a block out of reach stops the build with its name.
+
+A capacitor of its own (a capacitor table without `over`) is a block like a group. With `well = true` it stands among the pfet groups in the n-well, clear of the well's edge, which capm.10 allows. The membrane capacitor needs capm.11's 1.34 um between its capm and any other met3 only where other met3 can come near it. In a cell packed on the grid with its pins on met2, a capacitor that is the only one in its region keeps just its bottom plate's enclosure and a track around its capm, and transistor groups, which carry no met3, may stand next to it. Every other capacitor keeps the full distance.
+
+### Parts
+
+A cell can be drawn from the groups of other cells. Its floorplan lists `parts`, instances of its own template such as `xbias vdd vss ibias threshold leak_gate timer beta_bias`, and the generator reads each part's floorplan and sizes.toml from cells/CELL. The part's groups, resistors and capacitors are added under the name INSTANCE_NAME (xbias_mirror, xbias_r), its ports take the nets of the instance line, and its other nets become INSTANCE_NET (xbias_nbias), as a flattened netlist names them. Sizes are taken from the part's own sizes.toml, so each size is written once, and the part's rings, rails and routing order are replaced by the cell's own. The cell's route_order names the nets of its parts in that form. A `split` table may split a part's resistor for this cell only, as the neuron splits the bias's resistor under its membrane capacitor.
+
+The sized netlist keeps each part as its instance line and lists the cell's own devices beside it, so LVS flattens the parts' sized netlists against the one flat layout. Each part is therefore drawn with its groups placed exactly as in its own cell, dummies included. A part whose floorplan itself has parts, an instance line with parameters, a part's cell without a floorplan, an instance line with another number of nets than the part's ports, and a part whose rails do not join the cell's rails are refused, each in one line naming the floorplan.
 
 ## Routing
 
@@ -135,12 +153,15 @@ tests/cases/layout_check_edits.toml lists the cases that the check must fail thr
 | --- | --- | --- | --- |
 | mirror_synapse | PMOS 1:1 mirror, D A B B A D, W = 1.5 um, L = 10 um per unit, n ring to vdd and p ring to vss | 371.0 um2 | `signoff run signoff/lif_neuron.toml` |
 | spike_comparator | NMOS input pair (W = 2 um, L = 1 um) and PMOS load (W = 2 um, L = 2 um), four units a device in ABBA over BAAB, with a pfet gain stage, nfet bias and tail, and an inverter, seven groups in two regions | 477.3 um2 (846.4 um2 in two tiers) | the same run |
-| beta_bias | six nfet groups and the resistor in three rows below seven pfet groups in two rows, in two regions with one p+ bar | 1960.6 um2 (3298.8 um2 with the earlier 22-unit leak diode, 7934.6 um2 in two tiers) | `signoff run signoff/lif_neuron.toml --only drc,lvs,pex` |
+| beta_bias | six nfet groups and the resistor of 39 segments in rows below seven pfet groups in two rows, in two regions with one p+ bar | 1943.6 um2 (1960.6 um2 with 48 segments of 13 um, 3298.8 um2 with the earlier 22-unit leak diode, 7934.6 um2 in two tiers) | `signoff run signoff/lif_neuron.toml --only drc,lvs,pex` |
+| lif_neuron | the three cells above as parts and the neuron's 20 own transistors, two MIM capacitors, packed on the grid in two regions with a p+ bar under the n ring | 2990.7 um2 (67.45 um x 44.34 um) | `signoff run signoff/lif_neuron.toml` |
 | resistor_sampler | four res_xhigh_po_0p35 segments of 10 um in series inside a p ring, ports on met3 | 113.7 um2 | the same run |
 | mim_sampler | one cap_mim_m3_1 of 20 um x 20 um over the first four of eight segments of 10 um in series, the other four beside it, inside a p ring, ports on met3 | 777.9 um2 | the same run |
 | device_sampler | one D M M D row of each of the four transistors (W = 1 um, L = 0.5 um), ports on met3 | 194.0 um2 | the same run |
 
 The device, resistor and MIM samplers have no bench. They are in the sign-off configuration so that DRC, LVS and extraction judge every primitive, including the via stack up to met3, the resistor's heads and links and the capacitor's plates and tabs, on each run. tests/test_resistor.py simulates the resistor sampler's sized netlist at tt and holds its resistance within 1% of the card's own equations worked by hand (4 x 73.5 kOhm).
+
+![lif_neuron layout, written by make views](lif_neuron.png)
 
 ![spike_comparator layout, written by make views](spike_comparator.png)
 

@@ -1,6 +1,6 @@
 # Leaky integrate-and-fire neuron
 
-The neuron (cell lif_neuron) integrates the synapse's output current on a 1 pF MIM capacitor, compares the membrane with a threshold near 0.8 V, and on a spike holds the membrane at ground for a refractory time of about 20 us. It is built on the three signed-off cells as they stand: mirror_synapse copies the input into the membrane, spike_comparator compares, and beta_bias gives the comparator's bias, the threshold current, the timer current and the leak gate. The neuron adds its own leak, threshold stack, set-dominant latch, reset switch, timer and spike output. Only the schematic exists so far. The cell has no floorplan, so `ellnoisesizer netlist lif_neuron` writes netlists/lif_neuron.spice from cells/lif_neuron/template.spice with the sizes of sizes.toml put in, and signoff takes the three subcircuits from their own netlists. Until the neuron is drawn, its rows are judged on this schematic.
+The neuron (cell lif_neuron) integrates the synapse's output current on a 1 pF MIM capacitor, compares the membrane with a threshold near 0.8 V, and on a spike holds the membrane at ground for a refractory time of about 20 us. It is built on the three signed-off cells as they stand: mirror_synapse copies the input into the membrane, spike_comparator compares, and beta_bias gives the comparator's bias, the threshold current, the timer current and the leak gate. The neuron adds its own leak, threshold stack, set-dominant latch, reset switch, timer and spike output. It is drawn whole as one flat cell (Layout, below), and signoff judges its rows on that drawing after extraction. Its sized netlist, netlists/lif_neuron.spice, keeps the three cells as instances of their own sized netlists beside the neuron's own devices, and LVS flattens them against the layout.
 
 | port | direction | function |
 | --- | --- | --- |
@@ -24,6 +24,33 @@ The neuron (cell lif_neuron) integrates the synapse's output current on a 1 pF M
 | XTP, XTN | pfet_01v8, nfet_01v8 | 0.42, 4 | tmb, timer | timer inverter |
 
 Every pfet has L of at least 0.5 um, and the subcircuit has no ideal element.
+
+## Layout
+
+![lif_neuron layout, written by make views](lif_neuron.png)
+
+The neuron is drawn from cells/lif_neuron/floorplan.toml, which takes every group of the synapse, the comparator and the bias from their own floorplans and sizes (design note Layout generator, Parts) and adds the neuron's 20 transistors, each a group of one unit without dummies, and its two capacitors. The cell is 67.45 um x 44.34 um, 2990.7 um2, under the 3000 um2 limit by 9.3 um2 (`ellnoisesizer gds lif_neuron`, and the area row of `signoff run signoff/lif_neuron.toml`).
+
+The nfet region fills a band of about 27 um. The membrane capacitor stands at its lower left over the first 24 segments of the bias's resistor, heads and joins inside the capm. The other 15 segments stand beside it, and the transistor groups fill the rest of the band around them. A p+ bar over the band taps its top, so the band needs no bar inside it. Above the bar the n-well region holds every pfet group and the timer capacitor, which stands in the well as a block of its own. The packer places each block at its lowest free place on the track grid (design note Layout generator, Packing on the grid), and the width of 66 um was chosen by drawing the cell at widths from 50 um to 76 um, where the outline ran from 2990.7 um2 to over 5000 um2, because a block that no longer fits its band starts a new one.
+
+The area is above the plan's target of 2700 um2. The plan's estimate of 2305 um2 of packed regions assumed the whole resistor under the membrane capacitor, which capm.10 does not allow (design review, N1). The drawn blocks alone come to 2215 um2 (routing areas), of which the capacitor with its resistor half is 575 um2 and the uncovered half 327 um2. To reach the limit we redrew the bias's resistor as 39 segments of 15.99 um instead of 48 of 13 um (the same 4.59 MOhm within 0.02% by the card, and 24 segments fit under the 22 um capm), packed both regions on the grid with no free track between blocks, and let the membrane capacitor keep only its plate's enclosure to the transistor groups beside it. A synapse of 20 um2 a side at W = 2 um, L = 5 um draws the neuron at 2917.4 um2 with the same packer, and was left as it is.
+
+### Coupling into the membrane
+
+The capacitance-only extraction (build/signoff/lif_neuron/netlists/lif_neuron.spice of `signoff run signoff/lif_neuron.toml`) puts these wiring capacitances on vmem, besides the 22 um x 22 um capacitor itself. Device capacitances (the comparator's input gates, the synapse's and leak's drains, the reset switch's overlap) are in the models and not in this list.
+
+| other net | capacitance to vmem | what it is |
+| --- | --- | --- |
+| vss | 49.0 fF | the capacitor's plates overlapping on met4 over met3 (about 34 fF, as in the MIM sampler), and vmem's wiring over the substrate |
+| the resistor's inner nodes, 39 nets | 1.74 fF together | the segments and joins under the capacitor's bottom plate, which shields most of them |
+| threshold | 1.70 fF | the comparator's other input, routed beside vmem |
+| xbias_nbias | 1.38 fF | the bias's diode gate |
+| q | 1.24 fF | the reset switch's gate |
+| out | 1.18 fF | the comparator's output |
+| spike | 0.50 fF | the spike port |
+| timer | 0.22 fF | |
+
+Every other net adds less than 0.9 fF. The nets that swing are q, out and spike, 2.9 fF together, so a spike's edges move the membrane by about 2.9 fF x 1.8 V / 1 pF = 5 mV, and only while the reset switch is already pulling it to ground or has just let it go. The resistor's nodes sit at DC. With 1.74 fF over 39 nodes, the bottom plate shields the resistor well.
 
 ## Operation
 
@@ -86,7 +113,7 @@ The figures are from `signoff sim signoff/lif_neuron.toml firing startup recover
 | reset_recovery, spikes in 5 ms | at least 2 | stack | 5 | 4 | 6 | 5 | 4 |
 | | | one unit | 5 | 4 | 7 | 5 | 4 |
 
-Every row holds at every corner. The worst figures with the stack are 3.48% spread at ff, a ratio of 0.9992 at tt and 4 spikes at ss and fs. The stack's extra 9% to 12% of leak lowers the rate at 1 nA by 1% to 2%. The earlier version of this note gave 3.10% to 4.42% for the spread and start-up ratios of 0.9986 to 1.0017, from earlier runs that the runs above on the design before the stack do not reproduce (2.53% to 3.36%, and 0.9993 to 1.0007). At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the stack gives ratios of 0.9997 after the slow ramp and 0.9979 after the power cycle, and the single unit gave 1.0002 and 0.9973 (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`). The extracted items of these rows stay pending until the neuron is drawn.
+Every row holds at every corner. The worst figures with the stack are 3.48% spread at ff, a ratio of 0.9992 at tt and 4 spikes at ss and fs. The stack's extra 9% to 12% of leak lowers the rate at 1 nA by 1% to 2%. The earlier version of this note gave 3.10% to 4.42% for the spread and start-up ratios of 0.9986 to 1.0017, from earlier runs that the runs above on the design before the stack do not reproduce (2.53% to 3.36%, and 0.9993 to 1.0007). At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the stack gives ratios of 0.9997 after the slow ramp and 0.9979 after the power cycle, and the single unit gave 1.0002 and 0.9973 (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`).
 
 ## Membrane noise
 
