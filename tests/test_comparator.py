@@ -25,6 +25,13 @@ def test_bench_reads_a_trip_point_inside_the_sweep(tmp_path, offset_mv):
     assert figures(log)["vos_mv"] == pytest.approx(offset_mv, abs=0.06)
 
 
+@pytest.mark.parametrize("offset_mv", [-49.0, -48.1, 1.0, 48.0])
+def test_bench_reads_a_trip_point_across_the_coarse_grid(tmp_path, offset_mv):
+    # -49 and -48.1 mV fall in the coarse pass's first step, whose rise ngspice's meas misplaces
+    log = run(Job("coarse", bench_deck("comparator.sp", offset_case(offset_mv)), tmp_path / "run"))
+    assert figures(log)["vos_mv"] == pytest.approx(offset_mv, abs=0.06)
+
+
 @pytest.mark.parametrize("offset_mv", [50.1, -50.1])
 def test_bench_fails_past_the_sweep(tmp_path, offset_mv):
     # a trip point outside the sweep must void the run, not report the sweep's end

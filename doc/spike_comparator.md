@@ -93,7 +93,11 @@ The cell is 477.3 um2 (17.77 um x 26.86 um) in `signoff run signoff/lif_neuron.t
 | threshold_offset_nominal, schematic | +/- 5 mV | +/- 4 mV | 0.35 | 0.35 | 0.45 | 0.35 | 0.45 |
 | threshold_offset_nominal, extracted | +/- 5 mV | +/- 4 mV | 0.35 | 0.35 | 0.45 | 0.35 | 0.45 |
 
-The bench is benches/comparator.sp: inn at 0.8 V, inp swept from 0.75 V to 0.85 V in 0.1 mV steps, and vos_mv is the point where out rises through vdd/2, less 0.8 V. With 0.1 mV steps the figure is read to about 0.05 mV. A trip point outside the sweep, or an output that falls instead of rising, leaves the measure undefined and voids the run (tests/test_comparator.py, with a behavioural comparator at +/- 49.9 mV and +/- 50.1 mV).
+The bench is benches/comparator.sp. It holds inn at 0.8 V and sweeps inp in two passes. A coarse pass in 2 mV steps from 0.75 V to 0.85 V finds the point where out rises through vdd/2, and a fine pass in 0.1 mV steps over 3 mV either side of that point, clipped to 0.75 V and 0.85 V, reads it again. vos_mv is the fine reading less 0.8 V. The fine window is placed on the grid of a full 0.1 mV sweep from 0.75 V, so the fine pass solves the same points as a full sweep would, and the figure is read to about 0.05 mV. A trip point outside the sweep, or an output that falls instead of rising, leaves the measure undefined and voids the run (tests/test_comparator.py, with a behavioural comparator at +/- 49.9 mV and +/- 50.1 mV).
+
+Note that the meas of ngspice 45 counts a rise in the first step of a sweep but interpolates it over the second step, where it can read far outside the sweep. The coarse pass therefore takes a trip point in its first step (-50 mV to -48 mV) as -49 mV before it places the fine window, and the tests read -49 mV and -48.1 mV through it. The fine pass keeps the flaw for a trip point in the first 0.1 mV step above -50 mV, exactly as the full sweep had it.
+
+Before the two passes, the bench swept the whole range in 0.1 mV steps, and the figures in the tables of this note were read that way. Both versions were run on the extracted comparator with `signoff sim signoff/lif_neuron.toml comparator --samples 30 -j 2` on two cores, the full sweep from a copy of the configuration that names the earlier deck. This runs the five corners without mismatch and the 30 samples at tt, and the two read the same vos_mv in all 35 runs to the printed digits (largest difference 0 mV, sigma 2.737 mV from both). The run took 871 s of CPU with the full sweep and 112 s with the two passes. A single run at tt (`signoff sim signoff/lif_neuron.toml comparator --corner tt --samples 0 -j 1`) took 22.6 s and 4.1 s, extraction included. At ibias_set = 5.3 nA (`--corner tt,ff --at ibias_set=5.3n`) both benches read 0.35 mV at tt and 0.45 mV at ff.
 
 The extracted figures are those of the cell drawn in regions. The hand calculation gives 2.645 mV, within 1% of the schematic's 300-sample figure and 9% above the extracted one. Over 30 samples the sigma is itself uncertain by about 13%, and extraction renumbers the devices, so each instance takes another draw than on the schematic, and a new drawing draws again. The same 30 seeds gave 2.279 mV after extraction in two tiers and 2.688 mV in one line, and the 300 seeds gave 2.625 mV in two tiers. The schematic figures are from `signoff sim signoff/lif_neuron.toml comparator --schematic` with `--samples 300` for the last column. The extracted ones are from `signoff run signoff/lif_neuron.toml` (30 samples and the corners) and `signoff sim signoff/lif_neuron.toml comparator --samples 300`.
 
@@ -145,4 +149,4 @@ The offset hardly follows the bias. Both pairs stay in weak inversion up to 6 nA
 
 ## The half-width fault
 
-tests/faults/comparator_half_width.patch halves the width of every unit of input device A in a copy of the project (a one-line change in the placement, so the netlist and the GDS agree and LVS passes). signoff remakes both views in the copy with `make rebuilt-netlists gds` and runs threshold_offset_nominal, which then reads 23.25, 25.15, 23.15, 18.55 and 27.95 mV at tt, ss, ff, sf and fs, every one outside the 5 mV limit and inside the +/- 50 mV sweep (`signoff run signoff/lif_neuron.toml`). About n UT ln 2 = 1.387 x 25.86 mV x 0.693 = 24.9 mV was expected at tt. The same patch is the [[fault]] comparator_half_width_layout, which `make check-layout` catches with its equal-unit rule on the four A units of the input pair (doc/layout.md shows its output). The centroids of that copy still agree, so this rule is the one that sees it in the layout.
+tests/faults/comparator_half_width.patch halves the width of every unit of input device A in a copy of the project (a one-line change in the placement, so the netlist and the GDS agree and LVS passes). signoff remakes both views in the copy with `make rebuilt-netlists gds` and runs threshold_offset_nominal, which then reads 23.25, 25.15, 23.15, 18.55 and 27.95 mV at tt, ss, ff, sf and fs, every one outside the 5 mV limit and inside the +/- 50 mV sweep (`signoff run signoff/lif_neuron.toml`). The two-pass bench reads the same five figures in the patched copy (`signoff sim signoff/lif_neuron.toml comparator --samples 0`). About n UT ln 2 = 1.387 x 25.86 mV x 0.693 = 24.9 mV was expected at tt. The same patch is the [[fault]] comparator_half_width_layout, which `make check-layout` catches with its equal-unit rule on the four A units of the input pair (doc/layout.md shows its output). The centroids of that copy still agree, so this rule is the one that sees it in the layout.
