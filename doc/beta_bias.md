@@ -1,6 +1,6 @@
 # Beta-multiplier bias
 
-The bias cell (cell beta_bias) makes every bias current of the neuron from one reference. It is a subthreshold beta-multiplier: an nfet diode M1 (two units of W = 1 um, L = 2 um) and an nfet M2 four times its size (eight units) share a gate, M2 has the resistor in its source, and a 1:1 pfet mirror (eight units of W = 0.5 um, L = 2 um a side) forces equal currents. The resistor is 48 segments of res_xhigh_po_0p35 with 13 um of body each, 624 um in all. Four more pfet pairs copy a quarter of the reference each, which gives 2.6 nA at tt for the comparator's ibias, the threshold branch, the timer and the leak. The leak output feeds a diode of six units of W = 0.42 um, L = 10 um, and its gate voltage, leak_gate, sets the neuron's leak, a stack of four such units in series.
+The bias cell (cell beta_bias) makes every bias current of the neuron from one reference. It is a subthreshold beta-multiplier: an nfet diode M1 (two units of W = 1 um, L = 2 um) and an nfet M2 four times its size (eight units) share a gate, M2 has the resistor in its source, and a 1:1 pfet mirror (eight units of W = 0.5 um, L = 2 um a side) forces equal currents. The resistor is 39 segments of res_xhigh_po_0p35 with 15.99 um of body each, 623.6 um in all. Four more pfet pairs copy a quarter of the reference each, which gives 2.6 nA at tt for the comparator's ibias, the threshold branch, the timer and the leak. The leak output feeds a diode of six units of W = 0.42 um, L = 10 um, and its gate voltage, leak_gate, sets the neuron's leak, a stack of four such units in series.
 
 | port | direction | function |
 | --- | --- | --- |
@@ -60,7 +60,7 @@ benches/bias_startup.sp ramps two copies of the cell from 0 V, one in 10 us and 
 
 ## Reference
 
-In weak inversion with both bulks on vss, the textbook result is I_ref = UT ln K / R. With R = 48 x 95.7 kOhm = 4.59 MOhm (the card's own equation for a 0.35 um segment, heads included) this gives 7.8 nA at tt. The simulation reads 10.33 nA, so M2's source sits about 1.3 times higher than UT ln 4 = 35.8 mV. A review run on single devices at tt split the factor into 1.18 from the slope factor (1.52) over the body-effect factor (1.26), about 0.10 from DIBL in M2, whose drain sits at 1.07 V against 0.43 V on M1, and 0.02 from the pfet mirror's unequal drain voltages. Through the DIBL part the reference depends on the supply. Between 1.71 V and 1.89 V the comparator bias after extraction rises by 3.0% at tt, 3.7% at ss and 2.3% at ff (`signoff sim signoff/lif_neuron.toml bias --corner tt,ss,ff --at vdd=1.71,1.89`). The resistor was therefore sized by simulation. tests/test_bias.py holds the simulated reference between the textbook value and twice it.
+In weak inversion with both bulks on vss, the textbook result is I_ref = UT ln K / R. With R = 39 x 117.7 kOhm = 4.59 MOhm (the card's own equation for a 0.35 um segment, heads included) this gives 7.8 nA at tt. The simulation reads 10.33 nA, so M2's source sits about 1.3 times higher than UT ln 4 = 35.8 mV. A review run on single devices at tt split the factor into 1.18 from the slope factor (1.52) over the body-effect factor (1.26), about 0.10 from DIBL in M2, whose drain sits at 1.07 V against 0.43 V on M1, and 0.02 from the pfet mirror's unequal drain voltages. Through the DIBL part the reference depends on the supply. Between 1.71 V and 1.89 V the comparator bias after extraction rises by 3.0% at tt, 3.7% at ss and 2.3% at ff (`signoff sim signoff/lif_neuron.toml bias --corner tt,ss,ff --at vdd=1.71,1.89`). The resistor was therefore sized by simulation. tests/test_bias.py holds the simulated reference between the textbook value and twice it.
 
 ngspice applies no temperature coefficient to the resistor body, so the figures are also given with the card's tc1 and tc2 applied. They come from a second simulation with each segment's length scaled by the card's factor (0.8705 at ff, 85 C, low sheet; 1.0672 at ss, 0 C, high sheet; 0.9951 at 27 C). That simulation agrees with the reference scaled by hand (16.65 nA at ff, 7.62 nA at ss) within 0.3%. The worse of the two leak figures is the one held against the 65 pA floor.
 
@@ -78,13 +78,13 @@ The comparator was sized for 2.5 nA into ibias. It gets 1.89 nA at ss and 4.16 n
 
 ## Layout
 
-The bias is drawn by the layout generator in two regions. Inside one p ring on vss stand, from the bottom, the resistor, a row with the multiplier (two rows), four units of the leak diode and the injector, and a row with the nfet diode, the pull-down and the other two leak units. Above them one n ring on vdd, in one n-well, holds the mirror (ABBA over BAAB) with the first output pair, and a row with the second output pair and the four stack stages. The resistor's 48 segments stand at 0.83 um in one urpm marker, joined in series in met1, with its ends on rs and vss. The p region is 46 um wide, more than twice the 15 um latch-up reach, so one p+ tap bar runs across it above the resistor.
+The bias is drawn by the layout generator in two regions. Inside one p ring on vss stand, from the bottom, the resistor, a row with the multiplier (two rows), four units of the leak diode and the injector, and a row with the nfet diode, the pull-down and the other two leak units. Above them one n ring on vdd, in one n-well, holds the mirror (ABBA over BAAB) with the first output pair, and a row with the second output pair and the four stack stages. The resistor's 39 segments stand at 0.83 um in one urpm marker, joined in series in met1, with its ends on rs and vss. The p region is 46 um wide, more than twice the 15 um latch-up reach, so one p+ tap bar runs across it above the resistor.
 
 The leak diode's six units match nothing else in the cell, so they are drawn without dummies (`dummies = false`), with vss on the outer strips of each row. A unit of L = 10 um takes 10.6 um along the row, and six in one row would be 65 um long, half as wide again as the resistor array (about 42 um). The units therefore stand in two groups, leak_1 with four units in two rows of two and leak_2 with two units in one row, each 22.6 um wide, so that they fit beside the multiplier and beside the diode in rows the cell already had. The two groups share every net and size, so the layout check takes them as one pool of six units in three rows.
 
 ![beta_bias layout, written by make views](beta_bias.png)
 
-The cell is 1960.6 um2 (47.41 um x 41.355 um) in `signoff run signoff/lif_neuron.toml --only drc,lvs,pex`, where DRC, LVS and extraction of the cell pass. With the earlier diode of 22 units in rows of its own it was 3298.8 um2 (47.21 um x 69.875 um). The resistor's row takes 19.4 um of the height, about 920 um2 across the width. The other arrangements below were drawn by the generator from edited copies of the floorplan, with the same units, sizes and nets, and the table gives the area of each drawing.
+The cell is 1943.6 um2 (36.455 um x 53.315 um) in `signoff run signoff/lif_neuron.toml --only drc,lvs,pex`, where DRC, LVS and extraction of the cell pass. The resistor was 48 segments of 13 um until the neuron was drawn, and is now 39 segments of 15.99 um, so that 24 segments with their heads fit under the neuron's 22 um membrane capacitor (design note Leaky integrate-and-fire neuron, Layout). The card gives the two within 0.02% (95.674 kOhm a segment of 13 um, 117.728 kOhm one of 15.99 um, at tt in a one-line ngspice deck). The rest of this section and the arrangements below were drawn with the 48 segments, at 1960.6 um2 (47.41 um x 41.355 um). With the earlier diode of 22 units in rows of its own it was 3298.8 um2 (47.21 um x 69.875 um). The resistor's row takes 19.4 um of the height, about 920 um2 across the width. The other arrangements below were drawn by the generator from edited copies of the floorplan, with the same units, sizes and nets, and the table gives the area of each drawing.
 
 | arrangement | outline | area |
 | --- | --- | --- |

@@ -31,7 +31,7 @@ Every pfet has L of at least 0.5 um, and the subcircuit has no ideal element.
 
 The neuron is drawn from cells/lif_neuron/floorplan.toml, which takes every group of the synapse, the comparator and the bias from their own floorplans and sizes (design note Layout generator, Parts) and adds the neuron's 20 transistors, each a group of one unit without dummies, and its two capacitors. The cell is 67.45 um x 44.34 um, 2990.7 um2, under the 3000 um2 limit by 9.3 um2 (`ellnoisesizer gds lif_neuron`, and the area row of `signoff run signoff/lif_neuron.toml`).
 
-The nfet region fills a band of about 27 um. The membrane capacitor stands at its lower left over the first 24 segments of the bias's resistor, heads and joins inside the capm. The other 15 segments stand beside it, and the transistor groups fill the rest of the band around them. A p+ bar over the band taps its top, so the band needs no bar inside it. Above the bar the n-well region holds every pfet group and the timer capacitor, which stands in the well as a block of its own. The packer places each block at its lowest free place on the track grid (design note Layout generator, Packing on the grid), and the width of 66 um was chosen by drawing the cell at widths from 50 um to 76 um, where the outline ran from 2990.7 um2 to over 5000 um2, because a block that no longer fits its band starts a new one.
+The nfet region fills a band of about 27 um. The membrane capacitor stands at its lower left over the first 24 segments of the bias's resistor, heads and joins inside the capm. The other 15 segments stand beside it, and the transistor groups fill the rest of the band around them. A p+ bar over the band taps its top, so the band needs no bar inside it. Above the bar the n-well region holds every pfet group and the timer capacitor, which stands in the well as a block of its own. The packer places each block at its lowest free place on the track grid (design note Layout generator, Packing on the grid), and the width of 66 um was chosen by drawing the cell at widths from 50 um to 76 um, where the outline ran from 2990.7 um2 to 3890.6 um2, because a block that no longer fits its band starts a new one.
 
 The area is above the plan's target of 2700 um2. The plan's estimate of 2305 um2 of packed regions assumed the whole resistor under the membrane capacitor, which capm.10 does not allow (design review, N1). The drawn blocks alone come to 2215 um2 (routing areas), of which the capacitor with its resistor half is 575 um2 and the uncovered half 327 um2. To reach the limit we redrew the bias's resistor as 39 segments of 15.99 um instead of 48 of 13 um (the same 4.59 MOhm within 0.02% by the card, and 24 segments fit under the 22 um capm), packed both regions on the grid with no free track between blocks, and let the membrane capacitor keep only its plate's enclosure to the transistor groups beside it. A synapse of 20 um2 a side at W = 2 um, L = 5 um draws the neuron at 2917.4 um2 with the same packer, and was left as it is.
 

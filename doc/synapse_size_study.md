@@ -1,6 +1,6 @@
 # Synapse size study
 
-The mirror synapse (cell mirror_synapse) is one row of six pfet_01v8 units, D A B B A D, with two units a side. At W = 1.5 um and L = 10 um the row is 67.45 um wide, and that width sets the width of the neuron. Two shorter units were tried in the same floorplan, with only w_mirror and l_mirror changed:
+The mirror synapse (cell mirror_synapse) is one row of six pfet_01v8 units, D A B B A D, with two units a side. At W = 1.5 um and L = 10 um the row is 67.45 um wide, and in a neuron packed in rows that width set the width of the neuron. Two shorter units were tried in the same floorplan, with only w_mirror and l_mirror changed:
 
 | size | W | L | gate area a side | width | height | area |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -112,4 +112,8 @@ signoff sim signoff/lif_neuron.toml firing noise --schematic --corner tt,ss,ff,s
 signoff sim signoff/lif_neuron.toml firing noise --schematic --corner tt --samples 30 -j 2 --out build/neuron-X
 ```
 
-For (a) and (b) only, `make check-layout` and `signoff run signoff/lif_neuron.toml --only drc,lvs --out build/drc-X` were run. Not run with the candidates: the firing spread at ss, ff, sf and fs (the neuron note gives it at every corner, with its worst at ff), the start-up, recovery, power and neuron_parts benches, the corner crossings and a whole sign-off run. The neuron has no layout, so none of its rows was run after extraction.
+For (a) and (b) only, `make check-layout` and `signoff run signoff/lif_neuron.toml --only drc,lvs --out build/drc-X` were run. Not run with the candidates: the firing spread at ss, ff, sf and fs (the neuron note gives it at every corner, with its worst at ff), the start-up, recovery, power and neuron_parts benches, the corner crossings and a whole sign-off run. The study was run before the neuron was drawn, so none of its rows was run after extraction.
+
+## Outcome
+
+The neuron was then drawn with the grid packer, which is not held to the synapse's width (design note Leaky integrate-and-fire neuron, Layout). With the present synapse it is 2990.7 um2 at a packing width of 66 um, and with (a) 2917.4 um2 at the same width, from `ellnoisesizer gds lif_neuron` on a copy of the cells with (a)'s sizes. The present size meets the area limit and keeps its mismatch margin, and neither candidate keeps the 0.2 nA stretch row under 5% on the sign-off draws, so the synapse stays at W = 1.5 um, L = 10 um.
