@@ -257,6 +257,34 @@ After extraction the same runs will cost more, by the ratio that the extracted c
 
 The configuration extracts every cell with resistance and capacitance (parasitics = "rc"), and most of the extracted bias's 9021 resistors lie on wiring that carries nanoamperes, where they drop nanovolts. With the comparator's transient ratio of 9.4, the neuron's benches would take about 14,500 s of CPU after extraction, two hours of wall time on two cores, and `.ci/run` would not fit 45 minutes. Extracted with capacitance only, the bias's start-up bench cost 1.06 times its schematic and gave the same bias within 0.3%. At that ratio the neuron's benches take about 1630 s of CPU, 14 minutes on two cores, and `.ci/run` would end near 33 minutes, or near 46 minutes if the schematic twins of the transients also run in CI. So the drawn neuron needs capacitance-only extraction, or the start-up bench made cheaper, before its benches can join CI. The bias figures are from `signoff sim signoff/lif_neuron.toml bias_startup --corner tt --samples 0` with and without --schematic, and on a scratch copy with parasitics = "c".
 
+### Start-up tolerance on the extracted neuron
+
+Now that the latch's nodes carry layout capacitance, we ran the start-up bench again to see whether it still needs trtol = 3. Each run below is `signoff sim signoff/lif_neuron.toml startup --corner C --samples 0` on the capacitance-only extraction at commit 3850c1043707c4f3d5166c19f2363e4058f895b8, in three settings: the bench as committed (trtol = 3, 5 us), trtol = 7 with chgtol kept at 1e-16 C (5 us), and the reference, trtol = 3 at a tenth of the step (`tran 0.5u 17m 0 0.5u`). The last two ran on scratch copies of the bench with only that line changed. The rates and ratios are the post-processor's. The narrowest spike is the shortest time that the spike port of any of the three neurons spends above 0.9 VDD, read from the run's waveforms, and the CPU time is the run's run.sp under ngspice alone on one thread (three runs at a time on four shared cores).
+
+| corner | setting | rate_fast_hz | rate_slow_hz | rate_cycle_hz | rate_ratio, slow and cycle | narrowest spike | CPU |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | trtol 3, 5 us | 969.23 | 969.44 | 969.18 | 1.00022, 0.99994 | 20.8 us (power-up) | 153.6 s |
+| tt | trtol 7, 5 us | 969.93 | 968.62 | 970.07 | 0.99865, 1.00015 | 5.0 us at 7.22 ms | 142.2 s |
+| tt | trtol 3, 0.5 us | 965.56 | 965.68 | 965.58 | 1.00013, 1.00002 | 24.4 us (power-up) | 472.9 s |
+| ss | trtol 3, 5 us | 802.50 | 801.74 | none | 0.99905, none | 37.0 us (power-up) | 125.4 s |
+| ss | trtol 7, 5 us | 800.30 | 800.32 | 801.95 | 1.00003, 1.00206 | 34.9 us (power-up) | 101.7 s |
+| ss | trtol 3, 0.5 us | 799.79 | 800.01 | 799.97 | 1.00028, 1.00023 | 38.9 us (power-up) | 432.5 s |
+| ff | trtol 3, 5 us | 1270.51 | 1270.81 | 1270.47 | 1.00023, 0.99997 | 9.8 us (power-up) | 204.3 s |
+| ff | trtol 7, 5 us | 1272.07 | 1273.64 | 1271.09 | 1.00123, 0.99923 | 4.0 us at 6.28 ms | 186.9 s |
+| ff | trtol 3, 0.5 us | 1267.58 | 1267.56 | 1267.34 | 0.99998, 0.99981 | 12.0 us (power-up) | 550.8 s |
+| sf | trtol 3, 5 us | 1051.76 | 1051.84 | 1052.10 | 1.00008, 1.00033 | 18.3 us (power-up) | 194.7 s |
+| sf | trtol 7, 5 us | 1051.88 | 1053.71 | 1050.56 | 1.00174, 0.99874 | 3.8 us at 11.79 ms | 174.3 s |
+| sf | trtol 3, 0.5 us | 1049.15 | 1048.82 | 1049.12 | 0.99969, 0.99996 | 21.4 us (power-up) | 472.2 s |
+| fs | trtol 3, 5 us | 896.17 | 896.43 | 895.02 | 1.00029, 0.99871 | 25.3 us (power-up) | 150.1 s |
+| fs | trtol 7, 5 us | 897.30 | 895.63 | 903.65 | 0.99814, 1.00707 | 5.3 us at 14.55 ms | 129.2 s |
+| fs | trtol 3, 0.5 us | 894.13 | 894.13 | 893.96 | 1.00000, 0.99981 | 27.8 us (power-up) | 426.8 s |
+
+The pulse marked power-up is the one that the fast and cycle neurons give 9 us into their 10 us ramp. After it, the narrowest spike is 24.7 us in the reference and 22.3 us in the committed bench, both at ff.
+
+At trtol = 7 the latch clears early again. At tt, ff, sf and fs one spike is about a step wide (3.8 us to 5.3 us), under a quarter of the reference's narrowest spike at tt, sf and fs, and the period after it is 0.8% (sf) to 2.5% (fs) short. At fs that period lies inside the power cycle's three periods, so rate_cycle_hz reads 903.65 Hz against 893.96 Hz (1.08%). The start-up bench therefore keeps trtol = 3, and the firing bench was not run at trtol = 7. On the extracted neuron the looser tolerance would save only 94 s of CPU over the five corners (828 s against 734 s), about 19 s or 11% a run, far less than the schematic's 220 s against 106 s at tt.
+
+The committed bench fails at ss. During the power cycle's 10 ms ramp every setting gives a spike at 8.94 ms, with the supply at 1.19 V. It lasts 42 us in the reference and 40 us at trtol = 7, but in the committed bench the bias cell leaves its operating point in the same step (threshold from 0.88 V to 1.18 V, leak gate from 0.44 V to 1.07 V) and the spike lasts 480 us. When the comparator's output falls, the membrane is pulled to -0.55 V, and it stays near -0.6 V with the bias in that state to the end of the run. The neuron gives no spike once the supply is up, so the post-processor gives no figure for the power cycle, and the fast and slow rates in the table for that run were computed from its waveforms with the same functions. The inner nets are from a rerun of that run.sp with the latch, timer and bias nets saved, whose waveforms matched the run's exactly. The bias jumps within one time step of 89 ns, and neither the reference nor trtol = 7 shows this state, so we take it to be numerical. Until it is resolved, the start-up row fails at ss on the extracted neuron.
+
 ## Known weaknesses
 
 - The schematic netlists give no drain areas or perimeters, so the latch's and timer's nodes have only gate capacitance here. The benches' options (above) are set for these femtofarad nodes, and the layout will add capacitance.
