@@ -10,7 +10,9 @@ ifast fast_in 0 1n
 islow slow_in 0 1n
 icycle cycle_in 0 1n
 .ic v(fast_vmem)=0 v(slow_vmem)=0 v(cycle_vmem)=0
-* integration options as in firing.sp, where the latch's step hazard is described
+* integration options as in firing.sp, where the latch's step hazard is described. On the extracted
+* neuron at ss a 5 us maximum step let the bias jump out of its operating point at a spike during the
+* power cycle's ramp (pbias to -0.8 V, never seen at 2 us, 1 us or 0.5 us), so this bench steps at 2 us.
 .option method=gear chgtol=1e-16 trtol=3
 
 .control
@@ -18,7 +20,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(fast_vmem) v(fast_spike) v(fast) v(slow_vmem) v(slow_spike) v(slow) v(cycle_vmem) v(cycle_spike) v(cycle) i(vfast) i(vslow) i(vcycle)
-tran 5u 17m 0 5u
+tran 2u 17m 0 2u
 wrdata fast.txt v(fast_vmem) v(fast_spike) v(fast)
 wrdata slow.txt v(slow_vmem) v(slow_spike) v(slow)
 wrdata cycle.txt v(cycle_vmem) v(cycle_spike) v(cycle)

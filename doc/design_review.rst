@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (design note Device layer), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (design note Spike comparator). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and the design note Beta-multiplier bias and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and the design note Spike comparator, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and the design note Device layer, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. Rows N1 to N6 are the plan's fourth round, on the neuron drawn whole, and rows K1 and K2 were found when the neuron's schematic was built (design note Leaky integrate-and-fire neuron). Rows V1 to V6 are the plan's fifth round, on the neuron's area and CI after its schematic and regions, and row L9 was found when the bias was drawn again for the leak stack. A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
+This table holds the findings of the design review of the architecture, the fix that the architecture now carries for each, and the test or run that covers it. Rows C1 to C3 are three further cases found by reading the architecture and the specification, without simulation. Row D1 was found when the first cell was drawn, rows E1 to E13 when the device layer was built (design note Device layer), rows L1 and L2 when the layout generator was repaired, and rows S1 to S4 when the spike comparator was built (design note Spike comparator). Rows B1 to B4 were found when the resistor primitive and the bias were built, and rows B5 to B9 by a review of the bias that saw only the requirements, the plan and the design note Beta-multiplier bias and ran short ngspice cases of its own, and rows F2, F4 and F5 repeat the second review's findings of those names with what now covers them. Rows S5 to S9 come from a review of the comparator that saw only the requirements, the plan and the design note Spike comparator, and ran short ngspice cases of its own on the sized netlist. Rows E6 to E12 come from a review of the revised device layer that saw only the requirements, the plan and the design note Device layer, and ran short ngspice cases of its own. Rows P1 to P8 come from a probe of the landed generator and layout check, run on copies of the cells with bad inputs, and row P9 from reading every test for ones that could not fail. Rows N1 to N6 are the plan's fourth round, on the neuron drawn whole, and rows K1 and K2 were found when the neuron's schematic was built (design note Leaky integrate-and-fire neuron). Rows V1 to V6 are the plan's fifth round, on the neuron's area and CI after its schematic and regions, and row L9 was found when the bias was drawn again for the leak stack. Rows W1 to W5 were found when the neuron was drawn whole and signed off after extraction (design note Leaky integrate-and-fire neuron, Layout). A part that is not built yet is held by the pending key shown, which is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +354,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - V1: the bias's leak diode of 22 parallel units in ABBA groups with end dummies took a band of about 1458 um2 of the bias's 3298.8 um2 for 92 um2 of gate, and the drawn parts came to 4147.1 um2 against the neuron's 3000 um2
      - serious
      - The leak ratio is taken in two directions. The neuron's leak is a stack of four units in series and the diode six units in parallel, drawn without dummies (``dummies = false``) in two groups beside the multiplier and the nfet diode. The bias is 1960.6 um2, and the three drawn cells come to 2808.9 um2.
-     - ``signoff run signoff/lif_neuron.toml`` (DRC, LVS and the bias rows after extraction), ``make check-layout``, and tests/test_layout_check.py and tests/test_placement.py for the plain rows. The neuron's own area is held by lif_neuron:spec:cell_area (pending).
+     - ``signoff run signoff/lif_neuron.toml`` (DRC, LVS and the bias rows after extraction), ``make check-layout``, and tests/test_layout_check.py and tests/test_placement.py for the plain rows. The neuron's own area row holds in every CI run (2990.7 um2, row W1).
    * - V2: resistive extraction multiplies a transient's cost by 6.8 to 9.4 on the drawn parts, so the drawn neuron's benches would take about 14,500 s of CPU, more than two cores give in 45 minutes
      - serious
      - The neuron's sign-off benches run on a capacitance-only extraction, under the conditions of V4 to V6.
@@ -370,8 +370,28 @@ This table holds the findings of the design review of the architecture, the fix 
    * - V5: with capacitance-only extraction the neuron's Magic-extracted RC netlist would not exist, and no figure after extraction would name its netlist
      - serious
      - CI writes the neuron's RC netlist with ``signoff extract`` into its own folder, and the report names the netlist behind every figure after extraction.
-     - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron).
+     - ``make neuron-rc`` in .ci/run writes build/extracted-neuron-rc/lif_neuron.spice with ``-D neuron_parasitics=rc`` on every run, and the design note Leaky integrate-and-fire neuron names the netlist of each figure after extraction. The report is not built yet (ellnoisesizer:report:datasheet).
    * - V6: a 1% comparison of the two extractions cannot tell wire resistance from the placement of time steps, which moves the supply figure by up to 1.3%
      - minor
      - The comparison runs at each bench's tenth-step setting, with a tolerance of twice the spread that the capacitance-only run shows between its two step settings, and again whenever the neuron's floorplan or the generator changes.
      - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron) and ``make report`` (ellnoisesizer:report:datasheet).
+   * - W1: packed in rows by height, the drawn neuron came to 3627 um2 to 4164 um2, because the membrane capacitor's row (about 25 um tall) held its resistor and little else, while the other blocks (2 um to 7 um tall) took rows of their own, each with its channel, and a p+ bar across the nfet region
+     - serious
+     - A grid packer (``packer = "grid"``) places every block at its lowest free place on the track grid, holes included, with a p+ bar under the n ring that taps the top of the nfet region. The bias's resistor is 39 segments of 15.99 um, so that 24 fit under the 22 um capacitor, the timer capacitor stands in the n-well, and a capacitor alone with its met3 in its region keeps only its plate's enclosure to its neighbours. The neuron is 2990.7 um2. The plan's target of 2700 um2 is not reached, because its estimate put the whole resistor under the capacitor, which N1 rules out, and the uncovered half alone takes 327 um2.
+     - The cell_area row in every CI run, DRC and LVS of the neuron in the same run, ``make check-layout``, and tests/test_grid_packing.py.
+   * - W2: the grid packer let a block with diffusion lie beyond the latch-up reach of both taps of its band at packing widths of 54 um, 67 um, 68 um, 74 um and 76 um, because the bar over a band lands on the next track up
+     - minor
+     - One track is kept in hand under the bar, and after packing every block with diffusion is checked against the taps above and below it, failing by name.
+     - tests/test_grid_packing.py (test_reach_just_past_the_limit, test_reach_takes_the_nearer_of_two_taps_in_either_order, test_fill_adds_a_bar_when_a_band_is_full).
+   * - W3: on the extracted neuron at ss, the start-up bench at its 5 us maximum step lost the power-cycle neuron: at a spike during the 10 ms ramp, with the supply at 1.19 V, the bias jumped out of its operating point within one time step (pbias to -0.8 V, leak gate to 1.07 V) and held the membrane near -0.6 V to the end of the run; at 2 us, 1 us and 0.5 us the same deck fires normally, and on ngspice's default compatibility mode the 5 us run does too
+     - serious
+     - The start-up bench steps at 2 us. Its trtol stays 3, because at trtol = 7 the latch again cleared early on the extracted neuron, with spikes 3.8 us to 5.3 us wide.
+     - The bias_startup row in every CI run, and the tenth-step runs of the design note Leaky integrate-and-fire neuron (Time steps and CPU time).
+   * - W4: ngspice 45's ``meas ... when`` counts a crossing in the first step of a dc sweep but interpolates it over the second, so a trip point in the first 2 mV of the comparator's coarse pass read as garbage (-8923 mV for -49.9 mV)
+     - minor
+     - The comparator bench takes the coarse trip as the first step's midpoint when out crosses half the supply there, and its fine pass reads the figure on the full sweep's 0.1 mV grid.
+     - tests/test_comparator.py (test_bench_reads_a_trip_point_across_the_coarse_grid), and the 35 sign-off runs that read the same figures as the full sweep (design note Spike comparator).
+   * - W5: the rows packer drew a tap bar across an n region whenever its top lay more than 14 um above the last tap, although the region's ring taps it from above as well
+     - minor
+     - An n region gets bars only when the two sides of its ring lie more than 28 um apart.
+     - tests/test_grid_packing.py (test_n_region_bar_only_past_twice_the_reach).
