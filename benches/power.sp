@@ -8,7 +8,7 @@ iin syn_in 0 {iin_set}
 rhold vmem hold {rhold}
 vhold hold 0 {vheld}
 .ic v(vmem)={vstart}
-* integration options as in firing.sp, where the latch's step hazard is described
+* integration options and step as in firing.sp, where the latch's step hazard is described
 .option method=gear chgtol=1e-16 trtol=3
 
 .control
@@ -61,7 +61,7 @@ alterparam rhold=1e15
 alterparam vstart=$start
 reset
 save v(vmem) v(spike)
-tran 5u 2.5m 0 5u
+tran 2u 2.5m 0 2u
 meas tran high_rise1 when v(spike)=$level rise=1
 meas tran high_fall1 when v(spike)=$level fall=1 td=$&high_rise1
 meas tran high_rise2 when v(spike)=$level rise=2
@@ -87,7 +87,7 @@ set net_low = "$&net"
 alterparam rhold=1e15
 reset
 save v(vmem) v(spike)
-tran 5u 5m 0 5u
+tran 2u 5m 0 2u
 meas tran low_rise1 when v(spike)=$level rise=1
 meas tran low_fall1 when v(spike)=$level fall=1 td=$&low_rise1
 meas tran low_rise2 when v(spike)=$level rise=2
@@ -136,7 +136,7 @@ alterparam iin_set=$iin_100
 alterparam rhold=1e15
 reset
 save v(vmem) v(spike) i(vdd)
-tran 5u $stop 0 5u
+tran 2u $stop 0 2u
 wrdata power.txt v(vmem) v(spike) i(vdd)
 .endc
 .end

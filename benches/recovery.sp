@@ -3,7 +3,7 @@ xdut vdd 0 syn_in vmem spike lif_neuron
 vdd vdd 0 {vdd}
 iin syn_in 0 1n
 .ic v(vmem)={vdd}
-* integration options as in firing.sp, where the latch's step hazard is described
+* integration options and step as in firing.sp, where the latch's step hazard is described
 .option method=gear chgtol=1e-16 trtol=3
 
 .control
@@ -11,7 +11,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vmem) v(spike) i(vdd)
-tran 5u 5m 0 5u
+tran 2u 5m 0 2u
 wrdata recovery.txt v(vmem) v(spike)
 .endc
 .end

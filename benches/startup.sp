@@ -10,9 +10,9 @@ ifast fast_in 0 1n
 islow slow_in 0 1n
 icycle cycle_in 0 1n
 .ic v(fast_vmem)=0 v(slow_vmem)=0 v(cycle_vmem)=0
-* integration options as in firing.sp, where the latch's step hazard is described. On the extracted
-* neuron at ss a 5 us maximum step let the bias jump out of its operating point at a spike during the
-* power cycle's ramp (pbias to -0.8 V, never seen at 2 us, 1 us or 0.5 us), so this bench steps at 2 us.
+* integration options and step as in firing.sp, where the latch's step hazard is described; at 5 us the
+* bias also jumped out of its operating point at a spike during the power cycle's ramp at ss on the
+* extracted neuron (pbias to -0.8 V), which 2 us, 1 us and 0.5 us do not show
 .option method=gear chgtol=1e-16 trtol=3
 
 .control

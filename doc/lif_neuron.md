@@ -310,11 +310,22 @@ The pulse marked power-up is the one that the fast and cycle neurons give 9 us i
 
 At trtol = 7 the latch clears early again. At tt, ff, sf and fs one spike is about a step wide (3.8 us to 5.3 us), under a quarter of the reference's narrowest spike at tt, sf and fs, and the period after it is 0.8% (sf) to 2.5% (fs) short. At fs that period lies inside the power cycle's three periods, so rate_cycle_hz reads 903.65 Hz against 893.96 Hz (1.08%). The start-up bench therefore keeps trtol = 3, and the firing bench was not run at trtol = 7. On the extracted neuron the looser tolerance would save only 94 s of CPU over the five corners (828 s against 734 s), about 19 s or 11% a run, far less than the schematic's 220 s against 106 s at tt.
 
-The committed bench fails at ss. During the power cycle's 10 ms ramp every setting gives a spike at 8.94 ms, with the supply at 1.19 V. It lasts 42 us in the reference and 40 us at trtol = 7, but in the committed bench the bias cell leaves its operating point in the same step (threshold from 0.88 V to 1.18 V, leak gate from 0.44 V to 1.07 V) and the spike lasts 480 us. When the comparator's output falls, the membrane is pulled to -0.55 V, and it stays near -0.6 V with the bias in that state to the end of the run. The neuron gives no spike once the supply is up, so the post-processor gives no figure for the power cycle, and the fast and slow rates in the table for that run were computed from its waveforms with the same functions. The inner nets are from a rerun of that run.sp with the latch, timer and bias nets saved, whose waveforms matched the run's exactly. The bias jumps within one time step of 89 ns, and neither the reference nor trtol = 7 shows this state, so we take it to be numerical. Until it is resolved, the start-up row fails at ss on the extracted neuron.
+The committed bench fails at ss. During the power cycle's 10 ms ramp every setting gives a spike at 8.94 ms, with the supply at 1.19 V. It lasts 42 us in the reference and 40 us at trtol = 7, but in the committed bench the bias cell leaves its operating point in the same step (threshold from 0.88 V to 1.18 V, leak gate from 0.44 V to 1.07 V) and the spike lasts 480 us. When the comparator's output falls, the membrane is pulled to -0.55 V, and it stays near -0.6 V with the bias in that state to the end of the run. The neuron gives no spike once the supply is up, so the post-processor gives no figure for the power cycle, and the fast and slow rates in the table for that run were computed from its waveforms with the same functions. The inner nets are from a rerun of that run.sp with the latch, timer and bias nets saved, whose waveforms matched the run's exactly. The bias jumps within one time step of 89 ns, and neither the reference nor trtol = 7 shows this state, so we take it to be numerical. The same run.sp run alone under ngspice fires normally at maximum steps of 2 us, 1 us and 0.5 us, and at 5 us without signoff's `ngbehavior=hsa`, so the start-up bench now steps at 2 us. On the same extraction `signoff sim signoff/lif_neuron.toml startup --samples 0` then gives these figures, each rate within 0.16% of the tenth-step reference above.
+
+| corner | rate_fast_hz | rate_slow_hz | rate_cycle_hz | rate_ratio, both |
+| --- | --- | --- | --- | --- |
+| tt | 966.46 | 967.35 | 966.82 | 1.0004 to 1.0009 |
+| ss | 800.26 | 800.64 | 800.36 | 1.0001 to 1.0005 |
+| ff | 1269.6 | 1269.7 | 1270.1 | 1.0000 to 1.0004 |
+| sf | 1049.5 | 1050.0 | 1049.6 | 1.0001 to 1.0004 |
+| fs | 895.36 | 895.54 | 895.44 | 1.0001 to 1.0002 |
+
+The five runs took 1375 s of CPU together, extraction included, against about 830 s at 5 us.
 
 ## Known weaknesses
 
-- The schematic netlists give no drain areas or perimeters, so the latch's and timer's nodes have only gate capacitance here. The benches' options (above) are set for these femtofarad nodes, and the layout will add capacitance.
+- The schematic netlists give no drain areas or perimeters, so the latch's and timer's nodes have only gate capacitance on the schematic. The benches' options (above) are set for these femtofarad nodes. The extracted netlist adds the layout's capacitance, and trtol = 7 still lets the latch clear early on it.
 - The leak spreads with mismatch, mostly with the bias's reference, and the lowest of 80 samples on the high sheet with the card's coefficient at fs, 0 C, 1.71 V is 70.8 pA (design note Beta-multiplier bias, Leak gate). The comparator bias spreads too, up to 5.26 nA at ff, where the comparator still meets its offset rows (design note Spike comparator, Bias range).
 - The supply bench's 5 us step samples the comparator's output crowbar, about 0.85 us long, coarsely. The charge of one spike then moves from spike to spike (6.0 pC and 7.8 pC at tt against 2.9 pC at a 0.1 us step), and the bench's figure lies 0.1% (tt) to 1.3% (fs) above the same deck with its final transient at 0.1 us. The error is upward and far inside the row's margin, so the step stays (design review, K4).
-- Nothing here is judged after extraction yet. The neuron is not drawn, its area row is open, and its other rows are held on the schematic (signoff/pending).
+- The start-up bench's 2 us step was chosen because 5 us let the bias leave its operating point in one run at ss, a state that no shorter step shows. Another bench or corner may meet the same numerical state at its own step. The firing, power and recovery benches keep 5 us and have not shown it.
+- The area is 9.3 um2 under its limit. The packing width was chosen by drawing the cell at several widths, and a change to any part's floorplan or sizes can move the outline by hundreds of square microns (design note Layout generator, Packing on the grid).
