@@ -67,7 +67,7 @@ sim: gds rebuilt-netlists
 
 # the neuron's benches on its schematic at every corner, as doc/lif_neuron.md quotes them
 neuron-sim: rebuilt-netlists
-	signoff sim $(CONFIG) firing startup recovery noise power neuron_parts --schematic --out build/neuron-sim
+	signoff sim $(CONFIG) firing startup recovery noise power neuron_parts --schematic --corner tt,ss,ff,sf,fs --out build/neuron-sim
 
 # the neuron's leak stack on the bias's diode: tracking over the corners and 80 mismatch samples
 leak: install

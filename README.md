@@ -24,4 +24,4 @@ The command line is `ellnoisesizer netlist CELL` (into build/netlists unless --o
 | ngspice 45, Magic, Netgen, KLayout | called by `signoff` |
 | numpy, scipy, pandas, klayout, matplotlib, pytest | pinned in pyproject.toml, all served by PyPI |
 
-Only a sign-off run whose last line reads SIGNOFF PASS is signed off. While signoff/pending holds rows, the run ends in SIGNOFF OPEN.
+Only a sign-off run whose last line reads SIGNOFF PASS is signed off. A run in which something fails that signoff/pending lists ends in SIGNOFF OPEN. The rows of our own in that list (keys that start with ellnoisesizer:) are not checks of signoff, so a run can pass while they are open, and none of them may be open at a release.
