@@ -201,7 +201,6 @@ def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] |
         return grid_regions(floorplan, lower, upper, pitch, channels, width)
     plan = Plan(width=width)
     supply = [{"kind": "n", "net": floorplan.supply}]
-    ground = [{"kind": "p", "net": floorplan.ground}]
 
     lower_rows, upper_rows = shelves(lower, width, pitch), shelves(upper, width, pitch)
     counts = [channels.get(index, 1) for index in range(len(lower_rows) + len(upper_rows))]
@@ -227,12 +226,24 @@ def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] |
         # the last row's channel runs under the ring's top side, where the port pins come down
         inner.top = top + counts[-1] * pitch
         plan.rings.append(RingPlan(supply, inner))
+    close(plan, [spot for row in plan.rows[:len(lower_rows)] for spot in row], inner, top + counts[-1] * pitch,
+          bars, upper_bars, floorplan)
+    return plan
+
+
+def close(plan: Plan, lower: list[Spot], inner: kdb.Box | None, top: int, bars: list[Bar], upper_bars: list[Bar],
+          floorplan) -> kdb.Box:
+    """The outer p ring around the nfet region and the n ring, and the bars across both; the outer ring's box.
+
+    Without an n region the outer ring's top side runs over the channel that ends at top.
+    """
+    supply = [{"kind": "n", "net": floorplan.supply}]
     plan.spots = [spot for row in plan.rows for spot in row]
-    outer = union([spot.area for row in plan.rows[:len(lower_rows)] for spot in row] +
+    outer = union([spot.area for spot in lower] +
                   ([inner.enlarged(ring_thickness(supply), ring_thickness(supply))] if inner else []))
-    if not upper_rows:
-        outer.top = top + counts[-1] * pitch
-    plan.rings.append(RingPlan(ground, outer))
+    if inner is None:
+        outer.top = top
+    plan.rings.append(RingPlan([{"kind": "p", "net": floorplan.ground}], outer))
     plan.top_row = None
 
     # bars run across their region, a ring gap short of its ring at each end
@@ -240,7 +251,7 @@ def regions(floorplan, items: list[Item], pitch: int, channels: dict[int, int] |
         for strip in bars_of:
             strip.area = kdb.Box(span.left + RING_GAP, strip.bottom, span.right - RING_GAP, strip.bottom + RING_WIDTH)
             plan.bars.append(strip)
-    return plan
+    return outer
 
 
 def grid_regions(floorplan, lower: list[Item], upper: list[Item], pitch: int, channels: dict,
@@ -256,7 +267,6 @@ def grid_regions(floorplan, lower: list[Item], upper: list[Item], pitch: int, ch
     gap = channels.get("grid", GRID_GAP)
     plan = Plan(width=width, packer="grid")
     supply = [{"kind": "n", "net": floorplan.supply}]
-    ground = [{"kind": "p", "net": floorplan.ground}]
 
     spots, top, bars = [], 0, []
     if lower:
@@ -276,17 +286,7 @@ def grid_regions(floorplan, lower: list[Item], upper: list[Item], pitch: int, ch
         inner = union(spot.area for spot in upper_spots)
         inner.top = upper_top + channels.get(1, 1) * pitch
         plan.rings.append(RingPlan(supply, inner))
-    plan.spots = [spot for row in plan.rows for spot in row]
-    outer = union([spot.area for spot in spots] +
-                  ([inner.enlarged(ring_thickness(supply), ring_thickness(supply))] if inner else []))
-    if not upper:
-        outer.top = top + channels.get(0, 1) * pitch
-    plan.rings.append(RingPlan(ground, outer))
-    plan.top_row = None
-    for bars_of, span in ((bars, outer), (upper_bars, inner)):
-        for strip in bars_of:
-            strip.area = kdb.Box(span.left + RING_GAP, strip.bottom, span.right - RING_GAP, strip.bottom + RING_WIDTH)
-            plan.bars.append(strip)
+    outer = close(plan, spots, inner, top + channels.get(0, 1) * pitch, bars, upper_bars, floorplan)
 
     # a block taller than a band can push the tap over it out of reach of the others
     centres = [strip.bottom + RING_WIDTH // 2 for strip in bars]
