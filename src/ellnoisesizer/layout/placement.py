@@ -205,8 +205,6 @@ class Capacitor:
     ends: tuple[str, str]
     over: str
     part: str = ""
-    rings: list[dict] = field(default_factory=list)
-    tier: int = 1
     # a capacitor on its own may stand over the n-well, among the pfet groups
     well: bool = False
 
@@ -503,8 +501,7 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
         if well and over:
             raise FloorplanError(f"{place_name}: a capacitor over resistor '{over}' stands in the p region, "
                                  "not over the n-well")
-        capacitors.append(Capacitor(name, device_name, width, length, ends, over, owners.get(id(table), ""),
-                                    [{"kind": "p", "net": data.get("ground", "vss")}], well=well))
+        capacitors.append(Capacitor(name, device_name, width, length, ends, over, owners.get(id(table), ""), well))
 
     regions = _regions(data, where)
     split = [resistor.name for resistor in resistors if len(resistor.split) > 1]
@@ -567,9 +564,6 @@ def parse_floorplan(text: str, where: str = "floorplan", sizes: dict[str, float]
     for port in ports:
         if port not in used:
             raise FloorplanError(f"{where}: port '{port}' is on no device or ring")
-    for part in parts:
-        if part.cell.casefold() == cell.casefold():
-            raise FloorplanError(f"{where}: part {part.instance} is the cell itself")
     return Floorplan(cell, kit, ports, order, pitch, groups, pin_layer, resistors, ground, supply, regions, capacitors,
                      parts)
 
