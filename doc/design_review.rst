@@ -358,7 +358,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - V2: resistive extraction multiplies a transient's cost by 6.8 to 9.4 on the drawn parts, so the drawn neuron's benches would take about 14,500 s of CPU, more than two cores give in 45 minutes
      - serious
      - The neuron's sign-off benches run on a capacitance-only extraction, under the conditions of V4 to V6.
-     - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron), whose CPU table and 2-core CI time cover it.
+     - The CPU table of the design note Leaky integrate-and-fire neuron (Time steps and CPU time): at tt and 2 us the neuron's transients take 17 to 27 times as long with resistance as with capacitance only (firing 12.3 s against 332.7 s). The sign-off run in CI uses the capacitance-only extraction, and the note on the landing gives the 2-core CI time.
    * - V3: a stack of four is not one device of four times the length (it carries 1.19 to 1.23 times a unit's current over four), and the leak-floor bench measured one unit, which on a six-unit diode carries about 423 pA and would pass a stack under 65 pA
      - minor
      - Six diode units set the leak near 128.7 pA at tt. benches/bias.sp, the bias_leak_floor row and tests/test_bias.py measure the neuron's stack itself. The sizer's leak predictor must fit the stack and never take it as one long device.
@@ -366,7 +366,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - V4: the report's schematic twins of the neuron's transients in every landing would break CI's budget
      - serious
      - In CI the report runs each twin once at tt without samples, and every corner and the samples run in ``make report`` outside CI. The capacitance-only cost is measured on the neuron's own benches before the budget is set, and the start-up bench's trtol is loosened only after a tenth-step run on the extracted neuron.
-     - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron) and the report (ellnoisesizer:report:datasheet).
+     - The schematic twins run in ``make neuron-sim``, outside CI. The CPU table of the design note Leaky integrate-and-fire neuron measures the capacitance-only cost on the neuron's own benches, and the tenth-step runs of its start-up bench on the extracted neuron keep trtol at 3 (spikes 3.8 us to 5.3 us wide at trtol = 7). The report is not built yet (ellnoisesizer:report:datasheet).
    * - V5: with capacitance-only extraction the neuron's Magic-extracted RC netlist would not exist, and no figure after extraction would name its netlist
      - serious
      - CI writes the neuron's RC netlist with ``signoff extract`` into its own folder, and the report names the netlist behind every figure after extraction.
@@ -374,7 +374,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - V6: a 1% comparison of the two extractions cannot tell wire resistance from the placement of time steps, which moves the supply figure by up to 1.3%
      - minor
      - The comparison runs at each bench's tenth-step setting, with a tolerance of twice the spread that the capacitance-only run shows between its two step settings, and again whenever the neuron's floorplan or the generator changes.
-     - Not built yet. It comes with the neuron's drawing (ellnoisesizer:cells:lif_neuron) and ``make report`` (ellnoisesizer:report:datasheet).
+     - The comparison table of the design note Leaky integrate-and-fire neuron (The two extractions compared), on the layout of commit ac17c2e: firing, recovery, power, noise and neuron_parts hold. V6FIX The comparison is not in ``make report`` yet (ellnoisesizer:report:datasheet).
    * - W1: packed in rows by height, the drawn neuron came to 3627 um2 to 4164 um2, because the membrane capacitor's row (about 25 um tall) held its resistor and little else, while the other blocks (2 um to 7 um tall) took rows of their own, each with its channel, and a p+ bar across the nfet region
      - serious
      - A grid packer (``packer = "grid"``) places every block at its lowest free place on the track grid, holes included, with a p+ bar under the n ring that taps the top of the nfet region. The bias's resistor is 39 segments of 15.99 um, so that 24 fit under the 22 um capacitor, the timer capacitor stands in the n-well, and a capacitor alone with its met3 in its region keeps only its plate's enclosure to its neighbours. The neuron is 2990.7 um2. The plan's target of 2700 um2 is not reached, because its estimate put the whole resistor under the capacitor, which N1 rules out, and the uncovered half alone takes 327 um2.

@@ -84,36 +84,57 @@ The lowest leak, 100.3 pA at ss, is above the 65 pA floor. At 0.4 V the stack ca
 
 The timer capacitor is a 6 um x 6 um MIM, 75.7 fF at tt, 87.0 fF at ss and 65.3 fF at ff. By hand the refractory time is C V_trip / I_timer, about 20 us at tt and 12.2 us at ff with the MIM alone and the trip read at tt. The firing bench prints the narrowest spike of each run at 0.9 VDD (width_min_us), which includes the comparator's fall and the inverter's gate capacitance.
 
-| corner | spike width, nominal | narrowest over 30 samples | C V_trip / I_timer |
-| --- | --- | --- | --- |
-| tt | 22.6 us | 18.1 us | 20.0 us |
-| ss | 33.7 us | 25.9 us | 29.4 us |
-| ff | 16.5 us | 13.1 us | 12.2 us |
-| sf | 20.8 us | 17.1 us | 20.1 us |
-| fs | 24.1 us | 20.9 us | 19.9 us |
+| corner | spike width, nominal, schematic | narrowest of 30 samples, schematic | nominal, extracted | narrowest of 30 samples, extracted | C V_trip / I_timer |
+| --- | --- | --- | --- | --- | --- |
+| tt | 24.8 us | 20.7 us | 35.8 us | 28.9 us | 20.0 us |
+| ss | 34.6 us | 28.0 us | 48.7 us | 37.9 us | 29.4 us |
+| ff | 16.0 us | 13.3 us | 24.3 us | 20.0 us | 12.2 us |
+| sf | 23.4 us | 19.5 us | 33.7 us | 26.8 us | 20.1 us |
+| fs | 26.5 us | 21.8 us | 37.8 us | 30.5 us | 19.9 us |
 
-The widths are from the runs of the table under Rows on the schematic, with the leak stack. The single unit gave the same widths within 1 us.
+The widths are from the 2 us runs of the table under Rows on the schematic and after extraction. The layout adds capacitance to the timer node (its MIM's plates to the substrate and the wiring), so the extracted widths are 40% to 52% longer.
 
-The bias review found the timer current rising to 4.14 nA at ff with the card's temperature coefficient on the resistor, which ngspice does not apply, and to 5.07 nA at the worst of 40 mismatch seeds (design review, B6). The ff samples above already carry their own mismatch, and the card's coefficient would shorten them by 3.64/4.14, which puts the narrowest ff sample at about 11.5 us. Scaled to 5.07 nA, the nominal ff width becomes 11.9 us. Both are above the 10 us that the plan asks, and both scalings are pessimistic, because the comparator's fall does not scale with the timer current. The widths at a 5 us maximum step are read to within a few microseconds, because the step sets where the timer's ramp is sampled. At a 0.5 us step the nominal tt width was 26.2 us with the single leak unit (not run again with the stack).
+The bias review found the timer current rising to 4.14 nA at ff with the card's temperature coefficient on the resistor, which ngspice does not apply, and to 5.07 nA at the worst of 40 mismatch seeds (design review, B6). The ff samples above already carry their own mismatch, and the card's coefficient would shorten them by 3.64/4.14, which puts the narrowest ff sample at about 11.7 us on the schematic and 17.6 us after extraction. Scaled to 5.07 nA, the nominal ff width becomes 11.5 us on the schematic and 17.4 us after extraction. All are above the 10 us that the plan asks, and the scalings are pessimistic, because the comparator's fall does not scale with the timer current.
 
-## Rows on the schematic
+## Rows on the schematic and after extraction
 
 The benches are benches/firing.sp, benches/startup.sp and benches/recovery.sp. Each writes vmem and spike (and the start-up bench each supply) with wrdata into its run folder, and the spike counter (`python -m ellnoisesizer.spikes`, the bench's post script) prints the figures. A spike counts only where the spike port rises above 0.9 VDD and vmem then falls below 0.1 V before the next rise, so a neuron that hangs near its threshold prints no rate and one that rests high prints no spikes. The firing bench prints the rate over the first three whole periods from rest (rate_hz), the start-up bench the rate after a 10 us ramp, after a 10 ms ramp and after a power cycle (on for 1 ms, at 0 V for 1 ms, then a 10 ms ramp), each over the first three whole periods after its own supply is up, and rate_ratio twice (slow over fast, cycle over fast). signoff judges both printed ratios. Every transient but recovery starts from `.ic v(vmem)=0` without uic, where the .op has the latch cleared, and recovery starts from `.ic v(vmem)={vdd}`.
 
-The figures are from `signoff sim signoff/lif_neuron.toml firing startup recovery neuron_parts noise power --schematic --corner C`, once for each corner (`make neuron-sim` runs the same). signoff draws the 30 mismatch samples of the spread row at every corner. The nominal rates are from `signoff sim signoff/lif_neuron.toml firing --schematic --samples 0 --corner C`. Each row has the figure with the leak stack and, below it, the same runs on the design before the stack (one leak unit on a 22-unit diode, its netlists at the commit that precedes the change), made on the same day with the same signoff. The samples' draws differ between the two, because the bias lost 38 devices, the neuron gained three and each instance takes its own draw.
+Each row below has two lines. The schematic's figures are from `make neuron-sim`, which runs `signoff sim signoff/lif_neuron.toml firing startup recovery noise power neuron_parts --schematic --corner tt,ss,ff,sf,fs` and draws the spread row's 30 samples at every corner, and the nominal rates from `signoff sim signoff/lif_neuron.toml firing --schematic --samples 0`. The extracted figures are on the neuron's capacitance-only extraction (build/signoff/lif_neuron/netlists/lif_neuron.spice), from `signoff run signoff/lif_neuron.toml`, which judges the spread at tt, with `signoff sim signoff/lif_neuron.toml firing --corner ss,ff,sf,fs` for the spread at the other corners and `--samples 0` for the nominal rates. Every run is at the benches' 2 us step, on the layout drawn at commit ac17c2e.
 
-| row | limit | design | tt | ss | ff | sf | fs |
+| row | limit | netlist | tt | ss | ff | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| firing_rate_spread, sigma/mean of 30 samples | at most 0.10 | stack | 0.0273 | 0.0250 | 0.0348 | 0.0279 | 0.0273 |
-| | | one unit | 0.0277 | 0.0253 | 0.0336 | 0.0282 | 0.0272 |
-| rate at 1 nA, nominal | | stack | 1051.1 Hz | 863.1 Hz | 1395.9 Hz | 1145.9 Hz | 973.7 Hz |
-| | | one unit | 1063.5 Hz | 871.0 Hz | 1428.0 Hz | 1160.4 Hz | 985.8 Hz |
-| bias_startup, rate_ratio (both ratios) | 0.9 to 1.1 | stack | 0.9992 to 1.0002 | 0.9999 to 1.0029 | 0.9998 to 1.0001 | 1.0000 to 1.0003 | 1.0001 to 1.0007 |
-| | | one unit | 1.0003 to 1.0004 | 0.9996 to 0.9999 | 0.9997 to 1.0007 | 0.9993 to 0.9999 | 0.9996 to 0.9999 |
-| reset_recovery, spikes in 5 ms | at least 2 | stack | 5 | 4 | 6 | 5 | 4 |
-| | | one unit | 5 | 4 | 7 | 5 | 4 |
+| membrane_noise | at most 1 mV | schematic | 0.0755 mV | 0.0790 mV | 0.0763 mV | 0.0753 mV | 0.0756 mV |
+| | | extracted | 0.0734 mV | 0.0771 mV | 0.0732 mV | 0.0732 mV | 0.0735 mV |
+| supply_current | at most 100 nA | schematic | 35.71 nA | 27.66 nA | 51.81 nA | 35.71 nA | 35.78 nA |
+| | | extracted | 36.19 nA | 27.71 nA | 52.96 nA | 36.18 nA | 35.86 nA |
+| supply_current_rate | 95 Hz to 105 Hz | schematic | 101.49 Hz | 101.14 Hz | 100.50 Hz | 101.52 Hz | 101.42 Hz |
+| | | extracted | 101.56 Hz | 101.17 Hz | 100.80 Hz | 101.60 Hz | 101.50 Hz |
+| firing_rate_spread, sigma/mean of 30 samples | at most 0.10 | schematic | 0.0251 | 0.0229 | 0.0317 | 0.0254 | 0.0250 |
+| | | extracted | 0.0401 | 0.0378 | 0.0466 | 0.0400 | 0.0401 |
+| rate at 1 nA, nominal | | schematic | 1050.3 Hz | 862.9 Hz | 1396.5 Hz | 1141.9 Hz | 971.0 Hz |
+| | | extracted | 967.1 Hz | 800.4 Hz | 1269.4 Hz | 1049.3 Hz | 895.3 Hz |
+| bias_startup, rate_ratio (both ratios) | 0.9 to 1.1 | schematic | 0.9998 to 1.0000 | 0.9999 to 1.0000 | 1.0000 to 1.0003 | 0.9992 to 1.0002 | 0.9999 to 1.0000 |
+| | | extracted | 1.0004 to 1.0009 | 1.0001 to 1.0005 | 1.0000 to 1.0004 | 1.0001 to 1.0004 | 1.0001 to 1.0002 |
+| reset_recovery, spikes in 5 ms | at least 2 | schematic | 5 | 4 | 6 | 5 | 4 |
+| | | extracted | 4 | 3 | 6 | 5 | 4 |
+| cell_area | at most 3000 um2 | layout | 2990.7 um2 | | | | |
 
-Every row holds at every corner. The worst figures with the stack are 3.48% spread at ff, a ratio of 0.9992 at tt and 4 spikes at ss and fs. The stack's extra 9% to 12% of leak lowers the rate at 1 nA by 1% to 2%. The earlier version of this note gave 3.10% to 4.42% for the spread and start-up ratios of 0.9986 to 1.0017, from earlier runs that the runs above on the design before the stack do not reproduce (2.53% to 3.36%, and 0.9993 to 1.0007). At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the stack gives ratios of 0.9997 after the slow ramp and 0.9979 after the power cycle, and the single unit gave 1.0002 and 0.9973 (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`).
+Every row holds at every corner on both netlists, and `signoff run signoff/lif_neuron.toml` ends in SIGNOFF PASS. The worst extracted figures are 0.0771 mV of noise at ss, 52.96 nA at ff, 100.80 Hz to 101.60 Hz for the supply's rate, a spread of 4.66% at ff, start-up ratios of 1.0000 to 1.0009, 3 spikes at ss and 2990.7 um2. After extraction the neuron fires 7% to 9% slower, because the layout adds capacitance to vmem that the schematic lacks: 49 fF of wiring to vss and the junctions of the synapse's, the leak's and the reset switch's drains, which the schematic's devices have no areas for. The same extra capacitance costs the recovery bench one spike at tt and ss. The spread after extraction is 1.5 to 1.7 times the schematic's. Extraction renumbers the devices, so each takes another draw of the same seeds than on the schematic, as it does in the comparator (design note Spike comparator), and the new seeds below give 2.90% to 3.61% at tt against the hand figure of 3.58%.
+
+The schematic's figures at 5 us, before the layout, with the single leak unit and with the leak stack, are in the earlier versions of this note. At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the stack gave ratios of 0.9997 after the slow ramp and 0.9979 after the power cycle on the schematic at 5 us (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`), not run again.
+
+### Firing-rate spread after extraction
+
+The spread row is judged on signoff's fixed seeds. Three more draws of 30 samples at tt on the capacitance-only extraction, `signoff sim signoff/lif_neuron.toml firing --samples 30 --seed S --corner tt`, give these scores. They are not in CI.
+
+| seed | spread at 2 us | rates at 2 us | spread at 5 us |
+| --- | --- | --- | --- |
+| 11 | 3.61% | 904.9 Hz to 1030.3 Hz | 3.61% |
+| 22 | 2.90% | 921.6 Hz to 1018.5 Hz | 2.88% |
+| 33 | 3.01% | 908.7 Hz to 1035.1 Hz | 9.27% |
+
+Every seed meets the row. At 5 us seed 33 had two samples whose latch cleared early, one with a spike 4.5 us wide and a rate of 1439.4 Hz and one with a spike of 7 ns, which is what moved the benches to 2 us (Time steps and CPU time).
 
 ## Membrane noise
 
@@ -259,7 +280,11 @@ With the single leak unit on its 22-unit diode the leak term was 2.82 mV (7.53%)
 
 ## Time steps and CPU time
 
-Every neuron bench runs with gear integration, chgtol = 1e-16 C and trtol = 3 at a 5 us maximum step. Trapezoidal steps of 1 us left the membrane at 0.5 V after a reset without an error, and with gear at ngspice's default chgtol and trtol a 5 us step let the latch's femtofarad nodes flip as the comparator fell, which gave spikes 0.6 us wide in samples at four corners (design review, K1 and K2). Each transient bench was run once at tt at a tenth of its step (0.5 us) with the same options, by `signoff sim ... --schematic --corner tt --samples 0` on a copy of the project whose benches had only their step changed.
+Every neuron bench runs with gear integration, chgtol = 1e-16 C and trtol = 3, at a 2 us maximum step. Trapezoidal steps of 1 us left the membrane at 0.5 V after a reset without an error, and with gear at ngspice's default chgtol and trtol a 5 us step let the latch's femtofarad nodes flip as the comparator fell, which gave spikes 0.6 us wide in samples at four corners (design review, K1 and K2).
+
+### On the schematic, at 5 us
+
+Until the neuron was drawn the benches stepped at 5 us. Each transient bench was then run once at tt at a tenth of its step (0.5 us) with the same options, by `signoff sim ... --schematic --corner tt --samples 0` on a copy of the project whose benches had only their step changed, with the single leak unit and the earlier form of the power bench.
 
 | bench | simulated time | figure at 5 us | figure at 0.5 us | difference | CPU at 5 us | CPU at 0.5 us |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -267,26 +292,55 @@ Every neuron bench runs with gear integration, chgtol = 1e-16 C and trtol = 3 at
 | startup | 17 ms, three neurons | 0.9992, 0.9986 | 1.0000, 1.0000 | 0.14% | 220 s | 489 s |
 | recovery | 5 ms | 5 spikes | 5 spikes | 0 | 9.0 s | 24.5 s |
 | power | 21.5 ms (2.5 ms and 5 ms of calibration, 14 ms of the final run) | 101.75 Hz, 35.65 nA | 101.75 Hz, 35.63 nA | 0.00%, 0.06% | 18.4 s | 87.7 s |
-| noise | .op and 81 points of .noise | | | | 2.3 s | |
-| neuron_parts | two .op | | | | under 1 s | |
 
-The CPU times are on one thread at tt, each bench's run.sp run alone under ngspice with signoff's .spiceinit, with the single leak unit and the earlier form of the power bench. The start-up bench's cost is set by trtol = 3 more than by the step: at trtol = 7 it took 106 s. The power bench's harmonic mean over five points of the ramp adds twelve operating points, and on the netlist with the leak stack the bench now takes 29.8 s of CPU at tt against 21.6 s in its earlier form, about 40 s more a sign-off run over the five corners.
+### On the extracted neuron, at 2 us
 
-A sign-off run holds the spread row's 30 firing samples at tt and one run of each other bench at each of the five corners. On the schematic that is about 1540 s of CPU (firing 291 s, start-up 1100 s, recovery 45 s, power 92 s, noise 12 s). `.ci/run` on a clean clone took 1907 s on two cores with these benches in it (SIGNOFF OPEN, the neuron's rows held on its schematic), against 1770 s before the power and noise benches.
+On the extracted neuron 5 us was too coarse twice. At ss the start-up bench lost its power-cycle neuron (below, Start-up tolerance on the extracted neuron), and in a new-seed draw of the firing row (seed 33, Firing-rate spread after extraction) one sample's latch cleared early, with a spike 4.5 us wide and a rate of 1439.4 Hz. That sample's run.sp, run alone under ngspice with signoff's .spiceinit, reads 1439.4 Hz at 5 us, 959.6 Hz at 2 us and 958.0 Hz at 0.5 us. Every transient bench of the neuron therefore steps at 2 us. Each was run once at tt at 2 us and at 0.2 us on the capacitance-only extraction of the layout drawn at commit ac17c2e (unchanged since), by `signoff sim signoff/lif_neuron.toml BENCH --corner tt --samples 0`, the 0.2 us runs on a copy of the project whose benches had only their step changed.
 
-After extraction the same runs will cost more, by the ratio that the extracted cells show against their schematics. Each figure below is a run.sp under ngspice alone on one thread at tt.
+| bench | figure at 2 us | figure at 0.2 us | difference |
+| --- | --- | --- | --- |
+| firing | 967.09 Hz | 965.07 Hz | 0.21% |
+| startup, rates after the fast ramp, the slow ramp and the power cycle | 966.46, 967.35, 966.82 Hz | 965.27, 965.32, 965.13 Hz | 0.21% at most |
+| startup, rate_ratio (slow, cycle) | 1.0009, 1.0004 | 1.0001, 0.99985 | 0.09% at most |
+| recovery | 4 spikes | 4 spikes | 0 |
+| power | 101.56 Hz, 36.19 nA | 101.63 Hz, 35.94 nA | 0.07%, 0.71% |
 
-| bench | schematic | extracted, wiring as R and C | ratio | extracted, wiring as C only | ratio |
+Every figure moves by less than 1%. The supply figure still lies above the finer run, as on the schematic (design review, K4).
+
+### CPU time
+
+Each figure below is the CPU time (user and system) of `signoff sim signoff/lif_neuron.toml BENCH --corner tt --samples 0 -j 1`, one run on one thread at tt with the benches at 2 us, on the schematic (`--schematic`), on the capacitance-only extraction (the sign-off configuration) and on the Magic-extracted RC netlist (`-D neuron_parasitics=rc`). Extraction and the post script are included and take about 2 s.
+
+| bench | simulated time | schematic | capacitance only | with resistance | resistance over capacitance only |
 | --- | --- | --- | --- | --- | --- |
-| comparator, 1000-point .dc | 4.1 s | 28.2 s | 6.8 | | |
-| comparator_timing, 900 us at 100 ns | 1.75 s | 16.5 s | 9.4 | | |
-| bias_startup, two bias cells, 13 ms at 10 us | 4.95 s | 43.8 s | 8.8 | 5.25 s | 1.06 |
+| firing | 6 ms | 16.9 s | 12.3 s | 332.7 s | 27 |
+| startup | 17 ms, three neurons | 306.1 s | 222.8 s | RCSTARTUP | RCSTARTRATIO |
+| recovery | 5 ms | 15.3 s | 12.5 s | 217.5 s | 17 |
+| power | 21.5 ms (2.5 ms and 5 ms of calibration, 14 ms of the final run) | 37.0 s | 30.6 s | 547.8 s | 18 |
+| noise | .op and 81 points of .noise | 1.8 s | 2.7 s | 10.9 s | 4.0 |
+| neuron_parts | two .op | 1.5 s | 2.2 s | 8.5 s | 3.8 |
 
-The configuration extracts every cell with resistance and capacitance (parasitics = "rc"), and most of the extracted bias's 9021 resistors lie on wiring that carries nanoamperes, where they drop nanovolts. With the comparator's transient ratio of 9.4, the neuron's benches would take about 14,500 s of CPU after extraction, two hours of wall time on two cores, and `.ci/run` would not fit 45 minutes. Extracted with capacitance only, the bias's start-up bench cost 1.06 times its schematic and gave the same bias within 0.3%. At that ratio the neuron's benches take about 1630 s of CPU, 14 minutes on two cores, and `.ci/run` would end near 33 minutes, or near 46 minutes if the schematic twins of the transients also run in CI. So the drawn neuron needs capacitance-only extraction, or the start-up bench made cheaper, before its benches can join CI. The bias figures are from `signoff sim signoff/lif_neuron.toml bias_startup --corner tt --samples 0` with and without --schematic, and on a scratch copy with parasitics = "c".
+With resistance the neuron's transients cost 18 to 28 times as much as with capacitance only, because every wire of the bias and the comparator then adds nodes that the step control must follow. A sign-off run holds the spread row's 30 firing samples at tt and one run of each other bench at each of the five corners, about 1750 s of CPU on the capacitance-only extraction and over 30,000 s with resistance, which two cores cannot give in CI's hour. The neuron's benches therefore run on the capacitance-only extraction (design review, V2), and the RC netlist is written in every CI run (`make neuron-rc`, build/extracted-neuron-rc/lif_neuron.spice) and compared below. The earlier figures of the comparator and the bias (4.1 s on the schematic against 28.2 s with resistance for the comparator's 1000-point sweep, 4.95 s against 43.8 s and 5.25 s with capacitance only for the bias's start-up bench) came from the same kind of runs before the neuron was drawn. The comparator's sweep now takes a coarse and a fine pass (design note Spike comparator).
+
+### The two extractions compared
+
+V6 of the design review asks for every bench at tt on both extractions at its tenth-step setting, with a tolerance of twice the spread that the capacitance-only run shows between its two step settings. The runs at 0.2 us with resistance were made by running each bench's run.sp from the capacitance-only runs above alone under ngspice, with signoff's .spiceinit and the RC netlist that `signoff extract` writes with `-D neuron_parasitics=rc` in place of cells.spice, and the post script run on the result. noise and neuron_parts have no time step and are compared at their own settings. The layout compared is the one drawn at commit ac17c2e.
+
+| bench and figure | capacitance only, 2 us | capacitance only, 0.2 us | tolerance | with resistance, 0.2 us | difference | holds |
+| --- | --- | --- | --- | --- | --- | --- |
+| firing, rate_hz | 967.09 Hz | 965.07 Hz | 4.04 Hz | 965.17 Hz | 0.10 Hz | yes |
+| recovery, spikes | 4 | 4 | 0 | 4 | 0 | yes |
+| power, rate_hz | 101.56 Hz | 101.63 Hz | 0.14 Hz | RCPOWRATE | RCPOWRATED | RCPOWRATEOK |
+| power, idd_avg_na | 36.19 nA | 35.94 nA | 0.51 nA | RCPOWIDD | RCPOWIDDD | RCPOWIDDOK |
+| startup, rate_ratio (slow, cycle) | 1.0009, 1.0004 | 1.0001, 0.99985 | 0.0017, 0.0010 | not finished | | not shown |
+| noise, vmem_rms_mv | 0.073391 mV | | | 0.073402 mV | 0.015% | yes |
+| neuron_parts, leak_pa and threshold_v | 129.52 pA, 0.79315 V | | | 129.48 pA, 0.79313 V | 0.03%, 0.003% | yes |
+
+At their own 2 us step the two extractions agree as closely: 966.04 Hz with resistance against 967.09 Hz for firing, 4 spikes for recovery, and 101.58 Hz and 36.27 nA against 101.56 Hz and 36.19 nA for power. RCSTARTUPNOTE
 
 ### Start-up tolerance on the extracted neuron
 
-Now that the latch's nodes carry layout capacitance, we ran the start-up bench again to see whether it still needs trtol = 3. Each run below is `signoff sim signoff/lif_neuron.toml startup --corner C --samples 0` on the capacitance-only extraction at commit 3850c1043707c4f3d5166c19f2363e4058f895b8, in three settings: the bench as committed (trtol = 3, 5 us), trtol = 7 with chgtol kept at 1e-16 C (5 us), and the reference, trtol = 3 at a tenth of the step (`tran 0.5u 17m 0 0.5u`). The last two ran on scratch copies of the bench with only that line changed. The rates and ratios are the post-processor's. The narrowest spike is the shortest time that the spike port of any of the three neurons spends above 0.9 VDD, read from the run's waveforms, and the CPU time is the run's run.sp under ngspice alone on one thread (three runs at a time on four shared cores).
+Now that the latch's nodes carry layout capacitance, we ran the start-up bench again to see whether it still needs trtol = 3. Each run below is `signoff sim signoff/lif_neuron.toml startup --corner C --samples 0` on the capacitance-only extraction at commit 3850c1043707c4f3d5166c19f2363e4058f895b8, in three settings: the bench as it then was (trtol = 3, 5 us), trtol = 7 with chgtol kept at 1e-16 C (5 us), and the reference, trtol = 3 at a tenth of the step (`tran 0.5u 17m 0 0.5u`). The last two ran on scratch copies of the bench with only that line changed. The rates and ratios are the post-processor's. The narrowest spike is the shortest time that the spike port of any of the three neurons spends above 0.9 VDD, read from the run's waveforms, and the CPU time is the run's run.sp under ngspice alone on one thread (three runs at a time on four shared cores).
 
 | corner | setting | rate_fast_hz | rate_slow_hz | rate_cycle_hz | rate_ratio, slow and cycle | narrowest spike | CPU |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -306,11 +360,11 @@ Now that the latch's nodes carry layout capacitance, we ran the start-up bench a
 | fs | trtol 7, 5 us | 897.30 | 895.63 | 903.65 | 0.99814, 1.00707 | 5.3 us at 14.55 ms | 129.2 s |
 | fs | trtol 3, 0.5 us | 894.13 | 894.13 | 893.96 | 1.00000, 0.99981 | 27.8 us (power-up) | 426.8 s |
 
-The pulse marked power-up is the one that the fast and cycle neurons give 9 us into their 10 us ramp. After it, the narrowest spike is 24.7 us in the reference and 22.3 us in the committed bench, both at ff.
+The pulse marked power-up is the one that the fast and cycle neurons give 9 us into their 10 us ramp. After it, the narrowest spike is 24.7 us in the reference and 22.3 us at 5 us, both at ff.
 
 At trtol = 7 the latch clears early again. At tt, ff, sf and fs one spike is about a step wide (3.8 us to 5.3 us), under a quarter of the reference's narrowest spike at tt, sf and fs, and the period after it is 0.8% (sf) to 2.5% (fs) short. At fs that period lies inside the power cycle's three periods, so rate_cycle_hz reads 903.65 Hz against 893.96 Hz (1.08%). The start-up bench therefore keeps trtol = 3, and the firing bench was not run at trtol = 7. On the extracted neuron the looser tolerance would save only 94 s of CPU over the five corners (828 s against 734 s), about 19 s or 11% a run, far less than the schematic's 220 s against 106 s at tt.
 
-The committed bench fails at ss. During the power cycle's 10 ms ramp every setting gives a spike at 8.94 ms, with the supply at 1.19 V. It lasts 42 us in the reference and 40 us at trtol = 7, but in the committed bench the bias cell leaves its operating point in the same step (threshold from 0.88 V to 1.18 V, leak gate from 0.44 V to 1.07 V) and the spike lasts 480 us. When the comparator's output falls, the membrane is pulled to -0.55 V, and it stays near -0.6 V with the bias in that state to the end of the run. The neuron gives no spike once the supply is up, so the post-processor gives no figure for the power cycle, and the fast and slow rates in the table for that run were computed from its waveforms with the same functions. The inner nets are from a rerun of that run.sp with the latch, timer and bias nets saved, whose waveforms matched the run's exactly. The bias jumps within one time step of 89 ns, and neither the reference nor trtol = 7 shows this state, so we take it to be numerical. The same run.sp run alone under ngspice fires normally at maximum steps of 2 us, 1 us and 0.5 us, and at 5 us without signoff's `ngbehavior=hsa`, so the start-up bench now steps at 2 us. On the same extraction `signoff sim signoff/lif_neuron.toml startup --samples 0` then gives these figures, each rate within 0.16% of the tenth-step reference above.
+At 5 us the bench failed at ss. During the power cycle's 10 ms ramp every setting gives a spike at 8.94 ms, with the supply at 1.19 V. It lasts 42 us in the reference and 40 us at trtol = 7, but at 5 us the bias cell leaves its operating point in the same step (threshold from 0.88 V to 1.18 V, leak gate from 0.44 V to 1.07 V) and the spike lasts 480 us. When the comparator's output falls, the membrane is pulled to -0.55 V, and it stays near -0.6 V with the bias in that state to the end of the run. The neuron gives no spike once the supply is up, so the post-processor gives no figure for the power cycle, and the fast and slow rates in the table for that run were computed from its waveforms with the same functions. The inner nets are from a rerun of that run.sp with the latch, timer and bias nets saved, whose waveforms matched the run's exactly. The bias jumps within one time step of 89 ns, and neither the reference nor trtol = 7 shows this state, so we take it to be numerical. The same run.sp run alone under ngspice fires normally at maximum steps of 2 us, 1 us and 0.5 us, and at 5 us without signoff's `ngbehavior=hsa`, so the start-up bench now steps at 2 us. On the same extraction `signoff sim signoff/lif_neuron.toml startup --samples 0` then gives these figures, each rate within 0.16% of the tenth-step reference above.
 
 | corner | rate_fast_hz | rate_slow_hz | rate_cycle_hz | rate_ratio, both |
 | --- | --- | --- | --- | --- |
@@ -320,7 +374,7 @@ The committed bench fails at ss. During the power cycle's 10 ms ramp every setti
 | sf | 1049.5 | 1050.0 | 1049.6 | 1.0001 to 1.0004 |
 | fs | 895.36 | 895.54 | 895.44 | 1.0001 to 1.0002 |
 
-The five runs took 1375 s of CPU together, extraction included, against about 830 s at 5 us.
+At tt the bench costs 222 s of CPU at 2 us against 153.6 s at 5 us (CPU time, above).
 
 ## Known weaknesses
 
