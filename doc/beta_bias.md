@@ -101,17 +101,17 @@ With the mirror synapse and the comparator, the drawn cells come to 2808.9 um2, 
 
 ## Sign-off
 
-The bias is in the sign-off configuration with five rows of our own, beside the specification's: the leak through the neuron's leak stack (at least 65 pA), the comparator bias (1.5 nA to 4.5 nA, the range for which the comparator was sized; its offset rows were also run at 1.5 nA at tt and ss, at 5.3 nA at every corner and at 6.0 nA at ff), the start-up ratio (0.9 to 1.1), the bias after the fast ramp (at least 1 nA) and the resistor's top during start-up (under 500 mV). The figures below are from `signoff sim signoff/lif_neuron.toml bias bias_startup` on the cell drawn at 1960.6 um2 and extracted with resistance and capacitance, which are the benches and the netlist of the sign-off run. DRC and LVS of the cell are clean in `signoff run signoff/lif_neuron.toml --only drc,lvs,pex`.
+The bias is in the sign-off configuration with five rows of our own, beside the specification's: the leak through the neuron's leak stack (at least 65 pA), the comparator bias (1.5 nA to 4.5 nA, the range for which the comparator was sized; its offset rows were also run at 1.5 nA at tt and ss, at 5.3 nA at every corner and at 6.0 nA at ff), the start-up ratio (0.9 to 1.1), the bias after the fast ramp (at least 1 nA) and the resistor's top during start-up (under 500 mV). The figures below are from `signoff run signoff/lif_neuron.toml` on the cell drawn at 1943.6 um2 with the resistor in 39 segments, extracted with resistance and capacitance, the bias rows' own benches and netlist. DRC and LVS of the cell are clean in `signoff run signoff/lif_neuron.toml --only drc,lvs,pex`.
 
 | corner | ibias | leak | supply current | after 10 us ramp | after 10 ms ramp | ratio | resistor top |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2.570 nA | 128.6 pA | 30.7 nA | 2.613 nA | 2.613 nA | 1.0001 | 72.0 mV |
-| ss | 2.011 nA | 99.6 pA | 24.0 nA | 2.080 nA | 2.065 nA | 0.9927 | 65.9 mV |
-| ff | 3.639 nA | 185.8 pA | 43.6 nA | 3.671 nA | 3.671 nA | 1.0000 | 85.9 mV |
-| sf | 2.562 nA | 128.8 pA | 30.6 nA | 2.604 nA | 2.604 nA | 0.9999 | 64.1 mV |
-| fs | 2.580 nA | 128.5 pA | 30.8 nA | 2.624 nA | 2.623 nA | 0.9996 | 86.1 mV |
+| tt | 2.571 nA | 128.7 pA | 30.7 nA | 2.613 nA | 2.614 nA | 1.0002 | 69.0 mV |
+| ss | 2.011 nA | 99.6 pA | 24.0 nA | 2.062 nA | 2.065 nA | 1.0013 | 62.0 mV |
+| ff | 3.640 nA | 185.8 pA | 43.6 nA | 3.672 nA | 3.672 nA | 1.0000 | 78.6 mV |
+| sf | 2.562 nA | 128.8 pA | 30.7 nA | 2.605 nA | 2.605 nA | 1.0000 | 60.8 mV |
+| fs | 2.580 nA | 128.5 pA | 30.8 nA | 2.623 nA | 2.623 nA | 1.0000 | 73.3 mV |
 
-With the earlier 22-unit diode, drawn at 3298.8 um2, the same runs gave the same bias within 1 pA, a single leak unit of 90.3 pA to 164.3 pA, ratios of 0.9979 to 1.0005, and a resistor top of 64.6 mV to 88.1 mV. In both drawings the peak on the resistor's top comes a few microseconds into the fast ramp, while the supply is still rising, and the core then settles near 47 mV at tt. The row's limit of 500 mV is far above either.
+With 48 segments of 13 um, drawn at 1960.6 um2, `signoff sim signoff/lif_neuron.toml bias bias_startup` gave the same bias and leak within 0.1%, ratios of 0.9927 to 1.0001 and a resistor top of 64.1 mV to 86.1 mV. With the earlier 22-unit diode, drawn at 3298.8 um2, the same runs gave the same bias within 1 pA, a single leak unit of 90.3 pA to 164.3 pA, ratios of 0.9979 to 1.0005, and a resistor top of 64.6 mV to 88.1 mV. In every drawing the peak on the resistor's top comes a few microseconds into the fast ramp, while the supply is still rising, and the core then settles near 47 mV at tt. The row's limit of 500 mV is far above all of them.
 
 The extracted figures lie within 1% of the schematic ones. Sign-off simulates without the card's temperature coefficient, so the leak row after extraction is the simulated figure. The card's figure, 93.6 pA at ss on the schematic, is held by tests/test_bias.py, and it is the lower of the two.
 
