@@ -377,7 +377,7 @@ This table holds the findings of the design review of the architecture, the fix 
      - The comparison table of the design note Leaky integrate-and-fire neuron (The two extractions compared), on the layout of commit ac17c2e: firing, recovery, power, noise and neuron_parts hold. V6FIX The comparison is not in ``make report`` yet (ellnoisesizer:report:datasheet).
    * - W1: packed in rows by height, the drawn neuron came to 3627 um2 to 4164 um2, because the membrane capacitor's row (about 25 um tall) held its resistor and little else, while the other blocks (2 um to 7 um tall) took rows of their own, each with its channel, and a p+ bar across the nfet region
      - serious
-     - A grid packer (``packer = "grid"``) places every block at its lowest free place on the track grid, holes included, with a p+ bar under the n ring that taps the top of the nfet region. The bias's resistor is 39 segments of 15.99 um, so that 24 fit under the 22 um capacitor, the timer capacitor stands in the n-well, and a capacitor alone with its met3 in its region keeps only its plate's enclosure to its neighbours. The neuron is 2990.7 um2. The plan's target of 2700 um2 is not reached, because its estimate put the whole resistor under the capacitor, which N1 rules out, and the uncovered half alone takes 327 um2.
+     - A grid packer (``packer = "grid"``) places every block at its lowest free place on the track grid, holes included, with a p+ bar under the n ring that taps the top of the nfet region. The bias's resistor is 39 segments of 15.99 um, so that 24 fit under the 22 um capacitor, the timer capacitor stands in the n-well, and a capacitor alone with its met3 in its region keeps only its plate's enclosure to its neighbours. The neuron is 2990.7 um2. The plan's target of 2700 um2 is not reached, because its estimate put the whole resistor under the capacitor, which N1 rules out, and the uncovered half alone takes 326 um2.
      - The cell_area row in every CI run, DRC and LVS of the neuron in the same run, ``make check-layout``, and tests/test_grid_packing.py.
    * - W2: the grid packer let a block with diffusion lie beyond the latch-up reach of both taps of its band at packing widths of 54 um, 67 um, 68 um, 74 um and 76 um, because the bar over a band lands on the next track up
      - minor

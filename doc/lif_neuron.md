@@ -33,7 +33,7 @@ The neuron is drawn from cells/lif_neuron/floorplan.toml, which takes every grou
 
 The nfet region fills a band of about 27 um. The membrane capacitor stands at its lower left over the first 24 segments of the bias's resistor, heads and joins inside the capm. The other 15 segments stand beside it, and the transistor groups fill the rest of the band around them. A p+ bar over the band taps its top, so the band needs no bar inside it. Above the bar the n-well region holds every pfet group and the timer capacitor, which stands in the well as a block of its own. The packer places each block at its lowest free place on the track grid (design note Layout generator, Packing on the grid), and the width of 66 um was chosen by drawing the cell at widths from 50 um to 76 um, where the outline ran from 2990.7 um2 to 3890.6 um2, because a block that no longer fits its band starts a new one.
 
-The area is above the plan's target of 2700 um2. The plan's estimate of 2305 um2 of packed regions assumed the whole resistor under the membrane capacitor, which capm.10 does not allow (design review, N1). The drawn blocks alone come to 2215 um2 (routing areas), of which the capacitor with its resistor half is 575 um2 and the uncovered half 327 um2. To reach the limit we redrew the bias's resistor as 39 segments of 15.99 um instead of 48 of 13 um (the same 4.59 MOhm within 0.02% by the card, and 24 segments fit under the 22 um capm), packed both regions on the grid with no free track between blocks, and let the membrane capacitor keep only its plate's enclosure to the transistor groups beside it. A synapse of 20 um2 a side at W = 2 um, L = 5 um draws the neuron at 2917.4 um2 with the same packer, and was left as it is.
+The area is above the plan's target of 2700 um2. The plan's estimate of 2305 um2 of packed regions assumed the whole resistor under the membrane capacitor, which capm.10 does not allow (design review, N1). The drawn blocks alone come to 2189 um2 (their routing areas as packed), of which the capacitor with its resistor half is 600 um2 and the uncovered half 326 um2. To reach the limit we redrew the bias's resistor as 39 segments of 15.99 um instead of 48 of 13 um (the same 4.59 MOhm within 0.02% by the card, and 24 segments fit under the 22 um capm), packed both regions on the grid with no free track between blocks, and let the membrane capacitor keep only its plate's enclosure to the transistor groups beside it. A synapse of 20 um2 a side at W = 2 um, L = 5 um draws the neuron at 2917.4 um2 with the same packer, and was left as it is.
 
 ### Coupling into the membrane
 
@@ -42,7 +42,7 @@ The capacitance-only extraction (build/signoff/lif_neuron/netlists/lif_neuron.sp
 | other net | capacitance to vmem | what it is |
 | --- | --- | --- |
 | vss | 49.0 fF | the capacitor's plates overlapping on met4 over met3 (about 34 fF, as in the MIM sampler), and vmem's wiring over the substrate |
-| the resistor's inner nodes, 39 nets | 1.74 fF together | the segments and joins under the capacitor's bottom plate, which shields most of them |
+| the resistor's inner nodes, 35 nets | 1.74 fF together | the segments and joins under the capacitor's bottom plate, which shields most of them |
 | threshold | 1.70 fF | the comparator's other input, routed beside vmem |
 | xbias_nbias | 1.38 fF | the bias's diode gate |
 | q | 1.24 fF | the reset switch's gate |
@@ -50,7 +50,7 @@ The capacitance-only extraction (build/signoff/lif_neuron/netlists/lif_neuron.sp
 | spike | 0.50 fF | the spike port |
 | timer | 0.22 fF | |
 
-Every other net adds less than 0.9 fF. The nets that swing are q, out and spike, 2.9 fF together, so a spike's edges move the membrane by about 2.9 fF x 1.8 V / 1 pF = 5 mV, and only while the reset switch is already pulling it to ground or has just let it go. The resistor's nodes sit at DC. With 1.74 fF over 39 nodes, the bottom plate shields the resistor well.
+Every other net adds less than 0.9 fF. The nets that swing are q, out and spike, 2.9 fF together, so a spike's edges move the membrane by about 2.9 fF x 1.8 V / 1 pF = 5 mV, and only while the reset switch is already pulling it to ground or has just let it go. The resistor's nodes sit at DC. With 1.74 fF over 35 nodes, the bottom plate shields the resistor well.
 
 ## Operation
 
