@@ -309,18 +309,20 @@ Every figure moves by less than 1%. The supply figure still lies above the finer
 
 ### CPU time
 
-Each figure below is the CPU time (user and system) of `signoff sim signoff/lif_neuron.toml BENCH --corner tt --samples 0 -j 1`, one run on one thread at tt with the benches at 2 us, on the schematic (`--schematic`), on the capacitance-only extraction (the sign-off configuration) and on the Magic-extracted RC netlist (`-D neuron_parasitics=rc`). Extraction and the post script are included and take about 2 s.
+Each figure below is the CPU time (user and system) of `signoff sim signoff/lif_neuron.toml BENCH --corner tt --samples 0 -j 1`, one run on one thread at tt with the benches at 2 us, on the schematic (`--schematic`), on the capacitance-only extraction (the sign-off configuration) and on the Magic-extracted RC netlist (`-D neuron_parasitics=rc`). Extraction and the post script are included and take about 2 s. The start-up bench with resistance was stopped by signoff's limit of 30 minutes a run after 1017 s of CPU, and its run.sp run alone under ngspice had used over 2280 s when this note was written. Its figure at 5 us, 3588 s, is from the same kind of run before the benches moved to 2 us.
 
 | bench | simulated time | schematic | capacitance only | with resistance | resistance over capacitance only |
 | --- | --- | --- | --- | --- | --- |
 | firing | 6 ms | 16.9 s | 12.3 s | 332.7 s | 27 |
-| startup | 17 ms, three neurons | 306.1 s | 222.8 s | RCSTARTUP | RCSTARTRATIO |
+| startup | 17 ms, three neurons | 306.1 s | 222.8 s | over 2280 s, not run to the end (3588 s at 5 us) | over 10 |
 | recovery | 5 ms | 15.3 s | 12.5 s | 217.5 s | 17 |
 | power | 21.5 ms (2.5 ms and 5 ms of calibration, 14 ms of the final run) | 37.0 s | 30.6 s | 547.8 s | 18 |
 | noise | .op and 81 points of .noise | 1.8 s | 2.7 s | 10.9 s | 4.0 |
 | neuron_parts | two .op | 1.5 s | 2.2 s | 8.5 s | 3.8 |
 
-With resistance the neuron's transients cost 18 to 28 times as much as with capacitance only, because every wire of the bias and the comparator then adds nodes that the step control must follow. A sign-off run holds the spread row's 30 firing samples at tt and one run of each other bench at each of the five corners, about 1750 s of CPU on the capacitance-only extraction and over 30,000 s with resistance, which two cores cannot give in CI's hour. The neuron's benches therefore run on the capacitance-only extraction (design review, V2), and the RC netlist is written in every CI run (`make neuron-rc`, build/extracted-neuron-rc/lif_neuron.spice) and compared below. The earlier figures of the comparator and the bias (4.1 s on the schematic against 28.2 s with resistance for the comparator's 1000-point sweep, 4.95 s against 43.8 s and 5.25 s with capacitance only for the bias's start-up bench) came from the same kind of runs before the neuron was drawn. The comparator's sweep now takes a coarse and a fine pass (design note Spike comparator).
+With resistance the neuron's transients cost 17 to 27 times as much as with capacitance only, because every wire of the bias and the comparator then adds nodes that the step control must follow. A sign-off run holds the spread row's 30 firing samples at tt and one run of each other bench at each of the five corners, about 1760 s of CPU on the capacitance-only extraction and over 27,000 s with resistance, which two cores cannot give in CI's hour. The neuron's benches therefore run on the capacitance-only extraction (design review, V2), and the RC netlist is written in every CI run (`make neuron-rc`, build/extracted-neuron-rc/lif_neuron.spice) and compared below. The earlier figures of the comparator and the bias (4.1 s on the schematic against 28.2 s with resistance for the comparator's 1000-point sweep, 4.95 s against 43.8 s and 5.25 s with capacitance only for the bias's start-up bench) came from the same kind of runs before the neuron was drawn. The comparator's sweep now takes a coarse and a fine pass (design note Spike comparator). The capacitance-only extraction runs faster than the schematic on every transient of the neuron, which we have not explained.
+
+`.ci/run` on a clean clone at commit 4b83021, pinned to two cores with an empty HOME, took 1218 s and ended in SIGNOFF PASS, the spec stage 1057 s of it.
 
 ### The two extractions compared
 
@@ -336,7 +338,9 @@ V6 of the design review asks for every bench at tt on both extractions at its te
 | noise, vmem_rms_mv | 0.073391 mV | | | 0.073402 mV | 0.015% | yes |
 | neuron_parts, leak_pa and threshold_v | 129.52 pA, 0.79315 V | | | 129.48 pA, 0.79313 V | 0.03%, 0.003% | yes |
 
-At their own 2 us step the two extractions agree as closely: 966.04 Hz with resistance against 967.09 Hz for firing, 4 spikes for recovery, and 101.58 Hz and 36.27 nA against 101.56 Hz and 36.19 nA for power. RCSTARTUPNOTE
+At their own 2 us step the two extractions agree as closely: 966.04 Hz with resistance against 967.09 Hz for firing, 4 spikes for recovery, and 101.58 Hz and 36.27 nA against 101.56 Hz and 36.19 nA for power.
+
+The start-up bench with resistance at 0.2 us did not run to the end. Before the benches moved to 2 us the same comparison was made with 5 us and 0.5 us on the layout of commit 3850c10 (the same drawing), with `signoff sim` on a copy of the project whose benches had only their step changed, the start-up bench with resistance at 0.5 us taking about 7800 s of CPU. There the start-up bench's rates agreed within 0.4 Hz (tolerances of 7.2 Hz to 7.5 Hz), but its ratios, in which the step's shift of the three rates cancels, left tolerances of only 0.00018 (slow ramp) and 0.00015 (power cycle). Capacitance only and resistance gave 1.00013 and 0.999983 after the slow ramp and 1.00002 and 1.00021 after the power cycle at 0.5 us, so the slow ramp held (0.00015 apart) and the power cycle missed (0.00019 apart). Against the present bench's tolerances (0.0017 and 0.0010, from 2 us and 0.2 us above) both differences are small, but the comparison at 0.2 us that V6 asks for is not made. By V6's rule the start-up bench would keep resistance in sign-off. With resistance one run takes about an hour of CPU at 5 us (3588 s at tt) and more at 2 us, so five corners cannot run in CI's hour, and sign-off keeps the bench on capacitance only. This is listed in signoff/pending (ellnoisesizer:neuron:rc_startup). The same 0.5 us runs gave firing 965.54 Hz and 965.64 Hz, recovery 4 spikes on both, and power 101.56 Hz and 36.02 nA against 101.558 Hz and 35.84 nA, all inside their tolerances.
 
 ### Start-up tolerance on the extracted neuron
 
