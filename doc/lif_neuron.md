@@ -120,7 +120,7 @@ Each row below has two lines. The schematic's figures are from `make neuron-sim`
 | | | extracted | 4 | 3 | 6 | 5 | 4 |
 | cell_area | at most 3000 um2 | layout | 2990.7 um2 | | | | |
 
-Every row holds at every corner on both netlists, and `signoff run signoff/lif_neuron.toml` ends in SIGNOFF PASS. The worst extracted figures are 0.0771 mV of noise at ss, 52.96 nA at ff, 100.80 Hz to 101.60 Hz for the supply's rate, a spread of 4.66% at ff, start-up ratios of 1.0000 to 1.0009, 3 spikes at ss and 2990.7 um2. After extraction the neuron fires 7% to 9% slower, because the layout adds capacitance to vmem that the schematic lacks: 49 fF of wiring to vss and the junctions of the synapse's, the leak's and the reset switch's drains, which the schematic's devices have no areas for. The same extra capacitance costs the recovery bench one spike at tt and ss. The spread after extraction is 1.5 to 1.7 times the schematic's. Extraction renumbers the devices, so each takes another draw of the same seeds than on the schematic, as it does in the comparator (design note Spike comparator), and the new seeds below give 2.90% to 3.61% at tt against the hand figure of 3.58%.
+Every row holds at every corner on both netlists, and `signoff run signoff/lif_neuron.toml` ends in SIGNOFF PASS. The worst extracted figures are 0.0771 mV of noise at ss, 52.96 nA at ff, 100.80 Hz to 101.60 Hz for the supply's rate, a spread of 4.66% at ff, start-up ratios of 1.0000 to 1.0009, 3 spikes at ss and 2990.7 um2. After extraction the neuron fires 7% to 9% slower, which at tt asks for about 85 fF more on vmem. The layout adds 49 fF of wiring to vss (Coupling into the membrane) and the junctions of the synapse's, the leak's and the reset switch's drains, for which the schematic's devices carry no areas. We have not split the rest between those junctions and the comparator's input. The same extra capacitance costs the recovery bench one spike at tt and ss. The spread after extraction is 1.5 to 1.7 times the schematic's. Extraction renumbers the devices, so each takes another draw of the same seeds than on the schematic, as it does in the comparator (design note Spike comparator), and the new seeds below give 2.90% to 3.61% at tt against the hand figure of 3.58%.
 
 The schematic's figures at 5 us, before the layout, with the single leak unit and with the leak stack, are in the earlier versions of this note. At sf, 0 C, 1.71 V, where the bias review saw the bias start 1.4 ms after a 10 ms ramp after a power cycle (design review, B9), the stack gave ratios of 0.9997 after the slow ramp and 0.9979 after the power cycle on the schematic at 5 us (`signoff sim signoff/lif_neuron.toml startup --schematic --corner sf --at temp=0 --at vdd=1.71`), not run again.
 
