@@ -374,7 +374,7 @@ This table holds the findings of the design review of the architecture, the fix 
    * - V6: a 1% comparison of the two extractions cannot tell wire resistance from the placement of time steps, which moves the supply figure by up to 1.3%
      - minor
      - The comparison runs at each bench's tenth-step setting, with a tolerance of twice the spread that the capacitance-only run shows between its two step settings, and again whenever the neuron's floorplan or the generator changes.
-     - The comparison table of the design note Leaky integrate-and-fire neuron (The two extractions compared), on the layout of commit ac17c2e: firing, recovery, power, noise and neuron_parts hold. The start-up bench's comparison is not made at its tenth step. At 0.5 us its power-cycle ratio missed the earlier 5 us bench's tolerance (0.00019 against 0.00015), and it stays on capacitance only because with resistance it cannot run in CI's hour (ellnoisesizer:neuron:rc_startup). The comparison is not in ``make report`` yet (ellnoisesizer:report:datasheet).
+     - The comparison table of the design note Leaky integrate-and-fire neuron (The two extractions compared), on the layout of commit ac17c2e: firing, recovery, power, noise and neuron_parts hold at 0.2 us. The start-up bench's comparison is not made at its tenth step. At 0.5 us its power-cycle ratio missed the earlier 5 us bench's tolerance (0.00019 against 0.00015), and it stays on capacitance only because with resistance it cannot run in CI's hour (ellnoisesizer:neuron:rc_startup). The comparison is not in ``make report`` yet (ellnoisesizer:report:datasheet).
    * - W1: packed in rows by height, the drawn neuron came to 3627 um2 to 4164 um2, because the membrane capacitor's row (about 25 um tall) held its resistor and little else, while the other blocks (2 um to 7 um tall) took rows of their own, each with its channel, and a p+ bar across the nfet region
      - serious
      - A grid packer (``packer = "grid"``) places every block at its lowest free place on the track grid, holes included, with a p+ bar under the n ring that taps the top of the nfet region. The bias's resistor is 39 segments of 15.99 um, so that 24 fit under the 22 um capacitor, the timer capacitor stands in the n-well, and a capacitor alone with its met3 in its region keeps only its plate's enclosure to its neighbours. The neuron is 2990.7 um2. The plan's target of 2700 um2 is not reached, because its estimate put the whole resistor under the capacitor, which N1 rules out, and the uncovered half alone takes 326 um2.

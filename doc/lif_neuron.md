@@ -309,12 +309,12 @@ Every figure moves by less than 1%. The supply figure still lies above the finer
 
 ### CPU time
 
-Each figure below is the CPU time (user and system) of `signoff sim signoff/lif_neuron.toml BENCH --corner tt --samples 0 -j 1`, one run on one thread at tt with the benches at 2 us, on the schematic (`--schematic`), on the capacitance-only extraction (the sign-off configuration) and on the Magic-extracted RC netlist (`-D neuron_parasitics=rc`). Extraction and the post script are included and take about 2 s. The start-up bench with resistance was stopped by signoff's limit of 30 minutes a run after 1017 s of CPU, and its run.sp run alone under ngspice had used over 2280 s when this note was written. Its figure at 5 us, 3588 s, is from the same kind of run before the benches moved to 2 us.
+Each figure below is the CPU time (user and system) of `signoff sim signoff/lif_neuron.toml BENCH --corner tt --samples 0 -j 1`, one run on one thread at tt with the benches at 2 us, on the schematic (`--schematic`), on the capacitance-only extraction (the sign-off configuration) and on the Magic-extracted RC netlist (`-D neuron_parasitics=rc`). Extraction and the post script are included and take about 2 s. The start-up bench with resistance was stopped by signoff's limit of 30 minutes a run after 1017 s of CPU, and its run.sp run alone under ngspice had used over 2800 s when this note was written. Its figure at 5 us, 3588 s, is from the same kind of run before the benches moved to 2 us.
 
 | bench | simulated time | schematic | capacitance only | with resistance | resistance over capacitance only |
 | --- | --- | --- | --- | --- | --- |
 | firing | 6 ms | 16.9 s | 12.3 s | 332.7 s | 27 |
-| startup | 17 ms, three neurons | 306.1 s | 222.8 s | over 2280 s, not run to the end (3588 s at 5 us) | over 10 |
+| startup | 17 ms, three neurons | 306.1 s | 222.8 s | over 2800 s, not run to the end (3588 s at 5 us) | over 12 |
 | recovery | 5 ms | 15.3 s | 12.5 s | 217.5 s | 17 |
 | power | 21.5 ms (2.5 ms and 5 ms of calibration, 14 ms of the final run) | 37.0 s | 30.6 s | 547.8 s | 18 |
 | noise | .op and 81 points of .noise | 1.8 s | 2.7 s | 10.9 s | 4.0 |
@@ -332,8 +332,8 @@ V6 of the design review asks for every bench at tt on both extractions at its te
 | --- | --- | --- | --- | --- | --- | --- |
 | firing, rate_hz | 967.09 Hz | 965.07 Hz | 4.04 Hz | 965.17 Hz | 0.10 Hz | yes |
 | recovery, spikes | 4 | 4 | 0 | 4 | 0 | yes |
-| power, rate_hz | 101.56 Hz | 101.63 Hz | 0.14 Hz | RCPOWRATE | RCPOWRATED | RCPOWRATEOK |
-| power, idd_avg_na | 36.19 nA | 35.94 nA | 0.51 nA | RCPOWIDD | RCPOWIDDD | RCPOWIDDOK |
+| power, rate_hz | 101.56 Hz | 101.63 Hz | 0.14 Hz | 101.65 Hz | 0.02 Hz | yes |
+| power, idd_avg_na | 36.19 nA | 35.94 nA | 0.51 nA | 35.93 nA | 0.002 nA | yes |
 | startup, rate_ratio (slow, cycle) | 1.0009, 1.0004 | 1.0001, 0.99985 | 0.0017, 0.0010 | not finished | | not shown |
 | noise, vmem_rms_mv | 0.073391 mV | | | 0.073402 mV | 0.015% | yes |
 | neuron_parts, leak_pa and threshold_v | 129.52 pA, 0.79315 V | | | 129.48 pA, 0.79313 V | 0.03%, 0.003% | yes |
