@@ -218,8 +218,6 @@ class Part:
     """Another cell's groups, resistors and capacitors drawn flat in this one, as its template instantiates it."""
 
     instance: str
-    cell: str
-    nets: list[str]
     # the template's instance line, which the sized netlist keeps
     line: str
 
@@ -668,7 +666,7 @@ def expand_parts(data: dict, sizes: dict[str, float] | None, folder: Path | None
             if isinstance(table.get("over"), str):
                 copy["over"] = f"{name}_{table['over']}"
             merged["capacitor"].append(copy)
-        parts.append(Part(name, cell, nets, line))
+        parts.append(Part(name, line))
 
     split = data.get("split", {})
     if not isinstance(split, dict):
