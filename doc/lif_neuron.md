@@ -1,6 +1,6 @@
 # Leaky integrate-and-fire neuron
 
-The neuron (cell lif_neuron) integrates the synapse's output current on a 1 pF MIM capacitor, compares the membrane with a threshold near 0.8 V, and on a spike holds the membrane at ground for a refractory time of about 20 us. It is built on the three signed-off cells as they stand: mirror_synapse copies the input into the membrane, spike_comparator compares, and beta_bias gives the comparator's bias, the threshold current, the timer current and the leak gate. The neuron adds its own leak, threshold stack, set-dominant latch, reset switch, timer and spike output. It is drawn whole as one flat cell (Layout, below), and signoff judges its rows on that drawing after extraction. Its sized netlist, netlists/lif_neuron.spice, keeps the three cells as instances of their own sized netlists beside the neuron's own devices, and LVS flattens them against the layout.
+The neuron (cell lif_neuron) integrates the synapse's output current on a 1 pF MIM capacitor, compares the membrane with a threshold near 0.8 V, and on a spike holds the membrane at ground for a refractory time set by its timer, which after extraction makes the spike 24.3 us to 48.7 us wide over the corners (Timer, below). It is built on the three signed-off cells as they stand: mirror_synapse copies the input into the membrane, spike_comparator compares, and beta_bias gives the comparator's bias, the threshold current, the timer current and the leak gate. The neuron adds its own leak, threshold stack, set-dominant latch, reset switch, timer and spike output. It is drawn whole as one flat cell (Layout, below), and signoff judges its rows on that drawing after extraction. Its sized netlist, netlists/lif_neuron.spice, keeps the three cells as instances of their own sized netlists beside the neuron's own devices, and LVS flattens them against the layout.
 
 | port | direction | function |
 | --- | --- | --- |
